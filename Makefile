@@ -1,0 +1,87 @@
+# ==============================================================================
+# Makefile  Build every IBRIC view and run the sign-off
+# ==============================================================================
+
+CELLS   := TERM50 BIASMIR
+LAYOUTS := ibric_template $(CELLS)
+
+PDK_ROOT   ?= /opt/pdk
+PYTHON_EXE ?= python3
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
+SIGNOFF    := signoff run signoff/ibric.toml
+
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef)
+
+export PDK_ROOT
+
+.PHONY: all views gds lef extract signoff test own-tests mag lef-update clean
+
+# ------------------------------------------------------------------------------
+# Top targets
+# ------------------------------------------------------------------------------
+
+all: views
+	$(SIGNOFF)
+
+# own tests first; the sign-off runs even when they fail, and both must pass
+test: views
+	status=0; \
+	tclsh tests/all.tcl || status=1; \
+	$(SIGNOFF) || status=1; \
+	exit $$status
+
+own-tests: views
+	tclsh tests/all.tcl
+
+views: gds lef extract
+
+# ------------------------------------------------------------------------------
+# Layout, redrawn from its scripts only on request
+# ------------------------------------------------------------------------------
+
+mag:
+	@mkdir -p build/draw
+	for cell in $(LAYOUTS); do \
+	    $(MAGIC) scripts/draw_$$cell.tcl < /dev/null > build/draw/$$cell.log 2>&1; \
+	    grep -q '^drc count: 0$$' build/draw/$$cell.log || { cat build/draw/$$cell.log; exit 1; }; \
+	done
+
+# ------------------------------------------------------------------------------
+# GDS, with EXTBlock added over every rppd
+# ------------------------------------------------------------------------------
+
+gds: $(GDS)
+
+build/gds/%.gds: mag/%.mag scripts/gds.tcl scripts/add_extblock.py
+	@mkdir -p build/gds
+	rm -f $@
+	CELL=$* OUT=$@ $(MAGIC) scripts/gds.tcl < /dev/null > build/gds/$*.log 2>&1
+	test -s $@
+	$(PYTHON_EXE) scripts/add_extblock.py $@
+
+# ------------------------------------------------------------------------------
+# LEF, built here and compared by the sign-off with the committed lef/
+# ------------------------------------------------------------------------------
+
+lef: $(LEF)
+
+build/lef/%.lef: mag/%.mag scripts/lef.tcl
+	@mkdir -p build/lef
+	rm -f $@
+	CELL=$* OUT=$@ $(MAGIC) scripts/lef.tcl < /dev/null > build/lef/$*.log 2>&1
+	test -s $@
+
+lef-update: lef
+	cp $(LEF) lef/
+
+# ------------------------------------------------------------------------------
+# Extracted netlists for the benches
+# ------------------------------------------------------------------------------
+
+extract: $(GDS)
+	signoff extract signoff/ibric.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,4 @@
+* Hand-written test input: TERM50 with its N leg left out.
+.subckt TERM50 P N TAILB SWREF VDD VSS
+XRP P VDD VSS rppd w=4u l=0.5u b=0 m=1
+.ends TERM50

@@ -1,0 +1,264 @@
+# ==============================================================================
+# term50_hand.test  Hand check of TERM50's leg resistance (char/term50_hand.tcl)
+# ==============================================================================
+#
+# The hand value must agree with bench/term50.sp, run by ngspice on the
+# schematic at tt and ss, within 1 %. A value just past 1 % either way, or a
+# factor of 2, must be flagged. A missing or garbled model file, CDL or bench
+# output must be an error, never a pass.
+
+package require tcltest
+namespace import ::tcltest::*
+
+namespace eval ::term50_hand_test {
+    variable root  [file dirname [file dirname [file normalize [info script]]]]
+    variable cases [file join $root tests cases term50_hand]
+    variable tmp   [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
+                        "term50_hand_test_[pid]"]
+}
+source [file join $::term50_hand_test::root char term50_hand.tcl]
+
+namespace eval ::term50_hand_test {
+    namespace import ::tcltest::*
+
+    proc case {name} {
+        variable cases
+        file join $cases $name
+    }
+
+    proc read_case {name} {
+        ::term50_hand::read_text [case $name] "test case"
+    }
+
+    # A fresh folder of this run's own, for inputs made by a test
+    proc scratch {name} {
+        variable tmp
+        set folder [file join $tmp $name]
+        file delete -force $folder
+        file mkdir $folder
+        return $folder
+    }
+
+    # Exit status and output of the check run as its own process
+    proc run_check {args} {
+        variable root
+        set script [file join $root char term50_hand.tcl]
+        set pipe [open |[list [info nameofexecutable] $script {*}$args 2>@1] r]
+        set output [read $pipe]
+        set status 0
+        if {[catch {close $pipe} message options]} {
+            set status [lindex [dict get $options -errorcode] 2]
+        }
+        list $status [string trimright $output]
+    }
+
+    # A bench output with both legs at factor times the hand value at a corner
+    proc scaled_output {corner_name factor} {
+        set hands [::term50_hand::hand [::term50_hand::corner $corner_name]]
+        format "r_p_ohm = %.9e\nr_n_ohm = %.9e\n" \
+            [expr {[dict get $hands P] * $factor}] [expr {[dict get $hands N] * $factor}]
+    }
+
+    proc flags {result} {
+        list [dict get $result P flagged] [dict get $result N flagged]
+    }
+
+# The tests below run inside ::term50_hand_test, which closes before cleanupTests.
+
+# ------------------------------------------------------------------------------
+# Hand value against the bench, run on the schematic
+# ------------------------------------------------------------------------------
+
+foreach corner_name {tt ss} {
+    test term50_hand-bench-$corner_name "hand value agrees with the bench at $corner_name" -body {
+        set result [::term50_hand::check $corner_name]
+        set diffs {}
+        foreach pin {P N} {
+            lappend diffs [expr {abs([dict get $result $pin diff_pct]) <= $::term50_hand::tol_pct}]
+        }
+        list [flags $result] $diffs
+    } -result {{0 0} {1 1}}
+}
+
+test term50_hand-tolerance "the tolerance is 1 %" -body {
+    set ::term50_hand::tol_pct
+} -result 1.0
+
+test term50_hand-values "hand values near the kit's 50.0 ohm (tt) and 52.3 ohm (ss)" -body {
+    set tt [::term50_hand::hand [::term50_hand::corner tt]]
+    set ss [::term50_hand::hand [::term50_hand::corner ss]]
+    list [format %.1f [dict get $tt P]] [format %.1f [dict get $tt N]] \
+         [format %.1f [dict get $ss P]] [format %.1f [dict get $ss N]]
+} -result {49.9 49.9 52.2 52.2}
+
+test term50_hand-cli "the command line passes both corners" -body {
+    run_check
+} -match glob -result {0 {tt  leg P: hand 49.9* ohm*ss  leg N: hand 52.2*}}
+
+# ------------------------------------------------------------------------------
+# Values just past the tolerance, each way, and a factor of 2
+# ------------------------------------------------------------------------------
+
+test term50_hand-past-high "a bench value 1.05 % above the hand value is flagged" -body {
+    flags [::term50_hand::check tt [scaled_output tt 1.0105]]
+} -result {1 1}
+
+test term50_hand-past-low "a bench value 1.05 % below the hand value is flagged" -body {
+    flags [::term50_hand::check ss [scaled_output ss 0.9895]]
+} -result {1 1}
+
+test term50_hand-inside "a bench value 0.95 % off either way passes" -body {
+    list [flags [::term50_hand::check tt [scaled_output tt 1.0095]]] \
+         [flags [::term50_hand::check ss [scaled_output ss 0.9905]]]
+} -result {{0 0} {0 0}}
+
+test term50_hand-compare-edges "compare flags only beyond the tolerance" -body {
+    list [dict get [::term50_hand::compare 50.0 50.49] flagged] \
+         [dict get [::term50_hand::compare 50.0 50.51] flagged] \
+         [dict get [::term50_hand::compare 50.0 49.51] flagged] \
+         [dict get [::term50_hand::compare 50.0 49.49] flagged]
+} -result {0 1 0 1}
+
+test term50_hand-factor-two "legs at twice the tt value are flagged" -body {
+    flags [::term50_hand::check tt [read_case log_double_tt.log]]
+} -result {1 1}
+
+test term50_hand-one-leg-off "only the leg that is off is flagged" -body {
+    set hands [::term50_hand::hand [::term50_hand::corner tt]]
+    set output [format "r_p_ohm = %.9e\nr_n_ohm = %.9e\n" \
+                    [dict get $hands P] [expr {[dict get $hands N] * 0.98}]]
+    flags [::term50_hand::check tt $output]
+} -result {0 1}
+
+test term50_hand-cli-flagged "the command line exits 1 on a flagged leg" -body {
+    lindex [run_check --corner tt --log [case log_double_tt.log]] 0
+} -result 1
+
+# ------------------------------------------------------------------------------
+# The formula, on round numbers
+# ------------------------------------------------------------------------------
+
+test term50_hand-round-tnom "body plus heads at tnom" -body {
+    set hands [::term50_hand::hand {res typ temp 27} [case models_round]]
+    list [format %.6f [dict get $hands P]] [format %.6f [dict get $hands N]]
+} -result {45.000000 45.000000}
+
+test term50_hand-round-hot "temperature coefficients of body and heads" -body {
+    set hands [::term50_hand::hand {res typ temp 127} [case models_round]]
+    format %.6f [dict get $hands P]
+} -result 45.750000
+
+test term50_hand-round-wcs "sheet resistance from the corner's section" -body {
+    set hands [::term50_hand::hand {res wcs temp 27} [case models_round]]
+    format %.6f [dict get $hands N]
+} -result 51.250000
+
+test term50_hand-legs "the CDL's legs" -body {
+    set legs [::term50_hand::cdl_legs]
+    list [dict get $legs P w] [dict get $legs P l] [dict get $legs N w] [dict get $legs N l]
+} -result {4e-6 5e-7 4e-6 5e-7}
+
+# ------------------------------------------------------------------------------
+# Missing or garbled inputs are errors
+# ------------------------------------------------------------------------------
+
+test term50_hand-models-missing "a missing model folder is an error" -body {
+    ::term50_hand::hand {res typ temp 25} [case models_not_there]
+} -returnCodes error -match glob -result {*cornerRES.lib does not exist}
+
+test term50_hand-models-no-resmod "a missing resistors_mod.lib is an error" -setup {
+    set folder [scratch partial]
+    file copy -force [case models_round/cornerRES.lib] $folder
+} -body {
+    ::term50_hand::hand {res typ temp 25} $folder
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {*resistors_mod.lib does not exist}
+
+test term50_hand-models-no-rsh "a section without rsh_rppd is an error" -body {
+    ::term50_hand::hand {res typ temp 25} [case models_no_rsh]
+} -returnCodes error -match glob -result {*has no rsh_rppd}
+
+test term50_hand-models-bad-rzspec "a garbled rzspec is an error" -body {
+    ::term50_hand::hand {res typ temp 25} [case models_bad_rzspec]
+} -returnCodes error -match glob -result {*rzspec*is not a number}
+
+test term50_hand-models-no-subckt "a model file without subckt rppd is an error" -body {
+    ::term50_hand::hand {res typ temp 25} [case models_no_subckt]
+} -returnCodes error -match glob -result {*has no subckt rppd}
+
+test term50_hand-models-no-section "a corner section that is not there is an error" -body {
+    ::term50_hand::hand {res wcs temp 125} [case models_no_section]
+} -returnCodes error -match glob -result {*has no section res_wcs}
+
+test term50_hand-models-empty "an empty model file is an error" -setup {
+    set folder [scratch empty]
+    file copy -force [case models_round/resistors_mod.lib] $folder
+    close [open [file join $folder cornerRES.lib] w]
+} -body {
+    ::term50_hand::hand {res typ temp 25} $folder
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {*cornerRES.lib is empty}
+
+test term50_hand-pdk-root "no PDK_ROOT is an error" -setup {
+    set saved $::env(PDK_ROOT)
+    unset ::env(PDK_ROOT)
+} -body {
+    ::term50_hand::model_params typ
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+} -returnCodes error -result {term50_hand: PDK_ROOT is not set}
+
+test term50_hand-cdl-one-leg "a CDL with one leg is an error" -body {
+    ::term50_hand::cdl_legs [case term50_one_leg.cdl]
+} -returnCodes error -match glob -result {*no rppd from N to VDD}
+
+test term50_hand-cdl-bad-width "a width that is not a number is an error" -body {
+    ::term50_hand::cdl_legs [case term50_bad_width.cdl]
+} -returnCodes error -match glob -result {*'4x' is not a number}
+
+test term50_hand-cdl-two-legs "two devices on one leg are an error" -body {
+    ::term50_hand::cdl_legs [case term50_two_p_legs.cdl]
+} -returnCodes error -match glob -result {*more than one rppd from P to VDD}
+
+test term50_hand-log-missing "a missing bench log is an error" -body {
+    ::term50_hand::read_text [case log_not_there.log] "bench log"
+} -returnCodes error -match glob -result {*does not exist}
+
+test term50_hand-log-empty "an empty bench log is an error" -body {
+    read_case log_empty.log
+} -returnCodes error -match glob -result {*is empty}
+
+test term50_hand-log-no-rn "a bench log without r_n_ohm is an error" -body {
+    ::term50_hand::check tt [read_case log_no_rn.log]
+} -returnCodes error -match glob -result {*no line 'r_n_ohm = number'}
+
+test term50_hand-log-garbled "a garbled number is an error" -body {
+    ::term50_hand::check tt [read_case log_garbled.log]
+} -returnCodes error -match glob -result {*r_p_ohm = '4.99261e+0l', not a number}
+
+test term50_hand-log-nan "nan is an error" -body {
+    ::term50_hand::check tt [read_case log_nan.log]
+} -returnCodes error -match glob -result {*r_p_ohm = 'nan', not a number}
+
+test term50_hand-log-error "an ngspice error in the log is an error" -body {
+    ::term50_hand::check tt [read_case log_error.log]
+} -returnCodes error -match glob -result {*has an error: Error: measure*}
+
+test term50_hand-log-twice "two different values of one figure are an error" -body {
+    ::term50_hand::check tt [read_case log_twice.log]
+} -returnCodes error -match glob -result {*r_p_ohm with different values*}
+
+test term50_hand-cli-garbled "the command line exits 2 on a garbled log" -body {
+    run_check --corner tt --log [case log_garbled.log]
+} -match glob -result {2 {*not a number}}
+
+test term50_hand-cli-missing "the command line exits 2 on a missing log" -body {
+    lindex [run_check --corner ss --log [case log_not_there.log]] 0
+} -result 2
+
+    file delete -force $tmp
+}
+
+cleanupTests
