@@ -25,11 +25,16 @@ export PDK_ROOT
 all: views
 	$(SIGNOFF)
 
-# own tests first; the sign-off runs even when they fail, and both must pass
-test: views
-	status=0; \
-	tclsh tests/all.tcl || status=1; \
-	$(SIGNOFF) || status=1; \
+# views, then own tests, then the sign-off, which runs even when a test
+# fails; each step's wall time is printed for the README's CI table
+test:
+	@status=0; \
+	t=$$(date +%s); $(MAKE) --no-print-directory views || exit 1; \
+	echo "time views $$(( $$(date +%s) - t )) s"; \
+	t=$$(date +%s); tclsh tests/all.tcl || status=1; \
+	echo "time own-tests $$(( $$(date +%s) - t )) s"; \
+	t=$$(date +%s); $(SIGNOFF) || status=1; \
+	echo "time signoff $$(( $$(date +%s) - t )) s"; \
 	exit $$status
 
 own-tests: views

@@ -15,9 +15,9 @@ XMINVP EN_N EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMINVN EN_N EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 * reference branch
 XMSW RT EN_N VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=2
-XRREF1 RT RA VDD rppd w=0.5u l=8.8u b=0 m=1
-XRREF2 RA RB VDD rppd w=0.5u l=8.8u b=0 m=1
-XRREF3 RB NB VSS rppd w=0.5u l=8.8u b=0 m=1
+XRREF1 RT RA VDD rppd w=0.5u l=8.3u b=0 m=1
+XRREF2 RA RB VDD rppd w=0.5u l=8.3u b=0 m=1
+XRREF3 RB NB VSS rppd w=0.5u l=8.3u b=0 m=1
 XMDIO NB NB VSS VSS sg13_lv_nmos w=0.8u l=0.5u ng=1 m=5
 * power-down pull-down on NB
 XMPD NB EN_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1

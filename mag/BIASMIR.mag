@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797784279
+timestamp 1797784322
 << nwell >>
 rect -48 350 5232 1162
 << nmos >>
@@ -501,18 +501,18 @@ rect 1134 556 1220 570
 rect 1134 484 1148 556
 rect 1180 484 1220 556
 rect 1134 470 1220 484
-rect 2980 556 3066 570
-rect 2980 484 3020 556
-rect 3052 484 3066 556
-rect 2980 470 3066 484
-rect 3104 556 3190 570
-rect 3104 484 3118 556
-rect 3150 484 3190 556
-rect 3104 470 3190 484
-rect 4950 556 5036 570
-rect 4950 484 4990 556
-rect 5022 484 5036 556
-rect 4950 470 5036 484
+rect 2880 556 2966 570
+rect 2880 484 2920 556
+rect 2952 484 2966 556
+rect 2880 470 2966 484
+rect 3004 556 3090 570
+rect 3004 484 3018 556
+rect 3050 484 3090 556
+rect 3004 470 3090 484
+rect 4750 556 4836 570
+rect 4750 484 4790 556
+rect 4822 484 4836 556
+rect 4750 470 4836 484
 rect 700 396 726 420
 rect 910 396 936 420
 rect 1012 396 1038 420
@@ -555,10 +555,10 @@ rect 2094 226 2180 240
 rect 2094 154 2108 226
 rect 2140 154 2180 226
 rect 2094 140 2180 154
-rect 3940 226 4026 240
-rect 3940 154 3980 226
-rect 4012 154 4026 226
-rect 3940 140 4026 154
+rect 3840 226 3926 240
+rect 3840 154 3880 226
+rect 3912 154 3926 226
+rect 3840 140 3926 154
 rect 180 60 206 96
 rect 282 60 308 96
 rect 384 60 410 96
@@ -580,9 +580,9 @@ rect 2360 956 2392 1028
 rect 2458 956 2490 1028
 rect 4570 956 4602 1028
 rect 1148 484 1180 556
-rect 3020 484 3052 556
-rect 3118 484 3150 556
-rect 4990 484 5022 556
+rect 2920 484 2952 556
+rect 3018 484 3050 556
+rect 4790 484 4822 556
 rect 697 350 729 382
 rect 958 350 990 382
 rect 1526 294 1558 326
@@ -590,15 +590,15 @@ rect 330 234 362 266
 rect 697 234 729 266
 rect 907 234 939 266
 rect 2108 154 2140 226
-rect 3980 154 4012 226
+rect 3880 154 3912 226
 << ppolyres >>
 rect 200 1272 2200 1372
 rect 2410 1272 4410 1372
 rect 320 942 2320 1042
 rect 2530 942 4530 1042
-rect 1220 470 2980 570
-rect 3190 470 4950 570
-rect 2180 140 3940 240
+rect 1220 470 2880 570
+rect 3090 470 4750 570
+rect 2180 140 3840 240
 << metal1 >>
 rect 0 1528 5184 1556
 rect 0 1496 32 1528
@@ -769,15 +769,15 @@ rect 1138 500 1144 540
 rect 1184 500 1190 540
 rect 1138 484 1148 500
 rect 1180 484 1190 500
-rect 3010 484 3020 556
-rect 3052 484 3118 556
-rect 3150 484 3160 556
-rect 4980 540 4990 556
-rect 5022 540 5032 556
-rect 4980 500 4986 540
-rect 5026 500 5032 540
-rect 4980 484 4990 500
-rect 5022 484 5032 500
+rect 2910 484 2920 556
+rect 2952 484 3018 556
+rect 3050 484 3060 556
+rect 4780 540 4790 556
+rect 4822 540 4832 556
+rect 4780 500 4786 540
+rect 4826 500 4832 540
+rect 4780 484 4790 500
+rect 4822 484 4832 500
 rect 653 382 773 392
 rect 653 350 697 382
 rect 729 350 773 382
@@ -864,12 +864,12 @@ rect 1998 110 2008 242
 rect 2098 226 2150 284
 rect 2098 154 2108 226
 rect 2140 154 2150 226
-rect 3970 210 3980 226
-rect 4012 210 4022 226
-rect 3970 170 3976 210
-rect 4016 170 4022 210
-rect 3970 154 3980 170
-rect 4012 154 4022 170
+rect 3870 210 3880 226
+rect 3912 210 3922 226
+rect 3870 170 3876 210
+rect 3916 170 3922 210
+rect 3870 154 3880 170
+rect 3912 154 3922 170
 rect 636 44 688 110
 rect 846 44 898 110
 rect 1076 44 1128 110
@@ -953,9 +953,9 @@ rect 990 500 994 540
 rect 1144 500 1148 540
 rect 1148 500 1180 540
 rect 1180 500 1184 540
-rect 4986 500 4990 540
-rect 4990 500 5022 540
-rect 5022 500 5026 540
+rect 4786 500 4790 540
+rect 4790 500 4822 540
+rect 4822 500 4826 540
 rect 954 382 994 386
 rect 954 350 958 382
 rect 958 350 990 382
@@ -982,9 +982,9 @@ rect 990 126 994 166
 rect 1258 126 1262 166
 rect 1262 126 1294 166
 rect 1294 126 1298 166
-rect 3976 170 3980 210
-rect 3980 170 4012 210
-rect 4012 170 4016 210
+rect 3876 170 3880 210
+rect 3880 170 3912 210
+rect 3912 170 3916 210
 << metal2 >>
 rect 124 1342 164 1352
 rect 124 776 164 1302
@@ -1005,21 +1005,21 @@ rect 994 346 1004 386
 rect 749 270 789 346
 rect 1780 330 1820 670
 rect 1780 280 1820 290
-rect 4986 540 5026 550
+rect 4786 540 4826 550
 rect 739 230 903 270
 rect 943 230 953 270
 rect 500 220 540 230
 rect 749 166 789 230
-rect 4986 210 5026 500
-rect 3966 170 3976 210
-rect 4016 170 5036 210
+rect 4786 210 4826 500
+rect 3866 170 3876 210
+rect 3916 170 4836 210
 rect 214 126 224 166
 rect 264 126 428 166
 rect 468 126 478 166
 rect 944 126 954 166
 rect 994 126 1258 166
 rect 1298 126 1308 166
-rect 4986 160 5026 170
+rect 4786 160 4826 170
 rect 244 116 284 126
 rect 749 116 789 126
 << via2 >>

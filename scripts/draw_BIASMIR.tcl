@@ -20,7 +20,7 @@ set mdsw  [::draw::fingers nmos 0.90 0.48 0.5 0.13 4 top]
 set minvn [::draw::fingers nmos 3.50 0.48 0.5 0.13 1 top]
 set mpd   [::draw::fingers nmos 4.55 0.48 0.5 0.13 1 top]
 set mdio  [::draw::fingers nmos 5.70 0.48 0.8 0.50 5 top]
-lassign [::draw::rppd_h 10.90 0.70 8.8] rref3_nb rref3_rb
+lassign [::draw::rppd_h 10.90 0.70 8.3] rref3_nb rref3_rb
 
 # ------------------------------------------------------------------------------
 # Row B, lower NWell half: inverter p, enable switch, RREF1 and RREF2
@@ -28,8 +28,8 @@ lassign [::draw::rppd_h 10.90 0.70 8.8] rref3_nb rref3_rb
 
 set minvp [::draw::fingers pmos 3.50 2.10 1.0 0.13 1 bottom]
 set msw   [::draw::fingers pmos 4.55 2.10 1.0 0.13 2 bottom]
-lassign [::draw::rppd_h 6.10  2.35 8.8] rref1_rt rref1_ra
-lassign [::draw::rppd_h 15.95 2.35 8.8] rref2_ra rref2_rb
+lassign [::draw::rppd_h 6.10  2.35 8.3] rref1_rt rref1_ra
+lassign [::draw::rppd_h 15.45 2.35 8.3] rref2_ra rref2_rb
 
 # ------------------------------------------------------------------------------
 # Row C, upper NWell half: DIV4 and DIV3
