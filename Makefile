@@ -16,18 +16,18 @@ LEF := $(CELLS:%=build/lef/%.lef)
 
 export PDK_ROOT
 
-.PHONY: all views gds lef extract signoff test own-tests mag lef-update clean
+.PHONY: all setup views gds lef extract signoff test own-tests mag lef-update clean
 
 # ------------------------------------------------------------------------------
 # Top targets
 # ------------------------------------------------------------------------------
 
-all: views
+all: setup views
 	$(SIGNOFF)
 
 # views, then own tests, then the sign-off, which runs even when a test
 # fails; each step's wall time is printed for the README's CI table
-test:
+test: setup
 	@status=0; \
 	t=$$(date +%s); $(MAKE) --no-print-directory views || exit 1; \
 	echo "time views $$(( $$(date +%s) - t )) s"; \
@@ -36,6 +36,9 @@ test:
 	t=$$(date +%s); $(SIGNOFF) || status=1; \
 	echo "time signoff $$(( $$(date +%s) - t )) s"; \
 	exit $$status
+
+setup:
+	bash scripts/setup.sh
 
 own-tests: views
 	tclsh tests/all.tcl

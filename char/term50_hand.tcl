@@ -1,42 +1,15 @@
 # ==============================================================================
 # term50_hand.tcl  Hand check of TERM50's leg resistance against its bench
 # ==============================================================================
-#
-# The leg resistance of each rppd leg in cdl/TERM50.cdl is computed from its w
-# and l and the kit's model parameters, read from the kit's ngspice model files:
-#
-#   rsh_rppd            cornerRES.lib, section res_<res> of the corner
-#   weff offset         resistors_mod.lib, subckt rppd: weff = w + dw
-#   xw                  resistors_mod.lib, model res_rppd (um; r3_cmc adds it
-#                       to the width it is given, so the body sees w + dw + xw)
-#   rzspec, tc1, tc2, tc1rc, tc2rc (0 if absent), tnom (27 C if absent)
-#
-#   dT    = T - tnom
-#   body  = rsh_rppd * l / (w + dw + xw) * (1 + tc1 dT + tc2 dT^2)
-#   heads = 2 * rzspec / w * (1 + tc1rc dT + tc2rc dT^2)
-#   R     = (body + heads) / m
-#
-# and compared with r_p_ohm and r_n_ohm that bench/term50.sp prints. A leg
-# whose bench value differs from the hand value by more than tol_pct percent is
-# flagged. Anything missing or unreadable (model file, parameter, CDL leg, bench
-# output) is an error, never a pass.
-#
-# Corners are read from signoff/ibric.limits.toml ([[corner]] name, process,
-# vdd, temp, res).
-#
-# Usage (from anywhere):
-#   tclsh char/term50_hand.tcl ?--corner tt|ss|all? ?--log RUN.LOG?
-# Without --log the bench is run by ngspice on a copy of bench/term50.sp, set to
-# the corner, in a temporary folder. With --log the values are read from a log
-# of that bench (for example signoff's build/signoff/.../spec/tt/run.log).
-# Exit status: 0 when every leg agrees, 1 when one is flagged, 2 on an error.
+
+# usage: tclsh char/term50_hand.tcl ?--corner tt|ss|all? ?--log RUN.LOG?
 
 namespace eval ::term50_hand {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable tol_pct 1.0
-    variable cdl     [file join $root cdl TERM50.cdl]
-    variable deck    [file join $root bench term50.sp]
-    variable limits  [file join $root signoff ibric.limits.toml]
+    variable root      [file dirname [file dirname [file normalize [info script]]]]
+    variable tol_pct   1.0
+    variable cdl       [file join $root cdl TERM50.cdl]
+    variable deck      [file join $root bench term50.sp]
+    variable limits    [file join $root signoff ibric.limits.toml]
     variable number_re {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 }
 
@@ -44,7 +17,7 @@ namespace eval ::term50_hand {
 # Small helpers
 # ------------------------------------------------------------------------------
 
-# A SPICE number with an optional scale suffix (4u, 0.5e-6, 1.2meg), as a double
+# SPICE number with scale suffix
 proc ::term50_hand::parse_number {text {what "value"}} {
     variable number_re
     set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
@@ -71,7 +44,7 @@ proc ::term50_hand::read_text {path what} {
     return $text
 }
 
-# SPICE text with + continuations joined and comment lines dropped
+# SPICE lines, continuations joined
 proc ::term50_hand::spice_lines {text} {
     set lines {}
     foreach line [split [string map {\r ""} $text] \n] {
@@ -88,8 +61,7 @@ proc ::term50_hand::spice_lines {text} {
     return $lines
 }
 
-# The lines between the first line matching first and the next matching last
-# (whole lines, case ignored), or "" when either is missing
+# lines between two patterns
 proc ::term50_hand::block {text first last} {
     set lines [split [string map {\r ""} $text] \n]
     set start -1
@@ -106,10 +78,10 @@ proc ::term50_hand::block {text first last} {
 }
 
 # ------------------------------------------------------------------------------
-# Inputs: corners, model parameters, CDL legs, bench output
+# Inputs
 # ------------------------------------------------------------------------------
 
-# dict corner name -> dict process vdd temp res
+# corners of the limits file
 proc ::term50_hand::read_corners {{path ""}} {
     variable limits
     if {$path eq ""} {
@@ -148,8 +120,8 @@ proc ::term50_hand::models_dir {} {
     return [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
 }
 
-# The last "+name=value" or ".param name = value" of name in a list of lines;
-# default, if given, stands for a name that is absent (never for a bad value)
+# last value of a parameter
+# A default stands only for an absent name, never for a value that does not parse.
 proc ::term50_hand::param_in {lines name where args} {
     set found {}
     foreach line $lines {
@@ -166,7 +138,7 @@ proc ::term50_hand::param_in {lines name where args} {
     return [parse_number [lindex $found end] "$name in $where"]
 }
 
-# dict rsh dw xw rzspec tc1 tc2 tc1rc tc2rc tnom, for one rppd corner section
+# rppd model parameters at a corner
 proc ::term50_hand::model_params {res {dir ""}} {
     variable number_re
     if {$dir eq ""} {
@@ -203,7 +175,7 @@ proc ::term50_hand::model_params {res {dir ""}} {
     foreach name {xw rzspec tc1 tc2 tc1rc} {
         dict set params $name [param_in $lines $name $where]
     }
-    # r3_cmc's defaults, where the model card leaves them out
+    # r3_cmc defaults when absent
     foreach {name default} {tc2rc 0.0 tnom 27.0} {
         dict set params $name [param_in $lines $name $where $default]
     }
@@ -213,7 +185,7 @@ proc ::term50_hand::model_params {res {dir ""}} {
     return $params
 }
 
-# dict P {w l m} N {w l m}: the one rppd from each line pin to VDD in TERM50
+# rppd legs of TERM50
 proc ::term50_hand::cdl_legs {{path ""}} {
     variable cdl
     if {$path eq ""} {
@@ -286,8 +258,7 @@ proc ::term50_hand::cdl_legs {{path ""}} {
     return $legs
 }
 
-# dict name -> value of the lines "name = number" of a bench's output; a line
-# whose value is not a finite number is an error, as is an ngspice error line.
+# figures printed by the bench
 proc ::term50_hand::bench_values {text {names {r_p_ohm r_n_ohm}}} {
     variable number_re
     foreach line [split $text \n] {
@@ -321,13 +292,15 @@ proc ::term50_hand::bench_values {text {names {r_p_ohm r_n_ohm}}} {
 
 proc ::term50_hand::leg_ohm {leg params temp} {
     dict with params {}
-    set w [dict get $leg w]
-    set l [dict get $leg l]
-    set m [dict get $leg m]
+    set w  [dict get $leg w]
+    set l  [dict get $leg l]
+    set m  [dict get $leg m]
     set dT [expr {$temp - $tnom}]
+
+    # r3_cmc adds xw to the width it is given, so the body sees w + dw + xw.
     set width_um [expr {($w + $dw) * 1e6 + $xw}]
-    set body  [expr {$rsh * $l * 1e6 / $width_um * (1.0 + $tc1 * $dT + $tc2 * $dT * $dT)}]
-    set heads [expr {2.0 * $rzspec / $w * (1.0 + $tc1rc * $dT + $tc2rc * $dT * $dT)}]
+    set body     [expr {$rsh * $l * 1e6 / $width_um * (1.0 + $tc1 * $dT + $tc2 * $dT * $dT)}]
+    set heads    [expr {2.0 * $rzspec / $w * (1.0 + $tc1rc * $dT + $tc2rc * $dT * $dT)}]
     return [expr {($body + $heads) / $m}]
 }
 
@@ -339,7 +312,7 @@ proc ::term50_hand::corner {name} {
     return [dict get $corners $name]
 }
 
-# dict P ohm N ohm at a corner (a dict with res and temp)
+# hand values of both legs
 proc ::term50_hand::hand {corner {models ""} {cdlfile ""}} {
     set params [model_params [dict get $corner res] $models]
     set legs [cdl_legs $cdlfile]
@@ -350,10 +323,9 @@ proc ::term50_hand::hand {corner {models ""} {cdlfile ""}} {
     return $result
 }
 
-# The output of bench/term50.sp, run by ngspice at a corner in a folder of its
-# own: the deck's .lib sections, vdd and temperature are set to the corner's.
-# A folder made here is deleted afterwards; a folder given keeps the copy of
-# the deck and its run.log.
+# bench output at a corner
+# A folder made here is deleted afterwards. A folder that is given keeps the
+# copy of the deck and its run.log.
 proc ::term50_hand::run_bench {corner {folder ""}} {
     variable deck
     variable cdl
@@ -383,7 +355,7 @@ proc ::term50_hand::run_bench {corner {folder ""}} {
     puts $channel $text
     close $channel
 
-    # the kit's .spiceinit, found through SPICE_USERINIT_DIR
+    # kit .spiceinit and one thread
     set given [dict create PDK ihp-sg13g2 SPICE_USERINIT_DIR [file dirname [models_dir]] OMP_NUM_THREADS 1]
     set saved {}
     dict for {key value} $given {
@@ -421,7 +393,7 @@ proc ::term50_hand::run_bench {corner {folder ""}} {
     return $output
 }
 
-# dict diff_pct flagged: the bench value against the hand value
+# bench value against hand value
 proc ::term50_hand::compare {hand bench {tol ""}} {
     variable tol_pct
     if {$tol eq ""} {
@@ -434,8 +406,7 @@ proc ::term50_hand::compare {hand bench {tol ""}} {
     return [dict create diff_pct $diff flagged [expr {abs($diff) > $tol}]]
 }
 
-# dict P {hand bench diff_pct flagged} N {...} at the corner named; the bench
-# output is run here unless given
+# both legs at a corner
 proc ::term50_hand::check {name {output ""}} {
     set corner [corner $name]
     set hands [hand $corner]
@@ -452,6 +423,10 @@ proc ::term50_hand::check {name {output ""}} {
     }
     return $result
 }
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
 
 proc ::term50_hand::main {argv} {
     variable tol_pct
@@ -484,6 +459,7 @@ proc ::term50_hand::main {argv} {
     return $flagged
 }
 
+# exit 1 on a flagged leg, 2 on an error
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[catch {::term50_hand::main $::argv} flagged]} {
         puts stderr $flagged

@@ -1,19 +1,20 @@
 # ==============================================================================
-# add_extblock.py  Add EXTBlock over every rppd in a GDS file
+# add_extblock.py  EXTBlock over every rppd of a GDS file
 # ==============================================================================
-#
-# Magic 8.3.629 writes rppd without EXTBlock (111/0). The shape added here
-# follows the kit's own rppd cell: the resistor's GatPoly (body and heads)
-# grown by 0.18 um, joined with its SalBlock.
 
 import sys
 import klayout.db as db
 
+# GDS layers
 GATPOLY  = (5, 0)
 SALBLOCK = (28, 0)
 EXTBLOCK = (111, 0)
 POLYRES  = (128, 0)
-GROW_UM  = 0.18
+
+# Magic writes rppd without EXTBlock. The shape added is the one drawn in the
+# kit's rppd cell, the resistor's GatPoly (body and heads) grown by 0.18 um and
+# joined with its SalBlock.
+GROW_UM = 0.18
 
 
 def main(path):
@@ -30,6 +31,7 @@ def main(path):
         print(f"add_extblock: {path}: no rppd, nothing added")
         return 0
 
+    # resistor poly grown, plus SalBlock
     grow = int(round(GROW_UM / layout.dbu))
     poly = region(GATPOLY)
     resistor_poly = (poly.interacting(bodies) + bodies).merged()

@@ -27,7 +27,7 @@ namespace eval ::tracks {
 
     variable lefLayer Metal3
 
-    # Magic types on the metal3 plane, and the subset that conducts
+    # Magic types of the metal3 plane
     variable magConducting {metal3 rmetal3 via2 via3}
     variable magPlane      {metal3 rmetal3 via2 via3 obsm3 m3fill sealvia3}
 }
@@ -56,7 +56,7 @@ proc ::tracks::normalise {x1 y1 x2 y2} {
          [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
 }
 
-# Bands as {pin x1 y1 x2 y2}, for a cell whose lower-left corner is at x0 y0
+# track bands of a cell
 proc ::tracks::bands {x0 y0 width} {
     variable trackCentres
     variable trackWidth
@@ -82,7 +82,7 @@ proc ::tracks::inside {inner outer} {
     expr {$ix1 >= $ox1 && $iy1 >= $oy1 && $ix2 <= $ox2 && $iy2 <= $oy2}
 }
 
-# First part of box that no rect covers, as {x1 y1 x2 y2}, or empty
+# first uncovered part of a box
 proc ::tracks::first_gap {rects box} {
     lassign $box bx1 by1 bx2 by2
 
@@ -197,7 +197,7 @@ proc ::tracks::steps {token where} {
 # LEF
 # ==============================================================================
 
-# Tokens as {text line}, with comments removed and ; standing alone
+# LEF tokens with line numbers
 proc ::tracks::lef_tokens {text} {
     set tokens {}
     set lineNumber 0
@@ -225,8 +225,9 @@ proc ::tracks::lef_next {} {
     return $token
 }
 
-# Tokens up to the closing ;, which must share the keyword's line unless the
-# statement is a list of points, so a truncated line cannot swallow the next.
+# statement up to its closing ;
+# The ; must share the keyword's line unless the statement is a list of points,
+# because a truncated line would otherwise swallow the next.
 proc ::tracks::lef_statement {keyword {points 0}} {
     variable lefLine
     set start $lefLine
@@ -251,7 +252,7 @@ proc ::tracks::lef_skip_block {closing} {
     }
 }
 
-# Shapes of one PORT or OBS, appended to the list named by shapesName
+# shapes of one PORT or OBS
 proc ::tracks::lef_geometry {owner shapesName} {
     variable lefLine
     variable lefLayer
@@ -333,7 +334,7 @@ proc ::tracks::lef_pin {name shapesName} {
     }
 }
 
-# Macro as a dict: name size origin pins shapes
+# one MACRO as a dict
 proc ::tracks::lef_macro {name} {
     variable lefLine
     set macro [dict create name $name origin {0 0} pins {} shapes {}]
@@ -512,7 +513,7 @@ proc ::tracks::check_lef {path} {
 # Magic layout
 # ==============================================================================
 
-# Layout as a dict: scale (grid steps per file unit), paint, labels, properties
+# Magic layout as a dict
 proc ::tracks::mag_parse {text} {
     set lines [split [string trimright $text \n] \n]
     if {[string trim [lindex $lines 0]] ne "magic"} {
@@ -643,7 +644,7 @@ proc ::tracks::check_mag {path} {
         lappend problems {*}[check_cover $pin $conducting $bands]
     }
 
-    # labels on their own tracks
+    # labels on their tracks
     foreach pin {TAILB SWREF} {
         set found 0
         foreach entry [dict get $layout labels] {

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ==============================================================================
-# all.tcl  Runs every tcltest file against the listed misses
+# all.tcl  Runner of every tcltest file and the listed misses
 # ==============================================================================
 
 namespace eval ::runner {
@@ -8,21 +8,23 @@ namespace eval ::runner {
 }
 
 # ==============================================================================
-# Child: one test file, results written line by line
+# Child
 # ==============================================================================
 
 proc ::runner::child {testFile resultFile temporary} {
     variable results [open $resultFile w]
     fconfigure $results -buffering line
 
-    # Keep tcltest away from the runner's own arguments and the work tree.
+    # tcltest reads ::argv and writes into the current folder, so the runner's
+    # arguments are hidden from it and its temporary folder is set.
     set ::argv  {}
     set ::argc  0
     set ::argv0 $testFile
     package require tcltest
     ::tcltest::configure -tmpdir $temporary
 
-    # Judge each case by the counter that tcltest itself bumps for it.
+    # Each case is judged by the tcltest counter that it bumps, because
+    # tcltest::test returns no outcome.
     rename ::tcltest::test ::tcltest::RunnerOriginalTest
     proc ::tcltest::test {name args} {
         set before [array get ::tcltest::numTests]
@@ -49,7 +51,7 @@ proc ::runner::child {testFile resultFile temporary} {
 # Parent
 # ==============================================================================
 
-# Listed misses as a dict of name to reason
+# listed misses by name
 proc ::runner::read_misses {path} {
     set channel [open $path r]
     set lines [split [read $channel] \n]
@@ -73,7 +75,7 @@ proc ::runner::read_misses {path} {
     return $misses
 }
 
-# Results of one file as a list of {outcome name}, plus its output
+# one test file in a child
 proc ::runner::run_file {testFile temporary} {
     variable self
     set resultFile [file join $temporary results]

@@ -18,7 +18,7 @@ proc problems {name} {
     join [::tracks::check_file [file join $::cases $name]] "; "
 }
 
-# Exit status and output of the checker run as its own process
+# checker run as a process
 proc run_checker {args} {
     set pipe [open |[list [info nameofexecutable] $::checker {*}$args 2>@1] r]
     set output [read $pipe]
@@ -29,8 +29,8 @@ proc run_checker {args} {
     list $status [string trimright $output]
 }
 
-# Kit device cells written beside a layout by the generator are not template
-# cells, so they are left out of the project-wide case.
+# Kit device cells that the generator writes beside a layout are left out,
+# because they are not built on the cell template.
 proc project_files {} {
     set files [glob -nocomplain -types f -directory [file join $::root lef] *.lef]
     foreach path [glob -nocomplain -types f -directory [file join $::root mag] *.mag] {

@@ -13,7 +13,7 @@ set fixtures [file join $root tests cases runner]
 # Helpers
 # ------------------------------------------------------------------------------
 
-# Exit status and output of the runner on one fixture set
+# runner on one fixture set
 proc run_runner {fixture {misses misses}} {
     set directory [file join $::fixtures $fixture]
     set command [list [info nameofexecutable] $::runner -dir $directory \

@@ -1,11 +1,6 @@
 # ==============================================================================
-# term50_hand.test  Hand check of TERM50's leg resistance (char/term50_hand.tcl)
+# term50_hand.test  Cases of the TERM50 leg resistance hand check
 # ==============================================================================
-#
-# The hand value must agree with bench/term50.sp, run by ngspice on the
-# schematic at tt and ss, within 1 %. A value just past 1 % either way, or a
-# factor of 2, must be flagged. A missing or garbled model file, CDL or bench
-# output must be an error, never a pass.
 
 package require tcltest
 namespace import ::tcltest::*
@@ -21,6 +16,10 @@ source [file join $::term50_hand_test::root char term50_hand.tcl]
 namespace eval ::term50_hand_test {
     namespace import ::tcltest::*
 
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
     proc case {name} {
         variable cases
         file join $cases $name
@@ -30,7 +29,7 @@ namespace eval ::term50_hand_test {
         ::term50_hand::read_text [case $name] "test case"
     }
 
-    # A fresh folder of this run's own, for inputs made by a test
+    # fresh scratch folder
     proc scratch {name} {
         variable tmp
         set folder [file join $tmp $name]
@@ -39,7 +38,7 @@ namespace eval ::term50_hand_test {
         return $folder
     }
 
-    # Exit status and output of the check run as its own process
+    # check run as a process
     proc run_check {args} {
         variable root
         set script [file join $root char term50_hand.tcl]
@@ -52,7 +51,7 @@ namespace eval ::term50_hand_test {
         list $status [string trimright $output]
     }
 
-    # A bench output with both legs at factor times the hand value at a corner
+    # bench output scaled from the hand values
     proc scaled_output {corner_name factor} {
         set hands [::term50_hand::hand [::term50_hand::corner $corner_name]]
         format "r_p_ohm = %.9e\nr_n_ohm = %.9e\n" \
@@ -63,10 +62,11 @@ namespace eval ::term50_hand_test {
         list [dict get $result P flagged] [dict get $result N flagged]
     }
 
-# The tests below run inside ::term50_hand_test, which closes before cleanupTests.
+# The cases below run inside ::term50_hand_test, whose block closes just before
+# cleanupTests.
 
 # ------------------------------------------------------------------------------
-# Hand value against the bench, run on the schematic
+# Hand value against the bench
 # ------------------------------------------------------------------------------
 
 foreach corner_name {tt ss} {
@@ -96,7 +96,7 @@ test term50_hand-cli "the command line passes both corners" -body {
 } -match glob -result {0 {tt  leg P: hand 49.9* ohm*ss  leg N: hand 52.2*}}
 
 # ------------------------------------------------------------------------------
-# Values just past the tolerance, each way, and a factor of 2
+# Values past the tolerance
 # ------------------------------------------------------------------------------
 
 test term50_hand-past-high "a bench value 1.05 % above the hand value is flagged" -body {
@@ -135,7 +135,7 @@ test term50_hand-cli-flagged "the command line exits 1 on a flagged leg" -body {
 } -result 1
 
 # ------------------------------------------------------------------------------
-# The formula, on round numbers
+# Formula on round numbers
 # ------------------------------------------------------------------------------
 
 test term50_hand-round-tnom "body plus heads at tnom" -body {
@@ -159,7 +159,7 @@ test term50_hand-legs "the CDL's legs" -body {
 } -result {4e-6 5e-7 4e-6 5e-7}
 
 # ------------------------------------------------------------------------------
-# Missing or garbled inputs are errors
+# Missing or garbled inputs
 # ------------------------------------------------------------------------------
 
 test term50_hand-models-missing "a missing model folder is an error" -body {

@@ -1,0 +1,172 @@
+..
+   ==============================================================================
+   design_review.rst  Findings of the plan reviews and their coverage
+   ==============================================================================
+
+==========================
+IBRIC design review record
+==========================
+
+1 Findings of the first review
+==============================
+
+The plan was reviewed before any design work, and each finding changed the
+plan. The following table gives, for every finding, the failing case, its
+severity, the fix, and the row, test or run that covers it. A row of
+``signoff/pending`` stands where the covering part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - One NMOS pair at 300 uA into 1 kohm makes at most about 154 mV from a
+       70 mV line input at ss, never a CML level.
+     - high
+     - RXAMP has two stages and must give 120 mV. RXMSFF regenerates the rest
+       and states its smallest resolved input.
+     - Spec rows ``rxamp_swing`` at ss and ``rxmsff_sens``, pending as
+       ``ibric:spec:rxamp_swing`` and ``ibric:spec:rxmsff_sens``.
+   * - DR-2
+     - A 40-unit TXDRV_X1 tail with a 300 uA pre-driver misses swing, delay
+       and rate at ss.
+     - high
+     - A 48-unit tail and a tapered pre-driver. Swing is taken at the bit
+       centre over a PRBS7.
+     - Spec rows ``txdrv_x1_swing``, ``txdrv_x1_delay`` and
+       ``txdrv_x1_rate`` at ss, pending until TXDRV_X1 is drawn.
+   * - DR-3
+     - The TXDRV_X1 energy budget left out the pre-driver, and some supply
+       current rows allowed more energy than the energy rows.
+     - medium
+     - ``idd_ua`` is the static current and every energy target is
+       recomputed with the pre-driver.
+     - The ``energy_fj`` and ``energy_agree_pct`` rows of every CML cell,
+       pending until those cells are drawn.
+   * - DR-4
+     - A replica bias that copies BIASMIR's law gives 244 mV at ss, below the
+       250 mV row.
+     - high
+     - SWREF is 0.75 VDD from an rppd divider. BIASMIR draws the divider
+       (four equal segments, switched at the bottom by EN), and its bench
+       prints ``swref_pct``: 75.4% and 75.6% on the extracted netlist in the
+       CI run of commit 1b1b01f.
+     - Spec row ``repbias_swing``, pending as ``ibric:spec:repbias_swing``.
+   * - DR-5
+     - BIASMIR's diode on TAILB and the REPBIAS OTA both drove the line.
+     - high
+     - BIASMIR's diode is the pin NB and its TAILB tracks pass through
+       unconnected. The schematic gives TAILB no device, and LVS matches
+       BIASMIR with 13 devices and 6 ports.
+     - signoff ``lvs`` of BIASMIR (passing). The REPBIAS rows
+       ``repbias_pm`` and ``repbias_startup`` and the routed block's LVS
+       are pending (``ibric:spec:repbias_pm``, ``ibric:routed``).
+   * - DR-6
+     - ``lef write -hide`` buries the Metal2 pins under one Metal3
+       obstruction.
+     - medium
+     - LEF is written without ``-hide``. No Metal3 is drawn but the bias
+       tracks and the line pins.
+     - signoff ``lef`` (every piece of metal under a PIN or OBS, passing for
+       TERM50 and BIASMIR) and ``rebuilt`` on ``lef/*.lef``. The routed
+       block is pending (``ibric:routed``).
+   * - DR-7
+     - A source-side tail switch starves the RXLATCH tail.
+     - medium
+     - The switch sits between the tail's drain and the pair.
+     - Spec rows ``rxlatch_swing`` and ``rxmsff_swing`` at ss, pending
+       until RXLATCH is drawn.
+   * - DR-8
+     - A 10 mV VSS rise at a tail cuts it by about 7%, and the platform's
+       rails give about 6 mV under TXDRV_X1.
+     - medium
+     - At most 2 mV between a tail's VSS and its reference's VSS, TopMetal1
+       straps over the high-current cells, and an own IR check on the block.
+     - Pending as ``check:block_ir_drop``.
+   * - DR-9
+     - A TXDRV_X1 line leg carries up to 2.4 mA, six times a minimum Metal2
+       route, and TERM50 draws it from a 0.44 um Metal1 rail.
+     - high
+     - Line pins and wiring sized for 3 mA. TERM50's P and N pins are
+       1.6 um wide on Metal2 and Metal3 with 18 Via2 cuts, each leg's outer
+       head reaches Metal2 through 9 Via1 cuts, and its inner head reaches
+       the VDD rail through a 3.96 um wide Metal1 plate. Each 4 um rppd leg
+       is rated 4.8 mA by the kit's PCell rating (1.2 mA per um of width),
+       and each head has 11 contacts of 0.30 mA.
+     - The pin sizes are drawn, not checked by a program yet. The own
+       current-density check on the routed block is pending as
+       ``check:block_current_density``.
+   * - DR-10
+     - The old 35 uA floor for BIASMIR's unit current failed at ss.
+     - medium
+     - The row is 33 to 60 uA.
+     - Spec row ``biasmir_iunit`` (passing: 49.9 uA at tt and 36.7 uA at ss
+       on the extracted netlist, CI run of commit 1b1b01f).
+   * - DR-11
+     - The CI time budget did not close.
+     - medium
+     - The rate search uses a PRBS5 and stops at the first failing rate, and
+       every CI step is measured.
+     - The CI table in ``README.md``.
+
+2 Cases of the second review
+============================
+
+A second reading of the plan found two further cases. Both concern cells that
+are not drawn yet, so their rules stand in the pending list until the cells
+are built. The following table records them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - ID
+     - Case
+     - Rule taken
+     - Covered by
+   * - SR-1
+     - C2S's ``swing_pct`` is high minus low over the whole pattern. In a
+       PRBS5 the runs of four and five equal bits settle fully, so the rate
+       search can pass at a rate where a lone bit is lost, and
+       ``sense_errors`` is counted only at 2.5 Gb/s.
+     - The C2S bench takes ``swing_pct`` as the lowest mid-bit 1 minus the
+       highest mid-bit 0 over all bits, and the rate search requires zero
+       sense errors at every rate it passes.
+     - Pending as ``check:c2s_rate_lone_bits`` until C2S is built.
+   * - SR-2
+     - At 2.5 Gb/s, 1000 fJ allows 2.08 mA in all, and a 48-unit tail takes
+       2.4 mA. A 33-unit tail fed from BIASMIR at ss gives 33 x 36.7 uA x
+       52.2 ohm = 63 mV settled (unit current and leg resistance from the CI
+       run of commit 1b1b01f), below the 70 mV row.
+     - TXDRV_X1 keeps 48 units for BIASMIR. A separate driver of about 33
+       units, for REPBIAS only, carries the 1000 fJ target.
+     - Pending as ``cell:TXDRV_RB`` until it is drawn.
+
+3 Findings while building
+=========================
+
+The first cells showed one more point, recorded in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - ID
+     - Case
+     - Decision
+     - Covered by
+   * - BR-1
+     - The tail unit (five fingers of 0.8 um by 0.5 um, sized so that the ss
+       unit current clears 33 uA) gives 6.5% (tt) and 6.7% (ss) less current
+       at 0.30 V of drain voltage than at 0.45 V (``compliance_pct`` of the
+       biasmir bench on the extracted netlist). The headroom budget assumes
+       5%. Output conductance sets it, and a longer device lowers the ss
+       current towards the row's floor.
+     - The unit stays at L = 0.5 um for now. The CML cells' benches will
+       show whether their tails hold the swing rows at ss.
+     - Pending as ``budget:tail_compliance``.

@@ -1,0 +1,98 @@
+<!--
+==============================================================================
+README.md  IBRIC cell library for IHP SG13G2
+==============================================================================
+-->
+
+# IBRIC
+
+IBRIC (Interface Bias, Receive and Interconnect Cells) is a library of
+low-swing differential link cells for IHP SG13G2. Its cells move sampled data
+from a fast comparator bank to slow CMOS logic over short current-mode links,
+from the 1.2 V supply, using only sg13_lv_nmos, sg13_lv_pmos and rppd. Every
+cell is a double-height row cell on the kit's CoreSite, so it abuts the kit's
+standard cells and is placed by OpenROAD in ordinary rows. The offsets of the
+cell template are given once in `doc/template.rst`.
+
+## 1 Commands
+
+Two commands do the whole set-up on a fresh machine of this project's kind.
+Both run `scripts/setup.sh` first, which installs the Debian packages the
+project uses and stops with a message when one of the EDA tools below is
+missing.
+
+| command | what it does |
+|---|---|
+| `make` | rebuilds every view (GDS, LEF, extracted netlists) and runs `signoff run signoff/ibric.toml` |
+| `make test` | rebuilds every view, runs the project's own tests (`tclsh tests/all.tcl`, closing line `N passed, N failed`), then runs the sign-off |
+
+`make mag` redraws the layouts from `scripts/draw_*.tcl`, and `make lef-update`
+copies freshly written LEF into `lef/`. The sign-off compares the committed
+`lef/` with the LEF built in each run.
+
+## 2 Tools
+
+The following tools are needed. They come with the machine image, and
+`scripts/setup.sh` checks that each is there.
+
+| tool | use |
+|---|---|
+| Magic 8.3 | layouts (`mag/`), GDS and LEF |
+| netgen | LVS, run by `signoff` |
+| KLayout 0.30 with its Python module | the kit's DRC, and EXTBlock added to the GDS (`scripts/add_extblock.py`) |
+| ngspice 45 | benches in `bench/` |
+| OpenROAD | the routed block (not built yet) |
+| IHP SG13G2 kit under `PDK_ROOT` | tech files, device models, standard cells |
+| `signoff` | the project's sign-off |
+| tclsh 8.6 with tcltest, GNU make, patch | own code and tests, build, fault patches |
+
+## 3 Sign-off
+
+`signoff run signoff/ibric.toml` judges DRC, LVS, extraction, LEF, abutment,
+originality, the routed block, logic, Liberty, arcs, the specification rows,
+the rebuilt views and the faults. Only a last line of `SIGNOFF PASS` is signed
+off. While any item stands in `signoff/pending`, the best verdict is
+`SIGNOFF OPEN`, and no release is cut. The limits are in
+`signoff/ibric.limits.toml`, a locked copy that is never edited.
+
+## 4 Contents
+
+The following table gives the state of each Release 1 cell. Figures are from
+the sign-off run named in section 5, on the extracted netlists.
+
+| cell | size (um) | state |
+|---|---|---|
+| TERM50 | 6.72 x 7.56 | DRC, LVS, LEF, abutment and original pass. Legs 49.9 ohm at tt and 52.2 ohm at ss |
+| BIASMIR | 25.92 x 7.56 | DRC, LVS, LEF, abutment and original pass. Unit current 49.9 uA at tt and 36.7 uA at ss, supply 107 uA at tt |
+| TXDRV_X1, RXAMP, C2S | | not drawn yet |
+
+Everything that is not built or not met yet is a row of `signoff/pending`
+with its reason. CI prints that list.
+
+## 5 CI
+
+`.ci/run` calls `make test` with an empty HOME and prints `signoff/pending`.
+It fails when the own tests or `signoff run` fail. The following table gives
+the wall time of each step, measured by `.ci/run` on this machine (8 cores).
+
+| step | time |
+|---|---|
+| setup (packages present) | |
+| views (GDS, LEF, extraction) | |
+| own tests | |
+| signoff run (all checks, benches and faults) | |
+| whole `.ci/run` | |
+
+## 6 Layout of the repository
+
+| folder | contents |
+|---|---|
+| `mag/` | layouts, written by their draw scripts |
+| `cdl/` | schematics, hand-written |
+| `lef/` | committed LEF abstracts |
+| `bench/` | ngspice benches, one per cell |
+| `char/` | Tcl measurement code |
+| `scripts/` | Magic and KLayout batch scripts, draw scripts, the bias-track check |
+| `signoff/` | `ibric.toml`, the locked limits and `pending` |
+| `tests/` | tcltest cases, their inputs (`cases/`) and the fault patches (`faults/`) |
+| `doc/` | the template, the design review record |

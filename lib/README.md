@@ -1,0 +1,12 @@
+<!--
+==============================================================================
+README.md  Liberty views of IBRIC
+==============================================================================
+-->
+
+# Liberty views
+
+This folder holds `ibric_tt_1p20V_25C.lib` and `ibric_ss_1p08V_125C.lib`,
+written by Tcl in `char/` from the project's own ngspice runs on the extracted
+netlists. TERM50 and BIASMIR have no timing arcs, so no Liberty file exists
+yet. The first cells with arcs are C2S and S2C.
