@@ -55,7 +55,7 @@ severity, the fix, and the row, test or run that covers it. A row of
      - SWREF is 0.75 VDD from an rppd divider. BIASMIR draws the divider
        (four equal segments, switched at the bottom by EN), and its bench
        prints ``swref_pct``: 75.4% and 75.6% on the extracted netlist in the
-       CI run of commit 1b1b01f.
+       CI run of commit 7b77d9b.
      - Spec row ``repbias_swing``, pending as ``ibric:spec:repbias_swing``.
    * - DR-5
      - BIASMIR's diode on TAILB and the REPBIAS OTA both drove the line.
@@ -106,7 +106,7 @@ severity, the fix, and the row, test or run that covers it. A row of
      - medium
      - The row is 33 to 60 uA.
      - Spec row ``biasmir_iunit`` (passing: 49.9 uA at tt and 36.7 uA at ss
-       on the extracted netlist, CI run of commit 1b1b01f).
+       on the extracted netlist, CI run of commit 7b77d9b).
    * - DR-11
      - The CI time budget did not close.
      - medium
@@ -142,7 +142,7 @@ are built. The following table records them.
      - At 2.5 Gb/s, 1000 fJ allows 2.08 mA in all, and a 48-unit tail takes
        2.4 mA. A 33-unit tail fed from BIASMIR at ss gives 33 x 36.7 uA x
        52.2 ohm = 63 mV settled (unit current and leg resistance from the CI
-       run of commit 1b1b01f), below the 70 mV row.
+       run of commit 7b77d9b), below the 70 mV row.
      - TXDRV_X1 keeps 48 units for BIASMIR. A separate driver of about 33
        units, for REPBIAS only, carries the 1000 fJ target.
      - Pending as ``cell:TXDRV_RB`` until it is drawn.

@@ -73,15 +73,17 @@ with its reason. CI prints that list.
 
 `.ci/run` calls `make test` with an empty HOME and prints `signoff/pending`.
 It fails when the own tests or `signoff run` fail. The following table gives
-the wall time of each step, measured by `.ci/run` on this machine (8 cores).
+the wall time of each step as `make test` printed it, in two runs of `.ci/run`
+on commit 7b77d9b on this machine: one on all 8 cores, one held to two cores
+with `taskset -c 0,1`. Both ended in `SIGNOFF OPEN` with exit code 0.
 
-| step | time |
-|---|---|
-| setup (packages present) | |
-| views (GDS, LEF, extraction) | |
-| own tests | |
-| signoff run (all checks, benches and faults) | |
-| whole `.ci/run` | |
+| step | 8 cores | 2 cores |
+|---|---|---|
+| setup (packages present) | 1 s | 1 s |
+| views (GDS, LEF, extraction) | 6 s | 5 s |
+| own tests (90 cases) | 10 s | 9 s |
+| signoff run (all checks, benches and the two faults) | 19 s | 43 s |
+| whole `.ci/run` | 36 s | 57 s |
 
 ## 6 Layout of the repository
 
