@@ -10,8 +10,8 @@ IBRIC design review record
 1 Findings of the first review
 ==============================
 
-The plan was reviewed before any design work, and each finding changed the
-plan. The following table gives, for every finding, the failing case, its
+The plan was reviewed before any design work (Design review of the IBRIC
+plan, findings DR-1 to DR-11), and each finding changed the plan. The following table gives, for every finding, the failing case, its
 severity, the fix, and the row, test or run that covers it. A row of
 ``signoff/pending`` stands where the covering part is not built yet.
 

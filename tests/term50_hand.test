@@ -120,7 +120,7 @@ test term50_hand-compare-edges "compare flags only beyond the tolerance" -body {
 } -result {0 1 0 1}
 
 test term50_hand-factor-two "legs at twice the tt value are flagged" -body {
-    flags [::term50_hand::check tt [read_case log_double_tt.log]]
+    flags [::term50_hand::check tt [read_case log_double_tt.out]]
 } -result {1 1}
 
 test term50_hand-one-leg-off "only the leg that is off is flagged" -body {
@@ -131,7 +131,7 @@ test term50_hand-one-leg-off "only the leg that is off is flagged" -body {
 } -result {0 1}
 
 test term50_hand-cli-flagged "the command line exits 1 on a flagged leg" -body {
-    lindex [run_check --corner tt --log [case log_double_tt.log]] 0
+    lindex [run_check --corner tt --log [case log_double_tt.out]] 0
 } -result 1
 
 # ------------------------------------------------------------------------------
@@ -223,39 +223,39 @@ test term50_hand-cdl-two-legs "two devices on one leg are an error" -body {
 } -returnCodes error -match glob -result {*more than one rppd from P to VDD}
 
 test term50_hand-log-missing "a missing bench log is an error" -body {
-    ::term50_hand::read_text [case log_not_there.log] "bench log"
+    ::term50_hand::read_text [case log_not_there.out] "bench log"
 } -returnCodes error -match glob -result {*does not exist}
 
 test term50_hand-log-empty "an empty bench log is an error" -body {
-    read_case log_empty.log
+    read_case log_empty.out
 } -returnCodes error -match glob -result {*is empty}
 
 test term50_hand-log-no-rn "a bench log without r_n_ohm is an error" -body {
-    ::term50_hand::check tt [read_case log_no_rn.log]
+    ::term50_hand::check tt [read_case log_no_rn.out]
 } -returnCodes error -match glob -result {*no line 'r_n_ohm = number'}
 
 test term50_hand-log-garbled "a garbled number is an error" -body {
-    ::term50_hand::check tt [read_case log_garbled.log]
+    ::term50_hand::check tt [read_case log_garbled.out]
 } -returnCodes error -match glob -result {*r_p_ohm = '4.99261e+0l', not a number}
 
 test term50_hand-log-nan "nan is an error" -body {
-    ::term50_hand::check tt [read_case log_nan.log]
+    ::term50_hand::check tt [read_case log_nan.out]
 } -returnCodes error -match glob -result {*r_p_ohm = 'nan', not a number}
 
 test term50_hand-log-error "an ngspice error in the log is an error" -body {
-    ::term50_hand::check tt [read_case log_error.log]
+    ::term50_hand::check tt [read_case log_error.out]
 } -returnCodes error -match glob -result {*has an error: Error: measure*}
 
 test term50_hand-log-twice "two different values of one figure are an error" -body {
-    ::term50_hand::check tt [read_case log_twice.log]
+    ::term50_hand::check tt [read_case log_twice.out]
 } -returnCodes error -match glob -result {*r_p_ohm with different values*}
 
 test term50_hand-cli-garbled "the command line exits 2 on a garbled log" -body {
-    run_check --corner tt --log [case log_garbled.log]
+    run_check --corner tt --log [case log_garbled.out]
 } -match glob -result {2 {*not a number}}
 
 test term50_hand-cli-missing "the command line exits 2 on a missing log" -body {
-    lindex [run_check --corner ss --log [case log_not_there.log]] 0
+    lindex [run_check --corner ss --log [case log_not_there.out]] 0
 } -result 2
 
     file delete -force $tmp
