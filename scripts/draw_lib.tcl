@@ -42,11 +42,6 @@ proc ::draw::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc ::draw::erase_rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    erase $layer
-}
-
 # a port label over a box, on the named layer
 proc ::draw::pin {name layer x1 y1 x2 y2 index {use signal} {dir inout}} {
     box values $x1 $y1 $x2 $y2
@@ -176,59 +171,6 @@ proc ::draw::rppd {x ybody w l} {
         [expr {$x2 - 0.02}] [expr {$ybody - 0.10}]
     rect metal1 [expr {$x + 0.02}] [expr {$ytop + 0.10}] \
         [expr {$x2 - 0.02}] [expr {$ytop + 0.36}]
-}
-
-# MOS with its channel from (x, y) to (x + l, y + w), gate poly along y,
-# source on the left and drain on the right, each with a contact strip and
-# Metal1; type is nmos or pmos
-proc ::draw::mos {type x y w l} {
-    if {$type eq "nmos"} {
-        set diff ndiff
-        set cont ndiffc
-    } else {
-        set diff pdiff
-        set cont pdiffc
-    }
-    set xr [expr {$x + $l}]
-    set yt [expr {$y + $w}]
-
-    # channel and diffusions
-    rect $type $x $y $xr $yt
-    rect $diff [expr {$x - 0.34}] $y $x $yt
-    rect $diff $xr $y [expr {$xr + 0.34}] $yt
-
-    # source and drain contacts
-    foreach xc [list [expr {$x - 0.27}] [expr {$xr + 0.11}]] {
-        rect $cont $xc [expr {$y + 0.07}] [expr {$xc + 0.16}] [expr {$yt - 0.07}]
-        rect metal1 $xc [expr {$y + 0.02}] [expr {$xc + 0.16}] [expr {$yt - 0.02}]
-    }
-
-    # gate poly past both ends
-    rect poly $x [expr {$y - 0.18}] $xr $y
-    rect poly $x $yt $xr [expr {$yt + 0.18}]
-}
-
-# gate contact above (side top) or below (side bottom) the channel of a MOS
-# drawn by ::draw::mos; returns the Metal1 pad's box
-proc ::draw::gate_contact {x y w l side} {
-    set xc [expr {$x + $l / 2.0}]
-    set px1 [expr {min($x, $xc - 0.15)}]
-    set px2 [expr {max($x + $l, $xc + 0.15)}]
-    if {$side eq "top"} {
-        set yedge [expr {$y + $w}]
-        rect poly $x $yedge [expr {$x + $l}] [expr {$yedge + 0.30}]
-        rect poly $px1 [expr {$yedge + 0.23}] $px2 [expr {$yedge + 0.53}]
-        set cy [expr {$yedge + 0.30}]
-    } else {
-        set yedge $y
-        rect poly $x [expr {$yedge - 0.30}] [expr {$x + $l}] $yedge
-        rect poly $px1 [expr {$yedge - 0.53}] $px2 [expr {$yedge - 0.23}]
-        set cy [expr {$yedge - 0.46}]
-    }
-    rect polycont [expr {$xc - 0.08}] $cy [expr {$xc + 0.08}] [expr {$cy + 0.16}]
-    set pad [list [expr {$xc - 0.13}] [expr {$cy - 0.10}] [expr {$xc + 0.13}] [expr {$cy + 0.26}]]
-    rect metal1 {*}$pad
-    return $pad
 }
 
 # rppd with its body running along x from x to x + l, 0.5 um wide from y;
