@@ -150,7 +150,7 @@ are built. The following table records them.
 3 Findings while building
 =========================
 
-The first cells showed one more point, recorded in the following table.
+The first cells showed two more points, recorded in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -170,3 +170,10 @@ The first cells showed one more point, recorded in the following table.
      - The unit stays at L = 0.5 um for now. The CML cells' benches will
        show whether their tails hold the swing rows at ss.
      - Pending as ``budget:tail_compliance``.
+   * - BR-2
+     - The plan gives the NWell band as y 1.74 to 5.82 um and calls it the
+       kit's extents. The kit's ``sg13g2_inv_1`` in its GDS has NWell from
+       1.75 um in the R0 row, which is 1.75 to 5.81 um over two rows.
+     - The template follows the kit's GDS (1.75 to 5.81 um), so the bands of
+       an IBRIC cell and a kit cell beside it meet without a 0.01 um step.
+     - signoff ``abutment`` with the kit's cells (passing).
