@@ -326,16 +326,20 @@ proc ::term50_hand::hand {corner {models ""} {cdlfile ""}} {
 # bench output at a corner
 # A folder made here is deleted afterwards. A folder that is given keeps the
 # copy of the deck and its run.log.
-proc ::term50_hand::run_bench {corner {folder ""}} {
+proc ::term50_hand::run_bench {corner {folder ""} {cdlfile ""}} {
     variable deck
     variable cdl
+    if {$cdlfile eq ""} {
+        set cdlfile $cdl
+    }
+    read_text $cdlfile "schematic"
     set text [read_text $deck "bench deck"]
     set process [dict get $corner process]
     set res [dict get $corner res]
     foreach {pattern replacement} [list \
             {^\.lib\s+cornerMOSlv\.lib\s+\S+\s*$} ".lib cornerMOSlv.lib mos_$process" \
             {^\.lib\s+cornerRES\.lib\s+\S+\s*$}   ".lib cornerRES.lib res_$res" \
-            {^\.include\s+\S*TERM50\.cdl\s*$}      ".include $cdl" \
+            {^\.include\s+\S*TERM50\.cdl\s*$}      ".include $cdlfile" \
             {^\.param\s+vdd\s*=.*$}                ".param vdd=[dict get $corner vdd]"] {
         if {[regsub -all -line -nocase $pattern $text $replacement text] != 1} {
             error "term50_hand: $deck has not exactly one line matching $pattern"
@@ -370,7 +374,8 @@ proc ::term50_hand::run_bench {corner {folder ""}} {
         set pipe [open |[list ngspice -b $copy 2>@1] r]
         set output [read $pipe]
         if {[catch {close $pipe} message]} {
-            error "term50_hand: ngspice failed on $copy: [string range $message 0 300]"
+            set errors [regexp -all -inline -line {^.*\m(?:Error|ERROR|Fatal)\M.*$} $output]
+            error "term50_hand: ngspice failed on $copy: [join [lrange $errors 0 1] { / }] ([string range $message 0 100])"
         }
     } finally {
         cd $here

@@ -7,94 +7,22 @@ namespace import ::tcltest::*
 
 set root    [file dirname [file dirname [file normalize [info script]]]]
 set cases   [file join $root tests cases term50_bench]
-set deck    [file join $root bench term50.sp]
 set figures {r_p_ohm r_n_ohm r_match_pct z_drop_pct}
-set tmp     [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
-                 "term50_bench_test_[pid]"]
+source [file join $root char term50_hand.tcl]
 
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
 
-proc read_text {path} {
-    if {![file isfile $path]} {
-        error "$path does not exist"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# bench copy run on a test CDL
+# bench copy at tt on a test CDL, its four figures
 proc run_bench {name} {
-    set cdl [file join $::cases $name.cdl]
-    read_text $cdl
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set"
-    }
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not on the PATH"
-    }
-
-    # copy with the test CDL
-    set text [read_text $::deck]
-    if {[regsub -all -line {^\.include\s+\S*TERM50\.cdl\s*$} $text ".include $cdl" text] != 1} {
-        error "$::deck has not exactly one include of TERM50.cdl"
-    }
-    set folder [file join $::tmp $name]
-    file delete -force $folder
-    file mkdir $folder
-    set copy [file join $folder term50.sp]
-    set channel [open $copy w]
-    puts -nonewline $channel $text
-    close $channel
-
-    # one ngspice thread, kit .spiceinit
-    set init [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
-    set here [pwd]
-    try {
-        cd $folder
-        set failed [catch {
-            exec env PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$init OMP_NUM_THREADS=1 \
-                ngspice -b $copy 2>@1
-        } output options]
-    } finally {
-        cd $here
-    }
-    set errors [regexp -all -inline -line {^.*\m(?:Error|ERROR|Fatal|aborted)\M.*$} $output]
-    if {$failed} {
-        error "ngspice failed on the bench with $name.cdl: [join [lrange $errors 0 1] { / }]"
-    }
-    if {[llength $errors]} {
-        error "the bench with $name.cdl printed [lindex $errors 0]"
-    }
-    parse_figures $name $output
+    set output [::term50_hand::run_bench [::term50_hand::corner tt] "" \
+                    [file join $::cases $name.cdl]]
+    ::term50_hand::bench_values $output $::figures
 }
 
-# printed figures
-proc parse_figures {name output} {
-    set number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
-    set values {}
-    foreach figure $::figures {
-        set printed {}
-        foreach {- value} [regexp -all -inline -line "^$figure = (\\S+)\$" $output] {
-            lappend printed $value
-        }
-        set printed [lsort -unique $printed]
-        if {![llength $printed]} {
-            error "the bench with $name.cdl printed no $figure"
-        }
-        if {[llength $printed] > 1} {
-            error "the bench with $name.cdl printed $figure as [join $printed { and }]"
-        }
-        set value [lindex $printed 0]
-        if {![regexp $number $value]} {
-            error "the bench with $name.cdl printed $figure = '$value'"
-        }
-        dict set values $figure $value
-    }
-    return $values
+proc parse_figures {output} {
+    ::term50_hand::bench_values $output $::figures
 }
 
 proc near {a b tolerance} {
@@ -155,20 +83,18 @@ test term50_bench-fall-orders "z_drop_pct is the loaded leg's fall with the load
 
 test term50_bench-no-subckt "a schematic without TERM50 is an error, not a value" -body {
     run_bench no_term50
-} -returnCodes error -match glob -result {ngspice failed on the bench with no_term50.cdl:*unknown subckt*}
+} -returnCodes error -match glob -result {term50_hand: ngspice failed on *term50.sp:*unknown subckt*}
 
 test term50_bench-missing-cdl "a test CDL that is not there is an error" -body {
     run_bench not_there
-} -returnCodes error -match glob -result {*not_there.cdl does not exist}
+} -returnCodes error -match glob -result {term50_hand: schematic *not_there.cdl does not exist}
 
 test term50_bench-garbled-figure "a figure that is not a number is an error" -body {
-    parse_figures case "r_p_ohm = 4.99e+01\nr_n_ohm = 4.99e+01\nr_match_pct = nan\nz_drop_pct = 1e-05\n"
-} -returnCodes error -result {the bench with case.cdl printed r_match_pct = 'nan'}
+    parse_figures "r_p_ohm = 4.99e+01\nr_n_ohm = 4.99e+01\nr_match_pct = nan\nz_drop_pct = 1e-05\n"
+} -returnCodes error -result {term50_hand: the bench printed r_match_pct = 'nan', not a number}
 
 test term50_bench-missing-figure "a missing figure is an error" -body {
-    parse_figures case "r_p_ohm = 4.99e+01\nr_n_ohm = 4.99e+01\nr_match_pct = 0\n"
-} -returnCodes error -result {the bench with case.cdl printed no z_drop_pct}
-
-file delete -force $tmp
+    parse_figures "r_p_ohm = 4.99e+01\nr_n_ohm = 4.99e+01\nr_match_pct = 0\n"
+} -returnCodes error -result {term50_hand: the bench output has no line 'z_drop_pct = number'}
 
 cleanupTests
