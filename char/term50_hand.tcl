@@ -2,12 +2,14 @@
 # term50_hand.tcl  Hand check of TERM50's leg resistance against its bench
 # ==============================================================================
 
-# usage: tclsh char/term50_hand.tcl ?--corner tt|ss|all? ?--log RUN.LOG?
+# usage: tclsh char/term50_hand.tcl ?--corner tt|ss|all? ?--log RUN.LOG --extracted-log RUN.LOG?
 
 namespace eval ::term50_hand {
     variable root      [file dirname [file dirname [file normalize [info script]]]]
     variable tol_pct   1.0
+    variable share_pct 10.0
     variable cdl       [file join $root cdl TERM50.cdl]
+    variable extracted [file join $root build extracted TERM50.spice]
     variable deck      [file join $root bench term50.sp]
     variable limits    [file join $root signoff ibric.limits.toml]
     variable number_re {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
@@ -430,34 +432,98 @@ proc ::term50_hand::check {name {output ""}} {
 }
 
 # ------------------------------------------------------------------------------
+# Wiring share of the extracted legs
+# ------------------------------------------------------------------------------
+
+# The extracted leg holds the wiring from the pin and the rail to the heads,
+# less the contact share that the model drops under postsim. What is left
+# must be positive, or the netlist carries no wire resistance, and at most
+# share_pct of the schematic leg.
+proc ::term50_hand::share {schematic extracted {limit ""}} {
+    variable share_pct
+    if {$limit eq ""} {
+        set limit $share_pct
+    }
+    set result {}
+    foreach pin {P N} figure {r_p_ohm r_n_ohm} {
+        set leg  [dict get $schematic $figure]
+        set full [dict get $extracted $figure]
+        if {![string is double -strict $leg] || ![string is double -strict $full] || $leg <= 0} {
+            error "term50_hand: cannot take the wiring share of '$full' over '$leg'"
+        }
+        set ohm [expr {$full - $leg}]
+        set pct [expr {100.0 * $ohm / $leg}]
+        dict set result $pin [dict create schematic $leg extracted $full ohm $ohm pct $pct \
+                                  flagged [expr {$ohm <= 0 || $pct > $limit}]]
+    }
+    return $result
+}
+
+# both legs at a corner, from fresh runs unless outputs are given
+proc ::term50_hand::wiring {name {schematic_output ""} {extracted_output ""}} {
+    variable extracted
+    set corner [corner $name]
+    if {$schematic_output eq ""} {
+        set schematic_output [run_bench $corner]
+    }
+    if {$extracted_output eq ""} {
+        set extracted_output [run_bench $corner "" $extracted]
+    }
+    share [bench_values $schematic_output] [bench_values $extracted_output]
+}
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
 proc ::term50_hand::main {argv} {
     variable tol_pct
+    variable share_pct
     set names all
     set log ""
+    set extracted_log ""
     foreach {key value} $argv {
         switch -- $key {
-            --corner { set names $value }
-            --log    { set log $value }
-            default  { error "usage: term50_hand.tcl ?--corner tt|ss|all? ?--log RUN.LOG?" }
+            --corner        { set names $value }
+            --log           { set log $value }
+            --extracted-log { set extracted_log $value }
+            default {
+                error "usage: term50_hand.tcl ?--corner tt|ss|all? ?--log RUN.LOG --extracted-log RUN.LOG?"
+            }
         }
     }
     if {$names eq "all"} {
         set names [dict keys [read_corners]]
     }
-    if {$log ne "" && [llength $names] != 1} {
-        error "term50_hand: --log needs one --corner"
+    if {($log ne "" || $extracted_log ne "") && [llength $names] != 1} {
+        error "term50_hand: --log and --extracted-log need one --corner"
+    }
+    if {($log eq "") != ($extracted_log eq "")} {
+        error "term50_hand: --log and --extracted-log go together"
     }
     set flagged 0
     foreach name $names {
-        set output [expr {$log eq "" ? "" : [read_text $log "bench log"]}]
+        set output    [expr {$log eq "" ? "" : [read_text $log "bench log"]}]
+        set extracted [expr {$extracted_log eq "" ? "" : [read_text $extracted_log "bench log"]}]
+        if {$output eq ""} {
+            set output [run_bench [corner $name]]
+        }
+
+        # schematic leg against the formula
         dict for {pin one} [check $name $output] {
             set bad [dict get $one flagged]
             puts [format "%-3s leg %s: hand %.4f ohm, bench %.4f ohm, %+.3f %% (tolerance %.1f %%)%s" \
                       $name $pin [dict get $one hand] [dict get $one bench] [dict get $one diff_pct] \
                       $tol_pct [expr {$bad ? "  FLAGGED" : ""}]]
+            set flagged [expr {$flagged || $bad}]
+        }
+
+        # extracted leg against the schematic leg
+        dict for {pin one} [wiring $name $output $extracted] {
+            set bad [dict get $one flagged]
+            puts [format "%-3s leg %s: extracted %.4f ohm, wiring share %.4f ohm, %.2f %% of the schematic leg (limit above 0 and at most %.0f %%)%s" \
+                      $name $pin [dict get $one extracted] [dict get $one ohm] [dict get $one pct] \
+                      $share_pct [expr {$bad ? "  FLAGGED" : ""}]]
             set flagged [expr {$flagged || $bad}]
         }
     }

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797784005
+timestamp 1797786976
 << nwell >>
 rect -48 350 1392 1162
 << psubdiff >>
@@ -102,30 +102,30 @@ rect 1088 740 1120 772
 rect 1184 740 1216 772
 rect 1280 740 1312 772
 << poly >>
-rect 272 1421 1072 1435
+rect 272 1421 1098 1435
 rect 272 1389 286 1421
-rect 1058 1389 1072 1421
-rect 272 1349 1072 1389
-rect 272 1209 1072 1249
+rect 1084 1389 1098 1421
+rect 272 1349 1098 1389
+rect 272 1209 1098 1249
 rect 272 1177 286 1209
-rect 1058 1177 1072 1209
-rect 272 1163 1072 1177
-rect 272 335 1072 349
+rect 1084 1177 1098 1209
+rect 272 1163 1098 1177
+rect 272 335 1098 349
 rect 272 303 286 335
-rect 1058 303 1072 335
-rect 272 263 1072 303
-rect 272 123 1072 163
+rect 1084 303 1098 335
+rect 272 263 1098 303
+rect 272 123 1098 163
 rect 272 91 286 123
-rect 1058 91 1072 123
-rect 272 77 1072 91
+rect 1084 91 1098 123
+rect 272 77 1098 91
 << polycont >>
-rect 286 1389 1058 1421
-rect 286 1177 1058 1209
-rect 286 303 1058 335
-rect 286 91 1058 123
+rect 286 1389 1084 1421
+rect 286 1177 1084 1209
+rect 286 303 1084 335
+rect 286 91 1084 123
 << ppolyres >>
-rect 272 1249 1072 1349
-rect 272 163 1072 263
+rect 272 1249 1098 1349
+rect 272 163 1098 263
 << metal1 >>
 rect 0 1528 1344 1556
 rect 0 1496 32 1528
@@ -145,22 +145,35 @@ rect 1216 1496 1280 1528
 rect 1312 1496 1344 1528
 rect 0 1468 1344 1496
 rect 276 1389 286 1421
-rect 1058 1389 1068 1421
-rect 276 1375 324 1389
-rect 364 1375 406 1389
-rect 446 1375 488 1389
-rect 528 1375 570 1389
-rect 610 1375 652 1389
-rect 692 1375 734 1389
-rect 774 1375 816 1389
-rect 856 1375 898 1389
-rect 938 1375 980 1389
-rect 1020 1375 1068 1389
-rect 276 1369 1068 1375
-rect 276 1209 1068 1229
+rect 1084 1389 1094 1421
+rect 276 1375 296 1389
+rect 336 1375 378 1389
+rect 418 1375 460 1389
+rect 500 1375 542 1389
+rect 582 1375 624 1389
+rect 664 1375 706 1389
+rect 746 1375 788 1389
+rect 828 1375 870 1389
+rect 910 1375 952 1389
+rect 992 1375 1034 1389
+rect 1074 1375 1094 1389
+rect 276 1333 1094 1375
+rect 276 1293 296 1333
+rect 336 1293 378 1333
+rect 418 1293 460 1333
+rect 500 1293 542 1333
+rect 582 1293 624 1333
+rect 664 1293 706 1333
+rect 746 1293 788 1333
+rect 828 1293 870 1333
+rect 910 1293 952 1333
+rect 992 1293 1034 1333
+rect 1074 1293 1094 1333
+rect 276 1273 1094 1293
+rect 276 1209 1094 1229
 rect 276 1177 286 1209
-rect 1058 1177 1068 1209
-rect 276 800 1068 1177
+rect 1084 1177 1094 1209
+rect 276 800 1094 1177
 rect 0 772 1344 800
 rect 0 740 32 772
 rect 64 740 128 772
@@ -178,23 +191,36 @@ rect 1120 740 1184 772
 rect 1216 740 1280 772
 rect 1312 740 1344 772
 rect 0 712 1344 740
-rect 276 335 1068 712
+rect 276 335 1094 712
 rect 276 303 286 335
-rect 1058 303 1068 335
-rect 276 283 1068 303
-rect 276 137 1068 143
-rect 276 123 324 137
-rect 364 123 406 137
-rect 446 123 488 137
-rect 528 123 570 137
-rect 610 123 652 137
-rect 692 123 734 137
-rect 774 123 816 137
-rect 856 123 898 137
-rect 938 123 980 137
-rect 1020 123 1068 137
+rect 1084 303 1094 335
+rect 276 283 1094 303
+rect 276 219 1094 239
+rect 276 179 296 219
+rect 336 179 378 219
+rect 418 179 460 219
+rect 500 179 542 219
+rect 582 179 624 219
+rect 664 179 706 219
+rect 746 179 788 219
+rect 828 179 870 219
+rect 910 179 952 219
+rect 992 179 1034 219
+rect 1074 179 1094 219
+rect 276 137 1094 179
+rect 276 123 296 137
+rect 336 123 378 137
+rect 418 123 460 137
+rect 500 123 542 137
+rect 582 123 624 137
+rect 664 123 706 137
+rect 746 123 788 137
+rect 828 123 870 137
+rect 910 123 952 137
+rect 992 123 1034 137
+rect 1074 123 1094 137
 rect 276 91 286 123
-rect 1058 91 1068 123
+rect 1084 91 1094 123
 rect 0 16 1344 44
 rect 0 -16 32 16
 rect 64 -16 128 16
@@ -213,55 +239,92 @@ rect 1216 -16 1280 16
 rect 1312 -16 1344 16
 rect 0 -44 1344 -16
 << via1 >>
-rect 324 1389 364 1415
-rect 406 1389 446 1415
-rect 488 1389 528 1415
-rect 570 1389 610 1415
-rect 652 1389 692 1415
-rect 734 1389 774 1415
-rect 816 1389 856 1415
-rect 898 1389 938 1415
-rect 980 1389 1020 1415
-rect 324 1375 364 1389
-rect 406 1375 446 1389
-rect 488 1375 528 1389
-rect 570 1375 610 1389
-rect 652 1375 692 1389
-rect 734 1375 774 1389
-rect 816 1375 856 1389
-rect 898 1375 938 1389
-rect 980 1375 1020 1389
-rect 324 123 364 137
-rect 406 123 446 137
-rect 488 123 528 137
-rect 570 123 610 137
-rect 652 123 692 137
-rect 734 123 774 137
-rect 816 123 856 137
-rect 898 123 938 137
-rect 980 123 1020 137
-rect 324 97 364 123
-rect 406 97 446 123
-rect 488 97 528 123
-rect 570 97 610 123
-rect 652 97 692 123
-rect 734 97 774 123
-rect 816 97 856 123
-rect 898 97 938 123
-rect 980 97 1020 123
+rect 296 1389 336 1415
+rect 378 1389 418 1415
+rect 460 1389 500 1415
+rect 542 1389 582 1415
+rect 624 1389 664 1415
+rect 706 1389 746 1415
+rect 788 1389 828 1415
+rect 870 1389 910 1415
+rect 952 1389 992 1415
+rect 1034 1389 1074 1415
+rect 296 1375 336 1389
+rect 378 1375 418 1389
+rect 460 1375 500 1389
+rect 542 1375 582 1389
+rect 624 1375 664 1389
+rect 706 1375 746 1389
+rect 788 1375 828 1389
+rect 870 1375 910 1389
+rect 952 1375 992 1389
+rect 1034 1375 1074 1389
+rect 296 1293 336 1333
+rect 378 1293 418 1333
+rect 460 1293 500 1333
+rect 542 1293 582 1333
+rect 624 1293 664 1333
+rect 706 1293 746 1333
+rect 788 1293 828 1333
+rect 870 1293 910 1333
+rect 952 1293 992 1333
+rect 1034 1293 1074 1333
+rect 296 179 336 219
+rect 378 179 418 219
+rect 460 179 500 219
+rect 542 179 582 219
+rect 624 179 664 219
+rect 706 179 746 219
+rect 788 179 828 219
+rect 870 179 910 219
+rect 952 179 992 219
+rect 1034 179 1074 219
+rect 296 123 336 137
+rect 378 123 418 137
+rect 460 123 500 137
+rect 542 123 582 137
+rect 624 123 664 137
+rect 706 123 746 137
+rect 788 123 828 137
+rect 870 123 910 137
+rect 952 123 992 137
+rect 1034 123 1074 137
+rect 296 97 336 123
+rect 378 97 418 123
+rect 460 97 500 123
+rect 542 97 582 123
+rect 624 97 664 123
+rect 706 97 746 123
+rect 788 97 828 123
+rect 870 97 910 123
+rect 952 97 992 123
+rect 1034 97 1074 123
 << metal2 >>
 rect 276 1415 1296 1472
-rect 276 1375 324 1415
-rect 364 1375 406 1415
-rect 446 1375 488 1415
-rect 528 1375 570 1415
-rect 610 1375 652 1415
-rect 692 1375 734 1415
-rect 774 1375 816 1415
-rect 856 1375 898 1415
-rect 938 1375 980 1415
-rect 1020 1375 1296 1415
-rect 276 1142 1296 1375
+rect 276 1375 296 1415
+rect 336 1375 378 1415
+rect 418 1375 460 1415
+rect 500 1375 542 1415
+rect 582 1375 624 1415
+rect 664 1375 706 1415
+rect 746 1375 788 1415
+rect 828 1375 870 1415
+rect 910 1375 952 1415
+rect 992 1375 1034 1415
+rect 1074 1375 1296 1415
+rect 276 1333 1296 1375
+rect 276 1293 296 1333
+rect 336 1293 378 1333
+rect 418 1293 460 1333
+rect 500 1293 542 1333
+rect 582 1293 624 1333
+rect 664 1293 706 1333
+rect 746 1293 788 1333
+rect 828 1293 870 1333
+rect 910 1293 952 1333
+rect 992 1293 1034 1333
+rect 1074 1293 1296 1333
+rect 276 1142 1296 1293
 rect 48 981 368 1028
 rect 48 941 88 981
 rect 128 941 188 981
@@ -324,18 +387,31 @@ rect 1056 531 1116 571
 rect 1156 531 1216 571
 rect 1256 531 1296 571
 rect 976 484 1296 531
-rect 48 137 1068 370
-rect 48 97 324 137
-rect 364 97 406 137
-rect 446 97 488 137
-rect 528 97 570 137
-rect 610 97 652 137
-rect 692 97 734 137
-rect 774 97 816 137
-rect 856 97 898 137
-rect 938 97 980 137
-rect 1020 97 1068 137
-rect 48 40 1068 97
+rect 48 219 1094 370
+rect 48 179 296 219
+rect 336 179 378 219
+rect 418 179 460 219
+rect 500 179 542 219
+rect 582 179 624 219
+rect 664 179 706 219
+rect 746 179 788 219
+rect 828 179 870 219
+rect 910 179 952 219
+rect 992 179 1034 219
+rect 1074 179 1094 219
+rect 48 137 1094 179
+rect 48 97 296 137
+rect 336 97 378 137
+rect 418 97 460 137
+rect 500 97 542 137
+rect 582 97 624 137
+rect 664 97 706 137
+rect 746 97 788 137
+rect 828 97 870 137
+rect 910 97 952 137
+rect 992 97 1034 137
+rect 1074 97 1094 137
+rect 48 40 1094 97
 << via2 >>
 rect 88 941 128 981
 rect 188 941 228 981

@@ -84,16 +84,16 @@ test term50_hand-tolerance "the tolerance is 1 %" -body {
     set ::term50_hand::tol_pct
 } -result 1.0
 
-test term50_hand-values "hand values near the kit's 50.0 ohm (tt) and 52.3 ohm (ss)" -body {
+test term50_hand-values "hand values of the 4.13 um schematic legs at tt and ss" -body {
     set tt [::term50_hand::hand [::term50_hand::corner tt]]
     set ss [::term50_hand::hand [::term50_hand::corner ss]]
     list [format %.1f [dict get $tt P]] [format %.1f [dict get $tt N]] \
          [format %.1f [dict get $ss P]] [format %.1f [dict get $ss N]]
-} -result {49.9 49.9 52.2 52.2}
+} -result {48.4 48.4 50.6 50.6}
 
 test term50_hand-cli "the command line passes both corners" -body {
     run_check
-} -match glob -result {0 {tt  leg P: hand 49.9* ohm*ss  leg N: hand 52.2*}}
+} -match glob -result {0 {tt  leg P: hand 48.3* ohm*tt  leg N: extracted *wiring share*ss  leg N: hand 50.6*}}
 
 # ------------------------------------------------------------------------------
 # Values past the tolerance
@@ -131,7 +131,8 @@ test term50_hand-one-leg-off "only the leg that is off is flagged" -body {
 } -result {0 1}
 
 test term50_hand-cli-flagged "the command line exits 1 on a flagged leg" -body {
-    lindex [run_check --corner tt --log [case log_double_tt.out]] 0
+    lindex [run_check --corner tt --log [case log_double_tt.out] \
+                --extracted-log [case log_double_tt.out]] 0
 } -result 1
 
 # ------------------------------------------------------------------------------
@@ -139,24 +140,127 @@ test term50_hand-cli-flagged "the command line exits 1 on a flagged leg" -body {
 # ------------------------------------------------------------------------------
 
 test term50_hand-round-tnom "body plus heads at tnom" -body {
-    set hands [::term50_hand::hand {res typ temp 27} [case models_round]]
+    set hands [::term50_hand::hand {res typ temp 27} [case models_round] \
+                   [case term50_round.cdl]]
     list [format %.6f [dict get $hands P]] [format %.6f [dict get $hands N]]
 } -result {45.000000 45.000000}
 
 test term50_hand-round-hot "temperature coefficients of body and heads" -body {
-    set hands [::term50_hand::hand {res typ temp 127} [case models_round]]
+    set hands [::term50_hand::hand {res typ temp 127} [case models_round] \
+                   [case term50_round.cdl]]
     format %.6f [dict get $hands P]
 } -result 45.750000
 
 test term50_hand-round-wcs "sheet resistance from the corner's section" -body {
-    set hands [::term50_hand::hand {res wcs temp 27} [case models_round]]
+    set hands [::term50_hand::hand {res wcs temp 27} [case models_round] \
+                   [case term50_round.cdl]]
     format %.6f [dict get $hands N]
 } -result 51.250000
 
 test term50_hand-legs "the CDL's legs" -body {
     set legs [::term50_hand::cdl_legs]
-    list [dict get $legs P w] [dict get $legs P l] [dict get $legs N w] [dict get $legs N l]
-} -result {4e-6 5e-7 4e-6 5e-7}
+    lmap key {w l} {
+        list [format %.3g [dict get $legs P $key]] [format %.3g [dict get $legs N $key]]
+    }
+} -result {{4.13e-06 4.13e-06} {5e-07 5e-07}}
+
+# ------------------------------------------------------------------------------
+# Wiring share of the extracted legs
+# ------------------------------------------------------------------------------
+
+# The share is also summed by hand from the extracted netlist: the wire
+# resistors from the pin and from VDD to each leg's heads, less the contact
+# share (rqrc per head) that the rppd model drops under postsim.
+proc netlist_share {pin} {
+    set text [::term50_hand::read_text $::term50_hand::extracted "extracted netlist"]
+    set wires {}
+    set device {}
+    foreach line [::term50_hand::spice_lines $text] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match -nocase rw* [lindex $words 0]]} {
+            lappend wires [lrange $words 1 3]
+        } elseif {[lindex $words 4] eq "rppd"
+                  && [lsearch -glob [lrange $words 1 2] "${pin}__*"] >= 0} {
+            set device $words
+        }
+    }
+    if {$device eq ""} {
+        error "the extracted netlist has no rppd on $pin"
+    }
+    regexp {w=(\S+)u} $device -> width_um
+    set sum 0.0
+    set found 0
+    foreach node [lrange $device 1 2] {
+        foreach wire $wires {
+            lassign $wire a b value
+            if {$b eq $node && [string match "${a}__*" $node]} {
+                set sum [expr {$sum + $value}]
+                incr found
+            }
+        }
+    }
+    if {$found != 2} {
+        error "$found wire resistors reach the $pin leg, not 2"
+    }
+    set rqrc [::term50_hand::param_in \
+                  [::term50_hand::spice_lines [::term50_hand::read_text \
+                       [file join [::term50_hand::models_dir] resistors_mod.lib] "model file"]] \
+                  rqrc "resistors_mod.lib"]
+    expr {$sum - 2.0 * $rqrc / ($width_um * 1e-6)}
+}
+
+proc share_flags {result} {
+    list [dict get $result P flagged] [dict get $result N flagged]
+}
+
+proc legs {p n} {
+    dict create r_p_ohm $p r_n_ohm $n
+}
+
+test term50_hand-share-tt "wiring share at tt from the extracted netlist" -body {
+    set result [::term50_hand::wiring tt]
+    set out {}
+    foreach pin {P N} {
+        set ohm [dict get $result $pin ohm]
+        set pct [dict get $result $pin pct]
+        set hand [netlist_share $pin]
+        lappend out [expr {$ohm > 0 && $pct <= 10.0}] \
+                    [expr {abs($ohm - $hand) <= 0.02 * $hand}] \
+                    [expr {abs([dict get $result $pin extracted] - 50.0) <= 0.5}]
+    }
+    list [share_flags $result] $out
+} -result {{0 0} {1 1 1 1 1 1}}
+
+test term50_hand-share-zero "a wiring share of zero is flagged" -body {
+    share_flags [::term50_hand::share [legs 48.0 48.0] [legs 48.0 48.0]]
+} -result {1 1}
+
+test term50_hand-share-negative "an extracted leg below the schematic leg is flagged" -body {
+    share_flags [::term50_hand::share [legs 48.0 48.0] [legs 47.9 47.9]]
+} -result {1 1}
+
+test term50_hand-share-past "a share just past 10 % is flagged, one just under is not" -body {
+    list [share_flags [::term50_hand::share [legs 48.0 48.0] [legs 52.81 52.79]]] \
+         [share_flags [::term50_hand::share [legs 48.0 48.0] [legs 52.79 52.81]]]
+} -result {{1 0} {0 1}}
+
+test term50_hand-share-one-leg "only the leg without wiring is flagged, in either order" -body {
+    list [share_flags [::term50_hand::share [legs 48.0 48.0] [legs 48.0 49.6]]] \
+         [share_flags [::term50_hand::share [legs 48.0 48.0] [legs 49.6 48.0]]]
+} -result {{1 0} {0 1}}
+
+test term50_hand-share-garbled "a share of a value that is not a number is an error" -body {
+    ::term50_hand::share [legs 48.0 48.0] [legs 49.6 4x9.6]
+} -returnCodes error -match glob -result {*cannot take the wiring share of '4x9.6'*}
+
+test term50_hand-share-no-netlist "a missing extracted netlist is an error" -setup {
+    set saved $::term50_hand::extracted
+    set ::term50_hand::extracted [case not_there.spice]
+} -body {
+    ::term50_hand::wiring tt [scaled_output tt 1.0]
+} -cleanup {
+    set ::term50_hand::extracted $saved
+} -returnCodes error -match glob -result {term50_hand: schematic *not_there.spice does not exist}
 
 # ------------------------------------------------------------------------------
 # Missing or garbled inputs
@@ -251,12 +355,17 @@ test term50_hand-log-twice "two different values of one figure are an error" -bo
 } -returnCodes error -match glob -result {*r_p_ohm with different values*}
 
 test term50_hand-cli-garbled "the command line exits 2 on a garbled log" -body {
-    run_check --corner tt --log [case log_garbled.out]
+    run_check --corner tt --log [case log_garbled.out] --extracted-log [case log_garbled.out]
 } -match glob -result {2 {*not a number}}
 
 test term50_hand-cli-missing "the command line exits 2 on a missing log" -body {
-    lindex [run_check --corner ss --log [case log_not_there.out]] 0
+    lindex [run_check --corner ss --log [case log_not_there.out] \
+                --extracted-log [case log_not_there.out]] 0
 } -result 2
+
+test term50_hand-cli-one-log "a schematic log without an extracted log is an error" -body {
+    run_check --corner tt --log [case log_double_tt.out]
+} -match glob -result {2 {*--log and --extracted-log go together}}
 
     file delete -force $tmp
 }
