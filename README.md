@@ -58,12 +58,13 @@ off. While any item stands in `signoff/pending`, the best verdict is
 ## 4 Contents
 
 The following table gives the state of each Release 1 cell. Figures are from
-the sign-off run named in section 5, on the extracted netlists.
+the sign-off run named in section 5, on the netlists that `signoff extract`
+writes with wire resistance and capacitance (`parasitics = "rc"`).
 
 | cell | size (um) | state |
 |---|---|---|
-| TERM50 | 6.72 x 7.56 | DRC, LVS, LEF, abutment and original pass. Legs 49.9 ohm at tt and 52.2 ohm at ss |
-| BIASMIR | 25.92 x 7.56 | DRC, LVS, LEF, abutment and original pass. Unit current 49.9 uA at tt and 36.7 uA at ss, supply 107 uA at tt |
+| TERM50 | 6.72 x 7.56 | DRC, LVS, LEF, abutment and original pass. Legs 49.98 ohm at tt and 52.43 ohm at ss, 0.014% apart |
+| BIASMIR | 25.92 x 7.56 | DRC, LVS, LEF, abutment and original pass. Unit current 49.7 uA at tt and 36.5 uA at ss, supply 107 uA at tt |
 | TXDRV_X1, RXAMP, C2S | | not drawn yet |
 
 Everything that is not built or not met yet is a row of `signoff/pending`
@@ -74,16 +75,17 @@ with its reason. CI prints that list.
 `.ci/run` calls `make test` with an empty HOME and prints `signoff/pending`.
 It fails when the own tests or `signoff run` fail. The following table gives
 the wall time of each step as `make test` printed it, in two runs of `.ci/run`
-on commit 7b77d9b on this machine: one on all 8 cores, one held to two cores
-with `taskset -c 0,1`. Both ended in `SIGNOFF OPEN` with exit code 0.
+on a clean clone of commit 871edd0 on this machine: one on all 8 cores, one
+held to two cores with `taskset -c 0,1`. Both ended in `SIGNOFF OPEN` with
+exit code 0. The setup time is the whole less the three steps.
 
 | step | 8 cores | 2 cores |
 |---|---|---|
 | setup (packages present) | 1 s | 1 s |
-| views (GDS, LEF, extraction) | 6 s | 5 s |
-| own tests (90 cases) | 10 s | 9 s |
-| signoff run (all checks, benches and the two faults) | 19 s | 43 s |
-| whole `.ci/run` | 36 s | 57 s |
+| views (GDS, LEF, extraction) | 4 s | 3 s |
+| own tests (98 cases) | 8 s | 8 s |
+| signoff run (all checks, benches and the two faults) | 13 s | 32 s |
+| whole `make test` | 26 s | 44 s |
 
 ## 6 Layout of the repository
 
