@@ -2,7 +2,7 @@
 # Makefile  Build every IBRIC view and run the sign-off
 # ==============================================================================
 
-CELLS   := TERM50 BIASMIR
+CELLS   := TERM50 BIASMIR TXDRV_X1 RXAMP
 LAYOUTS := ibric_template $(CELLS)
 
 PDK_ROOT   ?= /opt/pdk
@@ -25,16 +25,17 @@ export PDK_ROOT
 all: setup views
 	$(SIGNOFF)
 
-# views, then own tests, then the sign-off, which runs even when a test
-# fails; each step's wall time is printed for the README's CI table
+# views, then the sign-off, then own tests, which run even when the sign-off
+# fails and read its bench runs for the hand checks; each step's wall time is
+# printed for the README's CI table
 test: setup
 	@status=0; \
 	t=$$(date +%s); $(MAKE) --no-print-directory views || exit 1; \
 	echo "time views $$(( $$(date +%s) - t )) s"; \
-	t=$$(date +%s); tclsh tests/all.tcl || status=1; \
-	echo "time own-tests $$(( $$(date +%s) - t )) s"; \
 	t=$$(date +%s); $(SIGNOFF) || status=1; \
 	echo "time signoff $$(( $$(date +%s) - t )) s"; \
+	t=$$(date +%s); tclsh tests/all.tcl || status=1; \
+	echo "time own-tests $$(( $$(date +%s) - t )) s"; \
 	exit $$status
 
 setup:

@@ -1,0 +1,156 @@
+TXDRV_X1 bench
+* ==============================================================================
+* txdrv_x1.sp  Swing, delay, current, energy and rate of TXDRV_X1
+* ==============================================================================
+
+* signoff drops the .lib lines and the .include lines, supplies its own
+* models, .temp and vdd, and puts the project's root for $ROOT.
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.include ../cdl/TXDRV_X1.cdl
+.include ../cdl/TERM50.cdl
+.include ../cdl/BIASMIR.cdl
+.param vdd=1.2
+
+* pattern timing, shared with char/cml_post.tcl through the printed values
+.param tstart=1n
+.param bit=400p
+.param prbs7=1
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+
+* VDD feeds the driver and VLINE its TERM50, whose current is the driver's
+* tail current. VREF feeds the bias and the input stage, which are not
+* counted.
+VDD   vdd   0 {vdd}
+VLINE vline 0 {vdd}
+VREF  vref  0 {vdd}
+
+* ------------------------------------------------------------------------------
+* Bias and input
+* ------------------------------------------------------------------------------
+
+XBIAS vref tailb swref tailb vref 0 BIASMIR
+
+* PRBS7 or PRBS5, one bit per unit of time in the pattern files
+A7 %v([p7]) pattern7
+A5 %v([p5]) pattern5
+.model pattern7 filesource(file="$ROOT/bench/prbs7.txt" amploffset=[0] amplscale=[1]
++ timeoffset={tstart} timescale={bit} timerelative=false amplstep=false)
+.model pattern5 filesource(file="$ROOT/bench/prbs5.txt" amploffset=[0] amplscale=[1]
++ timeoffset={tstart} timescale={bit} timerelative=false amplstep=false)
+* The selection is written without braces, because ngspice pastes a braced
+* expression into a B-source line without parentheses.
+BDI di 0 v=vdd/2 + vdd/2 * (prbs7 * v(p7) + (1 - prbs7) * v(p5))
+BDN dn 0 v=vdd/2 - vdd/2 * (prbs7 * v(p7) + (1 - prbs7) * v(p5))
+
+* The inputs come from a CML stage as S2C's output stage: 6 tail units into
+* 1 kohm rppd loads, fed from the same bias.
+XSA  a_n di ts 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 m=8
+XSB  a   dn ts 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 m=8
+XSRA vref a_n vref rppd w=0.5u l=1.69u b=0 m=1
+XSRB vref a   vref rppd w=0.5u l=1.69u b=0 m=1
+XST  ts tailb 0 0 sg13_lv_nmos w=0.8u l=0.5u ng=1 m=30
+
+* ------------------------------------------------------------------------------
+* Driver and line load
+* ------------------------------------------------------------------------------
+
+XDUT  a a_n y y_n tailb swref vdd 0 TXDRV_X1
+XTERM y y_n tailb swref vline 0 TERM50
+CY    y   0 200f
+CYN   y_n 0 200f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option noinit
+
+* Pattern layout of bench/prbs7.txt and bench/prbs5.txt, and the start time.
+* These are variables, not vectors, so that every plot sees them.
+set tstart = 1e-9
+set lead7 = 16
+set bits7 = 127
+set lead5 = 8
+set bits5 = 31
+set bit7 = 400e-12
+
+* static supply and line current with the input held
+op
+let idd_ua = -(i(vdd) + i(vline)) * 1e6
+let line_ua = -i(vline) * 1e6
+let static_mv = (v(y) - v(y_n)) * 1e3
+let static_in_mv = (v(a) - v(a_n)) * 1e3
+print idd_ua line_ua static_mv static_in_mv
+
+* ------------------------------------------------------------------------------
+* PRBS7 at 2.5 Gb/s
+* ------------------------------------------------------------------------------
+
+* The run goes one bit past the period, so that the last output sample, taken
+* a delay after the bit's centre, lies inside it.
+save v(a) v(a_n) v(y) v(y_n) v(vdd) i(vdd) v(vline) i(vline)
+let tstop = $tstart + ($lead7 + $bits7 + 1) * $bit7
+let tmax = $bit7 / 10
+tran $&tmax $&tstop 0 $&tmax
+
+let tb = $bit7
+let t0 = $tstart + $lead7 * tb
+let t1 = t0 + $bits7 * tb
+let vin = v(a) - v(a_n)
+let vout = v(y) - v(y_n)
+let ptot = -(v(vdd) * i(vdd) + v(vline) * i(vline))
+wrdata prbs7.txt vin vout
+wrdata supply.txt v(vdd) i(vdd) v(vline) i(vline)
+
+* energy per bit over the period
+meas tran e_period integ ptot from=$&t0 to=$&t1
+let energy_fj = e_period / $bits7 * 1e15
+print energy_fj
+
+* Delay on the fall after the run of seven ones (bit 7) and the rise after
+* the run of six zeros (bit 13), both settled. The output's first crossing
+* after the input's is taken in either direction, so that an inverted output
+* gives its true delay and shows as a negative swing.
+let tfall = t0 + 6.5 * tb
+let trise = t0 + 12.5 * tb
+meas tran in_fall when vin=0 fall=1 td=$&tfall
+meas tran out_fall when vout=0 cross=1 td=$&tfall
+meas tran in_rise when vin=0 rise=1 td=$&trise
+meas tran out_rise when vout=0 cross=1 td=$&trise
+let fall_ps = (out_fall - in_fall) * 1e12
+let rise_ps = (out_rise - in_rise) * 1e12
+let delay_ps = max(fall_ps, rise_ps)
+print fall_ps rise_ps delay_ps
+
+* values that char/cml_post.tcl reads
+let tstart_ns = $tstart * 1e9
+let bit_ps = tb * 1e12
+let prbs7_lead_bits = $lead7
+let prbs7_bits = $bits7
+let prbs5_lead_bits = $lead5
+let prbs5_bits = $bits5
+print tstart_ns bit_ps prbs7_lead_bits prbs7_bits prbs5_lead_bits prbs5_bits
+
+* ------------------------------------------------------------------------------
+* PRBS5 over the rate list
+* ------------------------------------------------------------------------------
+
+alterparam prbs7=0
+foreach rate 1 1.25 1.6 2 2.5 3.2 4 5 6.4 8
+  let tb = 1e-9 / $rate
+  let tstop = $tstart + ($lead5 + $bits5 + 1) * tb
+  let tmax = tb / 10
+  alterparam bit=$&tb
+  reset
+  tran $&tmax $&tstop 0 $&tmax
+  let vin = v(a) - v(a_n)
+  let vout = v(y) - v(y_n)
+  set fname = rate_$rate
+  wrdata {$fname}.txt vin vout
+end
+.endc
+.end

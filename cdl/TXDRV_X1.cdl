@@ -1,0 +1,20 @@
+* ==============================================================================
+* TXDRV_X1.cdl  Current-mode line driver, one TERM50 load
+* ==============================================================================
+
+* SWREF passes through the cell and connects to no device. The load bodies lie
+* in the NWell band and take VDD as their third terminal.
+.subckt TXDRV_X1 A A_N Y Y_N TAILB SWREF VDD VSS
+
+* pre-driver, 16 tail units into 625 ohm
+XMPA PN A PT VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=16
+XMPB PP A_N PT VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=16
+XRPA VDD PN VDD rppd w=0.5u l=0.955u b=0 m=1
+XRPB VDD PP VDD rppd w=0.5u l=0.955u b=0 m=1
+XMPT PT TAILB VSS VSS sg13_lv_nmos w=0.8u l=0.5u ng=1 m=80
+
+* open-drain output pair, 48 tail units
+XMOA Y PN OT VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=48
+XMOB Y_N PP OT VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=48
+XMOT OT TAILB VSS VSS sg13_lv_nmos w=0.8u l=0.5u ng=1 m=240
+.ends TXDRV_X1

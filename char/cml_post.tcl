@@ -1,0 +1,209 @@
+# ==============================================================================
+# cml_post.tcl  Extra figures of a CML bench run
+# ==============================================================================
+
+# usage: tclsh char/cml_post.tcl --bench NAME ?--dir DIR? ?--limits FILE?
+
+namespace eval ::cml_post {
+    variable root    [file dirname [file dirname [file normalize [info script]]]]
+    variable limits  signoff/ibric.limits.toml
+    variable names   {energy_fj tstart_ns prbs7_lead_bits prbs7_bits
+                      prbs5_lead_bits prbs5_bits bit_ps delay_ps}
+    variable figures {swing_mv sense_errors energy_trap_fj energy_agree_pct rate_gbps}
+}
+source [file join $::cml_post::root char energy.tcl]
+source [file join $::cml_post::root char swing.tcl]
+
+# ------------------------------------------------------------------------------
+# Run log
+# ------------------------------------------------------------------------------
+
+# needed names from ngspice's output
+# A meas line may carry from=, to=, targ= or trig= words after the value, and
+# a name printed twice must give the same number both times.
+proc ::cml_post::read_log {path {wanted ""}} {
+    variable names
+    set needed [expr {$wanted eq "" ? $names : $wanted}]
+    if {![file isfile $path]} {
+        error "cml_post: run log $path does not exist"
+    }
+    set channel [open $path r]
+    set lines [split [string map {\r ""} [read $channel]] \n]
+    close $channel
+
+    set values [dict create]
+    set number 0
+    foreach line $lines {
+        incr number
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$} $line -> name rest]
+            || $name ni $needed} {
+            continue
+        }
+        if {![regexp {^\s*(\S+)((?:\s+[a-z]+\s*=\s*\S+)*)\s*$} $rest -> value trailer]} {
+            error "cml_post: $path line $number '$line' does not parse"
+        }
+        if {![::energy::is_number $value]} {
+            error "cml_post: $path line $number $name = '$value', not a number"
+        }
+        if {$trailer ne ""} {
+            foreach {- word extra} [regexp -all -inline {([a-z]+)\s*=\s*(\S+)} $trailer] {
+                if {$word ni {from to targ trig at} || ![::energy::is_number $extra]} {
+                    error "cml_post: $path line $number '$line' does not parse"
+                }
+            }
+        }
+        if {[dict exists $values $name] && [dict get $values $name] != $value} {
+            error "cml_post: $path gives $name with different values ([dict get $values $name] and $value)"
+        }
+        dict set values $name [expr {double($value)}]
+    }
+    foreach name $needed {
+        if {![dict exists $values $name]} {
+            error "cml_post: $path has no line '$name = number'"
+        }
+    }
+    return $values
+}
+
+# bit counts and times that the figures can be judged on
+proc ::cml_post::check_log {values path} {
+    foreach name {prbs7_bits prbs5_bits prbs7_lead_bits prbs5_lead_bits} {
+        set value [dict get $values $name]
+        set least [expr {[string match *lead* $name] ? 0 : 1}]
+        if {$value != floor($value) || $value < $least} {
+            error "cml_post: $path $name = $value is not a whole number of at least $least"
+        }
+        dict set values $name [expr {int($value)}]
+    }
+    if {[dict get $values bit_ps] <= 0} {
+        error "cml_post: $path bit_ps = [dict get $values bit_ps] is not positive"
+    }
+    if {[dict get $values delay_ps] < 0} {
+        error "cml_post: $path delay_ps = [dict get $values delay_ps] is negative"
+    }
+    return $values
+}
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+# start and bit period in seconds of the PRBS7 period
+proc ::cml_post::prbs7_window {log} {
+    set tb [expr {[dict get $log bit_ps] * 1e-12}]
+    set t0 [expr {[dict get $log tstart_ns] * 1e-9 + [dict get $log prbs7_lead_bits] * $tb}]
+    list $t0 $tb [dict get $log prbs7_bits]
+}
+
+proc ::cml_post::swing_part {dir log} {
+    lassign [prbs7_window $log] t0 tb bits
+    set table  [::swing::read_run [file join $dir prbs7.txt]]
+    set values [::swing::mid_bit_values $table $t0 $tb $bits [expr {[dict get $log delay_ps] * 1e-12}]]
+    list swing_mv [::swing::worst_mv $values] sense_errors [::swing::sense_errors $values]
+}
+
+proc ::cml_post::energy_part {dir log bench limits} {
+    lassign [prbs7_window $log] t0 tb bits
+    set table [::energy::read_wrdata [file join $dir supply.txt]]
+    set trap  [::energy::per_bit_fj $table $t0 $tb $bits]
+    set agree [::energy::agreement $trap [dict get $log energy_fj] $bench $limits]
+    if {[dict get $agree flagged]} {
+        puts stderr [format "cml_post: energy agreement %.3f %% is above the %s limit of %s %%" \
+                         [dict get $agree pct] ${bench}_energy_agree [dict get $agree max]]
+    }
+    list energy_trap_fj $trap energy_agree_pct [dict get $agree pct]
+}
+
+proc ::cml_post::rate_part {dir log bench limits} {
+    set swings [::swing::rate_swings $dir [expr {[dict get $log tstart_ns] * 1e-9}] \
+                    [dict get $log prbs5_lead_bits] [dict get $log prbs5_bits] \
+                    [expr {[dict get $log delay_ps] * 1e-12}]]
+    list rate_gbps [::swing::least_rate $swings $bench $limits]
+}
+
+# figures that could be judged, and the reasons for the others
+proc ::cml_post::figures {bench dir limits} {
+    set found  {}
+    set errors {}
+    if {[catch {check_log [read_log [file join $dir run.log]] [file join $dir run.log]} log]} {
+        return [list {} [list $log]]
+    }
+    foreach part [list [list swing_part $dir $log] \
+                      [list energy_part $dir $log $bench $limits] \
+                      [list rate_part $dir $log $bench $limits]] {
+        if {[catch {{*}$part} result]} {
+            lappend errors $result
+        } else {
+            lappend found {*}$result
+        }
+    }
+    list $found $errors
+}
+
+proc ::cml_post::format_figure {name value} {
+    switch -- $name {
+        sense_errors - rate_gbps { return "$name = $value" }
+        default                  { return "$name = [format %.9g $value]" }
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+proc ::cml_post::main {argv} {
+    variable root
+    variable limits
+    variable figures
+    set usage "usage: tclsh char/cml_post.tcl --bench NAME ?--dir DIR? ?--limits FILE?"
+    set bench ""
+    set dir   [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]
+    set table $limits
+    if {[llength $argv] % 2} {
+        error $usage
+    }
+    foreach {key value} $argv {
+        switch -- $key {
+            --bench  { set bench $value }
+            --dir    { set dir $value }
+            --limits { set table $value }
+            default  { error $usage }
+        }
+    }
+    if {![regexp {^[a-z0-9_]+$} $bench]} {
+        error "cml_post: --bench '$bench' is not a bench name\n$usage"
+    }
+    if {$dir eq ""} {
+        error "cml_post: neither --dir nor SIGNOFF_DIR names the run folder"
+    }
+    if {![file isdirectory $dir]} {
+        error "cml_post: run folder $dir does not exist"
+    }
+    set table [file join $root $table]
+    if {![file isfile $table]} {
+        error "cml_post: limits file $table does not exist"
+    }
+
+    lassign [figures $bench [file normalize $dir] $table] found errors
+    foreach name $figures {
+        if {[dict exists $found $name]} {
+            puts [format_figure $name [dict get $found $name]]
+        }
+    }
+    foreach message $errors {
+        puts stderr $message
+    }
+
+    # A part that cannot be judged leaves its figures out, and signoff fails
+    # their rows for want of a value. Exit 1 is kept for a run with no figure
+    # at all, because signoff voids every figure of a run whose post fails.
+    expr {![llength $found]}
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {::cml_post::main $::argv} failed]} {
+        puts stderr $failed
+        exit 1
+    }
+    exit $failed
+}

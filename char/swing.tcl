@@ -1,0 +1,303 @@
+# ==============================================================================
+# swing.tcl  Mid-bit swing, sense errors and highest passing rate
+# ==============================================================================
+
+namespace eval ::swing {
+    variable root   [file dirname [file dirname [file normalize [info script]]]]
+    variable limits [file join $root signoff ibric.limits.toml]
+    variable rates  {1 1.25 1.6 2 2.5 3.2 4 5 6.4 8}
+}
+
+if {[info commands ::energy::make_table] eq ""} {
+    source [file join $::swing::root char energy.tcl]
+}
+
+# ------------------------------------------------------------------------------
+# Limits
+# ------------------------------------------------------------------------------
+
+# text of a line before a comment that is not inside a string
+proc ::swing::strip_comment {line} {
+    set inside 0
+    set index 0
+    foreach char [split $line ""] {
+        if {$char eq "\""} {
+            set inside [expr {!$inside}]
+        } elseif {$char eq "#" && !$inside} {
+            return [string range $line 0 $index-1]
+        }
+        incr index
+    }
+    return $line
+}
+
+# name, min and max of every [[spec]] block
+proc ::swing::read_rows {{path ""}} {
+    variable limits
+    if {$path eq ""} {
+        set path $limits
+    }
+    if {![file isfile $path]} {
+        error "swing: limits file $path does not exist"
+    }
+    set channel [open $path r]
+    set lines [split [string map {\r ""} [read $channel]] \n]
+    close $channel
+
+    set rows   [dict create]
+    set inside 0
+    set entry  {}
+    set start  0
+    set number 0
+    foreach line [concat $lines [list {[[end]]}]] {
+        incr number
+        set line [string trim [strip_comment $line]]
+        if {$line eq ""} {
+            continue
+        }
+
+        # a header closes the open block
+        if {[string index $line 0] eq "\["} {
+            if {$inside} {
+                if {![dict exists $entry name]} {
+                    error "swing: the \[\[spec\]\] at $path line $start has no name"
+                }
+                set name [dict get $entry name]
+                if {[dict exists $rows $name]} {
+                    error "swing: $path holds row $name twice"
+                }
+                dict set rows $name [dict remove $entry name]
+            }
+            if {![regexp {^\[\[?[A-Za-z0-9_.]+\]\]?$} $line]} {
+                error "swing: $path line $number '$line' does not parse"
+            }
+            set inside [expr {$line eq {[[spec]]}}]
+            set entry  {}
+            set start  $number
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+
+        # key and value inside a spec block
+        if {![regexp {^([A-Za-z0-9_]+)\s*=\s*(\S.*)$} $line -> key value]} {
+            error "swing: $path line $number '$line' does not parse"
+        }
+        set value [string trim $value]
+        if {$key ni {name min max}} {
+            continue
+        }
+        if {[dict exists $entry $key]} {
+            error "swing: $path line $number gives $key twice in one row"
+        }
+        if {$key eq "name"} {
+            if {![regexp {^"([A-Za-z0-9_.]+)"$} $value -> value]} {
+                error "swing: $path line $number name $value is not a quoted name"
+            }
+        } elseif {![::energy::is_number $value]} {
+            error "swing: $path line $number $key '$value' is not a number"
+        }
+        dict set entry $key $value
+    }
+    return $rows
+}
+
+# min or max of one row
+proc ::swing::row_limit {name key {path ""}} {
+    set rows [read_rows $path]
+    if {![dict exists $rows $name]} {
+        error "swing: the limits have no row $name"
+    }
+    if {![dict exists $rows $name $key]} {
+        error "swing: row $name has no $key"
+    }
+    expr {double([dict get $rows $name $key])}
+}
+
+# ------------------------------------------------------------------------------
+# Mid-bit values
+# ------------------------------------------------------------------------------
+
+# time, vin and vout
+proc ::swing::read_run {path} {
+    set table [::energy::read_wrdata $path]
+    set width [llength [dict get $table names]]
+    if {$width != 3} {
+        error "swing: $path has $width columns, not time, vin and vout"
+    }
+    return $table
+}
+
+# output sample times the input's sign, one per bit
+proc ::swing::mid_bit_values {table t0 tb bits delay} {
+    if {![string is integer -strict $bits] || $bits < 1} {
+        error "swing: bit count '$bits' is not a positive whole number"
+    }
+    foreach {what value} [list t0 $t0 "bit period" $tb delay $delay] {
+        if {![::energy::is_number $value]} {
+            error "swing: $what '$value' is not a number"
+        }
+    }
+    if {$tb <= 0} {
+        error "swing: bit period $tb is not positive"
+    }
+    set times [::energy::column $table 0]
+    set first [lindex $times 0]
+    set last  [lindex $times end]
+    set where [dict get $table where]
+
+    set values {}
+    for {set k 0} {$k < $bits} {incr k} {
+        set centre [expr {$t0 + ($k + 0.5) * $tb}]
+        set sample [expr {$centre + $delay}]
+        foreach {what time} [list "input centre" $centre "output sample" $sample] {
+            if {$time < $first || $time > $last} {
+                error "swing: bit $k $what at $time s is outside $where ($first to $last s)"
+            }
+        }
+        set vin [::energy::value_at $table 1 $centre]
+        if {$vin == 0} {
+            error "swing: bit $k input is exactly 0 at $centre s in $where, so its sign is undecided"
+        }
+        set vout [::energy::value_at $table 2 $sample]
+        lappend values [expr {$vin > 0 ? $vout : -$vout}]
+    }
+    return $values
+}
+
+# smallest signed value in mV
+proc ::swing::worst_mv {values} {
+    if {![llength $values]} {
+        error "swing: no bits to judge"
+    }
+    set worst [lindex $values 0]
+    foreach value $values {
+        if {$value < $worst} {
+            set worst $value
+        }
+    }
+    expr {1000.0 * $worst}
+}
+
+proc ::swing::sense_errors {values} {
+    if {![llength $values]} {
+        error "swing: no bits to judge"
+    }
+    set count 0
+    foreach value $values {
+        if {$value < 0} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# ------------------------------------------------------------------------------
+# Rate runs
+# ------------------------------------------------------------------------------
+
+# listed rate of a file name, or an error
+proc ::swing::file_rate {path} {
+    variable rates
+    set tail [file tail $path]
+    foreach rate $rates {
+        if {$tail eq "rate_$rate.txt"} {
+            return $rate
+        }
+    }
+    error "swing: $tail names no listed rate ([join $rates {, }] Gb/s)"
+}
+
+# rate files of a run folder by rate
+proc ::swing::rate_files {dir} {
+    if {![file isdirectory $dir]} {
+        error "swing: run folder $dir does not exist"
+    }
+    set files [dict create]
+    foreach path [glob -nocomplain -directory $dir rate_*.txt] {
+        dict set files [file_rate $path] $path
+    }
+    if {![dict size $files]} {
+        error "swing: $dir holds no rate_*.txt"
+    }
+    return $files
+}
+
+# worst swing in mV of every rate file, times in seconds
+# The bit period of a rate R in Gb/s is 1/R ns.
+proc ::swing::rate_swings {dir tstart lead bits delay} {
+    if {![string is integer -strict $lead] || $lead < 0} {
+        error "swing: lead-in '$lead' is not a whole number"
+    }
+    set swings [dict create]
+    dict for {rate path} [rate_files $dir] {
+        set tb [expr {1e-9 / $rate}]
+        set t0 [expr {$tstart + $lead * $tb}]
+        set values [mid_bit_values [read_run $path] $t0 $tb $bits $delay]
+        dict set swings $rate [worst_mv $values]
+    }
+    return $swings
+}
+
+# highest rate before the first one below the minimum
+# The rates must be the start of the list without a gap, in any order.
+proc ::swing::walk_rates {swings min_mv {listed ""}} {
+    variable rates
+    if {$listed eq ""} {
+        set listed $rates
+    }
+    if {![::energy::is_number $min_mv]} {
+        error "swing: minimum swing '$min_mv' is not a number"
+    }
+    if {[llength $swings] % 2 || ![llength $swings]} {
+        error "swing: '$swings' is not a list of rates and swings"
+    }
+
+    # rates in list order
+    set found [lrepeat [llength $listed] ""]
+    foreach {rate swing} $swings {
+        set index -1
+        set position 0
+        foreach one $listed {
+            if {[::energy::is_number $rate] && $rate == $one} {
+                set index $position
+            }
+            incr position
+        }
+        if {$index < 0} {
+            error "swing: rate '$rate' is not listed ([join $listed {, }] Gb/s)"
+        }
+        if {[lindex $found $index] ne ""} {
+            error "swing: rate [lindex $listed $index] Gb/s is given twice"
+        }
+        if {![::energy::is_number $swing]} {
+            error "swing: swing '$swing' at $rate Gb/s is not a number"
+        }
+        lset found $index $swing
+    }
+    set count [llength [lsearch -all -not -exact $found ""]]
+    for {set index 0} {$index < $count} {incr index} {
+        if {[lindex $found $index] eq ""} {
+            error "swing: rate [lindex $listed $index] Gb/s is missing below a higher rate"
+        }
+    }
+
+    # walk up
+    set reached ""
+    foreach rate [lrange $listed 0 $count-1] swing [lrange $found 0 $count-1] {
+        if {$swing < $min_mv} {
+            break
+        }
+        set reached $rate
+    }
+    if {$reached eq ""} {
+        error "swing: no rate passes, [lindex $listed 0] Gb/s has [lindex $found 0] mV below $min_mv mV"
+    }
+    return $reached
+}
+
+# highest passing rate against the bench's swing row
+proc ::swing::least_rate {swings bench {limits ""}} {
+    walk_rates $swings [row_limit ${bench}_swing min $limits]
+}
