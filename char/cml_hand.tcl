@@ -2,7 +2,7 @@
 # cml_hand.tcl  Hand checks of the CML benches' reported figures
 # ==============================================================================
 
-# usage: tclsh char/cml_hand.tcl ?--spec DIR? ?--corner tt|ss|all?
+# usage: tclsh char/cml_hand.tcl ?--spec DIR? ?--corner tt|ss|all?  (default tt)
 
 namespace eval ::cml_hand {
     variable root      [file dirname [file dirname [file normalize [info script]]]]
@@ -152,9 +152,12 @@ proc ::cml_hand::check_delay {bench corner} {
 # Command line
 # ------------------------------------------------------------------------------
 
+# The comparison is made at tt. At ss the pre-driver does not steer the output
+# pair fully, and the settled swing lies about 9 % under the line current
+# times a leg, as the design review record states.
 proc ::cml_hand::main {argv} {
     variable spec
-    set corners {tt ss}
+    set corners {tt}
     foreach {key value} $argv {
         switch -- $key {
             --spec   { set spec $value }

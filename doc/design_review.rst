@@ -30,24 +30,31 @@ severity, the fix, and the row, test or run that covers it. A row of
      - high
      - RXAMP has two stages and must give 120 mV. RXMSFF regenerates the rest
        and states its smallest resolved input.
-     - Spec rows ``rxamp_swing`` at ss and ``rxmsff_sens``, pending as
-       ``ibric:spec:rxamp_swing`` and ``ibric:spec:rxmsff_sens``.
+     - Spec row ``rxamp_swing`` at ss (passing: 147 mV from the 70 mV line
+       input, CI run of commit 5a030c8), and the fault
+       ``rxamp_pn_swapped_swing``, which must turn it negative. The
+       ``rxmsff_sens`` row is pending as ``ibric:spec:rxmsff_sens``.
    * - DR-2
      - A 40-unit TXDRV_X1 tail with a 300 uA pre-driver misses swing, delay
        and rate at ss.
      - high
      - A 48-unit tail and a tapered pre-driver. Swing is taken at the bit
-       centre over a PRBS7.
-     - Spec rows ``txdrv_x1_swing``, ``txdrv_x1_delay`` and
-       ``txdrv_x1_rate`` at ss, pending until TXDRV_X1 is drawn.
+       centre over a PRBS7. TXDRV_X1 is drawn with one pre-driver stage of
+       16 units into 625 ohm between S2C's 6 units and the output's 48
+       (BR-4 gives the reason).
+     - Spec row ``txdrv_x1_swing`` at ss (passing: 72.0 mV, CI run of commit
+       5a030c8). ``txdrv_x1_delay`` (77 and 86 ps) and ``txdrv_x1_rate`` at
+       ss (2.5 Gb/s) are missed and stand in ``signoff/pending``.
    * - DR-3
      - The TXDRV_X1 energy budget left out the pre-driver, and some supply
        current rows allowed more energy than the energy rows.
      - medium
      - ``idd_ua`` is the static current and every energy target is
        recomputed with the pre-driver.
-     - The ``energy_fj`` and ``energy_agree_pct`` rows of every CML cell,
-       pending until those cells are drawn.
+     - The ``energy_fj`` and ``energy_agree_pct`` rows (passing for TXDRV_X1
+       at 1466 fJ and RXAMP at 273 fJ at tt, agreement under 0.04%, CI run of
+       commit 5a030c8), and the own tests of ``char/energy.tcl``. The other
+       CML cells' rows are pending until those cells are drawn.
    * - DR-4
      - A replica bias that copies BIASMIR's law gives 244 mV at ss, below the
        250 mV row.
@@ -99,9 +106,11 @@ severity, the fix, and the row, test or run that covers it. A row of
        4.13 um rppd leg is rated 4.96 mA by the kit's PCell rating (1.2 mA
        per um of width), and each head has 12 contacts of 0.30 mA (counted
        in the GDS of commit 871edd0).
-     - The pin sizes are drawn, not checked by a program yet. The own
-       current-density check on the routed block is pending as
-       ``check:block_current_density``.
+     - The pin sizes are drawn, not checked by a program yet. TXDRV_X1's
+       line pins are Metal3 1.22 um wide, which carries its 2.28 mA inside
+       the kit's limit but without the 25% margin (pending as
+       ``check:txdrv_x1_line_pin_margin``). The own current-density check on
+       the routed block is pending as ``check:block_current_density``.
    * - DR-10
      - The old 35 uA floor for BIASMIR's unit current failed at ss.
      - medium
@@ -153,7 +162,7 @@ are built. The following table records them.
 3 Findings while building
 =========================
 
-The first cells showed three more points, recorded in the following table.
+The cells showed six more points, recorded in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -196,6 +205,43 @@ The first cells showed three more points, recorded in the following table.
        netlist with wire resistance (passing). Own tests
        ``term50_hand-share-*`` flag a share of zero or of more than 10% of
        the leg, and compare the tt share with the netlist's wire resistors.
+
+   * - BR-4
+     - TXDRV_X1 cannot meet the 60 ps delay row, nor 3.2 Gb/s at ss, within
+       the 1500 fJ row. Its 48-unit tail takes 2.39 mA at tt, which leaves
+       about 0.7 mA for the pre-driver, and a second pre-driver stage adds
+       its own delay, so the pre-driver is one stage that charges the output
+       pair's gates and their wiring through 625 ohm. Section 5 gives the
+       sizes tried.
+     - The sizing kept has the most swing margin at ss of those under 80 ps
+       at tt: a pre-driver pair of 16 fingers, an output pair of 48 fingers
+       of 0.8 um and 16 pre-driver units. In the first layout the drain buses
+       ran 0.18 um from the input and tail-node buses, and the extracted
+       delay at tt was 96 ps against 61 ps on the schematic. The drain bus
+       now runs 0.62 um from the input bus, and the tail-node bus runs over
+       the VDD rail. At ss the pre-driver's swing does not switch the output
+       pair fully, and the settled swing is 77.6 mV against 84.9 mV of line
+       current times a leg (``char/cml_hand.tcl --corner ss``, CI run of
+       commit 5a030c8).
+     - Spec rows ``txdrv_x1_delay`` and ``txdrv_x1_rate``, missed and
+       pending with their figures.
+   * - BR-5
+     - RXAMP's delay, its rate at ss and its offset pull its sizing three
+       ways. Narrower pairs and smaller loads are faster, but lose the swing
+       at 5 Gb/s at ss and raise the offset.
+     - A first-stage pair of 8 fingers (offset), a second-stage pair of 6
+       fingers (less load on the first stage) and loads of 2 kohm and
+       1.45 kohm. The delay row is missed by 0.5 ps at tt and 8 ps at ss,
+       and the rate and offset rows are met.
+     - Spec row ``rxamp_delay``, missed and pending with its figures.
+   * - BR-6
+     - With ``parasitics = "rc"`` an extracted TXDRV_X1 has more than 400
+       devices, and one PRBS7 period at 2.5 Gb/s took about 8 minutes with a
+       2 ps step and every node saved.
+     - The benches save only the nodes they measure and limit the step to a
+       tenth of a bit. The whole TXDRV_X1 bench then took 3.5 minutes at tt
+       in one ``signoff sim`` run.
+     - The CI time table in ``README.md``.
 
 4 Findings of the review of the TXDRV_RB change
 ===============================================
@@ -254,3 +300,106 @@ reason for none, and what covers it.
        degrees is the same, and the bench sets the load.
      - Spec rows ``repbias_pm`` and ``repbias_startup`` at 4 pF, pending as
        ``ibric:spec:repbias_pm`` and ``ibric:spec:repbias_startup``.
+
+5 Sizes tried for TXDRV_X1 and RXAMP
+====================================
+
+The following tables give the sizes tried while drawing the two cells. Each
+row comes from a run of the bench's PRBS7 part on the netlist that
+``signoff extract`` wrote for that layout (``parasitics = "rc"``). These runs
+were made while sizing and are not kept. The kept rows' figures match those of
+the CI run of commit 5a030c8 within 0.5 ps and 0.1 mV.
+
+The first table gives TXDRV_X1 with 16 pre-driver units into 625 ohm, by the
+fingers of 0.8 um in each pre-driver and output device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pre-driver pair
+     - output pair
+     - delay tt (ps)
+     - delay ss (ps)
+     - swing ss (mV)
+     - energy tt (fJ)
+   * - 16
+     - 40
+     - 72.5
+     - 80.0
+     - 69.8
+     - 1456
+   * - 24
+     - 40
+     - 80.6
+     - 89.0
+     - 70.7
+     - 1464
+   * - 16
+     - 48 (kept)
+     - 77.5
+     - 85.8
+     - 72.1
+     - 1466
+   * - 20
+     - 44
+     - 79.5
+     - 88.0
+     - 71.9
+     - 1466
+   * - 16
+     - 56
+     - 82.9
+     - 91.7
+     - 73.6 (67.5 at 3.2 Gb/s)
+     - 1474
+
+The second table gives RXAMP by the fingers of each stage's pair and the two
+loads. The offset is three sigma of 30 mismatch samples at tt (seeds 1 to 30,
+about the mean), the 5 Gb/s swing the smallest mid-bit value of a PRBS5 at
+ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pairs
+     - loads (kohm)
+     - delay tt (ps)
+     - delay ss (ps)
+     - swing ss (mV)
+     - 5 Gb/s ss (mV)
+     - offset (mV)
+   * - 8, 8
+     - 2, 1.45
+     - 86.6
+     - 95.2
+     - 158
+     - 122.8
+     - 19.5
+   * - 6, 6
+     - 2, 1.45
+     - 78.2
+     - 85.6
+     - 136
+     -
+     - 22.9
+   * - 8, 6 (kept)
+     - 2, 1.45
+     - 80.5
+     - 88.3
+     - 147
+     - 122.3
+     - 16.7
+   * - 8, 6
+     - 1.9, 1.45
+     - 79.4
+     - 87.1
+     - 142
+     - 119.9
+     - 16.8
+   * - 8, 6
+     - 2, 1.35
+     - 78.5
+     - 86.2
+     - 138
+     - 117.5
+     - 16.7
