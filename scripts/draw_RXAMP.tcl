@@ -50,29 +50,15 @@ foreach chain [list $a_lo $a_up $b_lo $b_up] {
 # Tail nodes: local runs, risers and their joining bus over the VDD rail
 # ------------------------------------------------------------------------------
 
-foreach {lower upper net drains} [list $a_lo $a_up ST {SN SP} $b_lo $b_up OT {Y Y_N}] {
-    set lows [::cml::wire_local $lower $net $drains]
-    set ups  [::cml::wire_local $upper $net $drains]
-    if {$lows ne $ups} {
-        error "tail-node runs differ between the sides"
-    }
-    foreach x $lows {
-        ::cml::m2 lower $x 0.70 $x 6.86
-    }
-    ::cml::m2 lower [lindex $lows 0] 3.78 [lindex $lows end] 3.78
-}
+::cml::wire_tails $a_lo $a_up ST {SN SP}
+::cml::wire_tails $b_lo $b_up OT {Y Y_N}
 
 # ------------------------------------------------------------------------------
 # First stage: input buses and pins
 # ------------------------------------------------------------------------------
 
 set pin_left 0.50
-foreach {side chain net} [list lower $a_lo A upper $a_up A_N] {
-    ::cml::wire_gates $chain $net
-    ::cml::rect $side metal1 [expr {$pin_left - 0.15}] 1.86 [expr {$s1_end - 0.30}] 2.12
-    ::cml::via1 $side $pin_left 1.99
-    ::cml::m2   $side $pin_left 1.99 $pin_left 3.19
-}
+::cml::wire_inputs $a_lo $a_up $pin_left
 
 # ------------------------------------------------------------------------------
 # Drain buses and loads

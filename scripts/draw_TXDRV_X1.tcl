@@ -43,21 +43,11 @@ foreach chain [list $plo $pup $olo $oup] {
 }
 
 # ------------------------------------------------------------------------------
-# Tail nodes: local runs and risers between the sides
+# Tail nodes: local runs, risers and their joining bus over the VDD rail
 # ------------------------------------------------------------------------------
 
-# The risers of each stage are joined by Metal2 over the VDD rail.
-foreach {lower upper net drains} [list $plo $pup PT {PN PP} $olo $oup OT {Y Y_N}] {
-    set lows [::cml::wire_local $lower $net $drains]
-    set ups  [::cml::wire_local $upper $net $drains]
-    if {$lows ne $ups} {
-        error "tail-node runs differ between the sides"
-    }
-    foreach x $lows {
-        ::cml::m2 lower $x 0.70 $x 6.86
-    }
-    ::cml::m2 lower [lindex $lows 0] 3.78 [lindex $lows end] 3.78
-}
+::cml::wire_tails $plo $pup PT {PN PP}
+::cml::wire_tails $olo $oup OT {Y Y_N}
 
 # ------------------------------------------------------------------------------
 # Pre-driver: input buses and pins
@@ -65,12 +55,7 @@ foreach {lower upper net drains} [list $plo $pup PT {PN PP} $olo $oup OT {Y Y_N}
 
 set pre_end [dict get $plo xend]
 set pin_x   [expr {$pre_x - 0.90}]
-foreach {side chain net} [list lower $plo A upper $pup A_N] {
-    ::cml::wire_gates $chain $net
-    ::cml::rect $side metal1 [expr {$pin_x - 0.15}] 1.86 [expr {$pre_end - 0.30}] 2.12
-    ::cml::via1 $side $pin_x 1.99
-    ::cml::m2   $side $pin_x 1.99 $pin_x 3.19
-}
+::cml::wire_inputs $plo $pup $pin_x
 
 # ------------------------------------------------------------------------------
 # Pre-driver: drains, loads and the buses to the output gates

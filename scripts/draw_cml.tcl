@@ -251,3 +251,30 @@ proc ::cml::wire_drains {chain net ytop} {
     }
     return $xs
 }
+
+# Tail-node runs of the two sides of a stage, a riser from each run on the
+# lower side to its image on the upper side, and a Metal2 bus over the VDD
+# rail joining the risers
+proc ::cml::wire_tails {lower upper net drains} {
+    set lows [wire_local $lower $net $drains]
+    set ups  [wire_local $upper $net $drains]
+    if {$lows ne $ups} {
+        error "tail-node runs of $net differ between the sides"
+    }
+    foreach x $lows {
+        m2 lower $x 0.70 $x 6.86
+    }
+    m2 lower [lindex $lows 0] 3.78 [lindex $lows end] 3.78
+}
+
+# input gate buses of a first stage on both sides, each from a Metal2 pin
+# column at x to 0.30 um short of the chain's end
+proc ::cml::wire_inputs {lower upper x} {
+    foreach {chain net} [list $lower A $upper A_N] {
+        set side [dict get $chain side]
+        wire_gates $chain $net
+        rect $side metal1 [expr {$x - 0.15}] 1.86 [expr {[dict get $chain xend] - 0.30}] 2.12
+        via1 $side $x 1.99
+        m2   $side $x 1.99 $x 3.19
+    }
+}
