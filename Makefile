@@ -2,7 +2,7 @@
 # Makefile  Build every IBRIC view and run the sign-off
 # ==============================================================================
 
-CELLS   := TERM50 BIASMIR TXDRV_X1 RXAMP
+CELLS   := TERM50 BIASMIR TXDRV_X1 RXAMP C2S
 LAYOUTS := ibric_template $(CELLS)
 
 PDK_ROOT   ?= /opt/pdk
@@ -16,7 +16,7 @@ LEF := $(CELLS:%=build/lef/%.lef)
 
 export PDK_ROOT
 
-.PHONY: all setup views gds lef extract signoff test own-tests mag lef-update clean
+.PHONY: all setup views gds lef extract signoff test own-tests datasheet mag lef-update clean
 
 # ------------------------------------------------------------------------------
 # Top targets
@@ -43,6 +43,14 @@ setup:
 
 own-tests: views
 	tclsh tests/all.tcl
+
+# The run is named by the commit and the date of its values file. A tree with
+# changes to tracked files at the time of this target is named as such.
+datasheet:
+	@commit=$$(git rev-parse --short HEAD) && day=$$(date -r build/signoff/ibric/spec/values.csv +%F) || exit 1; \
+	where="of commit $$commit"; \
+	test -z "$$(git status --porcelain --untracked-files=no)" || where="on the working tree of commit $$commit"; \
+	tclsh char/datasheet.tcl --run "sign-off run $$where, $$day"
 
 views: gds lef extract
 
@@ -91,6 +99,22 @@ lef-update: lef
 
 extract: $(GDS)
 	signoff extract signoff/ibric.toml
+
+# ------------------------------------------------------------------------------
+# Current density and IR drop of the routed block
+# ------------------------------------------------------------------------------
+
+BLOCK_ODB ?= build/block/6_final.odb
+
+.PHONY: block-checks
+
+block-checks:
+	rm -rf build/block_checks
+	mkdir -p build/block_checks
+	ODB=$(BLOCK_ODB) OUT=build/block_checks openroad -exit -no_init flow/block_dump.tcl \
+	    > build/block_checks/dump.log 2>&1 || { cat build/block_checks/dump.log; exit 1; }
+	@tclsh flow/block_checks.tcl --dir build/block_checks > build/block_checks/report.txt; \
+	status=$$?; cat build/block_checks/report.txt; exit $$status
 
 clean:
 	rm -rf build

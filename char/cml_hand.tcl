@@ -10,9 +10,10 @@ namespace eval ::cml_hand {
     variable swing_pct 5.0
     variable idd_pct   10.0
     variable delay_ps  1.0
+    variable share_pct 5.0
 
     # tail units of each bench's cell, each fed at the unit current
-    variable units {txdrv_x1 64 rxamp 12}
+    variable units {txdrv_x1 64 rxamp 12 c2s 3}
 }
 source [file join $::cml_hand::root char cml_post.tcl]
 
@@ -67,11 +68,11 @@ proc ::cml_hand::idd {idd_ua units iunit_ua} {
     compare $idd_ua [expr {$units * $iunit_ua}] $idd_pct
 }
 
-# first crossing of zero in one direction (rise, fall or any) after a time,
-# linearly interpolated
-proc ::cml_hand::crossing {table index after direction} {
+# first crossing of a level (zero unless given) in one direction (rise, fall
+# or any) after a time, linearly interpolated
+proc ::cml_hand::crossing {table index after direction {level 0.0}} {
     set times  [::energy::column $table 0]
-    set values [::energy::column $table $index]
+    set values [lmap value [::energy::column $table $index] {expr {$value - $level}}]
     set count  [llength $times]
     for {set i 1} {$i < $count} {incr i} {
         set t1 [lindex $times $i]
@@ -88,17 +89,19 @@ proc ::cml_hand::crossing {table index after direction} {
             return [expr {$t0 + (0.0 - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
         }
     }
-    error "cml_hand: column $index does not $direction through zero after $after s"
+    set through [expr {$level == 0 ? "zero" : "$level V"}]
+    error "cml_hand: column $index does not $direction through $through after $after s"
 }
 
 # delays on the deck's two edges, taken again from its wrdata output: the
-# input's crossing and the output's next crossing in either direction
-proc ::cml_hand::delays {table t0 tb} {
+# input's crossing and the output's next crossing of its level in either
+# direction (VDD/2 for a CMOS output)
+proc ::cml_hand::delays {table t0 tb {level 0.0}} {
     set result {}
     foreach {edge bit} {fall 6.5 rise 12.5} {
         set after [expr {$t0 + $bit * $tb}]
         set in  [crossing $table 1 $after $edge]
-        set out [crossing $table 2 $after any]
+        set out [crossing $table 2 $after any $level]
         dict set result $edge [expr {($out - $in) * 1e12}]
     }
     return $result
@@ -117,6 +120,12 @@ proc ::cml_hand::delay {deck wrdata} {
     }
     dict set result flagged $flagged
     return $result
+}
+
+# A CMOS output's mid-bit levels are the rails, so its share of VDD is 100 %.
+proc ::cml_hand::share {swing_pct} {
+    variable share_pct
+    compare $swing_pct 100.0 $share_pct
 }
 
 # ------------------------------------------------------------------------------
@@ -140,12 +149,26 @@ proc ::cml_hand::check_idd {bench corner} {
 proc ::cml_hand::check_delay {bench corner} {
     variable spec
     set names {fall_ps rise_ps tstart_ns bit_ps prbs7_lead_bits}
+    if {$bench in $::cml_post::cmos} {
+        lappend names vdd_v
+    }
     set run [figures $bench $corner $names]
     set tb  [expr {[dict get $run bit_ps] * 1e-12}]
     set t0  [expr {[dict get $run tstart_ns] * 1e-9 + [dict get $run prbs7_lead_bits] * $tb}]
+    set level [expr {[dict exists $run vdd_v] ? [dict get $run vdd_v] / 2.0 : 0.0}]
     set table [::energy::read_wrdata [file join $spec $bench $corner prbs7.txt]]
     delay [dict create fall [dict get $run fall_ps] rise [dict get $run rise_ps]] \
-        [delays $table $t0 $tb]
+        [delays $table $t0 $tb $level]
+}
+
+# the post script's share, from its own output in the run folder
+proc ::cml_hand::check_share {bench corner} {
+    variable spec
+    set path [file join $spec $bench $corner post.log]
+    if {![file isfile $path]} {
+        error "cml_hand: there is no post output of $bench at $corner in $spec"
+    }
+    share [dict get [::cml_post::read_log $path {swing_pct}] swing_pct]
 }
 
 # ------------------------------------------------------------------------------
@@ -172,7 +195,12 @@ proc ::cml_hand::main {argv} {
                   $corner [dict get $one measured] [dict get $one hand] [dict get $one diff_pct] \
                   [dict get $one sense] [expr {[dict get $one flagged] ? "  FLAGGED" : ""}]]
         set flagged [expr {$flagged || [dict get $one flagged]}]
-        foreach bench {txdrv_x1 rxamp} {
+        set one [check_share c2s $corner]
+        puts [format "%-3s c2s output share: %.2f %% against 100 %% by hand, %+.2f %%%s" \
+                  $corner [dict get $one measured] [dict get $one diff_pct] \
+                  [expr {[dict get $one flagged] ? "  FLAGGED" : ""}]]
+        set flagged [expr {$flagged || [dict get $one flagged]}]
+        foreach bench {txdrv_x1 rxamp c2s} {
             set one [check_idd $bench $corner]
             puts [format "%-3s %s supply: %.1f uA against %.1f uA of tails, %+.2f %%%s" \
                       $corner $bench [dict get $one measured] [dict get $one hand] \

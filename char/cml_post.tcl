@@ -9,7 +9,10 @@ namespace eval ::cml_post {
     variable limits  signoff/ibric.limits.toml
     variable names   {energy_fj tstart_ns prbs7_lead_bits prbs7_bits
                       prbs5_lead_bits prbs5_bits bit_ps delay_ps}
-    variable figures {swing_mv sense_errors energy_trap_fj energy_agree_pct rate_gbps}
+    variable figures {swing_mv swing_pct sense_errors energy_trap_fj energy_agree_pct rate_gbps}
+
+    # benches whose output is one CMOS pin, judged against VDD/2
+    variable cmos    {c2s}
 }
 source [file join $::cml_post::root char energy.tcl]
 source [file join $::cml_post::root char swing.tcl]
@@ -95,9 +98,16 @@ proc ::cml_post::prbs7_window {log} {
     list $t0 $tb [dict get $log prbs7_bits]
 }
 
-proc ::cml_post::swing_part {dir log} {
+proc ::cml_post::swing_part {dir log bench} {
+    variable cmos
     lassign [prbs7_window $log] t0 tb bits
     set table  [::swing::read_run [file join $dir prbs7.txt]]
+    if {$bench in $cmos} {
+        set samples [::swing::mid_bit_samples $table $t0 $tb $bits [expr {[dict get $log delay_ps] * 1e-12}]]
+        set vdd [dict get $log vdd_v]
+        return [list swing_pct [::swing::swing_pct $samples $vdd] \
+                    sense_errors [::swing::cmos_sense_errors $samples $vdd]]
+    }
     set values [::swing::mid_bit_values $table $t0 $tb $bits [expr {[dict get $log delay_ps] * 1e-12}]]
     list swing_mv [::swing::worst_mv $values] sense_errors [::swing::sense_errors $values]
 }
@@ -115,6 +125,13 @@ proc ::cml_post::energy_part {dir log bench limits} {
 }
 
 proc ::cml_post::rate_part {dir log bench limits} {
+    variable cmos
+    if {$bench in $cmos} {
+        set figures [::swing::cmos_rate_figures $dir [expr {[dict get $log tstart_ns] * 1e-9}] \
+                         [dict get $log prbs5_lead_bits] [dict get $log prbs5_bits] \
+                         [expr {[dict get $log delay_ps] * 1e-12}] [dict get $log vdd_v]]
+        return [list rate_gbps [::swing::least_cmos_rate $figures $bench $limits]]
+    }
     set swings [::swing::rate_swings $dir [expr {[dict get $log tstart_ns] * 1e-9}] \
                     [dict get $log prbs5_lead_bits] [dict get $log prbs5_bits] \
                     [expr {[dict get $log delay_ps] * 1e-12}]]
@@ -123,12 +140,18 @@ proc ::cml_post::rate_part {dir log bench limits} {
 
 # figures that could be judged, and the reasons for the others
 proc ::cml_post::figures {bench dir limits} {
+    variable names
+    variable cmos
     set found  {}
     set errors {}
-    if {[catch {check_log [read_log [file join $dir run.log]] [file join $dir run.log]} log]} {
+    set wanted $names
+    if {$bench in $cmos} {
+        lappend wanted vdd_v
+    }
+    if {[catch {check_log [read_log [file join $dir run.log] $wanted] [file join $dir run.log]} log]} {
         return [list {} [list $log]]
     }
-    foreach part [list [list swing_part $dir $log] \
+    foreach part [list [list swing_part $dir $log $bench] \
                       [list energy_part $dir $log $bench $limits] \
                       [list rate_part $dir $log $bench $limits]] {
         if {[catch {{*}$part} result]} {

@@ -12,6 +12,9 @@ namespace eval ::prbs {
         7      {6 7}  16       {x^7 + x^6 + 1}
         5      {3 5}   8       {x^5 + x^3 + 1}
     }
+
+    # bits the last level is held past the period
+    variable hold 16
 }
 
 # ------------------------------------------------------------------------------
@@ -64,8 +67,11 @@ proc ::prbs::stream {order} {
 
 # filesource text, time in bits
 # Every boundary gets an edge of a tenth of a bit, whether the value changes
-# or not, so each bit holds its level from 0.05 to 0.95 of its slot.
+# or not, so each bit holds its level from 0.05 to 0.95 of its slot. The last
+# level is held for some bits past the period, because a C2S run that went
+# past the end of the file stopped there with "timestep too small".
 proc ::prbs::file_text {order} {
+    variable hold
     lassign [pattern $order] - lead polynomial
     set period [expr {(1 << $order) - 1}]
     set levels [lmap bit [stream $order] {expr {$bit ? 1 : -1}}]
@@ -76,6 +82,7 @@ proc ::prbs::file_text {order} {
     lappend lines "# PRBS$order ($polynomial) from the all-ones state, last stage out."
     lappend lines "# Lead-in of $lead bits (the period's last $lead), then one period of $period bits."
     lappend lines "# Time in bits, value +1 or -1, for filesource with amplstep=false."
+    lappend lines "# The last level is held for $hold bits past the period."
 
     lappend lines [format "%.2f %2d" 0.0 [lindex $levels 0]]
     for {set boundary 1} {$boundary < $count} {incr boundary} {
@@ -83,6 +90,7 @@ proc ::prbs::file_text {order} {
         lappend lines [format "%.2f %2d" [expr {$boundary + 0.05}] [lindex $levels $boundary]]
     }
     lappend lines [format "%.2f %2d" [expr {double($count)}] [lindex $levels end]]
+    lappend lines [format "%.2f %2d" [expr {double($count + $hold)}] [lindex $levels end]]
     return "[join $lines \n]\n"
 }
 

@@ -129,8 +129,8 @@ proc ::swing::read_run {path} {
     return $table
 }
 
-# output sample times the input's sign, one per bit
-proc ::swing::mid_bit_values {table t0 tb bits delay} {
+# input sign and output sample of each bit, one pair per bit
+proc ::swing::mid_bit_samples {table t0 tb bits delay} {
     if {![string is integer -strict $bits] || $bits < 1} {
         error "swing: bit count '$bits' is not a positive whole number"
     }
@@ -147,7 +147,7 @@ proc ::swing::mid_bit_values {table t0 tb bits delay} {
     set last  [lindex $times end]
     set where [dict get $table where]
 
-    set values {}
+    set samples {}
     for {set k 0} {$k < $bits} {incr k} {
         set centre [expr {$t0 + ($k + 0.5) * $tb}]
         set sample [expr {$centre + $delay}]
@@ -160,8 +160,17 @@ proc ::swing::mid_bit_values {table t0 tb bits delay} {
         if {$vin == 0} {
             error "swing: bit $k input is exactly 0 at $centre s in $where, so its sign is undecided"
         }
-        set vout [::energy::value_at $table 2 $sample]
-        lappend values [expr {$vin > 0 ? $vout : -$vout}]
+        lappend samples [list [expr {$vin > 0 ? 1 : 0}] [::energy::value_at $table 2 $sample]]
+    }
+    return $samples
+}
+
+# output sample times the input's sign, one per bit
+proc ::swing::mid_bit_values {table t0 tb bits delay} {
+    set values {}
+    foreach pair [mid_bit_samples $table $t0 $tb $bits $delay] {
+        lassign $pair bit vout
+        lappend values [expr {$bit ? $vout : -$vout}]
     }
     return $values
 }
@@ -187,6 +196,54 @@ proc ::swing::sense_errors {values} {
     set count 0
     foreach value $values {
         if {$value < 0} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# ------------------------------------------------------------------------------
+# CMOS output levels
+# ------------------------------------------------------------------------------
+
+proc ::swing::check_vdd {vdd} {
+    if {![::energy::is_number $vdd] || $vdd <= 0} {
+        error "swing: supply '$vdd' is not a positive number of volts"
+    }
+}
+
+# lowest output of a 1 less the highest output of a 0, as a share of VDD
+proc ::swing::swing_pct {samples vdd} {
+    check_vdd $vdd
+    set low  ""
+    set high ""
+    foreach pair $samples {
+        lassign $pair bit vout
+        if {$bit} {
+            if {$low eq "" || $vout < $low} {
+                set low $vout
+            }
+        } elseif {$high eq "" || $vout > $high} {
+            set high $vout
+        }
+    }
+    if {$low eq "" || $high eq ""} {
+        error "swing: the bits hold no [expr {$low eq "" ? 1 : 0}], so the output levels cannot be judged"
+    }
+    expr {100.0 * ($low - $high) / $vdd}
+}
+
+# bits whose output is on the wrong side of VDD/2; a sample at VDD/2 counts
+proc ::swing::cmos_sense_errors {samples vdd} {
+    check_vdd $vdd
+    if {![llength $samples]} {
+        error "swing: no bits to judge"
+    }
+    set half [expr {$vdd / 2.0}]
+    set count 0
+    foreach pair $samples {
+        lassign $pair bit vout
+        if {($bit && $vout <= $half) || (!$bit && $vout >= $half)} {
             incr count
         }
     }
@@ -240,21 +297,27 @@ proc ::swing::rate_swings {dir tstart lead bits delay} {
     return $swings
 }
 
-# highest rate before the first one below the minimum
+# swing share and sense errors of every rate file of a CMOS output
+proc ::swing::cmos_rate_figures {dir tstart lead bits delay vdd} {
+    if {![string is integer -strict $lead] || $lead < 0} {
+        error "swing: lead-in '$lead' is not a whole number"
+    }
+    set figures {}
+    dict for {rate path} [rate_files $dir] {
+        set tb [expr {1e-9 / $rate}]
+        set t0 [expr {$tstart + $lead * $tb}]
+        set samples [mid_bit_samples [read_run $path] $t0 $tb $bits $delay]
+        lappend figures $rate [swing_pct $samples $vdd] [cmos_sense_errors $samples $vdd]
+    }
+    return $figures
+}
+
+# rates and their figures in list order, up to the highest given
 # The rates must be the start of the list without a gap, in any order.
-proc ::swing::walk_rates {swings min_mv {listed ""}} {
-    variable rates
-    if {$listed eq ""} {
-        set listed $rates
-    }
-    if {![::energy::is_number $min_mv]} {
-        error "swing: minimum swing '$min_mv' is not a number"
-    }
+proc ::swing::order_rates {swings listed} {
     if {[llength $swings] % 2 || ![llength $swings]} {
         error "swing: '$swings' is not a list of rates and swings"
     }
-
-    # rates in list order
     set found [lrepeat [llength $listed] ""]
     foreach {rate swing} $swings {
         set index -1
@@ -282,10 +345,23 @@ proc ::swing::walk_rates {swings min_mv {listed ""}} {
             error "swing: rate [lindex $listed $index] Gb/s is missing below a higher rate"
         }
     }
+    list [lrange $listed 0 $count-1] [lrange $found 0 $count-1]
+}
+
+# highest rate before the first one below the minimum
+proc ::swing::walk_rates {swings min_mv {listed ""}} {
+    variable rates
+    if {$listed eq ""} {
+        set listed $rates
+    }
+    if {![::energy::is_number $min_mv]} {
+        error "swing: minimum swing '$min_mv' is not a number"
+    }
+    lassign [order_rates $swings $listed] ordered found
 
     # walk up
     set reached ""
-    foreach rate [lrange $listed 0 $count-1] swing [lrange $found 0 $count-1] {
+    foreach rate $ordered swing $found {
         if {$swing < $min_mv} {
             break
         }
@@ -297,7 +373,58 @@ proc ::swing::walk_rates {swings min_mv {listed ""}} {
     return $reached
 }
 
+# highest rate before the first one whose swing share is below the minimum
+# or whose output has a sense error; figures holds rate, share and errors
+proc ::swing::walk_cmos_rates {figures min_pct {listed ""}} {
+    variable rates
+    if {$listed eq ""} {
+        set listed $rates
+    }
+    if {![::energy::is_number $min_pct]} {
+        error "swing: minimum swing share '$min_pct' is not a number"
+    }
+    if {[llength $figures] % 3 || ![llength $figures]} {
+        error "swing: '$figures' is not a list of rates, swing shares and sense errors"
+    }
+    set shares {}
+    set errors [dict create]
+    foreach {rate pct count} $figures {
+        if {![string is integer -strict $count] || $count < 0} {
+            error "swing: sense error count '$count' at $rate Gb/s is not a whole number"
+        }
+        lappend shares $rate $pct
+        dict set errors $rate $count
+    }
+    lassign [order_rates $shares $listed] ordered found
+
+    # walk up; the counts are keyed by the rate as given
+    set reached ""
+    set first  ""
+    foreach rate $ordered pct $found {
+        foreach {given count} $errors {
+            if {$given == $rate} {
+                set errs $count
+            }
+        }
+        if {$pct < $min_pct || $errs > 0} {
+            if {$reached eq ""} {
+                set first "$rate Gb/s has $pct % and $errs sense errors"
+            }
+            break
+        }
+        set reached $rate
+    }
+    if {$reached eq ""} {
+        error "swing: no rate passes, $first against $min_pct % and none"
+    }
+    return $reached
+}
+
 # highest passing rate against the bench's swing row
 proc ::swing::least_rate {swings bench {limits ""}} {
     walk_rates $swings [row_limit ${bench}_swing min $limits]
+}
+
+proc ::swing::least_cmos_rate {figures bench {limits ""}} {
+    walk_cmos_rates $figures [row_limit ${bench}_swing min $limits]
 }

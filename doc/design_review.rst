@@ -162,7 +162,7 @@ are built. The following table records them.
 3 Findings while building
 =========================
 
-The cells showed six more points, recorded in the following table.
+The cells showed seven more points, recorded in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -242,6 +242,19 @@ The cells showed six more points, recorded in the following table.
        tenth of a bit. The whole TXDRV_X1 bench then took 3.5 minutes at tt
        in one ``signoff sim`` run.
      - The CI time table in ``README.md``.
+   * - BR-7
+     - C2S's mirror-load stage saturates with a held input, so the pair
+       device on the output side runs in triode and pulls the tail node down
+       to 0.22 V at tt (input held low). The 3-unit tail then carries
+       133 uA, 89% of three units, and the supply current lies 11% under the
+       sum of the tails. A wider pair raises the tail node but slows the
+       output node, and the delay row at ss leaves little room (section 6).
+     - The pair is kept at 2 fingers of 0.8 um a side, which meets every C2S
+       row at tt and ss. The static current meets its row with margin.
+     - Spec rows ``c2s_idd`` and ``c2s_delay`` (met). The own hand check
+       ``cml_hand-idd-c2s`` compares the supply current with three units at
+       10% and flags it, and stands as a listed miss with
+       ``cml_hand-cli``.
 
 4 Findings of the review of the TXDRV_RB change
 ===============================================
@@ -403,3 +416,61 @@ ss.
      - 138
      - 117.5
      - 16.7
+
+6 Sizes tried for C2S
+=====================
+
+The following table gives the sizes tried for C2S, by the fingers of 0.8 um
+in each pair device, the fingers of 1 um in each mirror device and the
+widths of the two inverters. These rows come from one PRBS7 period at
+2.5 Gb/s at ss on the schematic, with the bench's ideal 240 mV input and a
+kit ``sg13g2_inv_1`` as the load. They were run while sizing and are not
+kept. The kept size was then drawn and extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pair
+     - mirror
+     - inverters n/p (um)
+     - delay ss (ps)
+     - supply ss (uA)
+   * - 4
+     - 4
+     - 0.5/1, 1/2
+     - 230.9
+     - 95.0
+   * - 4
+     - 2
+     - 0.5/1, 1/2
+     - 234.0
+     - 93.6
+   * - 6
+     - 4
+     - 0.5/1, 1/2
+     - 246.8
+     - 97.9
+   * - 3
+     - 3
+     - 0.5/1.2, 0.5/1
+     - 182.3
+     - 91.4
+   * - 2
+     - 2
+     - 0.5/0.8, 0.5/1
+     - 181.6
+     - 83.8
+   * - 1
+     - 2
+     - 0.5/0.8, 0.5/1
+     - 187.1
+     - 66.7
+   * - 2 (kept)
+     - 3
+     - 0.5/1, 0.5/1
+     - 180.3
+     - 85.1
+
+On the netlist that ``signoff extract`` wrote for the kept layout
+(``parasitics = "rc"``), ``signoff sim`` gave a delay of 137.7 ps at tt and
+192.1 ps at ss, with a supply current of 132.7 uA and 84.8 uA.

@@ -52,7 +52,7 @@ test cml_hand-swing-tt "TXDRV_X1's settled swing is the line current times a leg
     list [flag $one] [dict get $one sense] [expr {[dict get $one hand] > 80}]
 } -result {0 right 1}
 
-foreach bench {txdrv_x1 rxamp} {
+foreach bench {txdrv_x1 rxamp c2s} {
     test cml_hand-idd-$bench "the supply current of $bench is the sum of its tails" -body {
         flag [::cml_hand::check_idd $bench tt]
     } -result 0
@@ -62,6 +62,10 @@ foreach bench {txdrv_x1 rxamp} {
         list [flag $one] [expr {[dict get $one fall deck] > 0 && [dict get $one rise deck] > 0}]
     } -result {0 1}
 }
+
+test cml_hand-share-c2s "C2S's output share is near 100 % of VDD" -body {
+    flag [::cml_hand::check_share c2s tt]
+} -result 0
 
 test cml_hand-cli "the command line passes on signoff's runs at tt" -body {
     run_check --corner tt
@@ -84,6 +88,19 @@ test cml_hand-swing-sense "a swing of the input's opposite sign is flagged" -bod
     set one [::cml_hand::swing -100 300 2000 50]
     list [flag $one] [dict get $one sense]
 } -result {1 wrong}
+
+# ------------------------------------------------------------------------------
+# CMOS output share by hand
+# ------------------------------------------------------------------------------
+
+test cml_hand-share-edges "a share just past 5 % under or over 100 % is flagged" -body {
+    list [flag [::cml_hand::share 94.99]] [flag [::cml_hand::share 95.01]] \
+         [flag [::cml_hand::share 105.01]] [flag [::cml_hand::share 104.99]]
+} -result {1 0 1 0}
+
+test cml_hand-share-half-swapped "half a share and an inverted output are flagged" -body {
+    list [flag [::cml_hand::share 50]] [flag [::cml_hand::share -98.3]]
+} -result {1 1}
 
 # ------------------------------------------------------------------------------
 # Supply current by hand
@@ -133,6 +150,19 @@ test cml_hand-delay-edges "a delay 1.2 ps off either way is flagged, 0.8 ps off 
          [flag [::cml_hand::delay {fall 50.0 rise 38.8} $wrdata]] \
          [flag [::cml_hand::delay {fall 50.0 rise 39.2} $wrdata]]
 } -result {1 0 1 0}
+
+# edges_cmos.txt: vin as in edges.txt, a CMOS vout that falls through 0.6 V
+# at 760 ps and rises through it at 1330 ps, so the delays are 60 and 30 ps.
+test cml_hand-delay-cmos "a CMOS output's delays are read at VDD/2" -body {
+    set table [::energy::read_wrdata [file join $cases edges_cmos.txt]]
+    set d [::cml_hand::delays $table 0 100e-12 0.6]
+    list [format %.3f [dict get $d fall]] [format %.3f [dict get $d rise]]
+} -result {60.000 30.000}
+
+test cml_hand-delay-cmos-zero "a CMOS output read at zero has no crossing" -body {
+    set table [::energy::read_wrdata [file join $cases edges_cmos.txt]]
+    ::cml_hand::delays $table 0 100e-12
+} -returnCodes error -match glob -result {*column 2 does not any through zero after*}
 
 test cml_hand-delay-no-edge "a waveform without the edge is an error" -body {
     set table [::energy::read_wrdata [file join $cases edges.txt]]

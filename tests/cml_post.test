@@ -49,6 +49,17 @@ namespace eval ::cml_post_test {
         return $folder
     }
 
+    # the hand-made C2S run folder, copied with its log renamed
+    proc run_c2s {name} {
+        variable tmp
+        set folder [file join $tmp $name]
+        file delete -force $folder
+        file mkdir $tmp
+        file copy [case run_c2s] $folder
+        file rename [file join $folder run_log.out] [file join $folder run.log]
+        return $folder
+    }
+
     # the good run folder, copied once
     proc run_ok {} {
         variable tmp
@@ -94,6 +105,51 @@ namespace eval ::cml_post_test {
 # ------------------------------------------------------------------------------
 # Whole runs
 # ------------------------------------------------------------------------------
+
+# tests/cases/cml_post/run_c2s has run_ok's timing, supply and log, with
+# vdd_v = 1.2 added and a CMOS output.
+#   prbs7.txt    vin +-0.24 V, vout 1.17, 0.02, 0.05 and 1.14 V at the bits'
+#                output samples, so the share is (1.14 - 0.05) / 1.2 = 90.83 %
+#   rate_R.txt   shares of 100, 93.33, 87.5 and 100 % at 1, 1.25, 1.6 and
+#                2 Gb/s, so the walk stops at 1.25 though 2 Gb/s passes
+
+test cml_post-c2s "figures of the hand-made C2S run" -body {
+    run_post --bench c2s --dir [run_c2s c2s]
+} -result {0 {swing_pct = 90.8333333
+sense_errors = 0
+energy_trap_fj = 792
+energy_agree_pct = 1
+rate_gbps = 1.25} {}}
+
+test cml_post-c2s-no-vdd "a C2S run log without vdd_v exits 1 and prints no figure" -setup {
+    set folder [run_c2s c2s_no_vdd]
+    set path [file join $folder run.log]
+    set text [string map [list "vdd_v = 1.200000e+00\n" ""] [read_file $path]]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+} -body {
+    lassign [run_post --bench c2s --dir $folder] status output errors
+    list $status $output [string match "*has no line 'vdd_v = number'*" $errors]
+} -result {1 {} 1}
+
+test cml_post-c2s-swapped "an inverted C2S output gives a negative share and every bit wrong" -setup {
+    set folder [run_c2s c2s_swapped]
+    set path [file join $folder prbs7.txt]
+    set rows {}
+    foreach line [split [string trim [read_file $path]] \n] {
+        if {[string is double -strict [lindex $line 0]]} {
+            lassign $line time vin vout
+            set line [format "%16.8e %16.8e %16.8e" $time $vin [expr {1.2 - $vout}]]
+        }
+        lappend rows $line
+    }
+    set channel [open $path w]
+    puts $channel [join $rows \n]
+    close $channel
+} -body {
+    lrange [split [lindex [run_post --bench c2s --dir $folder] 1] \n] 0 1
+} -result {{swing_pct = -95.8333333} {sense_errors = 4}}
 
 test cml_post-rxamp "figures of the hand-made run for rxamp" -body {
     run_post --bench rxamp --dir [run_ok]

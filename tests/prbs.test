@@ -177,8 +177,8 @@ test prbs-files-bits "every bit centre of the file holds the stream's level" -bo
 
 test prbs-files-edges "edges are a tenth of a bit centred on the boundary" -body {
     set rows [file_rows [::prbs::file_text 5]]
-    list [lrange $rows 0 4] [lindex $rows end] [llength $rows]
-} -result {{{0.00 -1} {0.95 -1} {1.05 -1} {1.95 -1} {2.05 1}} {39.00 -1} 78}
+    list [lrange $rows 0 4] [lrange $rows end-1 end] [llength $rows]
+} -result {{{0.00 -1} {0.95 -1} {1.05 -1} {1.95 -1} {2.05 1}} {{39.00 -1} {55.00 -1}} 79}
 
 # The 143 bits of the PRBS7 file change level 74 times, 64 in the period's
 # cycle and 10 inside the lead-in.
@@ -194,7 +194,7 @@ test prbs-files-edge-middle "an edge crosses zero on the boundary" -body {
     list [llength $out] [lsort -unique $out]
 } -result {74 1}
 
-test prbs-files-increasing "times increase from 0 to the end of the period" -body {
+test prbs-files-increasing "times increase from 0 to the end of the held level" -body {
     set out {}
     foreach order {7 5} {
         set rows [file_rows [::prbs::file_text $order]]
@@ -209,7 +209,7 @@ test prbs-files-increasing "times increase from 0 to the end of the period" -bod
         lappend out $rising [lindex $rows 0 0] [lindex $rows end 0]
     }
     set out
-} -result {1 0.00 143.00 1 0.00 39.00}
+} -result {1 0.00 159.00 1 0.00 55.00}
 
 }
 

@@ -224,6 +224,93 @@ test swing-limits-missing "a missing limits file is an error" -body {
 } -returnCodes error -match glob -result {swing: limits file *not_there.toml does not exist}
 
 # ------------------------------------------------------------------------------
+# CMOS output levels
+# ------------------------------------------------------------------------------
+
+    proc samples {ins outs} {
+        ::swing::mid_bit_samples [run_table $ins $outs] 0.0 1.0 [llength $ins] 0.25
+    }
+
+test swing-cmos-samples "each bit gives its input's value and its output sample" -body {
+    samples {1 -1 -1 1} {1.1 0.1 0.05 1.15}
+} -result {{1 1.1} {0 0.1} {0 0.05} {1 1.15}}
+
+test swing-pct-low-one-first "the lowest 1 first and the highest 0 last are picked" -body {
+    format %.6g [::swing::swing_pct {{1 1.0} {1 1.15} {0 0.02} {0 0.08}} 1.2]
+} -result 76.6667
+
+test swing-pct-low-one-last "the lowest 1 last and the highest 0 first are picked" -body {
+    format %.6g [::swing::swing_pct {{0 0.08} {0 0.02} {1 1.15} {1 1.0}} 1.2]
+} -result 76.6667
+
+test swing-pct-rails "an output at both rails gives 100 %" -body {
+    format %.6g [::swing::swing_pct [samples {1 -1 1} {1.08 0 1.08}] 1.08]
+} -result 100
+
+test swing-pct-swapped "an inverted output gives a negative share and counts every bit" -body {
+    set pairs [samples {1 -1 1 -1} {0.01 1.19 0.02 1.18}]
+    list [format %.6g [::swing::swing_pct $pairs 1.2]] [::swing::cmos_sense_errors $pairs 1.2]
+} -result {-98.3333 4}
+
+test swing-pct-no-zero "bits without a 0 cannot be judged" -body {
+    ::swing::swing_pct {{1 1.1} {1 1.2}} 1.2
+} -returnCodes error -result {swing: the bits hold no 0, so the output levels cannot be judged}
+
+test swing-pct-no-one "bits without a 1 cannot be judged" -body {
+    ::swing::swing_pct {{0 0.1}} 1.2
+} -returnCodes error -result {swing: the bits hold no 1, so the output levels cannot be judged}
+
+test swing-pct-bad-vdd "a supply that is not a positive number is an error" -body {
+    list [catch {::swing::swing_pct {{1 1.1} {0 0}} 0} one] $one \
+         [catch {::swing::cmos_sense_errors {{1 1.1}} x} two] $two
+} -result {1 {swing: supply '0' is not a positive number of volts} 1 {swing: supply 'x' is not a positive number of volts}}
+
+test swing-cmos-sense-half "a sample at VDD/2 is an error on either side" -body {
+    list [::swing::cmos_sense_errors {{1 0.6} {0 0.6}} 1.2] \
+         [::swing::cmos_sense_errors {{1 0.6001} {0 0.5999}} 1.2]
+} -result {2 0}
+
+test swing-cmos-sense-none "no bits cannot be judged" -body {
+    ::swing::cmos_sense_errors {} 1.2
+} -returnCodes error -result {swing: no bits to judge}
+
+test swing-cmos-walk-orders "the CMOS rate walk in both orders" -body {
+    list [::swing::walk_cmos_rates {1 99 0 1.25 95 0 1.6 80 0 2 99 0} 90] \
+         [::swing::walk_cmos_rates {2 99 0 1.6 80 0 1.25 95 0 1 99 0} 90]
+} -result {1.25 1.25}
+
+test swing-cmos-walk-edge "a share at the min passes, one just below stops the walk" -body {
+    list [::swing::walk_cmos_rates {1 95 0 1.25 90 0 1.6 89.999 0} 90] \
+         [::swing::walk_cmos_rates {1 95 0 1.25 90 0 1.6 90 0} 90]
+} -result {1.25 1.6}
+
+test swing-cmos-walk-sense "a sense error stops the walk though the share passes" -body {
+    list [::swing::walk_cmos_rates {1 99 0 1.25 99 1 1.6 99 0} 90] \
+         [::swing::walk_cmos_rates {1.6 99 0 1.25 99 1 1 99 0} 90]
+} -result {1 1}
+
+test swing-cmos-walk-none "a failing lowest rate is an error" -body {
+    ::swing::walk_cmos_rates {1 99 2 1.25 99 0} 90
+} -returnCodes error -result {swing: no rate passes, 1 Gb/s has 99 % and 2 sense errors against 90 % and none}
+
+test swing-cmos-walk-garbled "a count that is not whole or a short list is an error" -body {
+    list [catch {::swing::walk_cmos_rates {1 99 0.5} 90} one] $one \
+         [catch {::swing::walk_cmos_rates {1 99} 90} two] $two
+} -result {1 {swing: sense error count '0.5' at 1 Gb/s is not a whole number} 1 {swing: '1 99' is not a list of rates, swing shares and sense errors}}
+
+test swing-cmos-walk-row "the CMOS rate walk against the c2s swing row" -body {
+    ::swing::least_cmos_rate {1 95 0 1.25 91 0 1.6 89 0} c2s
+} -result 1.25
+
+test swing-cmos-rate-files "share and errors of each CMOS rate file" -setup {
+    set folder [scratch cmos]
+    write_run [file join $folder rate_1.txt] [run_rows 1e-9 1e-9 {0.2 0.2 -0.2} {1.1 1.1 0.1} 100e-12]
+    write_run [file join $folder rate_2.txt] [run_rows 0.5e-9 1e-9 {0.2 0.2 -0.2} {0.5 0.5 0.7} 100e-12]
+} -body {
+    lmap value [::swing::cmos_rate_figures $folder 1e-9 1 2 100e-12 1.2] {format %.6g $value}
+} -result {1 83.3333 0 2 -16.6667 2}
+
+# ------------------------------------------------------------------------------
 # Rate walk
 # ------------------------------------------------------------------------------
 
