@@ -16,7 +16,7 @@ LEF := $(CELLS:%=build/lef/%.lef)
 
 export PDK_ROOT
 
-.PHONY: all setup views gds lef extract signoff test own-tests datasheet mag lef-update clean
+.PHONY: all setup views gds lef extract block signoff test own-tests datasheet mag lef-update clean
 
 # ------------------------------------------------------------------------------
 # Top targets
@@ -25,8 +25,9 @@ export PDK_ROOT
 all: setup views
 	$(SIGNOFF)
 
-# views, then the sign-off, then own tests, which run even when the sign-off
-# fails and read its bench runs for the hand checks; each step's wall time is
+# views with the routed block, then the sign-off, the block's current-density
+# and IR-drop checks and the own tests, which run even when the sign-off fails
+# and read its bench runs for the hand checks; each step's wall time is
 # printed for the README's CI table
 test: setup
 	@status=0; \
@@ -34,6 +35,8 @@ test: setup
 	echo "time views $$(( $$(date +%s) - t )) s"; \
 	t=$$(date +%s); $(SIGNOFF) || status=1; \
 	echo "time signoff $$(( $$(date +%s) - t )) s"; \
+	t=$$(date +%s); $(MAKE) --no-print-directory block-checks || status=1; \
+	echo "time block-checks $$(( $$(date +%s) - t )) s"; \
 	t=$$(date +%s); tclsh tests/all.tcl || status=1; \
 	echo "time own-tests $$(( $$(date +%s) - t )) s"; \
 	exit $$status
@@ -52,7 +55,7 @@ datasheet:
 	test -z "$$(git status --porcelain --untracked-files=no)" || where="on the working tree of commit $$commit"; \
 	tclsh char/datasheet.tcl --run "sign-off run $$where, $$day"
 
-views: gds lef extract
+views: gds lef extract block
 
 # ------------------------------------------------------------------------------
 # Layout, redrawn from its scripts only on request
@@ -101,6 +104,27 @@ extract: $(GDS)
 	signoff extract signoff/ibric.toml
 
 # ------------------------------------------------------------------------------
+# Routed block, placed and routed by ORFS in build/block
+# ------------------------------------------------------------------------------
+
+FLOW_HOME  ?= /opt/orfs/flow
+BLOCK_WORK := $(CURDIR)/build/block
+BLOCK_RUN  := $(BLOCK_WORK)/results/ihp-sg13g2/ibric_r1/base
+
+# Every run starts afresh, so that no stage of an earlier one is reused.
+block: $(GDS)
+	rm -rf $(BLOCK_WORK)
+	mkdir -p $(BLOCK_WORK)
+	tclsh flow/abstract.tcl $(BLOCK_WORK)/lef $(CELLS:%=lef/%.lef)
+	$(MAKE) --no-print-directory -C $(FLOW_HOME) finish \
+	    DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(BLOCK_WORK) \
+	    IBRIC_CELLS="$(CELLS)" NUM_CORES=$$(nproc) > $(BLOCK_WORK)/flow.out 2>&1 \
+	    || { tail -40 $(BLOCK_WORK)/flow.out; exit 1; }
+	cp $(BLOCK_RUN)/6_final.odb $(BLOCK_RUN)/6_final.gds $(BLOCK_WORK)/
+	BLOCK_ODB=$(BLOCK_WORK)/6_final.odb openroad -no_init -exit flow/report.tcl \
+	    > $(BLOCK_WORK)/report.txt 2>&1 || { cat $(BLOCK_WORK)/report.txt; exit 1; }
+
+# ------------------------------------------------------------------------------
 # Current density and IR drop of the routed block
 # ------------------------------------------------------------------------------
 
@@ -113,7 +137,7 @@ block-checks:
 	mkdir -p build/block_checks
 	ODB=$(BLOCK_ODB) OUT=build/block_checks openroad -exit -no_init flow/block_dump.tcl \
 	    > build/block_checks/dump.log 2>&1 || { cat build/block_checks/dump.log; exit 1; }
-	@tclsh flow/block_checks.tcl --dir build/block_checks > build/block_checks/report.txt; \
+	@tclsh flow/block_checks.tcl --dir build/block_checks --pending signoff/pending > build/block_checks/report.txt; \
 	status=$$?; cat build/block_checks/report.txt; exit $$status
 
 clean:

@@ -70,9 +70,10 @@ severity, the fix, and the row, test or run that covers it. A row of
      - BIASMIR's diode is the pin NB and its TAILB tracks pass through
        unconnected. The schematic gives TAILB no device, and LVS matches
        BIASMIR with 13 devices and 6 ports.
-     - signoff ``lvs`` of BIASMIR (passing). The REPBIAS rows
-       ``repbias_pm`` and ``repbias_startup`` and the routed block's LVS
-       are pending (``ibric:spec:repbias_pm``, ``ibric:routed``).
+     - signoff ``lvs`` of BIASMIR and signoff ``routed``, whose LVS of the
+       Release 1 block matches NB to every TAILB pin (both passing). The
+       REPBIAS rows ``repbias_pm`` and ``repbias_startup`` are pending
+       (``ibric:spec:repbias_pm``).
    * - DR-6
      - ``lef write -hide`` buries the Metal2 pins under one Metal3
        obstruction.
@@ -80,8 +81,9 @@ severity, the fix, and the row, test or run that covers it. A row of
      - LEF is written without ``-hide``. No Metal3 is drawn but the bias
        tracks and the line pins.
      - signoff ``lef`` (every piece of metal under a PIN or OBS, passing for
-       TERM50 and BIASMIR) and ``rebuilt`` on ``lef/*.lef``. The routed
-       block is pending (``ibric:routed``).
+       every cell), ``rebuilt`` on ``lef/*.lef`` and ``routed`` (passing).
+       The block is routed on abstracts derived from these LEF files
+       (BR-9).
    * - DR-7
      - A source-side tail switch starves the RXLATCH tail.
      - medium
@@ -94,7 +96,8 @@ severity, the fix, and the row, test or run that covers it. A row of
      - medium
      - At most 2 mV between a tail's VSS and its reference's VSS, TopMetal1
        straps over the high-current cells, and an own IR check on the block.
-     - Pending as ``check:block_ir_drop``.
+     - The own check ``check:block_ir_drop`` on the routed block (passing,
+       0.76 to 0.97 mV, with the model limits of BR-10).
    * - DR-9
      - A TXDRV_X1 line leg carries up to 2.4 mA, six times a minimum Metal2
        route, and TERM50 draws it from a 0.44 um Metal1 rail.
@@ -110,7 +113,8 @@ severity, the fix, and the row, test or run that covers it. A row of
        line pins are Metal3 1.22 um wide, which carries its 2.28 mA inside
        the kit's limit but without the 25% margin (pending as
        ``check:txdrv_x1_line_pin_margin``). The own current-density check on
-       the routed block is pending as ``check:block_current_density``.
+       the routed block fails on the VDD rails and on pin-access segments
+       and is pending as ``check:block_current_density`` (BR-8).
    * - DR-10
      - The old 35 uA floor for BIASMIR's unit current failed at ss.
      - medium
@@ -162,7 +166,7 @@ are built. The following table records them.
 3 Findings while building
 =========================
 
-The cells showed seven more points, recorded in the following table.
+The cells and the routed block showed ten more points, recorded in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -255,6 +259,47 @@ The cells showed seven more points, recorded in the following table.
        ``cml_hand-idd-c2s`` compares the supply current with three units at
        10% and flags it, and stands as a listed miss with
        ``cml_hand-cli``.
+   * - BR-8
+     - On the routed block the VDD Metal1 rails of the IBRIC row carry more
+       than the kit's 1 mA per um. A 0.44 um rail carries at most 0.44 mA,
+       but TERM50 alone draws 2.40 mA from VDD and every CML cell draws its
+       pre-driver or load current. No IBRIC cell leaves Metal2 to Metal5
+       free over its VDD rail (tail-node buses, pins and bias straps lie
+       there), so the grid can only feed the row from TopMetal1 straps beside
+       the cells. The worst segment, beside TERM50, carries 4.89 mA per um.
+       The router also reaches the line pins with 0.2 um pin-access segments
+       that ignore the non-default rule, three of them on the DC path
+       between TXDRV_X1 and TERM50.
+     - The block keeps the 1.2 um rule with eight-cut vias (Via2 to Via4),
+       which pass. The rails and the pin-access segments are listed with
+       their figures. The fix is a cell change: a VDD strap site kept free
+       of Metal2 to Metal5 in every cell, and line pins of TXDRV_X1 and
+       TERM50 that meet on Metal3 where the two cells abut.
+     - Pending as ``check:block_current_density`` with its figures
+       (``make block-checks``).
+   * - BR-9
+     - OpenROAD's pin access on the committed LEF of TXDRV_X1 ran for more
+       than 30 minutes without an end, because the cell's pins and detailed
+       obstructions give it many access candidates.
+     - The block is routed on abstracts that ``flow/abstract.tcl`` writes
+       into ``build/block/lef``. Each signal pin keeps one access shape, the
+       drawn metal near it is kept exactly, and the rest of Metal1 to Metal3
+       becomes obstruction. The block's GDS takes the drawn cells, and
+       signoff's ``routed`` check runs the kit's DRC and LVS on that GDS.
+       Antenna data is not carried into the abstracts.
+     - signoff ``routed`` (DRC and LVS of the block's GDS).
+   * - BR-10
+     - ``analyze_power_grid`` joins every pin shape of an instance's supply
+       pin into one node and injects the whole static current there. A
+       double-height cell then acts as a strap between its two VSS rails and
+       along its width, so the drop along the rails inside a cell is not
+       seen and the IR figures are optimistic. The grid's layer resistance
+       is reset to the kit's technology LEF values, which lie above the
+       process specification's typical sheet resistance.
+     - The IR-drop check keeps this model and states it. The tails' VSS
+       lies 0.76 to 0.97 mV from BIASMIR's, against 2 mV.
+     - Own check ``check:block_ir_drop`` (passing, ``make
+       block-checks``).
 
 4 Findings of the review of the TXDRV_RB change
 ===============================================

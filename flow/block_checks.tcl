@@ -3,7 +3,7 @@
 # block_checks.tcl  Current density and IR drop of the routed block
 # ==============================================================================
 
-# usage: tclsh flow/block_checks.tcl ?--dir DIR? ?--currents FILE?
+# usage: tclsh flow/block_checks.tcl ?--dir DIR? ?--currents FILE? ?--pending FILE?
 
 namespace eval ::block_checks {
     variable root     [file dirname [file dirname [file normalize [info script]]]]
@@ -45,6 +45,12 @@ namespace eval ::block_checks {
     variable near_um      3.78
     variable load_pct     0.5
     variable slack        1e-9
+
+    # checks of each pending row; the loads stand under both
+    variable groups {
+        block_current_density {load line rail}
+        block_ir_drop         {load ir}
+    }
 
     variable em_header    "Node0 Layer,Node0 X location,Node0 Y location,Node1 Layer,Node1 X location,Node1 Y location,Current"
     variable volt_header  "Instance,Terminal,Layer,X location,Y location,Voltage"
@@ -780,10 +786,12 @@ proc ::block_checks::ir_items {dir currentsFile} {
 # Report
 # ------------------------------------------------------------------------------
 
-proc ::block_checks::run {dir currentsFile} {
+proc ::block_checks::run {dir currentsFile {pendingFile ""}} {
+    variable groups
     set lines {}
     set failed 0
     set total 0
+    set checkFailed [dict create]
 
     # loads used, placeholders marked
     if {![catch {read_currents $currentsFile} currents]} {
@@ -815,44 +823,98 @@ proc ::block_checks::run {dir currentsFile} {
     }
 
     foreach check {load line rail ir} {
+        dict set checkFailed $check 0
         if {[catch {${check}_items $dir $currentsFile} items]} {
             lappend lines [format "FAIL  %-7s %s" $check $items]
             incr failed
             incr total
+            dict incr checkFailed $check
             continue
         }
         foreach entry $items {
             incr total
             if {![dict get $entry pass]} {
                 incr failed
+                dict incr checkFailed $check
             }
             lappend lines [format "%-4s  %-7s %s" [expr {[dict get $entry pass] ? "pass" : "FAIL"}] \
                                $check [dict get $entry text]]
         }
     }
-    if {$failed} {
-        lappend lines "BLOCK CHECKS FAIL ($failed of $total items)"
-    } else {
-        lappend lines "BLOCK CHECKS PASS ($total items)"
+    if {$pendingFile eq ""} {
+        if {$failed} {
+            lappend lines "BLOCK CHECKS FAIL ($failed of $total items)"
+        } else {
+            lappend lines "BLOCK CHECKS PASS ($total items)"
+        }
+        return [list [expr {$failed > 0}] [join $lines \n]]
     }
-    list [expr {$failed > 0}] [join $lines \n]
+
+    # verdict of each group against the pending list
+    if {[catch {pending_keys $pendingFile} pending]} {
+        lappend lines "FAIL  pending $pending"
+        lappend lines "BLOCK CHECKS FAIL (the pending list cannot be read)"
+        return [list 1 [join $lines \n]]
+    }
+    set worst PASS
+    dict for {group checks} $groups {
+        set count 0
+        foreach check $checks {
+            incr count [dict get $checkFailed $check]
+        }
+        set verdict [group_verdict $group $count [expr {"check:$group" in $pending}]]
+        lappend lines [format "%-4s  %-7s check:%s, %d failing items" $verdict group $group $count]
+        if {$verdict eq "FAIL" || ($verdict eq "OPEN" && $worst eq "PASS")} {
+            set worst $verdict
+        }
+    }
+    lappend lines "BLOCK CHECKS $worst ($failed of $total items fail)"
+    list [expr {$worst eq "FAIL"}] [join $lines \n]
 }
+
+# A failing group is open while its row stands in the pending list, and a
+# passing group whose row still stands there fails, so the row is removed.
+proc ::block_checks::group_verdict {group failing listed} {
+    if {$failing && $listed} {
+        return OPEN
+    }
+    if {$failing || $listed} {
+        return FAIL
+    }
+    return PASS
+}
+
+# keys of the pending list's rows
+proc ::block_checks::pending_keys {path} {
+    set keys {}
+    foreach line [read_lines $path] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        lappend keys [lindex [split $line] 0]
+    }
+    return $keys
+}
+
 
 proc ::block_checks::main {arguments} {
     variable dir
     variable currents
+    set pending ""
     while {[llength $arguments]} {
         set arguments [lassign $arguments option]
         switch -- $option {
             --dir      { set arguments [lassign $arguments dir] }
             --currents { set arguments [lassign $arguments currents] }
+            --pending  { set arguments [lassign $arguments pending] }
             default {
-                puts stderr "usage: block_checks.tcl ?--dir DIR? ?--currents FILE?"
+                puts stderr "usage: block_checks.tcl ?--dir DIR? ?--currents FILE? ?--pending FILE?"
                 return 2
             }
         }
     }
-    lassign [run $dir $currents] status report
+    lassign [run $dir $currents $pending] status report
     puts $report
     return $status
 }

@@ -6,6 +6,7 @@ set -u
 
 PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 PYTHON_EXE=${PYTHON_EXE:-python3}
+FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 
 # Debian packages
 packages="make tcl tcllib patch rsync git"
@@ -19,16 +20,17 @@ fi
 
 # Tools of the machine image, which no registry serves
 missing=0
-for tool in magic netgen klayout ngspice signoff tclsh patch; do
+for tool in magic netgen klayout ngspice openroad signoff tclsh patch; do
     if ! command -v "$tool" > /dev/null; then
         echo "setup: missing tool $tool"
         missing=1
     fi
 done
 for path in "$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc" \
-            "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit"; do
+            "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" \
+            "$FLOW_HOME/Makefile" "$FLOW_HOME/platforms/ihp-sg13g2/config.mk"; do
     if [ ! -e "$path" ]; then
-        echo "setup: missing kit file $path"
+        echo "setup: missing kit or flow file $path"
         missing=1
     fi
 done

@@ -100,11 +100,12 @@ test block_checks-currents-rows "the committed table gives VSS and VDD for every
     list $missing [lindex [dict get $table TXDRV_X1 Y] 0] [lindex [dict get $table TXDRV_X1 VSS] 0]
 } -result {{} 2.40 3.07}
 
-test block_checks-currents-placeholder "the C2S figures are marked as placeholders" -body {
+test block_checks-currents-c2s "the C2S figures are the c2s bench's, with no placeholder left" -body {
     set table [::block_checks::read_currents [file join $root flow currents.txt]]
-    list [string match -nocase *placeholder* [lindex [dict get $table C2S VSS] 1]] \
+    list [lindex [dict get $table C2S VSS] 0] [lindex [dict get $table C2S VDD] 0] \
+         [string match -nocase *placeholder* [lindex [dict get $table C2S VSS] 1]] \
          [string match -nocase *placeholder* [lindex [dict get $table C2S VDD] 1]]
-} -result {1 1}
+} -result {0.13 0.13 0 0}
 
 test block_checks-currents-garbled "a current that is not a number is an error" -body {
     ::block_checks::read_currents [file join $cases currents_garbled.txt]
@@ -304,6 +305,45 @@ test block_checks-cli-missing "a missing table folder fails every check" -body {
     lassign [run_judge --dir [file join $tmp not_there] --currents $currents] status output
     list $status [llength [lsearch -all [split $output \n] {FAIL  *}]] [lindex [split $output \n] end]
 } -result {1 4 {BLOCK CHECKS FAIL (4 of 4 items)}}
+
+
+# ------------------------------------------------------------------------------
+# Verdicts against the pending list
+# ------------------------------------------------------------------------------
+
+test block_checks-group-verdicts "a group's verdict by its failures and its pending row" -body {
+    list [::block_checks::group_verdict g 0 0] [::block_checks::group_verdict g 3 1] \
+         [::block_checks::group_verdict g 3 0] [::block_checks::group_verdict g 0 1]
+} -result {PASS OPEN FAIL FAIL}
+
+test block_checks-pending-keys "the pending list's keys, comments and blank lines left out" -body {
+    ::block_checks::pending_keys [file join $cases pending current_open.txt]
+} -result {check:block_current_density ibric:routed}
+
+test block_checks-pending-pass "passing tables with no row listed pass" -body {
+    lassign [run_judge --dir [tables pass] --currents $currents \
+                 --pending [file join $cases pending no_check_rows.txt]] status output
+    list $status [lindex [split $output \n] end]
+} -result {0 {BLOCK CHECKS PASS (0 of 14 items fail)}}
+
+test block_checks-pending-open "a failing IR item under its pending row is open, exit 0" -body {
+    lassign [run_judge --dir [tables ir_edges] --currents $currents \
+                 --pending [file join $cases pending ir_open.txt]] status output
+    set lines [split $output \n]
+    list $status [lsearch -inline $lines {* check:block_ir_drop*}] [lindex $lines end]
+} -match glob -result {0 {OPEN  group   check:block_ir_drop, * failing items} {BLOCK CHECKS OPEN (* of * items fail)}}
+
+test block_checks-pending-stale "a passing group whose row is still listed fails" -body {
+    lassign [run_judge --dir [tables pass] --currents $currents \
+                 --pending [file join $cases pending both_open.txt]] status output
+    list $status [lsearch -all -inline [split $output \n] {FAIL  group*}]
+} -result {1 {{FAIL  group   check:block_current_density, 0 failing items} {FAIL  group   check:block_ir_drop, 0 failing items}}}
+
+test block_checks-pending-missing "a missing pending list fails" -body {
+    lassign [run_judge --dir [tables pass] --currents $currents \
+                 --pending [file join $tmp not_there.txt]] status output
+    list $status [lindex [split $output \n] end]
+} -result {1 {BLOCK CHECKS FAIL (the pending list cannot be read)}}
 
 file delete -force $tmp
 cleanupTests

@@ -1,0 +1,247 @@
+# ==============================================================================
+# report.tcl  Rows, line nets and grid of the routed block
+# ==============================================================================
+
+# usage: BLOCK_ODB=FILE openroad -no_init -exit flow/report.tcl  (exit 1 on a failure)
+
+namespace eval ::ibric_report {
+    variable failures 0
+
+    # DC line current and the kit's current per via cut (mA)
+    variable line_ma 2.4
+    variable cut_ma  0.4
+}
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+proc ::ibric_report::um {dbu} {
+    return [format %.2f [ord::dbu_to_microns $dbu]]
+}
+
+proc ::ibric_report::fail {message} {
+    variable failures
+    puts "FAIL $message"
+    incr failures
+}
+
+# ------------------------------------------------------------------------------
+# IBRIC cells on R0 rows
+# ------------------------------------------------------------------------------
+
+proc ::ibric_report::cells {block} {
+    puts "IBRIC cells"
+    puts [format "  %-12s %-9s %-9s %-9s %-7s %-9s %s" \
+        instance master x y orient row status]
+    set count 0
+    foreach inst [$block getInsts] {
+        if {![::ibric_block::double_height $inst]} {
+            continue
+        }
+        incr count
+        set bbox [$inst getBBox]
+        set row  ""
+        foreach candidate [$block getRows] {
+            lassign [$candidate getOrigin] x y
+            if {$y == [$bbox yMin] && [$bbox xMin] >= $x} {
+                set row $candidate
+            }
+        }
+        set row_text [expr {$row eq "" ? "none" : "[$row getName]/[$row getOrient]"}]
+        puts [format "  %-12s %-9s %-9s %-9s %-7s %-9s %s" \
+            [$inst getName] [[$inst getMaster] getName] \
+            [um [$bbox xMin]] [um [$bbox yMin]] [$inst getOrient] \
+            $row_text [$inst getPlacementStatus]]
+        if {$row eq "" || [$row getOrient] ne "R0"} {
+            fail "[$inst getName] is not on an R0 row"
+        }
+        if {[$inst getOrient] ni {R0 MY}} {
+            fail "[$inst getName] is [$inst getOrient], not R0 or MY"
+        }
+    }
+    if {$count == 0} {
+        fail "the block has no double-height cell"
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Line nets: rule, wire widths and via cuts
+# ------------------------------------------------------------------------------
+
+proc ::ibric_report::line_nets {block} {
+    set nets {}
+    foreach inst [$block getInsts] {
+        if {![string match TXDRV_* [[$inst getMaster] getName]]} {
+            continue
+        }
+        foreach pin {Y Y_N} {
+            set net [[$inst findITerm $pin] getNet]
+            if {$net ne "NULL"} {
+                lappend nets $net
+            }
+        }
+    }
+    return $nets
+}
+
+proc ::ibric_report::cuts {via} {
+    set count 0
+    foreach box [$via getBoxes] {
+        if {[[$box getTechLayer] getType] eq "CUT"} {
+            incr count
+        }
+    }
+    return $count
+}
+
+proc ::ibric_report::lines {block} {
+    puts "Line nets"
+    set nets [line_nets $block]
+    if {[llength $nets] == 0} {
+        fail "the block has no line net"
+    }
+    foreach net $nets {
+        set name [$net getName]
+        set rule [$net getNonDefaultRule]
+        if {$rule eq "NULL"} {
+            fail "$name has no non-default rule"
+            continue
+        }
+        set widths {}
+        set tech [ord::get_db_tech]
+        foreach layer {Metal2 Metal3 Metal4 Metal5} {
+            set layer_rule [$rule getLayerRule [$tech findLayer $layer]]
+            if {$layer_rule eq "NULL"} {
+                fail "$name: rule [$rule getName] has no width on $layer"
+                continue
+            }
+            lappend widths "$layer [um [$layer_rule getWidth]]"
+        }
+        puts "  $name  rule [$rule getName]: [join $widths {, }]"
+
+        set wire [$net getWire]
+        if {$wire eq "NULL"} {
+            fail "$name is not routed"
+            continue
+        }
+        set vias  [dict create]
+        set paths [dict create]
+        set decoder [odb::dbWireDecoder]
+        $decoder begin $wire
+        while {[set opcode [$decoder next]] != $odb::dbWireDecoder_END_DECODE} {
+            if {$opcode == $odb::dbWireDecoder_TECH_VIA} {
+                set via [$decoder getTechVia]
+            } elseif {$opcode == $odb::dbWireDecoder_VIA} {
+                set via [$decoder getVia]
+            } else {
+                if {$opcode in [list $odb::dbWireDecoder_PATH $odb::dbWireDecoder_JUNCTION \
+                                     $odb::dbWireDecoder_SHORT]} {
+                    dict incr paths [[$decoder getLayer] getName]
+                }
+                continue
+            }
+            dict incr vias "[$via getName] [cuts $via]"
+        }
+        puts "    paths by layer: $paths"
+        set short 0
+        dict for {key count} $vias {
+            lassign $key via_name via_cuts
+            puts "    via $via_name, $via_cuts cuts: $count"
+            if {$via_cuts * $::ibric_report::cut_ma < $::ibric_report::line_ma} {
+                incr short $count
+            }
+        }
+        puts "    vias under [format %.1f $::ibric_report::line_ma] mA at\
+              $::ibric_report::cut_ma mA a cut: $short"
+        narrow $wire [$rule getLayerRule [$tech findLayer Metal3]]
+    }
+}
+
+# wire segments narrower than the rule, which the router draws where it
+# reaches a pin
+proc ::ibric_report::narrow {wire rule} {
+    set limit    [$rule getWidth]
+    set count    0
+    set iterator [odb::dbWirePathItr]
+    set path     [odb::dbWirePath]
+    set step     [odb::dbWirePathShape]
+    $iterator begin $wire
+    while {[$iterator getNextPath $path]} {
+        set start [$path cget -point]
+        set x0 [$start getX]
+        set y0 [$start getY]
+        while {[$iterator getNextShape $step]} {
+            set shape [$step cget -shape]
+            set end   [$step cget -point]
+            set x1 [$end getX]
+            set y1 [$end getY]
+            if {![$shape isVia]} {
+                if {$y0 == $y1 && $x0 != $x1} {
+                    set width [$shape getDY]
+                } elseif {$x0 == $x1 && $y0 != $y1} {
+                    set width [$shape getDX]
+                } else {
+                    set width [expr {min([$shape getDX], [$shape getDY])}]
+                }
+                if {$width < $limit} {
+                    incr count
+                    puts "    narrow [[$shape getTechLayer] getName] [um $width] um wide\
+                          from ([um $x0], [um $y0]) to ([um $x1], [um $y1])"
+                }
+            }
+            set x0 $x1
+            set y0 $y1
+        }
+    }
+    puts "    segments narrower than [um $limit] um: $count"
+}
+
+# ------------------------------------------------------------------------------
+# Power grid
+# ------------------------------------------------------------------------------
+
+proc ::ibric_report::grid {block} {
+    puts "Power grid"
+    foreach name {VDD VSS} {
+        set net [$block findNet $name]
+        if {$net eq "NULL"} {
+            fail "there is no $name net"
+            continue
+        }
+        set shapes [dict create]
+        set vias   0
+        foreach swire [$net getSWires] {
+            foreach box [$swire getWires] {
+                if {[$box isVia]} {
+                    incr vias
+                    continue
+                }
+                set layer [[$box getTechLayer] getName]
+                set width [um [expr {min([$box getDX], [$box getDY])}]]
+                dict incr shapes "$layer $width [$box getWireShapeType]"
+            }
+        }
+        puts "  $name: $vias vias"
+        dict for {key count} $shapes {
+            lassign $key layer width kind
+            puts [format "    %-9s %6s um  %-9s %d" $layer $width $kind $count]
+        }
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Steps
+# ------------------------------------------------------------------------------
+
+if {![info exists ::env(BLOCK_ODB)]} {
+    puts "FAIL BLOCK_ODB is not set"
+    exit 1
+}
+read_db $::env(BLOCK_ODB)
+set block [ord::get_db_block]
+::ibric_report::cells $block
+::ibric_report::lines $block
+::ibric_report::grid  $block
+if {$::ibric_report::failures > 0} {
+    puts "report: $::ibric_report::failures failures"
+    exit 1
+}
+puts "report: no failures"

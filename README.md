@@ -23,12 +23,13 @@ missing.
 
 | command | what it does |
 |---|---|
-| `make` | rebuilds every view (GDS, LEF, extracted netlists) and runs `signoff run signoff/ibric.toml` |
-| `make test` | rebuilds every view, runs the sign-off, then runs the project's own tests (`tclsh tests/all.tcl`, closing line `N passed, N failed`), whose hand checks read the sign-off's bench runs |
+| `make` | rebuilds every view (GDS, LEF, extracted netlists and the routed block) and runs `signoff run signoff/ibric.toml` |
+| `make test` | rebuilds every view, runs the sign-off, the routed block's current-density and IR-drop checks (`make block-checks`) and the project's own tests (`tclsh tests/all.tcl`, closing line `N passed, N failed`), whose hand checks read the sign-off's bench runs |
 
 `make mag` redraws the layouts from `scripts/draw_*.tcl`, and `make lef-update`
 copies freshly written LEF into `lef/`. The sign-off compares the committed
-`lef/` with the LEF built in each run.
+`lef/` with the LEF built in each run. `make datasheet` writes
+`doc/datasheet.rst` from the last sign-off run's `spec/values.csv`.
 
 ## 2 Tools
 
@@ -41,7 +42,7 @@ The following tools are needed. They come with the machine image, and
 | netgen | LVS, run by `signoff` |
 | KLayout 0.30 with its Python module | the kit's DRC, and EXTBlock added to the GDS (`scripts/add_extblock.py`) |
 | ngspice 45 | benches in `bench/` |
-| OpenROAD | the routed block (not built yet) |
+| OpenROAD and OpenROAD-flow-scripts (`FLOW_HOME`, default `/opt/orfs/flow`) | the routed block in `flow/` and its current-density and IR-drop checks |
 | IHP SG13G2 kit under `PDK_ROOT` | tech files, device models, standard cells |
 | `signoff` | the project's sign-off |
 | tclsh 8.6 with tcltest, GNU make, patch | own code and tests, build, fault patches |
@@ -55,25 +56,65 @@ off. While any item stands in `signoff/pending`, the best verdict is
 `SIGNOFF OPEN`, and no release is cut. The limits are in
 `signoff/ibric.limits.toml`, a locked copy that is never edited.
 
-## 4 Contents
+## 4 Release 1
 
-The following table gives the state of each Release 1 cell. Figures are from
-the sign-off run of section 5 (commit 5a030c8), on the netlists that
-`signoff extract` writes with wire resistance and capacitance
-(`parasitics = "rc"`).
+Release 1 holds the five central cells, a routed block that uses every one of
+them beside the kit's standard cells, and the datasheet `doc/datasheet.rst`.
+The following table gives the state of each cell. Figures are from the CI run
+of commit @@RUN@@ (section 6), on the netlists that `signoff extract` writes
+with wire resistance and capacitance (`parasitics = "rc"`).
 
 | cell | size (um) | state |
 |---|---|---|
 | TERM50 | 6.72 x 7.56 | DRC, LVS, LEF, abutment and original pass. Legs 49.98 ohm at tt and 52.43 ohm at ss, 0.014% apart |
 | BIASMIR | 25.92 x 7.56 | DRC, LVS, LEF, abutment and original pass. Unit current 49.7 uA at tt and 36.5 uA at ss, supply 107 uA at tt |
-| TXDRV_X1 | 177.12 x 7.56 | DRC, LVS, LEF, abutment, original and logic pass. Into one TERM50 and 200 fF a leg: swing 114.7 mV at tt and 72.0 mV at ss, supply 3073 uA and energy 1466 fJ at tt. Delay 77.1 ps at tt and 86.3 ps at ss, and a rate of 2.5 Gb/s at ss, miss their rows |
-| RXAMP | 46.08 x 7.56 | DRC, LVS, LEF, abutment, original and logic pass. From a 70 mV line input into 20 fF a leg: swing 226.7 mV at tt and 146.9 mV at ss, rate 5 Gb/s at ss, supply 569 uA and energy 273 fJ at tt, input offset 16.5 mV (mean plus three sigma of 30 samples). Delay 80.5 ps at tt and 88.3 ps at ss misses its row |
-| C2S | | not drawn yet |
+| TXDRV_X1 | 177.12 x 7.56 | DRC, LVS, LEF, abutment, original and logic pass. Into one TERM50 and 200 fF a leg: swing @@TX_SW_TT@@ mV at tt and @@TX_SW_SS@@ mV at ss, supply @@TX_IDD@@ uA and energy @@TX_E@@ fJ at tt. Delay @@TX_D_TT@@ ps at tt and @@TX_D_SS@@ ps at ss, and a rate of 2.5 Gb/s at ss, miss their rows |
+| RXAMP | 46.08 x 7.56 | DRC, LVS, LEF, abutment, original and logic pass. From a 70 mV line input into 20 fF a leg: swing @@RX_SW_TT@@ mV at tt and @@RX_SW_SS@@ mV at ss, rate 5 Gb/s at ss, supply @@RX_IDD@@ uA and energy @@RX_E@@ fJ at tt, input offset @@RX_OS@@ mV (three sigma of 30 samples about the mean). Delay @@RX_D_TT@@ ps at tt and @@RX_D_SS@@ ps at ss misses its row |
+| C2S | 16.80 x 7.56 | DRC, LVS, LEF, abutment, original and logic pass. From a 240 mV CML input into a kit `sg13g2_inv_1`: output share of VDD @@C2S_SW_TT@@% at tt and @@C2S_SW_SS@@% at ss, delay @@C2S_D_TT@@ ps at tt and @@C2S_D_SS@@ ps at ss, rate 8 Gb/s at tt and 6.4 Gb/s at ss, supply @@C2S_IDD@@ uA and energy @@C2S_E@@ fJ at tt. Every row is met |
 
 Everything that is not built or not met yet is a row of `signoff/pending`
-with its reason. CI prints that list.
+with its reason, and CI prints that list. For Release 1 these are the delay
+rows of TXDRV_X1 and RXAMP and TXDRV_X1's rate at ss (design review records
+BR-4 and BR-5), the current density of the routed block's VDD rails and
+pin-access segments (BR-8), the margin of TXDRV_X1's line pins, the tail
+unit's compliance, and Liberty with its arcs, which come in Release 2. No
+release is cut while the list holds a row.
 
-## 5 CI
+## 5 Routed block
+
+`flow/` holds the block `ibric_r1`, which ORFS places and routes on the kit's
+ihp-sg13g2 platform (`make block`, into `build/block`). A kit tie cell
+enables BIASMIR, whose NB drives the TAILB pins of every cell. TXDRV_X1 takes
+its CML inputs from block pins and drives TERM50 and RXAMP over the line nets
+`line_p` and `line_n`, RXAMP drives C2S, and a kit `sg13g2_dfrbp_1` captures
+C2S's output behind a kit clock buffer. The structural netlist skips
+synthesis (`SYNTH_NETLIST_FILES`), because the IBRIC cells have no Liberty
+yet.
+
+The floorplan script places every IBRIC cell with `place_inst` on an R0 row
+in R0 orientation and fixes it before the kit cells are placed, and
+`flow/report.tcl` fails the build when a cell lies on an MX row or in a flip
+other than R0 or MY. The line nets have a non-default rule of 1.2 um on
+Metal2 to Metal5 with eight-cut via arrays. The power grid has Metal1
+followpins, a TopMetal1 and TopMetal2 ring, TopMetal1 VSS straps over TXDRV_X1, and
+VDD and VSS straps beside TERM50 and the other cells. The router works on abstracts of the cells
+(`flow/abstract.tcl`, design review record BR-9), and the block's GDS holds
+the drawn cells.
+
+signoff's `routed` check passes on this block (the kit's DRC and netgen LVS
+of its GDS). The project's own checks (`flow/block_dump.tcl` in OpenROAD,
+then `flow/block_checks.tcl`) give the following, from the CI run of commit
+@@RUN@@.
+
+| check | figure | limit | state |
+|---|---|---|---|
+| IR drop, tail VSS against BIASMIR's VSS | @@IR@@ mV | 2 mV | passes (model limits in BR-10) |
+| line nets, 1.2 um wires and vias | 2.0 mA per um, 0.30 mA a cut | 2 mA per um, 0.4 mA a cut | passes |
+| line nets, 0.2 um pin-access segments | 12 mA per um | 2 mA per um | fails, pending |
+| VDD Metal1 rails of the IBRIC row | up to @@VDDJ@@ mA per um | 1 mA per um | fails, pending |
+| VSS rails and grid vias | @@VSSJ@@ mA per um at most | 1 mA per um | passes |
+
+## 6 CI
 
 `.ci/run` calls `make test` with an empty HOME and prints `signoff/pending`.
 It fails when the own tests or `signoff run` fail. The following table gives
@@ -93,16 +134,18 @@ exit code 0. The setup time is the whole less the three steps.
 The TXDRV_X1 bench takes most of the sign-off, because its extracted netlist
 holds more than 400 devices (design review record BR-6).
 
-## 6 Layout of the repository
+## 7 Layout of the repository
 
 | folder | contents |
 |---|---|
 | `mag/` | layouts, written by their draw scripts |
 | `cdl/` | schematics, hand-written |
 | `lef/` | committed LEF abstracts |
+| `verilog/` | Verilog models of the CML cells |
 | `bench/` | ngspice benches, one per cell |
-| `char/` | Tcl measurement code |
+| `char/` | Tcl measurement code and the datasheet generator |
 | `scripts/` | Magic and KLayout batch scripts, draw scripts, the bias-track check |
+| `flow/` | the routed block's ORFS configuration, netlist, floorplan and grid scripts, and its current-density and IR-drop checks |
 | `signoff/` | `ibric.toml`, the locked limits and `pending` |
 | `tests/` | tcltest cases, their inputs (`cases/`) and the fault patches (`faults/`) |
-| `doc/` | the template, the design review record |
+| `doc/` | the template, the design review record and the generated datasheet |

@@ -8,6 +8,6 @@ README.md  Routed block of IBRIC
 
 This folder holds the ORFS configuration, the floorplan Tcl, the structural
 Verilog and the own current-density and IR-drop checks of the block that
-places and routes every IBRIC row cell beside the kit's cells. The block comes
-with C2S, and until then `ibric:routed`, `check:block_current_density` and
-`check:block_ir_drop` stand in `signoff/pending`.
+places and routes every IBRIC row cell beside the kit's cells. `make block`
+builds it into `build/block`, and `make block-checks` runs the checks on it.
+The main README's section 5 describes the block and gives its figures.
