@@ -266,7 +266,8 @@ The cells and the routed block showed ten more points, recorded in the following
        pre-driver or load current. No IBRIC cell leaves Metal2 to Metal5
        free over its VDD rail (tail-node buses, pins and bias straps lie
        there), so the grid can only feed the row from TopMetal1 straps beside
-       the cells. The worst segment, beside TERM50, carries 4.89 mA per um.
+       the cells. The worst segment, along TERM50, carries 4.91 mA per um
+       (CI run of commit e357b33).
        The router also reaches the line pins with 0.2 um pin-access segments
        that ignore the non-default rule, three of them on the DC path
        between TXDRV_X1 and TERM50.

@@ -61,16 +61,16 @@ off. While any item stands in `signoff/pending`, the best verdict is
 Release 1 holds the five central cells, a routed block that uses every one of
 them beside the kit's standard cells, and the datasheet `doc/datasheet.rst`.
 The following table gives the state of each cell. Figures are from the CI run
-of commit @@RUN@@ (section 6), on the netlists that `signoff extract` writes
+of commit e357b33 (section 6), on the netlists that `signoff extract` writes
 with wire resistance and capacitance (`parasitics = "rc"`).
 
 | cell | size (um) | state |
 |---|---|---|
 | TERM50 | 6.72 x 7.56 | DRC, LVS, LEF, abutment and original pass. Legs 49.98 ohm at tt and 52.43 ohm at ss, 0.014% apart |
 | BIASMIR | 25.92 x 7.56 | DRC, LVS, LEF, abutment and original pass. Unit current 49.7 uA at tt and 36.5 uA at ss, supply 107 uA at tt |
-| TXDRV_X1 | 177.12 x 7.56 | DRC, LVS, LEF, abutment, original and logic pass. Into one TERM50 and 200 fF a leg: swing @@TX_SW_TT@@ mV at tt and @@TX_SW_SS@@ mV at ss, supply @@TX_IDD@@ uA and energy @@TX_E@@ fJ at tt. Delay @@TX_D_TT@@ ps at tt and @@TX_D_SS@@ ps at ss, and a rate of 2.5 Gb/s at ss, miss their rows |
-| RXAMP | 46.08 x 7.56 | DRC, LVS, LEF, abutment, original and logic pass. From a 70 mV line input into 20 fF a leg: swing @@RX_SW_TT@@ mV at tt and @@RX_SW_SS@@ mV at ss, rate 5 Gb/s at ss, supply @@RX_IDD@@ uA and energy @@RX_E@@ fJ at tt, input offset @@RX_OS@@ mV (three sigma of 30 samples about the mean). Delay @@RX_D_TT@@ ps at tt and @@RX_D_SS@@ ps at ss misses its row |
-| C2S | 16.80 x 7.56 | DRC, LVS, LEF, abutment, original and logic pass. From a 240 mV CML input into a kit `sg13g2_inv_1`: output share of VDD @@C2S_SW_TT@@% at tt and @@C2S_SW_SS@@% at ss, delay @@C2S_D_TT@@ ps at tt and @@C2S_D_SS@@ ps at ss, rate 8 Gb/s at tt and 6.4 Gb/s at ss, supply @@C2S_IDD@@ uA and energy @@C2S_E@@ fJ at tt. Every row is met |
+| TXDRV_X1 | 177.12 x 7.56 | DRC, LVS, LEF, abutment, original and logic pass. Into one TERM50 and 200 fF a leg: swing 114.8 mV at tt and 72.1 mV at ss, supply 3073 uA and energy 1466 fJ at tt. Delay 77.4 ps at tt and 86.1 ps at ss, and a rate of 2.5 Gb/s at ss, miss their rows |
+| RXAMP | 46.08 x 7.56 | DRC, LVS, LEF, abutment, original and logic pass. From a 70 mV line input into 20 fF a leg: swing 226.7 mV at tt and 146.9 mV at ss, rate 5 Gb/s at ss, supply 569 uA and energy 273 fJ at tt, input offset -16.9 to 16.5 mV (three sigma of 30 samples about the mean). Delay 80.5 ps at tt and 88.3 ps at ss misses its row |
+| C2S | 16.80 x 7.56 | DRC, LVS, LEF, abutment, original and logic pass. From a 240 mV CML input into a kit `sg13g2_inv_1`: output share of VDD 99.98% at tt and 99.96% at ss, delay 137.7 ps at tt and 192.1 ps at ss, rate 8 Gb/s at tt and 6.4 Gb/s at ss, supply 132.7 uA and energy 69.2 fJ at tt. Every row is met |
 
 Everything that is not built or not met yet is a row of `signoff/pending`
 with its reason, and CI prints that list. For Release 1 these are the delay
@@ -104,32 +104,36 @@ the drawn cells.
 signoff's `routed` check passes on this block (the kit's DRC and netgen LVS
 of its GDS). The project's own checks (`flow/block_dump.tcl` in OpenROAD,
 then `flow/block_checks.tcl`) give the following, from the CI run of commit
-@@RUN@@.
+e357b33.
 
 | check | figure | limit | state |
 |---|---|---|---|
-| IR drop, tail VSS against BIASMIR's VSS | @@IR@@ mV | 2 mV | passes (model limits in BR-10) |
+| IR drop, tail VSS against BIASMIR's VSS | 0.76 to 0.97 mV | 2 mV | passes (model limits in BR-10) |
 | line nets, 1.2 um wires and vias | 2.0 mA per um, 0.30 mA a cut | 2 mA per um, 0.4 mA a cut | passes |
 | line nets, 0.2 um pin-access segments | 12 mA per um | 2 mA per um | fails, pending |
-| VDD Metal1 rails of the IBRIC row | up to @@VDDJ@@ mA per um | 1 mA per um | fails, pending |
-| VSS rails and grid vias | @@VSSJ@@ mA per um at most | 1 mA per um | passes |
+| VDD Metal1 rails of the IBRIC row | up to 4.91 mA per um | 1 mA per um | fails, pending |
+| VSS Metal1 rails | 0.51 mA per um at most | 1 mA per um | passes |
+| grid vias of VDD and VSS | 0.26 mA a cut (Via1 to Via4), 0.64 mA a cut (TopVia1) | 0.4 and 1.4 mA a cut | passes |
 
 ## 6 CI
 
 `.ci/run` calls `make test` with an empty HOME and prints `signoff/pending`.
-It fails when the own tests or `signoff run` fail. The following table gives
-the wall time of each step as `make test` printed it, in two runs of `.ci/run`
-on a clean clone of commit 5a030c8 on this machine: one on all 8 cores, one
-held to two cores with `taskset -c 0,1`. Both ended in `SIGNOFF OPEN` with
-exit code 0. The setup time is the whole less the three steps.
+It fails when the views, `signoff run`, the block checks or the own tests
+fail. The following table gives the wall time of each step as `make test`
+printed it, in two runs of `.ci/run` on a clean clone of commit e357b33 on
+this machine: one on all 8 cores, one held to two cores with
+`taskset -c 0,1`. Both ended in `SIGNOFF OPEN` and `BLOCK CHECKS OPEN` with
+exit code 0, and both gave the same block-check figures. The setup time is the
+whole less the four steps.
 
 | step | 8 cores | 2 cores |
 |---|---|---|
-| setup (packages present) | 1 s | under 1 s |
-| views (GDS, LEF, extraction) | 9 s | 10 s |
-| signoff run (all checks, benches and the four faults) | 340 s | 748 s |
-| own tests (250 cases) | 12 s | 13 s |
-| whole `make test` | 362 s | 771 s |
+| setup (packages present) | 1 s | 1 s |
+| views (GDS, LEF, extraction and the routed block) | 132 s | 148 s |
+| signoff run (all checks, benches and the four faults) | 388 s | 1138 s |
+| block checks (current density and IR drop) | 7 s | 8 s |
+| own tests (352 cases) | 17 s | 26 s |
+| whole `make test` | 545 s | 1321 s |
 
 The TXDRV_X1 bench takes most of the sign-off, because its extracted netlist
 holds more than 400 devices (design review record BR-6).
