@@ -10,36 +10,21 @@ namespace eval ::datasheet {
     variable config  [file join $root signoff ibric.toml]
     variable release {TERM50 BIASMIR TXDRV_X1 RXAMP C2S}
     variable columns {row where value unit netlist}
-    variable number  {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
     variable usage   "usage: datasheet.tcl --run LABEL ?--values PATH? ?--out PATH?\
                       ?--limits PATH? ?--config PATH?"
+}
+
+# energy.tcl gives the number check, limits.tcl the reader of the limits file
+if {[info commands ::energy::is_number] eq ""} {
+    source [file join $::datasheet::root char energy.tcl]
+}
+if {[info commands ::limits::read_blocks] eq ""} {
+    source [file join $::datasheet::root char limits.tcl]
 }
 
 # ------------------------------------------------------------------------------
 # Limits
 # ------------------------------------------------------------------------------
-
-# A plain decimal pattern is used, because Tcl's double check also accepts
-# nan, inf and hex, which no figure may be.
-proc ::datasheet::is_number {text} {
-    variable number
-    regexp $number $text
-}
-
-# text of a line before a comment that is not inside a string
-proc ::datasheet::strip_comment {line} {
-    set inside 0
-    set index  0
-    foreach char [split $line ""] {
-        if {$char eq "\""} {
-            set inside [expr {!$inside}]
-        } elseif {$char eq "#" && !$inside} {
-            return [string range $line 0 $index-1]
-        }
-        incr index
-    }
-    return $line
-}
 
 proc ::datasheet::getdef {dictionary key fallback} {
     if {[dict exists $dictionary $key]} {
@@ -53,7 +38,7 @@ proc ::datasheet::toml_value {text where} {
     if {[regexp {^"([^"]*)"$} $text -> string]} {
         return $string
     }
-    if {[is_number $text]} {
+    if {[::energy::is_number $text]} {
         return $text
     }
     if {[regexp {^\[(.*)\]$} $text -> inner]} {
@@ -77,72 +62,40 @@ proc ::datasheet::toml_value {text where} {
 
 # corners and spec rows of the limits file, in the file's order
 proc ::datasheet::read_limits {path} {
-    if {![file isfile $path]} {
-        error "datasheet: limits file $path does not exist"
-    }
-    set channel [open $path r]
-    set lines [split [string map {\r ""} [read $channel]] \n]
-    close $channel
-
     set corners {}
     set rows    [dict create]
-    set block   ""
-    set entry   {}
-    set number  0
-    foreach line [concat $lines [list {[[end]]}]] {
-        incr number
-        set line [string trim [strip_comment $line]]
-        if {$line eq ""} {
+    foreach block [::limits::read_blocks $path datasheet] {
+        set header [dict get $block header]
+        if {$header ni {corner spec}} {
             continue
         }
-
-        # a header closes the open block
-        if {[string index $line 0] eq "\["} {
-            switch -- $block {
-                corner {
-                    if {![dict exists $entry name]} {
-                        error "datasheet: a \[\[corner\]\] in $path has no name"
-                    }
-                    lappend corners $entry
-                }
-                spec {
-                    foreach key {name figure} {
-                        if {![dict exists $entry $key]} {
-                            error "datasheet: a \[\[spec\]\] in $path has no $key"
-                        }
-                    }
-                    set name [dict get $entry name]
-                    if {[dict exists $rows $name]} {
-                        error "datasheet: $path holds row $name twice"
-                    }
-                    dict set rows $name $entry
-                }
+        set entry {}
+        dict for {key text} [dict get $block keys] {
+            dict set entry $key [toml_value $text "$path line [dict get $block lines $key]"]
+        }
+        if {$header eq "corner"} {
+            if {![dict exists $entry name]} {
+                error "datasheet: a \[\[corner\]\] in $path has no name"
             }
-            if {![regexp {^\[\[?([A-Za-z0-9_.]+)\]\]?$} $line -> header]} {
-                error "datasheet: $path line $number '$line' does not parse"
+            lappend corners $entry
+            continue
+        }
+        foreach key {name figure} {
+            if {![dict exists $entry $key]} {
+                error "datasheet: a \[\[spec\]\] in $path has no $key"
             }
-            set block [expr {$header in {corner spec} && [string match {\[\[*} $line] ? $header : ""}]
-            set entry {}
-            continue
         }
-        if {$block eq ""} {
-            continue
+        set name [dict get $entry name]
+        if {[dict exists $rows $name]} {
+            error "datasheet: $path holds row $name twice"
         }
-
-        # key and value inside a block
-        if {![regexp {^([A-Za-z0-9_]+)\s*=\s*(\S.*)$} $line -> key value]} {
-            error "datasheet: $path line $number '$line' does not parse"
-        }
-        if {[dict exists $entry $key]} {
-            error "datasheet: $path line $number gives $key twice in one block"
-        }
-        dict set entry $key [toml_value [string trim $value] "$path line $number"]
+        dict set rows $name $entry
     }
 
     # limits as numbers
     dict for {name entry} $rows {
         foreach key {min max} {
-            if {[dict exists $entry $key] && ![is_number [dict get $entry $key]]} {
+            if {[dict exists $entry $key] && ![::energy::is_number [dict get $entry $key]]} {
                 error "datasheet: row $name of $path has $key '[dict get $entry $key]', not a number"
             }
         }
@@ -168,7 +121,7 @@ proc ::datasheet::read_parasitics {path} {
     set text [read $channel]
     close $channel
     foreach line [split $text \n] {
-        set line [string trim [strip_comment $line]]
+        set line [string trim [::limits::strip_comment $line]]
         if {[regexp {^parasitics\s*=\s*"([^"]*)"$} $line -> kind]} {
             return $kind
         }
@@ -317,7 +270,7 @@ proc ::datasheet::read_values {path limits} {
         if {$corner ni $corners} {
             error "datasheet: $where gives corner '$corner', which is not one of $corners"
         }
-        if {![is_number $cell(value)]} {
+        if {![::energy::is_number $cell(value)]} {
             error "datasheet: $where gives the value '$cell(value)' for $name, which is not a number"
         }
         set unit [dict get $rows $name unit]

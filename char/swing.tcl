@@ -11,25 +11,13 @@ namespace eval ::swing {
 if {[info commands ::energy::make_table] eq ""} {
     source [file join $::swing::root char energy.tcl]
 }
+if {[info commands ::limits::read_blocks] eq ""} {
+    source [file join $::swing::root char limits.tcl]
+}
 
 # ------------------------------------------------------------------------------
 # Limits
 # ------------------------------------------------------------------------------
-
-# text of a line before a comment that is not inside a string
-proc ::swing::strip_comment {line} {
-    set inside 0
-    set index 0
-    foreach char [split $line ""] {
-        if {$char eq "\""} {
-            set inside [expr {!$inside}]
-        } elseif {$char eq "#" && !$inside} {
-            return [string range $line 0 $index-1]
-        }
-        incr index
-    }
-    return $line
-}
 
 # name, min and max of every [[spec]] block
 proc ::swing::read_rows {{path ""}} {
@@ -37,68 +25,35 @@ proc ::swing::read_rows {{path ""}} {
     if {$path eq ""} {
         set path $limits
     }
-    if {![file isfile $path]} {
-        error "swing: limits file $path does not exist"
-    }
-    set channel [open $path r]
-    set lines [split [string map {\r ""} [read $channel]] \n]
-    close $channel
-
-    set rows   [dict create]
-    set inside 0
-    set entry  {}
-    set start  0
-    set number 0
-    foreach line [concat $lines [list {[[end]]}]] {
-        incr number
-        set line [string trim [strip_comment $line]]
-        if {$line eq ""} {
+    set rows [dict create]
+    foreach block [::limits::read_blocks $path swing] {
+        if {[dict get $block header] ne "spec"} {
             continue
         }
-
-        # a header closes the open block
-        if {[string index $line 0] eq "\["} {
-            if {$inside} {
-                if {![dict exists $entry name]} {
-                    error "swing: the \[\[spec\]\] at $path line $start has no name"
-                }
-                set name [dict get $entry name]
-                if {[dict exists $rows $name]} {
-                    error "swing: $path holds row $name twice"
-                }
-                dict set rows $name [dict remove $entry name]
+        set keys  [dict get $block keys]
+        set lines [dict get $block lines]
+        if {![dict exists $keys name]} {
+            error "swing: the \[\[spec\]\] at $path line [dict get $block start] has no name"
+        }
+        set value [dict get $keys name]
+        if {![regexp {^"([A-Za-z0-9_.]+)"$} $value -> name]} {
+            error "swing: $path line [dict get $lines name] name $value is not a quoted name"
+        }
+        if {[dict exists $rows $name]} {
+            error "swing: $path holds row $name twice"
+        }
+        set entry {}
+        foreach key {min max} {
+            if {![dict exists $keys $key]} {
+                continue
             }
-            if {![regexp {^\[\[?[A-Za-z0-9_.]+\]\]?$} $line]} {
-                error "swing: $path line $number '$line' does not parse"
+            set value [dict get $keys $key]
+            if {![::energy::is_number $value]} {
+                error "swing: $path line [dict get $lines $key] $key '$value' is not a number"
             }
-            set inside [expr {$line eq {[[spec]]}}]
-            set entry  {}
-            set start  $number
-            continue
+            dict set entry $key $value
         }
-        if {!$inside} {
-            continue
-        }
-
-        # key and value inside a spec block
-        if {![regexp {^([A-Za-z0-9_]+)\s*=\s*(\S.*)$} $line -> key value]} {
-            error "swing: $path line $number '$line' does not parse"
-        }
-        set value [string trim $value]
-        if {$key ni {name min max}} {
-            continue
-        }
-        if {[dict exists $entry $key]} {
-            error "swing: $path line $number gives $key twice in one row"
-        }
-        if {$key eq "name"} {
-            if {![regexp {^"([A-Za-z0-9_.]+)"$} $value -> value]} {
-                error "swing: $path line $number name $value is not a quoted name"
-            }
-        } elseif {![::energy::is_number $value]} {
-            error "swing: $path line $number $key '$value' is not a number"
-        }
-        dict set entry $key $value
+        dict set rows $name $entry
     }
     return $rows
 }

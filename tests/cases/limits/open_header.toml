@@ -1,0 +1,5 @@
+# Hand-written test input: a block header with one closing bracket.
+
+[[spec]
+name = "half_row"
+min  = 1
