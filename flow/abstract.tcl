@@ -166,8 +166,25 @@ proc ::ibric_abstract::format_rect {rect} {
     return [format "RECT %.3f %.3f %.3f %.3f ;" {*}$rect]
 }
 
-proc ::ibric_abstract::write_lef {path cell pins obstructions} {
+# LEF lines of {layer rect} shapes, grouped by layer in the order of layers
+proc ::ibric_abstract::layer_lines {shapes} {
     variable layers
+    set out {}
+    foreach layer $layers {
+        set rects [lmap shape $shapes {
+            expr {[lindex $shape 0] eq $layer ? [lindex $shape 1] : [continue]}
+        }]
+        if {[llength $rects] > 0} {
+            lappend out "      LAYER $layer ;"
+            foreach rect $rects {
+                lappend out "        [format_rect $rect]"
+            }
+        }
+    }
+    return $out
+}
+
+proc ::ibric_abstract::write_lef {path cell pins obstructions} {
     set name [dict get $cell name]
     set out {}
     lappend out "VERSION 5.7 ;" {  DIVIDERCHAR "/" ;} {  BUSBITCHARS "[]" ;}
@@ -180,32 +197,9 @@ proc ::ibric_abstract::write_lef {path cell pins obstructions} {
         foreach text [dict get $cell pins $pin head] {
             lappend out "    $text"
         }
-        lappend out "    PORT"
-        foreach layer $layers {
-            set rects [lmap shape $shapes {
-                expr {[lindex $shape 0] eq $layer ? [lindex $shape 1] : [continue]}
-            }]
-            if {[llength $rects] > 0} {
-                lappend out "      LAYER $layer ;"
-                foreach rect $rects {
-                    lappend out "        [format_rect $rect]"
-                }
-            }
-        }
-        lappend out "    END" "  END $pin"
+        lappend out "    PORT" {*}[layer_lines $shapes] "    END" "  END $pin"
     }
-    lappend out "  OBS"
-    foreach layer $layers {
-        set rects [lmap shape $obstructions {
-            expr {[lindex $shape 0] eq $layer ? [lindex $shape 1] : [continue]}
-        }]
-        if {[llength $rects] > 0} {
-            lappend out "      LAYER $layer ;"
-            foreach rect $rects {
-                lappend out "        [format_rect $rect]"
-            }
-        }
-    }
+    lappend out "  OBS" {*}[layer_lines $obstructions]
     lappend out "  END" "END $name" "END LIBRARY"
 
     set file [open $path w]

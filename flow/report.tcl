@@ -6,10 +6,6 @@
 
 namespace eval ::ibric_report {
     variable failures 0
-
-    # DC line current and the kit's current per via cut (mA)
-    variable line_ma 2.4
-    variable cut_ma  0.4
 }
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
@@ -63,7 +59,8 @@ proc ::ibric_report::cells {block} {
 }
 
 # ------------------------------------------------------------------------------
-# Line nets: rule, wire widths and via cuts
+# Line nets: rule and routing. Their current density per segment and via is
+# flow/block_checks.tcl's.
 # ------------------------------------------------------------------------------
 
 proc ::ibric_report::line_nets {block} {
@@ -80,16 +77,6 @@ proc ::ibric_report::line_nets {block} {
         }
     }
     return $nets
-}
-
-proc ::ibric_report::cuts {via} {
-    set count 0
-    foreach box [$via getBoxes] {
-        if {[[$box getTechLayer] getType] eq "CUT"} {
-            incr count
-        }
-    }
-    return $count
 }
 
 proc ::ibric_report::lines {block} {
@@ -122,76 +109,8 @@ proc ::ibric_report::lines {block} {
             fail "$name is not routed"
             continue
         }
-        set vias  [dict create]
-        set paths [dict create]
-        set decoder [odb::dbWireDecoder]
-        $decoder begin $wire
-        while {[set opcode [$decoder next]] != $odb::dbWireDecoder_END_DECODE} {
-            if {$opcode == $odb::dbWireDecoder_TECH_VIA} {
-                set via [$decoder getTechVia]
-            } elseif {$opcode == $odb::dbWireDecoder_VIA} {
-                set via [$decoder getVia]
-            } else {
-                if {$opcode in [list $odb::dbWireDecoder_PATH $odb::dbWireDecoder_JUNCTION \
-                                     $odb::dbWireDecoder_SHORT]} {
-                    dict incr paths [[$decoder getLayer] getName]
-                }
-                continue
-            }
-            dict incr vias "[$via getName] [cuts $via]"
-        }
-        puts "    paths by layer: $paths"
-        set short 0
-        dict for {key count} $vias {
-            lassign $key via_name via_cuts
-            puts "    via $via_name, $via_cuts cuts: $count"
-            if {$via_cuts * $::ibric_report::cut_ma < $::ibric_report::line_ma} {
-                incr short $count
-            }
-        }
-        puts "    vias under [format %.1f $::ibric_report::line_ma] mA at\
-              $::ibric_report::cut_ma mA a cut: $short"
-        narrow $wire [$rule getLayerRule [$tech findLayer Metal3]]
+        puts "    routed"
     }
-}
-
-# wire segments narrower than the rule, which the router draws where it
-# reaches a pin
-proc ::ibric_report::narrow {wire rule} {
-    set limit    [$rule getWidth]
-    set count    0
-    set iterator [odb::dbWirePathItr]
-    set path     [odb::dbWirePath]
-    set step     [odb::dbWirePathShape]
-    $iterator begin $wire
-    while {[$iterator getNextPath $path]} {
-        set start [$path cget -point]
-        set x0 [$start getX]
-        set y0 [$start getY]
-        while {[$iterator getNextShape $step]} {
-            set shape [$step cget -shape]
-            set end   [$step cget -point]
-            set x1 [$end getX]
-            set y1 [$end getY]
-            if {![$shape isVia]} {
-                if {$y0 == $y1 && $x0 != $x1} {
-                    set width [$shape getDY]
-                } elseif {$x0 == $x1 && $y0 != $y1} {
-                    set width [$shape getDX]
-                } else {
-                    set width [expr {min([$shape getDX], [$shape getDY])}]
-                }
-                if {$width < $limit} {
-                    incr count
-                    puts "    narrow [[$shape getTechLayer] getName] [um $width] um wide\
-                          from ([um $x0], [um $y0]) to ([um $x1], [um $y1])"
-                }
-            }
-            set x0 $x1
-            set y0 $y1
-        }
-    }
-    puts "    segments narrower than [um $limit] um: $count"
 }
 
 # ------------------------------------------------------------------------------
