@@ -822,6 +822,7 @@ proc ::block_checks::run {dir currentsFile {pendingFile ""}} {
         }
     }
 
+    set crashed {}
     foreach check {load line rail ir} {
         dict set checkFailed $check 0
         if {[catch {${check}_items $dir $currentsFile} items]} {
@@ -829,6 +830,7 @@ proc ::block_checks::run {dir currentsFile {pendingFile ""}} {
             incr failed
             incr total
             dict incr checkFailed $check
+            lappend crashed $check
             continue
         }
         foreach entry $items {
@@ -859,11 +861,19 @@ proc ::block_checks::run {dir currentsFile {pendingFile ""}} {
     set worst PASS
     dict for {group checks} $groups {
         set count 0
+        set broken {}
         foreach check $checks {
             incr count [dict get $checkFailed $check]
+            if {$check in $crashed} {
+                lappend broken $check
+            }
         }
-        set verdict [group_verdict $group $count [expr {"check:$group" in $pending}]]
-        lappend lines [format "%-4s  %-7s check:%s, %d failing items" $verdict group $group $count]
+        set verdict [group_verdict $group $count [expr {"check:$group" in $pending}] [llength $broken]]
+        set text [format "%-4s  %-7s check:%s, %d failing items" $verdict group $group $count]
+        if {[llength $broken]} {
+            append text ", could not run: [join $broken {, }]"
+        }
+        lappend lines $text
         if {$verdict eq "FAIL" || ($verdict eq "OPEN" && $worst eq "PASS")} {
             set worst $verdict
         }
@@ -873,8 +883,12 @@ proc ::block_checks::run {dir currentsFile {pendingFile ""}} {
 }
 
 # A failing group is open while its row stands in the pending list, and a
-# passing group whose row still stands there fails, so the row is removed.
-proc ::block_checks::group_verdict {group failing listed} {
+# passing group whose row still stands there fails, so the row is removed. A
+# group with a check that could not run fails, listed or not.
+proc ::block_checks::group_verdict {group failing listed {broken 0}} {
+    if {$broken} {
+        return FAIL
+    }
     if {$failing && $listed} {
         return OPEN
     }

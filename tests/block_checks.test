@@ -313,8 +313,9 @@ test block_checks-cli-missing "a missing table folder fails every check" -body {
 
 test block_checks-group-verdicts "a group's verdict by its failures and its pending row" -body {
     list [::block_checks::group_verdict g 0 0] [::block_checks::group_verdict g 3 1] \
-         [::block_checks::group_verdict g 3 0] [::block_checks::group_verdict g 0 1]
-} -result {PASS OPEN FAIL FAIL}
+         [::block_checks::group_verdict g 3 0] [::block_checks::group_verdict g 0 1] \
+         [::block_checks::group_verdict g 1 1 1]
+} -result {PASS OPEN FAIL FAIL FAIL}
 
 test block_checks-pending-keys "the pending list's keys, comments and blank lines left out" -body {
     ::block_checks::pending_keys [file join $cases pending current_open.txt]
@@ -338,6 +339,13 @@ test block_checks-pending-stale "a passing group whose row is still listed fails
                  --pending [file join $cases pending both_open.txt]] status output
     list $status [lsearch -all -inline [split $output \n] {FAIL  group*}]
 } -result {1 {{FAIL  group   check:block_current_density, 0 failing items} {FAIL  group   check:block_ir_drop, 0 failing items}}}
+
+test block_checks-pending-broken "a check that cannot run fails its group, even under its pending row" -body {
+    lassign [run_judge --dir [tables pass VDD_em.csv] --currents $currents \
+                 --pending [file join $cases pending current_open.txt]] status output
+    set lines [split $output \n]
+    list $status [lsearch -inline $lines {* check:block_current_density*}] [lindex $lines end]
+} -match glob -result {1 {FAIL  group   check:block_current_density, 1 failing items, could not run: rail} {BLOCK CHECKS FAIL (1 of * items fail)}}
 
 test block_checks-pending-missing "a missing pending list fails" -body {
     lassign [run_judge --dir [tables pass] --currents $currents \
