@@ -16,7 +16,7 @@ LEF := $(CELLS:%=build/lef/%.lef)
 
 export PDK_ROOT
 
-.PHONY: all setup views gds lef extract block signoff test own-tests datasheet mag lef-update clean
+.PHONY: all setup views gds lef extract block block-checks signoff test own-tests datasheet mag lef-update clean
 
 # ------------------------------------------------------------------------------
 # Top targets
@@ -129,8 +129,6 @@ block: $(GDS)
 # ------------------------------------------------------------------------------
 
 BLOCK_ODB ?= build/block/6_final.odb
-
-.PHONY: block-checks
 
 block-checks:
 	rm -rf build/block_checks
