@@ -3,8 +3,9 @@
 # ==============================================================================
 
 namespace eval ::draw {
-    variable height 7.56
-    variable site   0.48
+    variable height     7.56
+    variable site       0.48
+    variable site_width 2.40
 }
 
 # ------------------------------------------------------------------------------
@@ -136,6 +137,83 @@ proc ::draw::strap {x ylow yhigh} {
     rect metal4 $x1 [expr {$ylow - 0.15}] $x2 [expr {$yhigh + 0.15}]
     rect via3   $x1 [expr {$ylow - 0.10}] $x2 [expr {$ylow + 0.10}]
     rect via3   $x1 [expr {$yhigh - 0.10}] $x2 [expr {$yhigh + 0.10}]
+}
+
+# ------------------------------------------------------------------------------
+# Supply strap sites
+# ------------------------------------------------------------------------------
+
+# A site is a column 2.40 um wide over a rail band, holding the rail's own
+# pads on Metal2 to Metal5 with via arrays down to the rail, so that a
+# TopMetal1 strap centred on it needs only TopVia1 onto the Metal5 pad.
+# Rail is vdd, vss_lower or vss_upper; x is the column's centre; metal5_to
+# stretches the Metal5 pad away from the rail to y (um, lower half of the
+# cell; the upper rail takes its image) to leave room for more TopVia1 rows.
+proc ::draw::site {rail x {metal5_to ""}} {
+    variable height
+    variable site_width
+    set x1 [format %.3f [expr {$x - $site_width / 2.0}]]
+    set x2 [format %.3f [expr {$x + $site_width / 2.0}]]
+    switch -- $rail {
+        vdd {
+            rect metal1 $x1 3.46 $x2 4.10
+            foreach layer {metal2 metal3 metal4 metal5} {
+                rect $layer $x1 3.36 $x2 4.20
+            }
+            if {$metal5_to ne ""} {
+                rect metal5 $x1 $metal5_to $x2 [expr {$height - $metal5_to}]
+            }
+            foreach via {via1 via2 via3 via4} {
+                site_cuts $via $x1 $x2 {3.47 3.88} 0.51
+            }
+        }
+        vss_lower - vss_upper {
+            set m5_top [expr {$metal5_to eq "" ? 0.92 : $metal5_to}]
+            site_rect $rail metal1 $x1 -0.22 $x2 0.32
+            site_rect $rail metal2 $x1 0.11 $x2 0.32
+            foreach layer {metal3 metal4} {
+                site_rect $rail $layer $x1 0.11 $x2 0.92
+            }
+            site_rect $rail metal5 $x1 0.11 $x2 $m5_top
+            foreach via {via1 via2} {
+                site_cuts $via $x1 $x2 [site_rows $rail {0.11}] 0.41
+            }
+            foreach via {via3 via4} {
+                site_cuts $via $x1 $x2 [site_rows $rail {0.11 0.52}] 0.51
+            }
+        }
+        default {
+            error "no rail '$rail'"
+        }
+    }
+}
+
+# a box of a VSS site, mirrored about the cell's centre for the upper rail
+proc ::draw::site_rect {rail layer x1 y1 x2 y2} {
+    variable height
+    if {$rail eq "vss_upper"} {
+        lassign [list [expr {$height - $y2}] [expr {$height - $y1}]] y1 y2
+    }
+    rect $layer $x1 $y1 $x2 $y2
+}
+
+# lower edges of a VSS site's cut rows on the given rail
+proc ::draw::site_rows {rail rows} {
+    variable height
+    if {$rail eq "vss_lower"} {
+        return $rows
+    }
+    return [lmap y $rows {expr {$height - $y - 0.20}}]
+}
+
+# Rows of 0.20 um cuts across a site, 0.05 um in from its sides. Two rows at
+# a 0.41 um row pitch keep every cut to one neighbour within 0.311 um when
+# the pitch along the row is 0.51 um, so the 0.22 um cut spacing holds
+# (V1.b, Vn.b) rather than the 0.29 um of larger arrays.
+proc ::draw::site_cuts {via x1 x2 rows pitch} {
+    foreach y $rows {
+        cut_row $via [expr {$x1 + 0.05}] [expr {$x2 - 0.05}] $y 0.20 $pitch
+    }
 }
 
 # labels of the template's ports
