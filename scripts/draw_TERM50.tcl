@@ -4,21 +4,29 @@
 
 source [file join [file dirname [info script]] draw_lib.tcl]
 
-# A leg 4.13 um wide, rather than 4.0 um, makes up for the wiring from the pin
+# A leg 4.15 um wide, rather than 4.0 um, makes up for the wiring from the pin
 # and the rail to the heads, so that the extracted leg is 50 ohm at tt.
-set width  6.72
-set leg_x  1.36
-set leg_w  4.13
+set width  7.68
+set leg_x  2.80
+set leg_w  4.15
 set leg_l  0.5
 set leg_x2 [expr {$leg_x + $leg_w}]
 set p_body 0.815
 set n_body [expr {7.56 - $p_body - $leg_l}]
 
+# Both line pins sit at the left side and the VDD site right of them, so that a
+# line wire reaching either pin from the left never crosses the site.
+set p_x1    0.24
+set p_x2    2.04
+set n_x1    2.28
+set n_x2    4.08
+set site_x  5.52
+
 load TERM50 -silent
 select top cell
 erase *
 
-::draw::template $width 2.88 3.84
+::draw::template $width 7.06 7.47
 
 # ------------------------------------------------------------------------------
 # Legs
@@ -30,7 +38,7 @@ erase *
 ::draw::rppd $leg_x $n_body $leg_w $leg_l
 
 # ------------------------------------------------------------------------------
-# VDD plates from the inner heads to the rail
+# VDD plates from the inner heads to the rail, and the strap site
 # ------------------------------------------------------------------------------
 
 set plate_x1 [expr {$leg_x + 0.02}]
@@ -38,8 +46,12 @@ set plate_x2 [expr {$leg_x2 - 0.02}]
 ::draw::rect metal1 $plate_x1 [expr {$p_body + $leg_l + 0.10}] $plate_x2 3.56
 ::draw::rect metal1 $plate_x1 4.00 $plate_x2 [expr {$n_body - 0.10}]
 
+# The leg current enters here at up to 3.3 mA (ff), so the site's Metal5 pad
+# spans the band between the inner SWREF tracks to hold three TopVia1 rows.
+::draw::site vdd $site_x 2.44
+
 # ------------------------------------------------------------------------------
-# Line pins, sized for 3 mA (2.4 mA with 25% margin)
+# Line pins, sized for the ff leg current
 # ------------------------------------------------------------------------------
 
 # The outer head's Metal1 runs on over the body to the inner plate's spacing,
@@ -47,30 +59,34 @@ set plate_x2 [expr {$leg_x2 - 0.02}]
 set cut_x1 [expr {$leg_x + 0.12}]
 set cut_x2 [expr {$leg_x2 - 0.12}]
 
-# P: plate over the outer head, column to the pin, pin on Metal2 and Metal3
-::draw::rect     metal1 $plate_x1 [expr {$p_body - 0.36}] $plate_x2 [expr {$p_body + $leg_l - 0.12}]
-::draw::cut_row  via1   $cut_x1 $cut_x2 [expr {$p_body - 0.33}] 0.20 0.41
-::draw::cut_row  via1   $cut_x1 $cut_x2 [expr {$p_body + 0.08}] 0.20 0.41
-::draw::rect     metal2 0.24 0.20 $plate_x2 1.85
-::draw::rect     metal2 0.24 0.20 1.84 5.14
-::draw::rect     metal3 0.24 2.44 1.84 5.12
-::draw::via_array via2  0.28 2.48 1.80 5.08 0.20 0.50 0.41
+# P: plate over the outer head, column up to the pin, pin on Metal2 to Metal4
+::draw::rect      metal1 $plate_x1 [expr {$p_body - 0.36}] $plate_x2 [expr {$p_body + $leg_l - 0.12}]
+::draw::cut_row   via1   $cut_x1 $cut_x2 [expr {$p_body - 0.33}] 0.20 0.41
+::draw::cut_row   via1   $cut_x1 $cut_x2 [expr {$p_body + 0.08}] 0.20 0.41
+::draw::rect      metal2 $p_x1 0.20 $plate_x2 1.85
+::draw::rect      metal2 $p_x1 0.20 $p_x2 5.14
+::draw::rect      metal3 $p_x1 2.44 $p_x2 5.12
+::draw::rect      metal4 $p_x1 2.44 $p_x2 5.12
+::draw::via_array via2   [expr {$p_x1 + 0.04}] 2.48 [expr {$p_x2 - 0.04}] 5.08 0.20 0.50 0.41
+::draw::via_array via3   [expr {$p_x1 + 0.04}] 2.48 [expr {$p_x2 - 0.04}] 5.08 0.20 0.50 0.41
 
-# N: the same turned by 180 degrees
-::draw::rect     metal1 $plate_x1 [expr {$n_body + 0.12}] $plate_x2 [expr {$n_body + $leg_l + 0.36}]
-::draw::cut_row  via1   $cut_x1 $cut_x2 [expr {$n_body + $leg_l + 0.13}] 0.20 0.41
-::draw::cut_row  via1   $cut_x1 $cut_x2 [expr {$n_body + $leg_l - 0.28}] 0.20 0.41
-::draw::rect     metal2 $plate_x1 5.71 6.48 7.36
-::draw::rect     metal2 4.88 2.42 6.48 7.36
-::draw::rect     metal3 4.88 2.44 6.48 5.12
-::draw::via_array via2  4.92 2.48 6.44 5.08 0.20 0.50 0.41
+# N: the same from the upper leg, its column coming down beside P's
+::draw::rect      metal1 $plate_x1 [expr {$n_body + 0.12}] $plate_x2 [expr {$n_body + $leg_l + 0.36}]
+::draw::cut_row   via1   $cut_x1 $cut_x2 [expr {$n_body + $leg_l + 0.13}] 0.20 0.41
+::draw::cut_row   via1   $cut_x1 $cut_x2 [expr {$n_body + $leg_l - 0.28}] 0.20 0.41
+::draw::rect      metal2 $n_x1 5.71 $plate_x2 7.36
+::draw::rect      metal2 $n_x1 2.42 $n_x2 7.36
+::draw::rect      metal3 $n_x1 2.44 $n_x2 5.12
+::draw::rect      metal4 $n_x1 2.44 $n_x2 5.12
+::draw::via_array via2   [expr {$n_x1 + 0.04}] 2.48 [expr {$n_x2 - 0.04}] 5.08 0.20 0.50 0.41
+::draw::via_array via3   [expr {$n_x1 + 0.04}] 2.48 [expr {$n_x2 - 0.04}] 5.08 0.20 0.50 0.41
 
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
 
-::draw::pin P metal3 0.24 2.44 1.84 5.12 1
-::draw::pin N metal3 4.88 2.44 6.48 5.12 2
+::draw::pin P metal4 $p_x1 2.44 $p_x2 5.12 1
+::draw::pin N metal4 $n_x1 2.44 $n_x2 5.12 2
 ::draw::template_ports $width 3 4 5 6
 
 property GENERATOR "scripts/draw_TERM50.tcl"

@@ -84,16 +84,16 @@ test term50_hand-tolerance "the tolerance is 1 %" -body {
     set ::term50_hand::tol_pct
 } -result 1.0
 
-test term50_hand-values "hand values of the 4.13 um schematic legs at tt and ss" -body {
+test term50_hand-values "hand values of the 4.15 um schematic legs at tt and ss" -body {
     set tt [::term50_hand::hand [::term50_hand::corner tt]]
     set ss [::term50_hand::hand [::term50_hand::corner ss]]
     list [format %.1f [dict get $tt P]] [format %.1f [dict get $tt N]] \
          [format %.1f [dict get $ss P]] [format %.1f [dict get $ss N]]
-} -result {48.4 48.4 50.6 50.6}
+} -result {48.1 48.1 50.4 50.4}
 
 test term50_hand-cli "the command line passes both corners" -body {
     run_check
-} -match glob -result {0 {tt  leg P: hand 48.3* ohm*tt  leg N: extracted *wiring share*ss  leg N: hand 50.6*}}
+} -match glob -result {0 {tt  leg P: hand 48.1* ohm*tt  leg N: extracted *wiring share*ss  leg N: hand 50.3*}}
 
 # ------------------------------------------------------------------------------
 # Values past the tolerance
@@ -162,15 +162,15 @@ test term50_hand-legs "the CDL's legs" -body {
     lmap key {w l} {
         list [format %.3g [dict get $legs P $key]] [format %.3g [dict get $legs N $key]]
     }
-} -result {{4.13e-06 4.13e-06} {5e-07 5e-07}}
+} -result {{4.15e-06 4.15e-06} {5e-07 5e-07}}
 
 # ------------------------------------------------------------------------------
 # Wiring share of the extracted legs
 # ------------------------------------------------------------------------------
 
 # The share is also summed by hand from the extracted netlist: the wire
-# resistors from the pin and from VDD to each leg's heads, less the contact
-# share (rqrc per head) that the rppd model drops under postsim.
+# resistors on the path from the pin and from VDD to each leg's heads, less the
+# contact share (rqrc per head) that the rppd model drops under postsim.
 proc netlist_share {pin} {
     set text [::term50_hand::read_text $::term50_hand::extracted "extracted netlist"]
     set wires {}
@@ -189,24 +189,40 @@ proc netlist_share {pin} {
     }
     regexp {w=(\S+)u} $device -> width_um
     set sum 0.0
-    set found 0
     foreach node [lrange $device 1 2] {
-        foreach wire $wires {
-            lassign $wire a b value
-            if {$b eq $node && [string match "${a}__*" $node]} {
-                set sum [expr {$sum + $value}]
-                incr found
-            }
-        }
-    }
-    if {$found != 2} {
-        error "$found wire resistors reach the $pin leg, not 2"
+        set port [lindex [split $node _] 0]
+        set sum [expr {$sum + [path_ohms $wires $port $node]}]
     }
     set rqrc [::term50_hand::param_in \
                   [::term50_hand::spice_lines [::term50_hand::read_text \
                        [file join [::term50_hand::models_dir] resistors_mod.lib] "model file"]] \
                   rqrc "resistors_mod.lib"]
     expr {$sum - 2.0 * $rqrc / ($width_um * 1e-6)}
+}
+
+# series resistance of the one wire path from a port to a node
+proc path_ohms {wires from to} {
+    set reached [dict create $from 0.0]
+    set frontier [list $from]
+    while {[llength $frontier]} {
+        set next {}
+        foreach node $frontier {
+            foreach wire $wires {
+                lassign $wire a b value
+                foreach {here there} [list $a $b $b $a] {
+                    if {$here eq $node && ![dict exists $reached $there]} {
+                        dict set reached $there [expr {[dict get $reached $node] + $value}]
+                        lappend next $there
+                    }
+                }
+            }
+        }
+        set frontier $next
+    }
+    if {![dict exists $reached $to]} {
+        error "no wire path from $from to $to"
+    }
+    dict get $reached $to
 }
 
 proc share_flags {result} {
