@@ -16,7 +16,7 @@ LEF := $(CELLS:%=build/lef/%.lef)
 
 export PDK_ROOT
 
-.PHONY: all setup views gds lef extract block block-checks signoff test own-tests datasheet mag lef-update clean
+.PHONY: all setup views gds lef extract block block-checks site-check signoff test own-tests datasheet mag lef-update clean
 
 # ------------------------------------------------------------------------------
 # Top targets
@@ -26,9 +26,9 @@ all: setup views
 	$(SIGNOFF)
 
 # views with the routed block, then the sign-off, the block's current-density
-# and IR-drop checks and the own tests, which run even when the sign-off fails
-# and read its bench runs for the hand checks; each step's wall time is
-# printed for the README's CI table
+# and IR-drop checks, the cells' strap-site and line-pin check and the own
+# tests, which run even when the sign-off fails and read its bench runs for
+# the hand checks; each step's wall time is printed for the README's CI table
 test: setup
 	@status=0; \
 	t=$$(date +%s); $(MAKE) --no-print-directory views || exit 1; \
@@ -37,6 +37,8 @@ test: setup
 	echo "time signoff $$(( $$(date +%s) - t )) s"; \
 	t=$$(date +%s); $(MAKE) --no-print-directory block-checks || status=1; \
 	echo "time block-checks $$(( $$(date +%s) - t )) s"; \
+	t=$$(date +%s); $(MAKE) --no-print-directory site-check || status=1; \
+	echo "time site-check $$(( $$(date +%s) - t )) s"; \
 	t=$$(date +%s); tclsh tests/all.tcl || status=1; \
 	echo "time own-tests $$(( $$(date +%s) - t )) s"; \
 	exit $$status
@@ -137,6 +139,14 @@ block-checks:
 	    > build/block_checks/dump.log 2>&1 || { cat build/block_checks/dump.log; exit 1; }
 	@tclsh flow/block_checks.tcl --dir build/block_checks --pending signoff/pending > build/block_checks/report.txt; \
 	status=$$?; cat build/block_checks/report.txt; exit $$status
+
+# ------------------------------------------------------------------------------
+# Strap sites and line pins of the committed LEF
+# ------------------------------------------------------------------------------
+
+site-check:
+	tclsh scripts/check_sites.tcl --ff flow/currents_ff.txt --tt flow/currents_tt.txt \
+	    --doc doc/template.rst --pending signoff/pending lef/*.lef
 
 clean:
 	rm -rf build

@@ -94,3 +94,11 @@ internal shape appears as its own obstruction.
 table and checks them on every ``lef/*.lef`` and ``mag/*.mag``. A track moved by
 one 0.005 um grid step, a missing or shortened track and a missing or garbled
 file each fail (``tests/check_tracks.test``).
+
+``scripts/check_sites.tcl`` finds the strap sites of every ``lef/*.lef`` and
+compares them with the strap-site table of this document. It counts the cuts
+of each site's stack and of each line pin in the cell's layout as Magic's GDS
+output makes them, and judges them against the ff and tt currents of
+``flow/currents_ff.txt`` and ``flow/currents_tt.txt``. ``make site-check``
+runs it with ``signoff/pending``, and ``make test`` fails when it fails
+(``tests/check_sites.test``).

@@ -24,7 +24,7 @@ missing.
 | command | what it does |
 |---|---|
 | `make` | rebuilds every view (GDS, LEF, extracted netlists and the routed block) and runs `signoff run signoff/ibric.toml` |
-| `make test` | rebuilds every view, runs the sign-off, the routed block's current-density and IR-drop checks (`make block-checks`) and the project's own tests (`tclsh tests/all.tcl`, closing line `N passed, N failed`), whose hand checks read the sign-off's bench runs |
+| `make test` | rebuilds every view, runs the sign-off, the routed block's current-density and IR-drop checks (`make block-checks`), the cells' strap-site and line-pin check (`make site-check`) and the project's own tests (`tclsh tests/all.tcl`, closing line `N passed, N failed`), whose hand checks read the sign-off's bench runs |
 
 `make mag` redraws the layouts from `scripts/draw_*.tcl`, and `make lef-update`
 copies freshly written LEF into `lef/`. The sign-off compares the committed
@@ -148,7 +148,7 @@ holds more than 400 devices (design review record BR-6).
 | `verilog/` | Verilog models of the CML cells |
 | `bench/` | ngspice benches, one per cell |
 | `char/` | Tcl measurement code and the datasheet generator |
-| `scripts/` | Magic and KLayout batch scripts, draw scripts, the bias-track check |
+| `scripts/` | Magic and KLayout batch scripts, draw scripts, the bias-track and strap-site checks |
 | `flow/` | the routed block's ORFS configuration, netlist, floorplan and grid scripts, and its current-density and IR-drop checks |
 | `signoff/` | `ibric.toml`, the locked limits and `pending` |
 | `tests/` | tcltest cases, their inputs (`cases/`) and the fault patches (`faults/`) |
