@@ -81,13 +81,69 @@ over the substrate regions and VDD over the NWell band.
 
 Signal pins are on Metal2 and reach the band between the inner SWREF tracks
 (y 2.44 to 5.12 for a wide shape, 2.41 to 5.15 for a minimum-width one), where
-the router's Metal3 can land on them. Line pins carry Metal2 and Metal3 at
-least 1.6 um wide with via arrays for 3 mA, the peak line current of 2.4 mA
-with 25% margin. No Metal3 other than the bias tracks and the line pins is
-drawn. The LEF is written by Magic's ``lef write`` without ``-hide``, so every
-internal shape appears as its own obstruction.
+the router's Metal3 can land on them. A line pin is a vertical Metal4 column
+1.80 um wide, joined by Via3 arrays to the Metal3 that gathers its current,
+so that a Metal5 wire can land on it with a Via4 array. Its width and every
+cut layer on its path carry the leg current at ff. No Metal3 other than the
+bias tracks and the line wiring is drawn. The LEF is written by Magic's
+``lef write`` without ``-hide``, so every internal shape appears as its own
+obstruction.
 
-5 Checks
+5 Strap sites
+=============
+
+A strap site is a column 2.40 um wide over a rail band in which Metal2 to
+Metal5 hold only the rail's own net. The block places a 1.64 um TopMetal1
+strap of the rail's net centred on every site and drops a TopVia1 onto the
+site's Metal5 pad, so that a cell's supply current enters the rail where it is
+drawn instead of running along the 0.44 um rail. The following table gives the
+bands.
+
+=========  ==============  ====================================
+rail       band y          pads drawn by ``::draw::site``
+=========  ==============  ====================================
+VDD        3.36 to 4.20    Metal1 widened to 3.46 to 4.10,
+                           Metal2 to Metal5 3.36 to 4.20
+VSS lower  -0.22 to 0.42   Metal1 widened to 0.32, Metal2 0.11
+                           to 0.32, Metal3 to Metal5 0.11 to
+                           0.92
+VSS upper  7.14 to 7.78    image of the lower site
+=========  ==============  ====================================
+
+Every site is drawn by ``::draw::site`` in ``scripts/draw_lib.tcl``. Its pads
+fill the column, and its cuts stay 0.11 um inside the cell's edge, so that the
+cuts of a cell in the next row keep their spacing. A VDD site holds two rows
+of five cuts on each of Via1 to Via4. A VSS site holds one row of six Via1 and
+Via2 cuts (the Metal2 pad must clear the tail nodes' Metal2 at y 0.55) and two
+rows of five Via3 and Via4 cuts. Two rows keep a 0.32 um cut spacing along the
+row, so that no cut has more than one neighbour within 0.311 um and the
+0.22 um cut spacing holds. A cell may stretch a site's Metal5 pad to make room
+for more TopVia1 rows.
+
+A site's capacity is its least cut count over Via1 to Via4 times 0.4 mA, and
+its resistance is the sum over Via1 to Via4 of 9 ohm over the layer's cut
+count (2.1 ohm for a VDD site, 4.8 ohm for a VSS site). A cell that draws more
+than 0.4 mA from a rail has sites over the points where it draws the current,
+enough for its ff current and, for VSS, for a stack drop of at most 2 mV at
+its tt current. Every cell has at least one VDD site. VSS sites come in pairs
+at the same x, because a VSS strap crosses both VSS rails of the cell. Site
+centres lie at least 3.28 um apart (a strap and the TopMetal1 spacing) and at
+least 1.44 um from the cell's sides, and no bias strap or other net's metal
+enters a column.
+
+The following table lists every site of every cell by the x of its centre.
+``scripts/check_sites.tcl`` reads it and compares it with the LEF.
+
+=========  =========  ======
+cell       rail       x (um)
+=========  =========  ======
+TERM50     VDD        5.52
+TXDRV_X1   VDD        2.16
+TXDRV_X1   VSS lower  7.50
+TXDRV_X1   VSS upper  7.50
+=========  =========  ======
+
+6 Checks
 ========
 
 ``scripts/check_tracks.tcl`` holds the track offsets of section 2 as its own

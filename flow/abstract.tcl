@@ -272,6 +272,13 @@ proc ::ibric_abstract::make {path out_dir} {
                 expr {[lindex $shape 0] eq "Metal1" ? $shape : [continue]}
             }]
             dict set pins $pin $kept
+
+            # strap-site pads stay as obstruction, so that no wire meets them
+            foreach shape $shapes {
+                if {[lindex $shape 0] in $layers && $shape ni $kept} {
+                    lappend metal [list "" {*}$shape]
+                }
+            }
             foreach shape $kept {
                 lassign [lindex $shape 1] x1 y1 x2 y2
                 if {$x1 <= 0 && $x2 >= $width} {

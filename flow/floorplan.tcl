@@ -16,7 +16,7 @@ namespace eval ::ibric_floorplan {
     variable placement {
         bias          12     28.80   R0
         driver        12     54.72   R0
-        termination   12    231.84   R0
+        termination   12    235.20   R0
         receiver      12    246.24   R0
         converter     12    292.32   R0
     }

@@ -103,7 +103,42 @@ proc ::ibric_pdn::find_keep_out {} {
                 }
             }
         }
+
+        # The generator's own stack would land beside a strap site's cut
+        # arrays at other positions, so no strap of either net runs over one.
+        foreach column [site_columns $master] {
+            lassign $column x1 x2
+            if {[$inst getOrient] eq "MY"} {
+                lassign [list [expr {[::ibric_block::um [$master getWidth]] - $x2}] \
+                              [expr {[::ibric_block::um [$master getWidth]] - $x1}]] x1 x2
+            }
+            set left [::ibric_block::um [$bbox xMin]]
+            set site [list [expr {$left + $x1 - $half}] [expr {$left + $x2 + $half}]]
+            dict lappend keep_out VDD $site
+            dict lappend keep_out VSS $site
+        }
     }
+}
+
+# x ranges of a master's strap sites: the Metal5 shapes of its supply pins
+# that are at least a site wide
+proc ::ibric_pdn::site_columns {master} {
+    variable drawn_lef
+    set cell [::ibric_abstract::read_lef [file join $drawn_lef [$master getName].lef]]
+    set columns {}
+    dict for {pin info} [dict get $cell pins] {
+        if {[dict get $info use] ni {POWER GROUND}} {
+            continue
+        }
+        foreach shape [dict get $info shapes] {
+            lassign $shape layer rect
+            lassign $rect x1 y1 x2 y2
+            if {$layer eq "Metal5" && $x2 - $x1 >= 2.40 - 1e-6} {
+                lappend columns [list $x1 $x2]
+            }
+        }
+    }
+    return $columns
 }
 
 # ------------------------------------------------------------------------------
