@@ -13,10 +13,10 @@ IBRIC cell template
 Every IBRIC cell is a double-height row cell on the kit's CoreSite. It spans
 one R0 row and the MX row above it, so its rails coincide with those of the
 kit's standard cells and it abuts them above, below and beside. The template
-layout ``mag/ibric_template.mag`` holds the template alone at a width of three
-sites. Each cell's drawing script starts from the same procedure
-(``::draw::template`` in ``scripts/draw_lib.tcl``) and adds its devices and
-wiring.
+layout ``mag/ibric_template.mag`` holds the template with one VDD strap site
+at a width of eight sites (3.84 um). Each cell's drawing script starts from
+the same procedure (``::draw::template`` in ``scripts/draw_lib.tcl``) and adds
+its devices and wiring.
 
 2 Offsets
 =========

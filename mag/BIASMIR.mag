@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797784322
+timestamp 1797818338
 << nwell >>
 rect -48 350 5232 1162
 << nmos >>
@@ -683,7 +683,15 @@ rect 2392 956 2458 1028
 rect 2490 956 2500 1028
 rect 4560 956 4570 1028
 rect 4602 956 4612 1028
-rect 0 776 5184 800
+rect 672 816 1152 820
+rect 672 800 688 816
+rect 0 776 688 800
+rect 728 776 790 816
+rect 830 776 892 816
+rect 932 776 994 816
+rect 1034 776 1096 816
+rect 1136 800 1152 816
+rect 1136 776 5184 800
 rect 0 772 124 776
 rect 164 772 5184 776
 rect 0 740 32 772
@@ -743,10 +751,19 @@ rect 5056 740 5120 772
 rect 5152 740 5184 772
 rect 0 736 124 740
 rect 164 736 5184 740
-rect 0 712 5184 736
-rect 636 606 688 712
-rect 846 606 898 712
-rect 1050 606 1102 712
+rect 0 734 5184 736
+rect 0 712 688 734
+rect 636 694 688 712
+rect 728 694 790 734
+rect 830 694 892 734
+rect 932 694 994 734
+rect 1034 694 1096 734
+rect 1136 712 5184 734
+rect 1136 694 1152 712
+rect 636 692 1152 694
+rect 636 606 688 692
+rect 846 606 898 692
+rect 1050 606 1102 692
 rect 636 434 646 606
 rect 678 434 688 606
 rect 738 434 748 606
@@ -940,11 +957,21 @@ rect 2285 1302 2325 1342
 rect 244 972 248 1012
 rect 248 972 280 1012
 rect 280 972 284 1012
+rect 688 776 728 816
+rect 790 776 830 816
+rect 892 776 932 816
+rect 994 776 1034 816
+rect 1096 776 1136 816
 rect 124 772 164 776
 rect 124 740 128 772
 rect 128 740 160 772
 rect 160 740 164 772
 rect 124 736 164 740
+rect 688 694 728 734
+rect 790 694 830 734
+rect 892 694 932 734
+rect 994 694 1034 734
+rect 1096 694 1136 734
 rect 749 500 780 540
 rect 780 500 789 540
 rect 954 500 958 540
@@ -994,6 +1021,21 @@ rect 2285 1062 2325 1072
 rect 124 726 164 736
 rect 244 1012 284 1022
 rect 244 166 284 972
+rect 672 816 1152 840
+rect 672 776 688 816
+rect 728 776 790 816
+rect 830 776 892 816
+rect 932 776 994 816
+rect 1034 776 1096 816
+rect 1136 776 1152 816
+rect 672 734 1152 776
+rect 672 694 688 734
+rect 728 694 790 734
+rect 830 694 892 734
+rect 932 694 994 734
+rect 1034 694 1096 734
+rect 1136 694 1152 734
+rect 672 672 1152 694
 rect 500 270 540 670
 rect 749 540 789 550
 rect 944 500 954 540
@@ -1024,12 +1066,37 @@ rect 244 116 284 126
 rect 749 116 789 126
 << via2 >>
 rect 2285 1072 2325 1112
+rect 688 776 728 816
+rect 790 776 830 816
+rect 892 776 932 816
+rect 994 776 1034 816
+rect 1096 776 1136 816
+rect 688 694 728 734
+rect 790 694 830 734
+rect 892 694 932 734
+rect 994 694 1034 734
+rect 1096 694 1136 734
 << metal3 >>
 rect 0 1240 4156 1280
 rect 4196 1240 5184 1280
 rect 0 1072 2285 1112
 rect 2325 1072 4348 1112
 rect 4388 1072 5184 1112
+rect 672 816 1152 840
+rect 672 776 688 816
+rect 728 776 790 816
+rect 830 776 892 816
+rect 932 776 994 816
+rect 1034 776 1096 816
+rect 1136 776 1152 816
+rect 672 734 1152 776
+rect 672 694 688 734
+rect 728 694 790 734
+rect 830 694 892 734
+rect 932 694 994 734
+rect 1034 694 1096 734
+rect 1136 694 1152 734
+rect 672 672 1152 694
 rect 0 400 4348 440
 rect 4388 400 5184 440
 rect 0 232 4156 272
@@ -1037,15 +1104,67 @@ rect 4196 232 5184 272
 << via3 >>
 rect 4156 1240 4196 1280
 rect 4348 1072 4388 1112
+rect 688 776 728 816
+rect 790 776 830 816
+rect 892 776 932 816
+rect 994 776 1034 816
+rect 1096 776 1136 816
+rect 688 694 728 734
+rect 790 694 830 734
+rect 892 694 932 734
+rect 994 694 1034 734
+rect 1096 694 1136 734
 rect 4348 400 4388 440
 rect 4156 232 4196 272
 << metal4 >>
 rect 4156 1280 4196 1290
+rect 672 816 1152 840
+rect 672 776 688 816
+rect 728 776 790 816
+rect 830 776 892 816
+rect 932 776 994 816
+rect 1034 776 1096 816
+rect 1136 776 1152 816
+rect 672 734 1152 776
+rect 672 694 688 734
+rect 728 694 790 734
+rect 830 694 892 734
+rect 932 694 994 734
+rect 1034 694 1096 734
+rect 1136 694 1152 734
+rect 672 672 1152 694
 rect 4156 272 4196 1240
 rect 4348 1112 4388 1122
 rect 4348 440 4388 1072
 rect 4348 390 4388 400
 rect 4156 222 4196 232
+<< via4 >>
+rect 688 776 728 816
+rect 790 776 830 816
+rect 892 776 932 816
+rect 994 776 1034 816
+rect 1096 776 1136 816
+rect 688 694 728 734
+rect 790 694 830 734
+rect 892 694 932 734
+rect 994 694 1034 734
+rect 1096 694 1136 734
+<< metal5 >>
+rect 672 816 1152 840
+rect 672 776 688 816
+rect 728 776 790 816
+rect 830 776 892 816
+rect 932 776 994 816
+rect 1034 776 1096 816
+rect 1136 776 1152 816
+rect 672 734 1152 776
+rect 672 694 688 734
+rect 728 694 790 734
+rect 830 694 892 734
+rect 932 694 994 734
+rect 1034 694 1096 734
+rect 1136 694 1152 734
+rect 672 672 1152 694
 << labels >>
 flabel metal2 500 488 540 668 0 FreeSans 320 0 0 0 EN
 port 1 nsew signal bidirectional
@@ -1055,7 +1174,7 @@ flabel metal3 0 1072 5184 1112 0 FreeSans 320 0 0 0 SWREF
 port 3 nsew signal bidirectional
 flabel metal3 0 232 5184 272 0 FreeSans 320 0 0 0 TAILB
 port 4 nsew signal bidirectional
-flabel metal1 0 712 124 800 0 FreeSans 320 0 0 0 VDD
+flabel metal1 0 712 1096 800 0 FreeSans 320 0 0 0 VDD
 port 5 nsew power bidirectional
 flabel metal1 0 -44 5184 44 0 FreeSans 320 0 0 0 VSS
 port 6 nsew ground bidirectional

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797796016
+timestamp 1797818342
 << nwell >>
 rect -48 350 3408 1162
 << nmos >>
@@ -708,6 +708,14 @@ rect 2256 906 2266 918
 rect 2298 906 2308 918
 rect 2358 906 2368 1078
 rect 2400 906 2410 1078
+rect 1104 816 1584 820
+rect 1104 800 1120 816
+rect 0 776 1120 800
+rect 1160 776 1222 816
+rect 1262 776 1324 816
+rect 1364 776 1426 816
+rect 1466 776 1528 816
+rect 1568 800 1584 816
 rect 2154 800 2206 906
 rect 2358 800 2410 906
 rect 2586 906 2596 1078
@@ -724,7 +732,8 @@ rect 2968 906 2978 974
 rect 3010 906 3020 974
 rect 2586 800 2638 906
 rect 2866 800 2918 906
-rect 0 772 3360 800
+rect 1568 776 3360 800
+rect 0 772 3360 776
 rect 0 740 32 772
 rect 64 740 128 772
 rect 160 740 224 772
@@ -761,7 +770,16 @@ rect 3040 740 3104 772
 rect 3136 740 3200 772
 rect 3232 740 3296 772
 rect 3328 740 3360 772
-rect 0 712 3360 740
+rect 0 734 3360 740
+rect 0 712 1120 734
+rect 1104 694 1120 712
+rect 1160 694 1222 734
+rect 1262 694 1324 734
+rect 1364 694 1426 734
+rect 1466 694 1528 734
+rect 1568 712 3360 734
+rect 1568 694 1584 712
+rect 1104 692 1584 694
 rect 2154 606 2206 712
 rect 2358 606 2410 712
 rect 2052 600 2062 606
@@ -940,9 +958,19 @@ rect 2094 918 2098 958
 rect 2262 918 2266 958
 rect 2266 918 2298 958
 rect 2298 918 2302 958
+rect 1120 776 1160 816
+rect 1222 776 1262 816
+rect 1324 776 1364 816
+rect 1426 776 1466 816
+rect 1528 776 1568 816
 rect 2974 974 2978 1014
 rect 2978 974 3010 1014
 rect 3010 974 3014 1014
+rect 1120 694 1160 734
+rect 1222 694 1262 734
+rect 1324 694 1364 734
+rect 1426 694 1466 734
+rect 1528 694 1568 734
 rect 852 554 892 594
 rect 1946 554 1986 594
 rect 2058 554 2062 594
@@ -1014,6 +1042,13 @@ rect 1170 1182 1176 1222
 rect 1124 1172 1176 1182
 rect 2556 1220 2596 1230
 rect 1946 1166 1986 1176
+rect 1104 816 1584 840
+rect 1104 776 1120 816
+rect 1160 776 1222 816
+rect 1262 776 1324 816
+rect 1364 776 1426 816
+rect 1466 776 1528 816
+rect 1568 776 1584 816
 rect 388 736 1004 776
 rect 80 418 120 668
 rect 80 368 120 378
@@ -1029,6 +1064,14 @@ rect 568 222 620 232
 rect 852 232 892 554
 rect 852 182 892 192
 rect 954 160 994 736
+rect 1104 734 1584 776
+rect 1104 694 1120 734
+rect 1160 694 1222 734
+rect 1262 694 1324 734
+rect 1364 694 1426 734
+rect 1466 694 1528 734
+rect 1568 694 1584 734
+rect 1104 672 1584 694
 rect 1946 594 1986 1126
 rect 2556 958 2596 1180
 rect 2974 1014 3014 1024
@@ -1062,7 +1105,17 @@ rect 954 110 994 120
 << via2 >>
 rect 574 1240 614 1280
 rect 1130 1240 1170 1280
+rect 1120 776 1160 816
+rect 1222 776 1262 816
+rect 1324 776 1364 816
+rect 1426 776 1466 816
+rect 1528 776 1568 816
 rect 574 232 614 272
+rect 1120 694 1160 734
+rect 1222 694 1262 734
+rect 1324 694 1364 734
+rect 1426 694 1466 734
+rect 1528 694 1568 734
 rect 1482 232 1522 272
 << metal3 >>
 rect 0 1240 574 1280
@@ -1071,6 +1124,21 @@ rect 1170 1240 3148 1280
 rect 3188 1240 3360 1280
 rect 0 1072 3244 1112
 rect 3284 1072 3360 1112
+rect 1104 816 1584 840
+rect 1104 776 1120 816
+rect 1160 776 1222 816
+rect 1262 776 1324 816
+rect 1364 776 1426 816
+rect 1466 776 1528 816
+rect 1568 776 1584 816
+rect 1104 734 1584 776
+rect 1104 694 1120 734
+rect 1160 694 1222 734
+rect 1262 694 1324 734
+rect 1364 694 1426 734
+rect 1466 694 1528 734
+rect 1568 694 1584 734
+rect 1104 672 1584 694
 rect 0 400 3244 440
 rect 3284 400 3360 440
 rect 0 232 574 272
@@ -1080,15 +1148,67 @@ rect 3188 232 3360 272
 << via3 >>
 rect 3148 1240 3188 1280
 rect 3244 1072 3284 1112
+rect 1120 776 1160 816
+rect 1222 776 1262 816
+rect 1324 776 1364 816
+rect 1426 776 1466 816
+rect 1528 776 1568 816
+rect 1120 694 1160 734
+rect 1222 694 1262 734
+rect 1324 694 1364 734
+rect 1426 694 1466 734
+rect 1528 694 1568 734
 rect 3244 400 3284 440
 rect 3148 232 3188 272
 << metal4 >>
 rect 3148 1280 3188 1290
+rect 1104 816 1584 840
+rect 1104 776 1120 816
+rect 1160 776 1222 816
+rect 1262 776 1324 816
+rect 1364 776 1426 816
+rect 1466 776 1528 816
+rect 1568 776 1584 816
+rect 1104 734 1584 776
+rect 1104 694 1120 734
+rect 1160 694 1222 734
+rect 1262 694 1324 734
+rect 1364 694 1426 734
+rect 1466 694 1528 734
+rect 1568 694 1584 734
+rect 1104 672 1584 694
 rect 3148 272 3188 1240
 rect 3244 1112 3284 1122
 rect 3244 440 3284 1072
 rect 3244 390 3284 400
 rect 3148 222 3188 232
+<< via4 >>
+rect 1120 776 1160 816
+rect 1222 776 1262 816
+rect 1324 776 1364 816
+rect 1426 776 1466 816
+rect 1528 776 1568 816
+rect 1120 694 1160 734
+rect 1222 694 1262 734
+rect 1324 694 1364 734
+rect 1426 694 1466 734
+rect 1528 694 1568 734
+<< metal5 >>
+rect 1104 816 1584 840
+rect 1104 776 1120 816
+rect 1160 776 1222 816
+rect 1262 776 1324 816
+rect 1364 776 1426 816
+rect 1466 776 1528 816
+rect 1568 776 1584 816
+rect 1104 734 1584 776
+rect 1104 694 1120 734
+rect 1160 694 1222 734
+rect 1262 694 1324 734
+rect 1364 694 1426 734
+rect 1466 694 1528 734
+rect 1568 694 1584 734
+rect 1104 672 1584 694
 << labels >>
 flabel metal2 80 488 120 668 0 FreeSans 320 0 0 0 A
 port 1 nsew signal bidirectional

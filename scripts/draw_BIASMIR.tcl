@@ -195,6 +195,16 @@ set xvdd [lindex [::draw::centre $div1_vdd] 0]
 ::draw::m2 $xvdd 3.78 $xvdd 6.61
 
 # ------------------------------------------------------------------------------
+# VDD strap site
+# ------------------------------------------------------------------------------
+
+# over the inverter and the enable switch, where the reference current leaves
+# VDD, and clear of the EN and NB pins on Metal2 just below the band. The
+# widened Metal1 starts on the inverter's source strap, because a 0.16 um
+# notch beside it would break M1.b.
+::draw::site vdd 4.56
+
+# ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
 

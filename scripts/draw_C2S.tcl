@@ -178,6 +178,14 @@ set y_x [dict get $inv2 drain]
 ::draw::rect metal2 [expr {$y_x - 0.10}] 4.22 [expr {$y_x + 0.10}] 5.12
 
 # ------------------------------------------------------------------------------
+# VDD strap site
+# ------------------------------------------------------------------------------
+
+# The site stands left of the X column rather than over the mirror, because
+# pads over the mirror couple more to O beside them and slow the output.
+::draw::site vdd 6.72
+
+# ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
 
