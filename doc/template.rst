@@ -89,8 +89,8 @@ bias tracks and the line wiring is drawn. The LEF is written by Magic's
 ``lef write`` without ``-hide``, so every internal shape appears as its own
 obstruction.
 
-5 Strap sites
-=============
+5 Supply strap sites
+====================
 
 A strap site is a column 2.40 um wide over a rail band in which Metal2 to
 Metal5 hold only the rail's own net. The block places a 1.64 um TopMetal1
@@ -131,6 +131,9 @@ centres lie at least 3.28 um apart (a strap and the TopMetal1 spacing) and at
 least 1.44 um from the cell's sides, and no bias strap or other net's metal
 enters a column.
 
+5.1 Strap sites
+---------------
+
 The following table lists every site of every cell by the x of its centre.
 ``scripts/check_sites.tcl`` reads it and compares it with the LEF.
 
@@ -138,9 +141,29 @@ The following table lists every site of every cell by the x of its centre.
 cell       rail       x (um)
 =========  =========  ======
 TERM50     VDD        5.52
+BIASMIR    VDD        4.56
+C2S        VDD        6.72
 TXDRV_X1   VDD        2.16
 TXDRV_X1   VSS lower  7.50
 TXDRV_X1   VSS upper  7.50
+TXDRV_X1   VSS lower  26.45
+TXDRV_X1   VSS upper  26.45
+TXDRV_X1   VSS lower  45.41
+TXDRV_X1   VSS upper  45.41
+TXDRV_X1   VSS lower  64.36
+TXDRV_X1   VSS upper  64.36
+TXDRV_X1   VSS lower  83.52
+TXDRV_X1   VSS upper  83.52
+TXDRV_X1   VSS lower  102.36
+TXDRV_X1   VSS upper  102.36
+TXDRV_X1   VSS lower  121.22
+TXDRV_X1   VSS upper  121.22
+TXDRV_X1   VSS lower  140.17
+TXDRV_X1   VSS upper  140.17
+TXDRV_X1   VSS lower  159.13
+TXDRV_X1   VSS upper  159.13
+TXDRV_X1   VSS lower  178.24
+TXDRV_X1   VSS upper  178.24
 =========  =========  ======
 
 6 Checks
