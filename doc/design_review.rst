@@ -166,7 +166,7 @@ are built. The following table records them.
 3 Findings while building
 =========================
 
-The cells and the routed block showed ten more points, recorded in the following table.
+The cells and the routed block showed twelve more points, recorded in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -301,6 +301,33 @@ The cells and the routed block showed ten more points, recorded in the following
        lies 0.76 to 0.97 mV from BIASMIR's, against 2 mV.
      - Own check ``check:block_ir_drop`` (passing, ``make
        block-checks``).
+   * - BR-11
+     - A CML load carries its stage's whole tail while the input is held.
+       TXDRV_X1's pre-driver loads are rppd 0.5 um wide with one contact a
+       head and a 0.26 um Metal1 stub to VDD, and carry 0.77 mA at tt and
+       1.08 mA at ff, against the kit's 0.6 mA rating of a 0.5 um rppd,
+       0.3 mA a contact and 0.36 mA in all for a Metal1 line under 0.36 um.
+       RXAMP's loads have the same heads and carry 0.40 mA each at ff
+       (``char/currents.tcl``, ``flow/currents_tt.txt`` and
+       ``flow/currents_ff.txt``).
+     - The loads are redrawn with the repair of TXDRV_X1's and RXAMP's
+       delay, which resizes both stages, as parallel rppd segments or wider
+       heads with one contact for every 0.3 mA at ff.
+     - Pending as ``check:txdrv_x1_predriver_load`` and
+       ``check:rxamp_load_heads``, with their figures. No own check judges
+       currents inside a cell other than at its strap sites and line pins.
+   * - BR-12
+     - The power-grid generator drops its own via stack wherever a strap
+       crosses a rail of its net. Over a strap site its cuts fall beside the
+       site's own cut arrays at other positions, and the block's DRC found
+       Via1 and Via2 spacing errors where a VSS strap crossed TXDRV_X1's
+       last site.
+     - Until the block is fed through its sites, ``flow/pdn.tcl`` keeps
+       every TopMetal1 strap off every site column, and ``flow/abstract.tcl``
+       keeps the sites' Metal2 to Metal5 pads as obstructions, which the
+       router had crossed.
+     - signoff ``routed`` (passing). The straps over the sites are pending
+       as ``check:block_current_density``.
 
 4 Findings of the review of the TXDRV_RB change
 ===============================================
