@@ -86,15 +86,24 @@ test energy-two-supplies "the supplies are summed" -body {
     digits [::energy::window_energy [table two_supplies.txt] 0 4e-9]
 } -result 6.8e-12
 
+# Each supply's columns of two_supplies.txt are taken out as a table of their
+# own, and the two parts must add up to the figure of both.
 test energy-one-supply "each supply alone gives its own share" -body {
-    set both [table two_supplies.txt]
-    set first  [::energy::make_table {time v i} \
-                    [lmap t {0 4e-9} {list $t 1.2 -1e-3}]]
-    set second [::energy::make_table {time v i} \
-                    [lmap t {0 4e-9} {list $t 1.0 -5e-4}]]
-    list [digits [::energy::window_energy $first 0 4e-9]] \
-         [digits [::energy::window_energy $second 0 4e-9]]
-} -result {4.8e-12 2e-12}
+    set both  [table two_supplies.txt]
+    set names [dict get $both names]
+    set times [::energy::column $both 0]
+    set parts {}
+    foreach first {1 3} {
+        set rows [lmap t $times v [::energy::column $both $first] i [::energy::column $both $first+1] {
+            list $t $v $i
+        }]
+        set part [::energy::make_table [list time {*}[lrange $names $first $first+1]] $rows]
+        lappend parts [::energy::window_energy $part 0 4e-9]
+    }
+    lassign $parts vdd vddt
+    list [lmap part $parts {digits $part}] [digits [expr {$vdd + $vddt}]] \
+         [digits [::energy::window_energy $both 0 4e-9]]
+} -result {{4.8e-12 2e-12} 6.8e-12 6.8e-12}
 
 test energy-ends-v-and-i "v and i are interpolated apart at a window end" -body {
     # at 0.5 s, v = 1.5 and i = -1.5, so the power is 2.25, not the 2.5
