@@ -3,19 +3,20 @@
 # ==============================================================================
 
 namespace eval ::energy {
-    variable root      [file dirname [file dirname [file normalize [info script]]]]
-    variable number_re {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+# limits.tcl gives the number check and the agreement row
+if {[info commands ::limits::read_blocks] eq ""} {
+    source [file join $::energy::root char limits.tcl]
 }
 
 # ------------------------------------------------------------------------------
 # Numbers
 # ------------------------------------------------------------------------------
 
-# Tcl's own double check also takes nan, inf and hex, which ngspice never
-# writes for a good value, so a plain decimal pattern is used.
 proc ::energy::is_number {text} {
-    variable number_re
-    regexp $number_re $text
+    ::limits::is_number $text
 }
 
 proc ::energy::number {text what} {
@@ -224,14 +225,8 @@ proc ::energy::agree_pct {trap_fj meas_fj} {
 }
 
 # agreement against the max of the bench's energy_agree row
-# The limits reader lives in swing.tcl, which sources this file, so it is
-# loaded here only when first needed.
 proc ::energy::agreement {trap_fj meas_fj bench {limits ""}} {
-    variable root
-    if {[info commands ::swing::row_limit] eq ""} {
-        uplevel #0 [list source [file join $root char swing.tcl]]
-    }
-    set limit [::swing::row_limit ${bench}_energy_agree max $limits]
+    set limit [::limits::row_limit ${bench}_energy_agree max $limits energy]
     set pct [agree_pct $trap_fj $meas_fj]
     dict create pct $pct max $limit flagged [expr {$pct > $limit}]
 }

@@ -1,8 +1,27 @@
 # ==============================================================================
-# limits.tcl  Blocks of the locked limits file, read once for every user
+# limits.tcl  Blocks and rows of the locked limits file
 # ==============================================================================
 
-namespace eval ::limits {}
+namespace eval ::limits {
+    variable root      [file dirname [file dirname [file normalize [info script]]]]
+    variable path      [file join $root signoff ibric.limits.toml]
+    variable number_re {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
+}
+
+# ------------------------------------------------------------------------------
+# Numbers
+# ------------------------------------------------------------------------------
+
+# Tcl's own double check also takes nan, inf and hex, which ngspice never
+# writes for a good value, so a plain decimal pattern is used.
+proc ::limits::is_number {text} {
+    variable number_re
+    regexp $number_re $text
+}
+
+# ------------------------------------------------------------------------------
+# Blocks
+# ------------------------------------------------------------------------------
 
 # text of a line before a comment that is not inside a string
 proc ::limits::strip_comment {line} {
@@ -73,4 +92,60 @@ proc ::limits::read_blocks {path who} {
         lappend blocks $open
     }
     return $blocks
+}
+
+# ------------------------------------------------------------------------------
+# Spec rows
+# ------------------------------------------------------------------------------
+
+# name, min and max of every [[spec]] block, of the project's limits file
+# unless a file is given
+proc ::limits::spec_rows {file who} {
+    variable path
+    if {$file eq ""} {
+        set file $path
+    }
+    set rows [dict create]
+    foreach block [read_blocks $file $who] {
+        if {[dict get $block header] ne "spec"} {
+            continue
+        }
+        set keys  [dict get $block keys]
+        set lines [dict get $block lines]
+        if {![dict exists $keys name]} {
+            error "$who: the \[\[spec\]\] at $file line [dict get $block start] has no name"
+        }
+        set value [dict get $keys name]
+        if {![regexp {^"([A-Za-z0-9_.]+)"$} $value -> name]} {
+            error "$who: $file line [dict get $lines name] name $value is not a quoted name"
+        }
+        if {[dict exists $rows $name]} {
+            error "$who: $file holds row $name twice"
+        }
+        set entry {}
+        foreach key {min max} {
+            if {![dict exists $keys $key]} {
+                continue
+            }
+            set value [dict get $keys $key]
+            if {![is_number $value]} {
+                error "$who: $file line [dict get $lines $key] $key '$value' is not a number"
+            }
+            dict set entry $key $value
+        }
+        dict set rows $name $entry
+    }
+    return $rows
+}
+
+# min or max of one row
+proc ::limits::row_limit {name key file who} {
+    set rows [spec_rows $file $who]
+    if {![dict exists $rows $name]} {
+        error "$who: the limits have no row $name"
+    }
+    if {![dict exists $rows $name $key]} {
+        error "$who: row $name has no $key"
+    }
+    expr {double([dict get $rows $name $key])}
 }

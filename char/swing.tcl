@@ -3,9 +3,8 @@
 # ==============================================================================
 
 namespace eval ::swing {
-    variable root   [file dirname [file dirname [file normalize [info script]]]]
-    variable limits [file join $root signoff ibric.limits.toml]
-    variable rates  {1 1.25 1.6 2 2.5 3.2 4 5 6.4 8}
+    variable root  [file dirname [file dirname [file normalize [info script]]]]
+    variable rates {1 1.25 1.6 2 2.5 3.2 4 5 6.4 8}
 }
 
 if {[info commands ::energy::make_table] eq ""} {
@@ -21,53 +20,12 @@ if {[info commands ::limits::read_blocks] eq ""} {
 
 # name, min and max of every [[spec]] block
 proc ::swing::read_rows {{path ""}} {
-    variable limits
-    if {$path eq ""} {
-        set path $limits
-    }
-    set rows [dict create]
-    foreach block [::limits::read_blocks $path swing] {
-        if {[dict get $block header] ne "spec"} {
-            continue
-        }
-        set keys  [dict get $block keys]
-        set lines [dict get $block lines]
-        if {![dict exists $keys name]} {
-            error "swing: the \[\[spec\]\] at $path line [dict get $block start] has no name"
-        }
-        set value [dict get $keys name]
-        if {![regexp {^"([A-Za-z0-9_.]+)"$} $value -> name]} {
-            error "swing: $path line [dict get $lines name] name $value is not a quoted name"
-        }
-        if {[dict exists $rows $name]} {
-            error "swing: $path holds row $name twice"
-        }
-        set entry {}
-        foreach key {min max} {
-            if {![dict exists $keys $key]} {
-                continue
-            }
-            set value [dict get $keys $key]
-            if {![::energy::is_number $value]} {
-                error "swing: $path line [dict get $lines $key] $key '$value' is not a number"
-            }
-            dict set entry $key $value
-        }
-        dict set rows $name $entry
-    }
-    return $rows
+    ::limits::spec_rows $path swing
 }
 
 # min or max of one row
 proc ::swing::row_limit {name key {path ""}} {
-    set rows [read_rows $path]
-    if {![dict exists $rows $name]} {
-        error "swing: the limits have no row $name"
-    }
-    if {![dict exists $rows $name $key]} {
-        error "swing: row $name has no $key"
-    }
-    expr {double([dict get $rows $name $key])}
+    ::limits::row_limit $name $key $path swing
 }
 
 # ------------------------------------------------------------------------------

@@ -387,7 +387,7 @@ test cml_post-limits-missing "a limits file that does not exist exits 1" -body {
 test cml_post-no-rows "a bench without rows leaves out the figures that need them" -body {
     lassign [run_post --bench nobench --dir [run_ok]] status output errors
     list $status [printed $output] [split $errors \n]
-} -result {0 {swing_mv sense_errors} {{swing: the limits have no row nobench_energy_agree} {swing: the limits have no row nobench_swing}}}
+} -result {0 {swing_mv sense_errors} {{energy: the limits have no row nobench_energy_agree} {swing: the limits have no row nobench_swing}}}
 
     file delete -force $tmp
     if {$saved_dir ne ""} {

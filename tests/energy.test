@@ -222,7 +222,12 @@ test energy-agree-other-limit "the limit comes from the limits file" -body {
 
 test energy-agree-no-row "a bench without an agreement row is an error" -body {
     ::energy::agreement 100 100 nobench
-} -returnCodes error -result {swing: the limits have no row nobench_energy_agree}
+} -returnCodes error -result {energy: the limits have no row nobench_energy_agree}
+
+test energy-agree-alone "the agreement row is read without the swing code" -body {
+    dict get [::energy::agreement 100 100 txdrv_x1] max
+    list [namespace exists ::swing] [namespace exists ::limits]
+} -result {0 1}
 
 test energy-agree-zero "a .meas energy of zero cannot be judged" -body {
     ::energy::agree_pct 100 0
