@@ -16,7 +16,7 @@ LEF := $(CELLS:%=build/lef/%.lef)
 
 export PDK_ROOT
 
-.PHONY: all setup views gds lef extract block block-checks signoff test own-tests datasheet mag lef-update clean
+.PHONY: all setup views gds lef extract block block-checks currents currents-update signoff test own-tests datasheet mag lef-update clean
 
 # ------------------------------------------------------------------------------
 # Top targets
@@ -25,14 +25,16 @@ export PDK_ROOT
 all: setup views
 	$(SIGNOFF)
 
-# views with the routed block, then the sign-off, the block's current-density
-# and IR-drop checks and the own tests, which run even when the sign-off fails
-# and read its bench runs for the hand checks; each step's wall time is
-# printed for the README's CI table
+# views with the routed block, then the static currents, the sign-off, the
+# block's current-density and IR-drop checks and the own tests, which run even
+# when the sign-off fails and read its bench runs for the hand checks; each
+# step's wall time is printed for the README's CI table
 test: setup
 	@status=0; \
 	t=$$(date +%s); $(MAKE) --no-print-directory views || exit 1; \
 	echo "time views $$(( $$(date +%s) - t )) s"; \
+	t=$$(date +%s); $(MAKE) --no-print-directory currents || status=1; \
+	echo "time currents $$(( $$(date +%s) - t )) s"; \
 	t=$$(date +%s); $(SIGNOFF) || status=1; \
 	echo "time signoff $$(( $$(date +%s) - t )) s"; \
 	t=$$(date +%s); $(MAKE) --no-print-directory block-checks || status=1; \
@@ -102,6 +104,18 @@ lef-update: lef
 
 extract: $(GDS)
 	signoff extract signoff/ibric.toml
+
+# ------------------------------------------------------------------------------
+# Static currents at tt and ff from the extracted netlists
+# ------------------------------------------------------------------------------
+
+# The runs read build/extracted as it stands, so `make extract` comes first.
+currents:
+	tclsh char/currents.tcl --corner tt --out build/currents
+	tclsh char/currents.tcl --corner ff --out build/currents
+
+currents-update: currents
+	cp build/currents/currents_tt.txt build/currents/currents_ff.txt flow/
 
 # ------------------------------------------------------------------------------
 # Routed block, placed and routed by ORFS in build/block
