@@ -142,14 +142,18 @@ block: $(GDS)
 # Current density and IR drop of the routed block
 # ------------------------------------------------------------------------------
 
-BLOCK_ODB ?= build/block/6_final.odb
+BLOCK_ODB   ?= build/block/6_final.odb
+CURRENTS_TT ?= flow/currents_tt.txt
+CURRENTS_FF ?= flow/currents_ff.txt
 
 block-checks:
 	rm -rf build/block_checks
 	mkdir -p build/block_checks
-	ODB=$(BLOCK_ODB) OUT=build/block_checks openroad -exit -no_init flow/block_dump.tcl \
+	ODB=$(BLOCK_ODB) OUT=build/block_checks CURRENTS=$(CURRENTS_TT) CURRENTS_FF=$(CURRENTS_FF) \
+	    openroad -exit -no_init flow/block_dump.tcl \
 	    > build/block_checks/dump.log 2>&1 || { cat build/block_checks/dump.log; exit 1; }
-	@tclsh flow/block_checks.tcl --dir build/block_checks --pending signoff/pending > build/block_checks/report.txt; \
+	@tclsh flow/block_checks.tcl --dir build/block_checks --currents $(CURRENTS_TT) \
+	    --currents-ff $(CURRENTS_FF) --pending signoff/pending > build/block_checks/report.txt; \
 	status=$$?; cat build/block_checks/report.txt; exit $$status
 
 clean:

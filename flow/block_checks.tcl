@@ -3,12 +3,14 @@
 # block_checks.tcl  Current density and IR drop of the routed block
 # ==============================================================================
 
-# usage: tclsh flow/block_checks.tcl ?--dir DIR? ?--currents FILE? ?--pending FILE?
+# usage: tclsh flow/block_checks.tcl ?--dir DIR? ?--currents FILE? ?--currents-ff FILE?
+#            ?--pending FILE?
 
 namespace eval ::block_checks {
-    variable root     [file dirname [file dirname [file normalize [info script]]]]
-    variable dir      [file join $root build block_checks]
-    variable currents [file join $root flow currents.txt]
+    variable root        [file dirname [file dirname [file normalize [info script]]]]
+    variable dir         [file join $root build block_checks]
+    variable currents    [file join $root flow currents_tt.txt]
+    variable currents_ff [file join $root flow currents_ff.txt]
 
     # DC limits of the kit, in mA per um of width or mA per cut
     variable limits {
@@ -199,6 +201,39 @@ proc ::block_checks::read_pins {dir} {
     return $table
 }
 
+# net -> instance -> {master mA} of the loads that one analysis was given
+proc ::block_checks::read_loads {path} {
+    set table [dict create]
+    foreach row [read_table $path 5] {
+        lassign $row number net instance master current power
+        number $current "[file tail $path] line $number"
+        number $power   "[file tail $path] line $number"
+        dict set table $net $instance [list $master $current]
+    }
+    return $table
+}
+
+# An analysis is judged only on the loads of the table it is judged against,
+# so every load it was given must be that table's figure.
+proc ::block_checks::check_loads {loadsFile currents currentsFile} {
+    variable load_pct
+    set loads [read_loads $loadsFile]
+    dict for {net entries} $loads {
+        dict for {instance entry} $entries {
+            lassign $entry master current
+            if {![dict exists $currents $master $net]} {
+                error "[file tail $loadsFile] loads $instance ($master) on $net, which [file tail $currentsFile] does not give"
+            }
+            set figure [lindex [dict get $currents $master $net] 0]
+            if {abs($current - $figure) > $load_pct / 100.0 * $figure + 1e-6} {
+                error [format "%s gives %s (%s) %.4f mA on %s where %s gives %.4f mA, so the dump was made from another table" \
+                           [file tail $loadsFile] $instance $master $current $net [file tail $currentsFile] $figure]
+            }
+        }
+    }
+    return $loads
+}
+
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
@@ -277,15 +312,25 @@ proc ::block_checks::line_nets {currents instances pins} {
             if {$net eq "-"} {
                 error "pin $pin of $instance ($master) is not connected"
             }
-            set current [lindex $entry 0]
-            if {[dict exists $nets $net]} {
-                set current [expr {$current + [lindex [dict get $nets $net] 0]}]
-            }
-            dict set nets $net [list $current "$instance/$pin"]
+            dict lappend found $net [list [lindex $entry 0] $instance/$pin]
         }
     }
-    if {![dict size $nets]} {
+    if {![info exists found]} {
         error "no line net: the block has no instance of a master with a line pin"
+    }
+
+    # What enters a net at some pins leaves it at the others, so no wire
+    # carries more than half the sum of its pins' currents. A net with one
+    # listed pin carries that pin's current.
+    dict for {net entries} $found {
+        set sum 0.0
+        set largest 0.0
+        foreach entry $entries {
+            set sum [expr {$sum + [lindex $entry 0]}]
+            set largest [expr {max($largest, [lindex $entry 0])}]
+        }
+        dict set nets $net [list [expr {max($largest, $sum / 2.0)}] \
+                                [join [lmap entry $entries {lindex $entry 1}] {, }]]
     }
     return $nets
 }
@@ -494,6 +539,7 @@ proc ::block_checks::rail_items {dir currentsFile} {
     set instances  [read_instances $dir]
     set allShapes  [read_grid $dir]
     set resistance [read_resistance $dir]
+    check_loads [file join $dir loads_ff.txt] [read_currents $currentsFile] $currentsFile
 
     # neighbourhoods of the high-current cells
     set zones {}
@@ -623,13 +669,11 @@ proc ::block_checks::load_items {dir currentsFile} {
     variable supply_nets
     variable load_pct
 
-    set currents [read_currents $currentsFile]
     set loads [dict create]
-    foreach row [read_table [file join $dir loads.txt] 5] {
-        lassign $row number net instance master current power
-        number $current "loads.txt line $number"
-        number $power   "loads.txt line $number"
-        dict set loads $net $instance $current
+    dict for {net entries} [check_loads [file join $dir loads.txt] [read_currents $currentsFile] $currentsFile] {
+        dict for {instance entry} $entries {
+            dict set loads $net $instance [lindex $entry 1]
+        }
     }
 
     set items {}
@@ -786,20 +830,25 @@ proc ::block_checks::ir_items {dir currentsFile} {
 # Report
 # ------------------------------------------------------------------------------
 
-proc ::block_checks::run {dir currentsFile {pendingFile ""}} {
+# The loads and the IR drop take the tt table, current density the ff one.
+proc ::block_checks::run {dir currentsFile ffFile {pendingFile ""}} {
     variable groups
     set lines {}
     set failed 0
     set total 0
     set checkFailed [dict create]
+    set tables [dict create load $currentsFile ir $currentsFile line $ffFile rail $ffFile]
 
-    # loads used, placeholders marked
-    if {![catch {read_currents $currentsFile} currents]} {
+    # currents used, placeholders marked
+    foreach {corner path} [list tt $currentsFile ff $ffFile] {
+        if {[catch {read_currents $path} currents]} {
+            continue
+        }
         dict for {master pins} $currents {
             dict for {pin entry} $pins {
                 lassign $entry current note
                 set mark [expr {[string match -nocase *placeholder* $note] ? "  (placeholder)" : ""}]
-                lappend lines [format "note  current  %-9s %-4s %6.3f mA%s" $master $pin $current $mark]
+                lappend lines [format "note  current  %-2s %-9s %-4s %6.3f mA%s" $corner $master $pin $current $mark]
             }
         }
     }
@@ -825,7 +874,7 @@ proc ::block_checks::run {dir currentsFile {pendingFile ""}} {
     set crashed {}
     foreach check {load line rail ir} {
         dict set checkFailed $check 0
-        if {[catch {${check}_items $dir $currentsFile} items]} {
+        if {[catch {${check}_items $dir [dict get $tables $check]} items]} {
             lappend lines [format "FAIL  %-7s %s" $check $items]
             incr failed
             incr total
@@ -915,20 +964,22 @@ proc ::block_checks::pending_keys {path} {
 proc ::block_checks::main {arguments} {
     variable dir
     variable currents
+    variable currents_ff
     set pending ""
     while {[llength $arguments]} {
         set arguments [lassign $arguments option]
         switch -- $option {
-            --dir      { set arguments [lassign $arguments dir] }
-            --currents { set arguments [lassign $arguments currents] }
-            --pending  { set arguments [lassign $arguments pending] }
+            --dir         { set arguments [lassign $arguments dir] }
+            --currents    { set arguments [lassign $arguments currents] }
+            --currents-ff { set arguments [lassign $arguments currents_ff] }
+            --pending     { set arguments [lassign $arguments pending] }
             default {
-                puts stderr "usage: block_checks.tcl ?--dir DIR? ?--currents FILE? ?--pending FILE?"
+                puts stderr "usage: block_checks.tcl ?--dir DIR? ?--currents FILE? ?--currents-ff FILE? ?--pending FILE?"
                 return 2
             }
         }
     }
-    lassign [run $dir $currents $pending] status report
+    lassign [run $dir $currents $currents_ff $pending] status report
     puts $report
     return $status
 }

@@ -2,7 +2,7 @@
 # block_dump.tcl  Line wiring and grid analysis tables of the block
 # ==============================================================================
 
-# usage: ODB=FILE OUT=DIR ?CURRENTS=FILE? openroad -exit -no_init flow/block_dump.tcl
+# usage: ODB=FILE OUT=DIR ?CURRENTS=FILE? ?CURRENTS_FF=FILE? openroad -exit -no_init flow/block_dump.tcl
 
 namespace eval ::block_dump {
     variable root     [file dirname [file dirname [file normalize [info script]]]]
@@ -334,13 +334,12 @@ proc ::block_dump::conductance_rows {folder} {
     return $rows
 }
 
-proc ::block_dump::analyse {net currents out} {
+# One load a cell, that net's figure. analyze_power_grid turns an instance's
+# power into current through the VDD net's voltage on either net, so the power
+# is VDD x current on VSS as well.
+proc ::block_dump::set_loads {net currents} {
     variable vdd
     set name [$net getName]
-
-    # One load a cell, that net's figure. analyze_power_grid turns an
-    # instance's power into current through the VDD net's voltage on either
-    # net, so the power is VDD x current on VSS as well.
     set loads {}
     foreach inst [$::block_dump::block getInsts] {
         set master [[$inst getMaster] getName]
@@ -356,6 +355,13 @@ proc ::block_dump::analyse {net currents out} {
         set_pdnsim_inst_power -inst [$inst getName] -power $power
         lappend loads [list $name [$inst getName] $master $current $power]
     }
+    return $loads
+}
+
+# voltages, nodes and conductances at the tt loads
+proc ::block_dump::analyse {net currents out} {
+    set name  [$net getName]
+    set loads [set_loads $net $currents]
 
     set folder [file join $out psm_$name]
     file delete -force $folder
@@ -364,9 +370,7 @@ proc ::block_dump::analyse {net currents out} {
     cd $folder
     set_debug_level PSM dump 2
     set status [catch {
-        analyze_power_grid -net $name \
-            -voltage_file [file join $out ${name}_voltage.csv] \
-            -enable_em -em_outfile [file join $out ${name}_em.csv]
+        analyze_power_grid -net $name -voltage_file [file join $out ${name}_voltage.csv]
     } message]
     set_debug_level PSM dump 0
     cd $here
@@ -379,6 +383,18 @@ proc ::block_dump::analyse {net currents out} {
     write_file [file join $out ${name}_conductance.txt] [concat \
         [list "# layer0 x0 y0 layer1 x1 y1 siemens"] [conductance_rows $folder]]
     file delete -force $folder
+    return $loads
+}
+
+# currents of every grid segment and via at the ff loads
+proc ::block_dump::analyse_em {net currents out} {
+    set name  [$net getName]
+    set loads [set_loads $net $currents]
+    if {[catch {
+        analyze_power_grid -net $name -enable_em -em_outfile [file join $out ${name}_em.csv]
+    } message]} {
+        error "block_dump: analyze_power_grid -net $name at the ff loads failed: $message"
+    }
     return $loads
 }
 
@@ -396,15 +412,23 @@ proc ::block_dump::main {} {
     set odb [file normalize $::env(ODB)]
     set out [file normalize $::env(OUT)]
     set currentsFile [expr {[info exists ::env(CURRENTS)] ? $::env(CURRENTS)
-                            : [file join $::block_dump::root flow currents.txt]}]
+                            : [file join $::block_dump::root flow currents_tt.txt]}]
+    set ffFile [expr {[info exists ::env(CURRENTS_FF)] ? $::env(CURRENTS_FF)
+                      : [file join $::block_dump::root flow currents_ff.txt]}]
     if {![file isfile $odb]} {
         error "block_dump: there is no odb $odb"
     }
     set currents [::block_checks::read_currents $currentsFile]
+    set ff       [::block_checks::read_currents $ffFile]
+    foreach master [dict keys $currents] {
+        if {![dict exists $ff $master]} {
+            error "block_dump: $ffFile has no row of $master"
+        }
+    }
 
     # tables of an earlier run must not outlive a failed one
     file mkdir $out
-    foreach name {instances.txt pins.txt wires.txt grid.txt loads.txt summary.txt} {
+    foreach name {instances.txt pins.txt wires.txt grid.txt loads.txt loads_ff.txt summary.txt} {
         file delete [file join $out $name]
     }
     foreach net $::block_checks::supply_nets {
@@ -461,12 +485,15 @@ proc ::block_dump::main {} {
     }
     set_pdnsim_net_voltage -net VDD -voltage $vdd
     set_pdnsim_net_voltage -net VSS -voltage 0
+    set loadsFF [list "# net instance master current_mA power_W"]
     foreach name $::block_checks::supply_nets {
-        lappend loads {*}[analyse [$block findNet $name] $currents $out]
+        lappend loads   {*}[analyse [$block findNet $name] $currents $out]
+        lappend loadsFF {*}[analyse_em [$block findNet $name] $ff $out]
     }
-    write_file [file join $out grid.txt]    $grid
-    write_file [file join $out loads.txt]   $loads
-    write_file [file join $out summary.txt] $summary
+    write_file [file join $out grid.txt]     $grid
+    write_file [file join $out loads.txt]    $loads
+    write_file [file join $out loads_ff.txt] $loadsFF
+    write_file [file join $out summary.txt]  $summary
 }
 
 # The tables are only written inside OpenROAD, so that tclsh can source this

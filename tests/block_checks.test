@@ -8,6 +8,7 @@ namespace import ::tcltest::*
 set root     [file dirname [file dirname [file normalize [info script]]]]
 set cases    [file join $root tests cases block_checks]
 set currents [file join $cases currents.txt]
+set ff_table [file join $cases currents_ff.txt]
 set tmp      [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
                   "block_checks_test_[pid]"]
 source [file join $root flow block_dump.tcl]
@@ -87,25 +88,50 @@ file mkdir $tmp
 # Current table
 # ------------------------------------------------------------------------------
 
-test block_checks-currents-rows "the committed table gives VSS and VDD for every master" -body {
-    set table [::block_checks::read_currents [file join $root flow currents.txt]]
-    set missing {}
-    foreach master {TXDRV_X1 TERM50 RXAMP BIASMIR C2S} {
-        foreach pin {VSS VDD} {
-            if {![dict exists $table $master $pin]} {
-                lappend missing $master/$pin
+foreach corner {tt ff} {
+    test block_checks-currents-rows-$corner "the committed $corner table gives the supply pins of every master and the line pins" -body {
+        set table [::block_checks::read_currents [file join $root flow currents_$corner.txt]]
+        set missing {}
+        foreach {master pins} {TXDRV_X1 {VSS VDD Y Y_N} TERM50 {VSS VDD P N} RXAMP {VSS VDD}
+                               BIASMIR {VSS VDD} C2S {VSS VDD}} {
+            foreach pin $pins {
+                if {![dict exists $table $master $pin]} {
+                    lappend missing $master/$pin
+                }
+            }
+        }
+        set missing
+    } -result {}
+}
+
+test block_checks-currents-no-placeholder "no row of either committed table is a placeholder" -body {
+    set marked {}
+    foreach corner {tt ff} {
+        dict for {master pins} [::block_checks::read_currents [file join $root flow currents_$corner.txt]] {
+            dict for {pin entry} $pins {
+                if {[string match -nocase *placeholder* [lindex $entry 1]]} {
+                    lappend marked $corner/$master/$pin
+                }
             }
         }
     }
-    list $missing [lindex [dict get $table TXDRV_X1 Y] 0] [lindex [dict get $table TXDRV_X1 VSS] 0]
-} -result {{} 2.40 3.07}
+    set marked
+} -result {}
 
-test block_checks-currents-c2s "the C2S figures are the c2s bench's, with no placeholder left" -body {
-    set table [::block_checks::read_currents [file join $root flow currents.txt]]
-    list [lindex [dict get $table C2S VSS] 0] [lindex [dict get $table C2S VDD] 0] \
-         [string match -nocase *placeholder* [lindex [dict get $table C2S VSS] 1]] \
-         [string match -nocase *placeholder* [lindex [dict get $table C2S VDD] 1]]
-} -result {0.13 0.13 0 0}
+# Every tail follows the unit current, which is highest at ff.
+test block_checks-currents-ff-above-tt "no ff figure lies below its tt figure" -body {
+    set tt [::block_checks::read_currents [file join $root flow currents_tt.txt]]
+    set ff [::block_checks::read_currents [file join $root flow currents_ff.txt]]
+    set below {}
+    dict for {master pins} $tt {
+        dict for {pin entry} $pins {
+            if {[lindex [dict get $ff $master $pin] 0] < [lindex $entry 0]} {
+                lappend below $master/$pin
+            }
+        }
+    }
+    set below
+} -result {}
 
 test block_checks-currents-garbled "a current that is not a number is an error" -body {
     ::block_checks::read_currents [file join $cases currents_garbled.txt]
@@ -201,6 +227,52 @@ test block_checks-load-kit "a kit cell that draws current fails the load item" -
     flags [::block_checks::load_items [tables kit_load] $currents]
 } -result {0 1}
 
+test block_checks-load-table "loads that are not the table's figures are an error" -body {
+    ::block_checks::load_items [tables pass] $ff_table
+} -returnCodes error -result {loads.txt gives u_tx (TXDRV_X1) 3.0700 mA on VSS where currents_ff.txt gives 4.2400 mA, so the dump was made from another table}
+
+# ------------------------------------------------------------------------------
+# Two tables
+# ------------------------------------------------------------------------------
+
+# In ff_table the dump's em analysis had the ff loads and its IR analysis the
+# tt ones, as the two tables give them.
+test block_checks-ff-line "line density takes the ff table's current" -body {
+    set items [::block_checks::line_items [tables ff_table] $ff_table]
+    set entry [find_item $items layer Metal2]
+    list [format %.4f [dict get $entry value]] [dict get $entry pass] [lsort -unique [flags $items]]
+} -result [list [format %.4f [expr {3.15 / 1.26}]] 0 0]
+
+test block_checks-line-both-ends "a line net listed at its driver and its termination carries one leg's current" -body {
+    set folder [tables pass]
+    set instances [::block_checks::read_instances $folder]
+    set pins [::block_checks::read_pins $folder]
+    list [dict get [::block_checks::line_nets [::block_checks::read_currents $ff_table] $instances $pins] line_p] \
+         [dict get [::block_checks::line_nets [::block_checks::read_currents $currents] $instances $pins] line_p]
+} -result {{3.15 {u_tx/Y, u_term/P}} {2.4 u_tx/Y}}
+
+test block_checks-ff-rail "rail density runs on the analysis of the ff loads" -body {
+    lsort -unique [flags [::block_checks::rail_items [tables ff_table] $ff_table]]
+} -result 1
+
+test block_checks-ff-rail-tt "rail density against the tt table is an error" -body {
+    ::block_checks::rail_items [tables ff_table] $currents
+} -returnCodes error -result {loads_ff.txt gives u_tx (TXDRV_X1) 4.2400 mA on VSS where currents.txt gives 3.0700 mA, so the dump was made from another table}
+
+test block_checks-ff-cli "the command line judges density at ff and the loads and IR drop at tt" -body {
+    lassign [run_judge --dir [tables ff_table] --currents $currents --currents-ff $ff_table] status output
+    set lines [split $output \n]
+    list $status [lsort -unique [lmap line [lsearch -all -inline $lines {*  line *}] {lindex $line 0}]] \
+         [lsort -unique [lmap line [lsearch -all -inline -regexp $lines {^\S+\s+(load|ir|rail) }] {lindex $line 0}]] \
+         [llength [lsearch -all $lines {note  current  ff *}]] [lindex $lines end]
+} -result {1 FAIL pass 12 {BLOCK CHECKS FAIL (6 of 14 items)}}
+
+test block_checks-ff-cli-swapped "the tables given the other way round stop the rail and load checks" -body {
+    lassign [run_judge --dir [tables ff_table] --currents $ff_table --currents-ff $currents] status output
+    set lines [split $output \n]
+    list $status [lsearch -all -inline $lines {FAIL  rail *}] [lsearch -all -inline $lines {FAIL  load *}]
+} -result {1 {{FAIL  rail    loads_ff.txt gives u_tx (TXDRV_X1) 4.2400 mA on VSS where currents.txt gives 3.0700 mA, so the dump was made from another table}} {{FAIL  load    loads.txt gives u_tx (TXDRV_X1) 3.0700 mA on VSS where currents_ff.txt gives 4.2400 mA, so the dump was made from another table}}}
+
 # ------------------------------------------------------------------------------
 # IR drop
 # ------------------------------------------------------------------------------
@@ -281,28 +353,31 @@ test block_checks-dump-openroad "the dump writes the tables of a small block" -b
     exec env ODB=$odb OUT=$out openroad -exit -no_init [file join $root flow block_dump.tcl] \
         > [file join $folder dump.out] 2>@1
     set wires [::block_checks::read_kinds [file join $out wires.txt] {net 3 segment 9 via 6}]
-    set table [file join $root flow currents.txt]
+    set table [file join $root flow currents_tt.txt]
+    set ff    [file join $root flow currents_ff.txt]
     list [lmap row $wires {lrange $row 1 end}] \
          [flags [::block_checks::load_items $out $table]] \
-         [lmap entry [::block_checks::ir_items $out $table] {dict get $entry instance}]
-} -result {{{net line_p routed} {segment line_p Metal2 0.2000 12.0000 200.0000 23.0000 212.0000 23.0000} {via line_p Via2 1 212.0000 23.0000} {segment line_p Metal3 0.2000 2.0000 212.0000 23.0000 214.0000 23.0000} {net line_n unrouted}} {1 1} {u_rx u_tx}}
+         [lmap entry [::block_checks::ir_items $out $table] {dict get $entry instance}] \
+         [dict size [::block_checks::check_loads [file join $out loads_ff.txt] \
+                         [::block_checks::read_currents $ff] $ff]]
+} -result {{{net line_p routed} {segment line_p Metal2 0.2000 12.0000 200.0000 23.0000 212.0000 23.0000} {via line_p Via2 1 212.0000 23.0000} {segment line_p Metal3 0.2000 2.0000 212.0000 23.0000 214.0000 23.0000} {net line_n unrouted}} {1 1} {u_rx u_tx} 2}
 
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
 test block_checks-cli-pass "the passing tables give exit 0 and a pass verdict" -body {
-    lassign [run_judge --dir [tables pass] --currents $currents] status output
+    lassign [run_judge --dir [tables pass] --currents $currents --currents-ff $currents] status output
     list $status [lindex [split $output \n] end]
 } -result {0 {BLOCK CHECKS PASS (14 items)}}
 
 test block_checks-cli-fail "one failing item gives exit 1 and a fail verdict" -body {
-    lassign [run_judge --dir [tables ir_edges] --currents $currents] status output
+    lassign [run_judge --dir [tables ir_edges] --currents $currents --currents-ff $currents] status output
     list $status [lindex [split $output \n] end]
 } -match glob -result {1 {BLOCK CHECKS FAIL (* of * items)}}
 
 test block_checks-cli-missing "a missing table folder fails every check" -body {
-    lassign [run_judge --dir [file join $tmp not_there] --currents $currents] status output
+    lassign [run_judge --dir [file join $tmp not_there] --currents $currents --currents-ff $currents] status output
     list $status [llength [lsearch -all [split $output \n] {FAIL  *}]] [lindex [split $output \n] end]
 } -result {1 4 {BLOCK CHECKS FAIL (4 of 4 items)}}
 
@@ -322,33 +397,33 @@ test block_checks-pending-keys "the pending list's keys, comments and blank line
 } -result {check:block_current_density ibric:routed}
 
 test block_checks-pending-pass "passing tables with no row listed pass" -body {
-    lassign [run_judge --dir [tables pass] --currents $currents \
+    lassign [run_judge --dir [tables pass] --currents $currents --currents-ff $currents \
                  --pending [file join $cases pending no_check_rows.txt]] status output
     list $status [lindex [split $output \n] end]
 } -result {0 {BLOCK CHECKS PASS (0 of 14 items fail)}}
 
 test block_checks-pending-open "a failing IR item under its pending row is open, exit 0" -body {
-    lassign [run_judge --dir [tables ir_edges] --currents $currents \
+    lassign [run_judge --dir [tables ir_edges] --currents $currents --currents-ff $currents \
                  --pending [file join $cases pending ir_open.txt]] status output
     set lines [split $output \n]
     list $status [lsearch -inline $lines {* check:block_ir_drop*}] [lindex $lines end]
 } -match glob -result {0 {OPEN  group   check:block_ir_drop, * failing items} {BLOCK CHECKS OPEN (* of * items fail)}}
 
 test block_checks-pending-stale "a passing group whose row is still listed fails" -body {
-    lassign [run_judge --dir [tables pass] --currents $currents \
+    lassign [run_judge --dir [tables pass] --currents $currents --currents-ff $currents \
                  --pending [file join $cases pending both_open.txt]] status output
     list $status [lsearch -all -inline [split $output \n] {FAIL  group*}]
 } -result {1 {{FAIL  group   check:block_current_density, 0 failing items} {FAIL  group   check:block_ir_drop, 0 failing items}}}
 
 test block_checks-pending-broken "a check that cannot run fails its group, even under its pending row" -body {
-    lassign [run_judge --dir [tables pass VDD_em.csv] --currents $currents \
+    lassign [run_judge --dir [tables pass VDD_em.csv] --currents $currents --currents-ff $currents \
                  --pending [file join $cases pending current_open.txt]] status output
     set lines [split $output \n]
     list $status [lsearch -inline $lines {* check:block_current_density*}] [lindex $lines end]
 } -match glob -result {1 {FAIL  group   check:block_current_density, 1 failing items, could not run: rail} {BLOCK CHECKS FAIL (1 of * items fail)}}
 
 test block_checks-pending-missing "a missing pending list fails" -body {
-    lassign [run_judge --dir [tables pass] --currents $currents \
+    lassign [run_judge --dir [tables pass] --currents $currents --currents-ff $currents \
                  --pending [file join $tmp not_there.txt]] status output
     list $status [lindex [split $output \n] end]
 } -result {1 {BLOCK CHECKS FAIL (the pending list cannot be read)}}
