@@ -24,11 +24,16 @@ missing.
 | command | what it does |
 |---|---|
 | `make` | rebuilds every view (GDS, LEF, extracted netlists and the routed block) and runs `signoff run signoff/ibric.toml` |
-| `make test` | rebuilds every view, runs the sign-off, the routed block's current-density and IR-drop checks (`make block-checks`) and the project's own tests (`tclsh tests/all.tcl`, closing line `N passed, N failed`), whose hand checks read the sign-off's bench runs |
+| `make test` | rebuilds every view, runs the static currents (`make currents`), the sign-off, the routed block's current-density and IR-drop checks (`make block-checks`) and the project's own tests (`tclsh tests/all.tcl`, closing line `N passed, N failed`), whose hand checks read the sign-off's bench runs and the current runs |
 
 `make mag` redraws the layouts from `scripts/draw_*.tcl`, and `make lef-update`
 copies freshly written LEF into `lef/`. The sign-off compares the committed
-`lef/` with the LEF built in each run. `make datasheet` writes
+`lef/` with the LEF built in each run. `make currents` runs `char/currents.tcl`,
+which finds the static current of every cell's supply and line pins from
+ngspice operating points on the extracted netlists at tt and ff, into
+`build/currents`. `make currents-update` copies its two tables into `flow/`,
+and an own test fails while a committed table differs from a new one by more
+than 1%. `make datasheet` writes
 `doc/datasheet.rst` from the last sign-off run's `spec/values.csv`.
 
 ## 2 Tools
@@ -75,8 +80,8 @@ with wire resistance and capacitance (`parasitics = "rc"`).
 Everything that is not built or not met yet is a row of `signoff/pending`
 with its reason, and CI prints that list. For Release 1 these are the delay
 rows of TXDRV_X1 and RXAMP and TXDRV_X1's rate at ss (design review records
-BR-4 and BR-5), the current density of the routed block's VDD rails and
-pin-access segments (BR-8), the margin of TXDRV_X1's line pins, the tail
+BR-4 and BR-5), the current density at ff of the routed block's VDD rails,
+line wires and pin-access segments (BR-8), the margin of TXDRV_X1's line pins, the tail
 unit's compliance, and Liberty with its arcs, which come in Release 2. No
 release is cut while the list holds a row.
 
@@ -103,17 +108,24 @@ the drawn cells.
 
 signoff's `routed` check passes on this block (the kit's DRC and netgen LVS
 of its GDS). The project's own checks (`flow/block_dump.tcl` in OpenROAD,
-then `flow/block_checks.tcl`) give the following, from the CI run of commit
-e357b33.
+then `flow/block_checks.tcl`) solve the grid twice. The IR drop and the grid
+loads are judged at the tt currents of `flow/currents_tt.txt`, and current
+density at the ff currents of `flow/currents_ff.txt`, because every tail
+follows BIASMIR's unit current, which is highest at ff. A line net carries at
+most half the sum of its listed pins' currents, which is one leg's current
+for a driver and its TERM50. The following table gives the figures of
+`make block` and `make block-checks` on commit cd88f95 on this machine, held
+to two cores.
 
 | check | figure | limit | state |
 |---|---|---|---|
-| IR drop, tail VSS against BIASMIR's VSS | 0.76 to 0.97 mV | 2 mV | passes (model limits in BR-10) |
-| line nets, 1.2 um wires and vias | 2.0 mA per um, 0.30 mA a cut | 2 mA per um, 0.4 mA a cut | passes |
-| line nets, 0.2 um pin-access segments | 12 mA per um | 2 mA per um | fails, pending |
-| VDD Metal1 rails of the IBRIC row | up to 4.91 mA per um | 1 mA per um | fails, pending |
-| VSS Metal1 rails | 0.51 mA per um at most | 1 mA per um | passes |
-| grid vias of VDD and VSS | 0.26 mA a cut (Via1 to Via4), 0.64 mA a cut (TopVia1) | 0.4 and 1.4 mA a cut | passes |
+| IR drop at tt, tail VSS against BIASMIR's VSS | 0.79 to 0.99 mV | 2 mV | passes (model limits in BR-10) |
+| line nets at ff, 1.2 um wires | 2.63 mA per um | 2 mA per um | fails, pending |
+| line nets at ff, eight-cut vias | 0.39 mA a cut | 0.4 mA a cut | passes |
+| line nets at ff, 0.2 um pin-access segments | 15.8 mA per um | 2 mA per um | fails, pending |
+| VDD Metal1 rails of the IBRIC row at ff | up to 6.58 mA per um | 1 mA per um | fails, pending |
+| VSS Metal1 rails at ff | 0.71 mA per um at most | 1 mA per um | passes |
+| grid vias of VDD and VSS at ff | 0.35 mA a cut (Via1 to Via4), 0.87 mA a cut (TopVia1) | 0.4 and 1.4 mA a cut | passes |
 
 ## 6 CI
 
