@@ -16,7 +16,7 @@ LEF := $(CELLS:%=build/lef/%.lef)
 
 export PDK_ROOT
 
-.PHONY: all setup views gds lef extract block block-checks site-check signoff test own-tests datasheet mag lef-update clean
+.PHONY: all setup views gds lef extract block block-checks site-check currents currents-update signoff test own-tests datasheet mag lef-update clean
 
 # ------------------------------------------------------------------------------
 # Top targets
@@ -25,14 +25,17 @@ export PDK_ROOT
 all: setup views
 	$(SIGNOFF)
 
-# views with the routed block, then the sign-off, the block's current-density
-# and IR-drop checks, the cells' strap-site and line-pin check and the own
-# tests, which run even when the sign-off fails and read its bench runs for
-# the hand checks; each step's wall time is printed for the README's CI table
+# views with the routed block, then the static currents, the sign-off, the
+# block's current-density and IR-drop checks, the cells' strap-site and
+# line-pin check and the own tests, which run even when the sign-off fails and
+# read its bench runs for the hand checks; each step's wall time is printed for
+# the README's CI table
 test: setup
 	@status=0; \
 	t=$$(date +%s); $(MAKE) --no-print-directory views || exit 1; \
 	echo "time views $$(( $$(date +%s) - t )) s"; \
+	t=$$(date +%s); $(MAKE) --no-print-directory currents || status=1; \
+	echo "time currents $$(( $$(date +%s) - t )) s"; \
 	t=$$(date +%s); $(SIGNOFF) || status=1; \
 	echo "time signoff $$(( $$(date +%s) - t )) s"; \
 	t=$$(date +%s); $(MAKE) --no-print-directory block-checks || status=1; \
@@ -106,6 +109,18 @@ extract: $(GDS)
 	signoff extract signoff/ibric.toml
 
 # ------------------------------------------------------------------------------
+# Static currents at tt and ff from the extracted netlists
+# ------------------------------------------------------------------------------
+
+# The runs read build/extracted as it stands, so `make extract` comes first.
+currents:
+	tclsh char/currents.tcl --corner tt --out build/currents
+	tclsh char/currents.tcl --corner ff --out build/currents
+
+currents-update: currents
+	cp build/currents/currents_tt.txt build/currents/currents_ff.txt flow/
+
+# ------------------------------------------------------------------------------
 # Routed block, placed and routed by ORFS in build/block
 # ------------------------------------------------------------------------------
 
@@ -130,14 +145,18 @@ block: $(GDS)
 # Current density and IR drop of the routed block
 # ------------------------------------------------------------------------------
 
-BLOCK_ODB ?= build/block/6_final.odb
+BLOCK_ODB   ?= build/block/6_final.odb
+CURRENTS_TT ?= flow/currents_tt.txt
+CURRENTS_FF ?= flow/currents_ff.txt
 
 block-checks:
 	rm -rf build/block_checks
 	mkdir -p build/block_checks
-	ODB=$(BLOCK_ODB) OUT=build/block_checks openroad -exit -no_init flow/block_dump.tcl \
+	ODB=$(BLOCK_ODB) OUT=build/block_checks CURRENTS=$(CURRENTS_TT) CURRENTS_FF=$(CURRENTS_FF) \
+	    openroad -exit -no_init flow/block_dump.tcl \
 	    > build/block_checks/dump.log 2>&1 || { cat build/block_checks/dump.log; exit 1; }
-	@tclsh flow/block_checks.tcl --dir build/block_checks --pending signoff/pending > build/block_checks/report.txt; \
+	@tclsh flow/block_checks.tcl --dir build/block_checks --currents $(CURRENTS_TT) \
+	    --currents-ff $(CURRENTS_FF) --pending signoff/pending > build/block_checks/report.txt; \
 	status=$$?; cat build/block_checks/report.txt; exit $$status
 
 # ------------------------------------------------------------------------------
@@ -145,7 +164,7 @@ block-checks:
 # ------------------------------------------------------------------------------
 
 site-check:
-	tclsh scripts/check_sites.tcl --ff flow/currents_ff.txt --tt flow/currents_tt.txt \
+	tclsh scripts/check_sites.tcl --ff $(CURRENTS_FF) --tt $(CURRENTS_TT) \
 	    --doc doc/template.rst --pending signoff/pending lef/*.lef
 
 clean:
