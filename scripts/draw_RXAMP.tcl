@@ -15,7 +15,7 @@ erase *
 # Each stage has 3 tail units on each side. The first stage has 4 pair
 # groups for a lower input offset, the second 3 for less load on the first.
 # The first stage's loads sit left of it and the second stage's right of the
-# output pins.
+# output pins, each group's VDD heads under a VDD strap site.
 set first_x 6.10
 set gap     1.60
 
@@ -39,7 +39,11 @@ set s2_end [dict get $b_lo xend]
 set pin_right [expr {$s2_end + 0.90}]
 set load2_x   [expr {$pin_right + 0.90}]
 set width [expr {0.48 * ceil(($load2_x + 2.58 + 0.80) / 0.48)}]
-::draw::template $width [expr {$width - 2.40}] [expr {$width - 1.44}]
+
+# The bias straps cross the VDD band, so they stand in the gap between the
+# stages, clear of every site column.
+set strap_x [expr {$s1_end + $gap / 2.0}]
+::draw::template $width [expr {$strap_x - 0.40}] [expr {$strap_x + 0.40}]
 
 foreach chain [list $a_lo $a_up $b_lo $b_up] {
     ::cml::wire_vss   $chain
@@ -54,10 +58,36 @@ foreach chain [list $a_lo $a_up $b_lo $b_up] {
 ::cml::wire_tails $b_lo $b_up OT {Y Y_N}
 
 # ------------------------------------------------------------------------------
+# Supply strap sites
+# ------------------------------------------------------------------------------
+
+# VDD over each stage's load heads
+::draw::site vdd 1.44
+::draw::site vdd [expr {$width - 1.44}]
+
+# VSS pairs under each stage, centred on the VSS strip nearest its middle so
+# that no column edge leaves a Metal1 notch beside a strip
+foreach {chain middle} [list \
+        $a_lo [expr {($first_x + $s1_end) / 2.0}] \
+        $b_lo [expr {($second_x + $s2_end) / 2.0}]] {
+    set site_x ""
+    foreach entry [dict get $chain strips] {
+        lassign $entry net cx
+        if {$net eq "VSS" && ($site_x eq "" || abs($cx - $middle) < abs($site_x - $middle))} {
+            set site_x $cx
+        }
+    }
+    ::draw::site vss_lower $site_x
+    ::draw::site vss_upper $site_x
+}
+
+# ------------------------------------------------------------------------------
 # First stage: input buses and pins
 # ------------------------------------------------------------------------------
 
-set pin_left 0.50
+# The input pins stand over the first stage's loads, 0.26 um right of the
+# VDD site's pads, because the site column must hold no other net.
+set pin_left 3.00
 ::cml::wire_inputs $a_lo $a_up $pin_left
 
 # ------------------------------------------------------------------------------
