@@ -102,19 +102,24 @@ severity, the fix, and the row, test or run that covers it. A row of
      - A TXDRV_X1 line leg carries up to 2.4 mA, six times a minimum Metal2
        route, and TERM50 draws it from a 0.44 um Metal1 rail.
      - high
-     - Line pins and wiring sized for 3 mA. TERM50's P and N pins are
-       1.6 um wide on Metal2 and Metal3 with 18 Via2 cuts, each leg's outer
-       head reaches Metal2 through 20 Via1 cuts in two rows, and its inner
-       head reaches the VDD rail through a 4.09 um wide Metal1 plate. Each
-       4.13 um rppd leg is rated 4.96 mA by the kit's PCell rating (1.2 mA
-       per um of width), and each head has 12 contacts of 0.30 mA (counted
-       in the GDS of commit 871edd0).
-     - The pin sizes are drawn, not checked by a program yet. TXDRV_X1's
-       line pins are Metal3 1.22 um wide, which carries its 2.28 mA inside
-       the kit's limit but without the 25% margin (pending as
-       ``check:txdrv_x1_line_pin_margin``). The own current-density check on
-       the routed block fails on the VDD rails and on pin-access segments
-       and is pending as ``check:block_current_density`` (BR-8).
+     - Line pins and wiring sized for the leg current at ff, 3.15 mA
+       (``flow/currents_ff.txt``). The line pins of TXDRV_X1 and TERM50 are
+       vertical Metal4 columns 1.80 um wide (3.6 mA). TXDRV_X1's drains feed
+       two Metal3 collectors that carry at most half the leg current each
+       way to the pins, which stand in the middle of the output stage, with
+       12 Via3 cuts under each pin. TERM50's pins stand side by side at its
+       left side, each on a Metal2 column 1.80 um wide with 24 Via2 and 24
+       Via3 cuts, each leg's outer head reaches Metal2 through 20 Via1 cuts
+       and 12 contacts, and its inner head reaches the VDD rail through a
+       4.11 um Metal1 plate under the cell's VDD strap site. Each 4.15 um
+       rppd leg is rated 4.98 mA by the kit's PCell rating (1.2 mA per um of
+       width).
+     - The own check ``scripts/check_sites.tcl`` (``make site-check``)
+       judges each line pin's width and every cut layer on its path against
+       the ff current, on the committed LEF and layout. The own
+       current-density check on the routed block fails on the VDD rails and
+       on pin-access segments and is pending as
+       ``check:block_current_density`` (BR-8).
    * - DR-10
      - The old 35 uA floor for BIASMIR's unit current failed at ss.
      - medium

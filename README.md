@@ -65,25 +65,49 @@ off. While any item stands in `signoff/pending`, the best verdict is
 
 Release 1 holds the five central cells, a routed block that uses every one of
 them beside the kit's standard cells, and the datasheet `doc/datasheet.rst`.
-The following table gives the state of each cell. Figures are from the CI run
-of commit e357b33 (section 6), on the netlists that `signoff extract` writes
-with wire resistance and capacitance (`parasitics = "rc"`).
+Every cell has at least one VDD strap site, and a cell that draws more than
+0.4 mA from a rail has sites over the points where it draws it
+(`doc/template.rst` section 5 lists them by x). The following table gives the
+state of each cell. Figures are from the CI run of commit c9ec9e2 (section 6),
+on the netlists that `signoff extract` writes with wire resistance and
+capacitance (`parasitics = "rc"`).
 
-| cell | size (um) | state |
-|---|---|---|
-| TERM50 | 6.72 x 7.56 | DRC, LVS, LEF, abutment and original pass. Legs 49.98 ohm at tt and 52.43 ohm at ss, 0.014% apart |
-| BIASMIR | 25.92 x 7.56 | DRC, LVS, LEF, abutment and original pass. Unit current 49.7 uA at tt and 36.5 uA at ss, supply 107 uA at tt |
-| TXDRV_X1 | 177.12 x 7.56 | DRC, LVS, LEF, abutment, original and logic pass. Into one TERM50 and 200 fF a leg: swing 114.8 mV at tt and 72.1 mV at ss, supply 3073 uA and energy 1466 fJ at tt. Delay 77.4 ps at tt and 86.1 ps at ss, and a rate of 2.5 Gb/s at ss, miss their rows |
-| RXAMP | 46.08 x 7.56 | DRC, LVS, LEF, abutment, original and logic pass. From a 70 mV line input into 20 fF a leg: swing 226.7 mV at tt and 146.9 mV at ss, rate 5 Gb/s at ss, supply 569 uA and energy 273 fJ at tt, input offset -16.9 to 16.5 mV (three sigma of 30 samples about the mean). Delay 80.5 ps at tt and 88.3 ps at ss misses its row |
-| C2S | 16.80 x 7.56 | DRC, LVS, LEF, abutment, original and logic pass. From a 240 mV CML input into a kit `sg13g2_inv_1`: output share of VDD 99.98% at tt and 99.96% at ss, delay 137.7 ps at tt and 192.1 ps at ss, rate 8 Gb/s at tt and 6.4 Gb/s at ss, supply 132.7 uA and energy 69.2 fJ at tt. Every row is met |
+| cell | size (um) | strap sites | state |
+|---|---|---|---|
+| TERM50 | 7.68 x 7.56 | one VDD | DRC, LVS, LEF, abutment and original pass. Legs 50.06 and 49.95 ohm at tt and 52.50 and 52.39 ohm at ss, 0.22% apart. Line pins on Metal4, 1.80 um wide |
+| BIASMIR | 25.92 x 7.56 | one VDD | DRC, LVS, LEF, abutment and original pass. Unit current 49.7 uA at tt and 36.5 uA at ss, supply 107 uA at tt |
+| TXDRV_X1 | 180.48 x 7.56 | one VDD, ten VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. Into one TERM50 and 200 fF a leg: swing 114.6 mV at tt and 71.9 mV at ss, supply 3073 uA and energy 1466 fJ at tt. Line pins on Metal4, 1.80 um wide. Delay 79.1 ps at tt and 87.9 ps at ss, and a rate of 2.5 Gb/s at ss, miss their rows |
+| RXAMP | 46.08 x 7.56 | two VDD, two VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. From a 70 mV line input into 20 fF a leg: swing 226.7 mV at tt and 146.9 mV at ss, rate 5 Gb/s at ss, supply 569 uA and energy 273 fJ at tt, input offset -16.9 to 16.5 mV (three sigma of 30 samples about the mean). Delay 80.5 ps at tt and 88.4 ps at ss misses its row |
+| C2S | 16.80 x 7.56 | one VDD | DRC, LVS, LEF, abutment, original and logic pass. From a 240 mV CML input into a kit `sg13g2_inv_1`: output share of VDD 99.98% at tt and 99.96% at ss, delay 138.2 ps at tt and 192.7 ps at ss, rate 8 Gb/s at tt and 6.4 Gb/s at ss, supply 132.7 uA and energy 69.2 fJ at tt. Every row is met |
+
+The static currents of every cell at tt and at ff (mos_ff, res_bcs, 1.32 V,
+-40 C) are taken by `char/currents.tcl` from ngspice operating points on the
+extracted netlists and committed as `flow/currents_tt.txt` and
+`flow/currents_ff.txt`, which name the run that made them. A TXDRV_X1 leg
+carries 3.15 mA at ff, 2.1% under 48 units of the same run's 67.1 uA unit
+current. `scripts/check_sites.tcl` (`make site-check`) judges every cell's
+sites and line pins against these tables and passes on every cell. Its
+figures for the cells that draw more than 0.4 mA from a rail are given in the
+following table.
+
+| cell | rail or pin | ff current | capacity | stack drop at tt |
+|---|---|---|---|---|
+| TERM50 | VDD | 3.16 mA | 4.0 mA | not judged (the 2 mV budget is on VSS) |
+| TERM50 | P, N | 3.15 mA | 3.6 mA (1.80 um Metal4), 24 Via2 and 24 Via3 cuts, 20 Via1 cuts, 12 contacts | |
+| TXDRV_X1 | VDD | 1.08 mA | 4.0 mA | not judged |
+| TXDRV_X1 | VSS | 4.24 mA | 48 mA | 0.73 mV at 3.05 mA |
+| TXDRV_X1 | Y, Y_N | 3.15 mA | 3.6 mA (1.80 um Metal4), 12 Via3 cuts | |
+| RXAMP | VDD | 0.79 mA | 8.0 mA | not judged |
+| RXAMP | VSS | 0.79 mA | 9.6 mA | 0.68 mV at 0.57 mA |
 
 Everything that is not built or not met yet is a row of `signoff/pending`
 with its reason, and CI prints that list. For Release 1 these are the delay
 rows of TXDRV_X1 and RXAMP and TXDRV_X1's rate at ss (design review records
 BR-4 and BR-5), the current density at ff of the routed block's VDD rails,
-line wires and pin-access segments (BR-8), the margin of TXDRV_X1's line pins, the tail
-unit's compliance, and Liberty with its arcs, which come in Release 2. No
-release is cut while the list holds a row.
+line wires and pin-access segments (BR-8), the load currents of TXDRV_X1's
+pre-driver and of RXAMP's load heads at ff (BR-11), the tail unit's
+compliance, and Liberty with its arcs, which come in Release 2. No release is
+cut while the list holds a row.
 
 ## 5 Routed block
 
@@ -101,10 +125,13 @@ in R0 orientation and fixes it before the kit cells are placed, and
 `flow/report.tcl` fails the build when a cell lies on an MX row or in a flip
 other than R0 or MY. The line nets have a non-default rule of 1.2 um on
 Metal2 to Metal5 with eight-cut via arrays. The power grid has Metal1
-followpins, a TopMetal1 and TopMetal2 ring, TopMetal1 VSS straps over TXDRV_X1, and
-VDD and VSS straps beside TERM50 and the other cells. The router works on abstracts of the cells
-(`flow/abstract.tcl`, design review record BR-9), and the block's GDS holds
-the drawn cells.
+followpins, a TopMetal1 and TopMetal2 ring, TopMetal1 VSS straps over
+TXDRV_X1, and VDD and VSS straps beside TERM50 and the other cells. No strap
+runs over a strap site yet, because the grid generator's own stack would fall
+beside the site's cut arrays (design review record BR-12), so the cells' sites
+are not fed by the grid yet. The router works on abstracts of the cells
+(`flow/abstract.tcl`, design review record BR-9), which keep the sites' pads
+as obstructions, and the block's GDS holds the drawn cells.
 
 signoff's `routed` check passes on this block (the kit's DRC and netgen LVS
 of its GDS). The project's own checks (`flow/block_dump.tcl` in OpenROAD,
@@ -113,41 +140,46 @@ loads are judged at the tt currents of `flow/currents_tt.txt`, and current
 density at the ff currents of `flow/currents_ff.txt`, because every tail
 follows BIASMIR's unit current, which is highest at ff. A line net carries at
 most half the sum of its listed pins' currents, which is one leg's current
-for a driver and its TERM50. The following table gives the figures of
-`make block` and `make block-checks` on commit cd88f95 on this machine, held
-to two cores.
+for a driver and its TERM50. The following table gives the figures of the CI
+run of commit c9ec9e2.
 
 | check | figure | limit | state |
 |---|---|---|---|
-| IR drop at tt, tail VSS against BIASMIR's VSS | 0.79 to 0.99 mV | 2 mV | passes (model limits in BR-10) |
+| IR drop at tt, tail VSS against BIASMIR's VSS | 0.75 to 1.01 mV | 2 mV | passes (model limits in BR-10) |
 | line nets at ff, 1.2 um wires | 2.63 mA per um | 2 mA per um | fails, pending |
 | line nets at ff, eight-cut vias | 0.39 mA a cut | 0.4 mA a cut | passes |
 | line nets at ff, 0.2 um pin-access segments | 15.8 mA per um | 2 mA per um | fails, pending |
-| VDD Metal1 rails of the IBRIC row at ff | up to 6.58 mA per um | 1 mA per um | fails, pending |
-| VSS Metal1 rails at ff | 0.71 mA per um at most | 1 mA per um | passes |
-| grid vias of VDD and VSS at ff | 0.35 mA a cut (Via1 to Via4), 0.87 mA a cut (TopVia1) | 0.4 and 1.4 mA a cut | passes |
+| VDD Metal1 rails of the IBRIC row at ff | up to 8.11 mA per um | 1 mA per um | fails, pending |
+| VSS Metal1 rails at ff | 0.61 mA per um at most | 1 mA per um | passes |
+| grid vias of VDD and VSS at ff | 0.33 mA a cut (Via1 to Via4), 0.83 mA a cut (TopVia1) | 0.4 and 1.4 mA a cut | passes |
 
 ## 6 CI
 
 `.ci/run` calls `make test` with an empty HOME and prints `signoff/pending`.
-It fails when the views, `signoff run`, the block checks or the own tests
-fail. The following table gives the wall time of each step as `make test`
-printed it, in two runs of `.ci/run` on a clean clone of commit e357b33 on
-this machine: one on all 8 cores, one held to two cores with
-`taskset -c 0,1`. Both ended in `SIGNOFF OPEN` and `BLOCK CHECKS OPEN` with
-exit code 0, and both gave the same block-check figures. The setup time is the
-whole less the four steps.
+It fails when the views, the static currents, `signoff run`, the block
+checks, the site check or the own tests fail. The following table gives the
+wall time of each step as `make test` printed it, in a run of `.ci/run` on a
+clean clone of commit c9ec9e2 on all 8 cores of this machine, which ended in
+`SIGNOFF OPEN`, `BLOCK CHECKS OPEN`, `SITE CHECK PASS` and 441 passed, 0
+failed, with exit code 0. The whole run took 41.9 core-minutes (41.1 minutes
+of user and 0.8 of system time). No run held to two cores was made for this
+commit. The setup time is the whole less the steps.
 
-| step | 8 cores | 2 cores |
-|---|---|---|
-| setup (packages present) | 1 s | 1 s |
-| views (GDS, LEF, extraction and the routed block) | 132 s | 148 s |
-| signoff run (all checks, benches and the four faults) | 388 s | 1138 s |
-| block checks (current density and IR drop) | 7 s | 8 s |
-| own tests (352 cases) | 17 s | 26 s |
-| whole `make test` | 545 s | 1321 s |
+| step | 8 cores |
+|---|---|
+| setup (packages present) | 1 s |
+| views (GDS, LEF, extraction and the routed block) | 130 s |
+| static currents at tt and ff (`make currents`) | 10 s |
+| signoff run (all checks, benches and the four faults) | 407 s |
+| block checks (current density and IR drop) | 10 s |
+| site check (strap sites and line pins) | 2 s |
+| own tests (441 cases) | 24 s |
+| whole `make test` | 584 s |
 
-The TXDRV_X1 bench takes most of the sign-off, because its extracted netlist
+The strap-site repair added about 0.2 core-minutes of its own steps (the
+currents run took 12.1 s of user and system time in one run, the site check
+about 1 s) to the 42 core-minutes that the plan gives for Release 1. The
+TXDRV_X1 bench takes most of the sign-off, because its extracted netlist
 holds more than 400 devices (design review record BR-6).
 
 ## 7 Layout of the repository
