@@ -14,3 +14,20 @@ proc ::ibric_block::double_height {inst} {
     set site   [$master getSite]
     return [expr {$site ne "NULL" && [$master getHeight] > [$site getHeight]}]
 }
+
+# non-blank lines of a report that must exist; an unreadable one fails
+proc ::ibric_block::report_lines {path} {
+    if {![file isfile $path]} {
+        error "ibric: there is no report $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string trim $line] ne ""} {
+            lappend lines $line
+        }
+    }
+    return $lines
+}

@@ -38,6 +38,7 @@ export CORE_AREA = 20.16 22.68 361.92 128.52
 export PRE_FLOORPLAN_TCL  = $(IBRIC_FLOW)/protect.tcl
 export POST_FLOORPLAN_TCL = $(IBRIC_FLOW)/floorplan.tcl
 export PDN_TCL            = $(IBRIC_FLOW)/pdn.tcl
+export POST_PDN_TCL       = $(IBRIC_FLOW)/sites.tcl
 
 # ------------------------------------------------------------------------------
 # Placement

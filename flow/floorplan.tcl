@@ -1,5 +1,5 @@
 # ==============================================================================
-# floorplan.tcl  Places the IBRIC cells and rules their line nets
+# floorplan.tcl  Places the IBRIC cells and draws their line nets
 # ==============================================================================
 
 # Sourced by ORFS as POST_FLOORPLAN_TCL, after the rows exist and before the
@@ -10,24 +10,31 @@ namespace eval ::ibric_floorplan {
     # parity without looking at the rails, and one on an MX row shorts VDD to
     # VSS. Every IBRIC cell is therefore placed here, on an even row counted
     # from the bottom of the core (an R0 row, VSS at its lower edge), and
-    # fixed before the kit cells are placed around it.
+    # fixed before the kit cells are placed around it. The cells stand in one
+    # row, so that a strap over a site meets only kit cells in the other rows,
+    # and TERM50 ends the line beyond the receiver's taps. A gap of four sites
+    # before each cell whose inputs the router reaches at its left side leaves
+    # room for the access, which the neighbour's abstract would otherwise block.
 
     # instance      row    x (um)   orientation   (x from the core's left edge)
     variable placement {
-        bias          12     28.80   R0
-        driver        12     54.72   R0
-        termination   12    235.20   R0
-        receiver      12    246.24   R0
-        converter     12    292.32   R0
+        bias          12     24.00   R0
+        driver        12     51.84   R0
+        receiver      12    232.32   R0
+        converter     12    280.32   R0
+        termination   12    297.12   R0
     }
 
-    # 2.4 mA of DC line current at 2 mA per um of Metal2 to Metal5, and via
-    # arrays of eight cuts at 0.4 mA a cut (line_vias.lef)
-    variable line_rule  line_1u2
-    variable line_width 1.2
-    variable line_vias  {Via2_line Via3_line Via4_line}
-    variable line_pins  {Y Y_N}
+    # A line wire is Metal5 1.80 um wide (3.6 mA against the 3.15 mA leg at
+    # ff), P below the VDD band and N above it, each landing on the Metal4
+    # line pins with a Via4_line array and on a receiver's Metal2 input with a
+    # one-cut tap (flow/line_vias.lef). y is from the row's lower edge.
+    variable line_width 1.80
+    variable line_y     {Y 2.06 Y_N 5.50}
+    variable pin_pairs  {Y {P A} Y_N {N A_N}}
+    variable tap_y      {A 2.72 A_N 4.84}
 }
+
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # ------------------------------------------------------------------------------
@@ -127,38 +134,130 @@ proc ::ibric_floorplan::check_cells {} {
 # Line nets
 # ------------------------------------------------------------------------------
 
-# nets on the Y and Y_N pins of every TXDRV instance
-proc ::ibric_floorplan::line_nets {} {
-    variable line_pins
-    set block [ord::get_db_block]
-    set nets  {}
-    foreach inst [$block getInsts] {
-        if {![string match TXDRV_* [[$inst getMaster] getName]]} {
-            continue
-        }
-        foreach pin $line_pins {
-            set net [[$inst findITerm $pin] getNet]
-            if {$net eq "NULL"} {
-                utl::error FLW 9008 "ibric: [$inst getName]/$pin has no net"
+# placed box of a master's pin shape on a layer, the largest if several
+proc ::ibric_floorplan::pin_box {inst pin layer} {
+    set iterm [$inst findITerm $pin]
+    if {$iterm eq "NULL"} {
+        utl::error FLW 9011 "ibric: [$inst getName] has no pin $pin"
+    }
+    set best ""
+    set area -1
+    foreach mpin [[$iterm getMTerm] getMPins] {
+        foreach shape [$mpin getGeometry] {
+            if {[$shape isVia] || [[$shape getTechLayer] getName] ne $layer} {
+                continue
             }
-            lappend nets [$net getName]
+            set placed [placed $inst [$shape xMin] [$shape yMin] [$shape xMax] [$shape yMax]]
+            lassign $placed x1 y1 x2 y2
+            set size [expr {double($x2 - $x1) * ($y2 - $y1)}]
+            if {$size > $area} {
+                set area $size
+                set best $placed
+            }
         }
     }
-    if {[llength $nets] == 0} {
-        utl::error FLW 9009 "ibric: the netlist has no TXDRV instance"
+    if {$best eq ""} {
+        utl::error FLW 9012 "ibric: [$inst getName]/$pin has no shape on $layer"
     }
-    return $nets
+    return $best
 }
 
-proc ::ibric_floorplan::rule_lines {} {
-    variable line_rule
-    variable line_width
-    variable line_vias
-    create_ndr -name $line_rule -width [list Metal2:Metal5 $line_width] -via $line_vias
-    foreach net [line_nets] {
-        assign_ndr -ndr $line_rule -net $net
-        utl::report "ibric: line net $net takes $line_rule ($line_width um)"
+proc ::ibric_floorplan::tech_via {name} {
+    set via [[ord::get_db_tech] findVia $name]
+    if {$via eq "NULL"} {
+        utl::error FLW 9013 "ibric: the technology has no via $name (flow/line_vias.lef)"
     }
+    return $via
+}
+
+# Each net on a driver's Y or Y_N pin runs as one Metal5 special wire from the
+# driver's pin to its TERM50's, with a via array on each, and a tap stack onto
+# every receiver input on the net. The global router leaves a net with special
+# wires alone, so every pin of the net is drawn here.
+proc ::ibric_floorplan::draw_lines {} {
+    variable line_width
+    variable line_y
+    variable pin_pairs
+    variable tap_y
+    set block [ord::get_db_block]
+    set half  [ord::microns_to_dbu [expr {$line_width / 2.0}]]
+    set count 0
+    foreach driver [$block getInsts] {
+        if {![string match TXDRV_* [[$driver getMaster] getName]]} {
+            continue
+        }
+        set y0 [[$driver getBBox] yMin]
+        dict for {pin pair} $pin_pairs {
+            lassign $pair term_pin rx_pin
+            set net [[$driver findITerm $pin] getNet]
+            if {$net eq "NULL"} {
+                utl::error FLW 9008 "ibric: [$driver getName]/$pin has no net"
+            }
+            set y [expr {$y0 + [ord::microns_to_dbu [dict get $line_y $pin]]}]
+
+            # the net's other pins
+            set ends  [list [::ibric_floorplan::centre [pin_box $driver $pin Metal4]]]
+            set taps  {}
+            foreach iterm [$net getITerms] {
+                set inst   [$iterm getInst]
+                set master [[$inst getMaster] getName]
+                set name   [[$iterm getMTerm] getName]
+                if {$master eq "TERM50" && $name eq $term_pin} {
+                    lappend ends [centre [pin_box $inst $name Metal4]]
+                } elseif {[string match RXAMP* $master] && $name eq $rx_pin} {
+                    lassign [pin_box $inst $name Metal2] x1 y1 x2 y2
+                    set tap [expr {[[$inst getBBox] yMin] + [ord::microns_to_dbu [dict get $tap_y $name]]}]
+                    lappend taps [list [expr {($x1 + $x2) / 2}] $tap]
+                } elseif {$inst ne $driver} {
+                    utl::error FLW 9014 "ibric: line net [$net getName] reaches                        [$inst getName]/$name, which has no drawn landing"
+                }
+            }
+            if {[llength $ends] != 2} {
+                utl::error FLW 9015 "ibric: line net [$net getName] has [expr {[llength $ends] - 1}]                    TERM50 pins, not one"
+            }
+
+            # wire, landings and taps
+            set xs [lmap point [concat $ends $taps] {lindex $point 0}]
+            set left  [expr {[tcl::mathfunc::min {*}$xs] - $half}]
+            set right [expr {[tcl::mathfunc::max {*}$xs] + $half}]
+            $net setSpecial
+            set wire [odb::dbSWire_create $net ROUTED]
+            odb::dbSBox_create $wire [[ord::get_db_tech] findLayer Metal5]                 $left [expr {$y - $half}] $right [expr {$y + $half}] STRIPE
+            foreach end $ends {
+                odb::dbSBox_create $wire [tech_via Via4_line] [lindex $end 0] $y STRIPE
+            }
+            foreach tap $taps {
+                lassign $tap x ty
+                foreach name {Via4_tap Via3_tap Via2_tap} {
+                    odb::dbSBox_create $wire [tech_via $name] $x $ty STRIPE
+                }
+            }
+            utl::report [format "ibric: line net %s drawn on Metal5 from %.2f to %.2f um, %d taps" \
+                [$net getName] [ord::dbu_to_microns $left] [ord::dbu_to_microns $right] [llength $taps]]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        utl::error FLW 9009 "ibric: the netlist has no TXDRV instance"
+    }
+}
+
+# A master box in the block's frame for an R0 or MY instance. The Tcl binding
+# of dbTransform does not take a Rect, so the mapping is done here.
+proc ::ibric_floorplan::placed {inst x1 y1 x2 y2} {
+    set bbox  [$inst getBBox]
+    set width [[$inst getMaster] getWidth]
+    if {[$inst getOrient] eq "MY"} {
+        lassign [list [expr {$width - $x2}] [expr {$width - $x1}]] x1 x2
+    }
+    list [expr {[$bbox xMin] + $x1}] [expr {[$bbox yMin] + $y1}] \
+         [expr {[$bbox xMin] + $x2}] [expr {[$bbox yMin] + $y2}]
+}
+
+# centre of a box {x1 y1 x2 y2}
+proc ::ibric_floorplan::centre {box} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
 }
 
 # ------------------------------------------------------------------------------
@@ -167,4 +266,4 @@ proc ::ibric_floorplan::rule_lines {} {
 
 ::ibric_floorplan::place_cells
 ::ibric_floorplan::check_cells
-::ibric_floorplan::rule_lines
+::ibric_floorplan::draw_lines

@@ -3,7 +3,8 @@
 # ==============================================================================
 
 # Sourced by ORFS as PDN_TCL, after floorplan.tcl has fixed the IBRIC cells.
-# ORFS runs pdngen itself once this file has defined the grid.
+# ORFS runs pdngen itself once this file has defined the grid. The straps over
+# the IBRIC cells' strap sites are drawn afterwards by flow/sites.tcl.
 
 namespace eval ::ibric_pdn {
     # widths, pitch and offsets (um)
@@ -16,141 +17,54 @@ namespace eval ::ibric_pdn {
     variable ring_spacing 2.0
     variable ring_offset  4.5
 
-    # TopMetal1 spacing, the room a via stack needs beside its strap, and the
-    # clearance it needs from metal of another net above or below a rail
+    # TopMetal1 spacing, and half of a site strap, which may stand 1.44 um
+    # inside an IBRIC cell's side
     variable strap_spacing 1.64
-    variable side_margin   0.50
-    variable rail_margin   0.25
+    variable site_half     0.82
 
-    # cells whose rails carry the line current, and the largest run of such a
-    # cell's VSS rail between two straps
-    variable high_current {TXDRV_X1 TXDRV_X2 TERM50}
-    variable rail_run     37.8
-
-    # how far a strap is moved, beside a cell or from the regular pattern
-    variable beside_reach 20.0
+    # how far a strap of the regular pattern is moved to find room
     variable grid_reach   40.0
 
     variable straps   {}
     variable keep_out {}
 
-    # committed LEF of the cells, as drawn
-    variable drawn_lef [file join [file dirname [file dirname [file normalize [info script]]]] lef]
+    variable failed_vias [file join $::env(REPORTS_DIR) pdn_failed_vias.rpt]
 }
-source [file join [file dirname [file normalize [info script]]] abstract.tcl]
+
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # ------------------------------------------------------------------------------
-# Double-height cells and where a via stack may land on them
+# Room for straps
 # ------------------------------------------------------------------------------
 
-# 1 when drawn metal of another net on Metal2 to Metal5 comes within a
-# stack's clearance of the rail at height y. The committed LEF is read, since
-# the block itself holds the routing abstract of the cell.
-proc ::ibric_pdn::blocks_rail {master net y} {
-    variable rail_width
-    variable rail_margin
-    variable drawn_lef
-    set reach [expr {$rail_width / 2.0 + $rail_margin}]
-
-    set path [file join $drawn_lef [$master getName].lef]
-    if {![file exists $path]} {
-        utl::error FLW 9022 "ibric: there is no drawn LEF $path"
-    }
-    set cell   [::ibric_abstract::read_lef $path]
-    set shapes [dict get $cell obstructions]
-    dict for {pin info} [dict get $cell pins] {
-        if {$pin ne $net} {
-            lappend shapes {*}[dict get $info shapes]
-        }
-    }
-
-    foreach shape $shapes {
-        lassign $shape layer rect
-        lassign $rect x1 y1 x2 y2
-        if {$layer in {Metal2 Metal3 Metal4 Metal5} && $y1 < $y + $reach && $y2 > $y - $reach} {
-            return 1
-        }
-    }
-    return 0
-}
-
-# x ranges (um) over which a strap of each supply must not run: VDD's rail
-# is the middle of a double-height cell, VSS's its two edges
+# The generator drops a stack wherever its strap crosses a rail of the
+# strap's net and reads no obstruction of a core cell, so no strap of its own
+# runs over an IBRIC cell, and none runs closer than the TopMetal1 spacing to
+# the site straps that stand inside the cells' sides.
 proc ::ibric_pdn::find_keep_out {} {
     variable strap_width
-    variable side_margin
+    variable strap_spacing
+    variable site_half
     variable keep_out
-    set keep_out [dict create VDD {} VSS {}]
-    set half [expr {$strap_width / 2.0 + $side_margin}]
-    set block [ord::get_db_block]
-
-    foreach inst [$block getInsts] {
+    set keep_out {}
+    set reach [expr {$strap_width / 2.0 + $strap_spacing + $site_half}]
+    foreach inst [[ord::get_db_block] getInsts] {
         if {![::ibric_block::double_height $inst]} {
             continue
         }
-        set master [$inst getMaster]
-        set height [::ibric_block::um [$master getHeight]]
-        set bbox   [$inst getBBox]
-        set range  [list [expr {[::ibric_block::um [$bbox xMin]] - $half}] \
-                         [expr {[::ibric_block::um [$bbox xMax]] + $half}]]
-        foreach net {VDD VSS} heights [list [list [expr {$height / 2.0}]] [list 0.0 $height]] {
-            foreach y $heights {
-                if {[blocks_rail $master $net $y]} {
-                    dict lappend keep_out $net $range
-                    utl::report "ibric: no $net stack over [$inst getName]"
-                    break
-                }
-            }
-        }
-
-        # The generator's own stack would land beside a strap site's cut
-        # arrays at other positions, so no strap of either net runs over one.
-        foreach column [site_columns $master] {
-            lassign $column x1 x2
-            if {[$inst getOrient] eq "MY"} {
-                lassign [list [expr {[::ibric_block::um [$master getWidth]] - $x2}] \
-                              [expr {[::ibric_block::um [$master getWidth]] - $x1}]] x1 x2
-            }
-            set left [::ibric_block::um [$bbox xMin]]
-            set site [list [expr {$left + $x1 - $half}] [expr {$left + $x2 + $half}]]
-            dict lappend keep_out VDD $site
-            dict lappend keep_out VSS $site
-        }
+        set bbox [$inst getBBox]
+        lappend keep_out [list [expr {[::ibric_block::um [$bbox xMin]] - $reach}] \
+                               [expr {[::ibric_block::um [$bbox xMax]] + $reach}]]
+        utl::report "ibric: no generator strap over [$inst getName]"
     }
 }
-
-# x ranges of a master's strap sites: the Metal5 shapes of its supply pins
-# that are at least a site wide
-proc ::ibric_pdn::site_columns {master} {
-    variable drawn_lef
-    set cell [::ibric_abstract::read_lef [file join $drawn_lef [$master getName].lef]]
-    set columns {}
-    dict for {pin info} [dict get $cell pins] {
-        if {[dict get $info use] ni {POWER GROUND}} {
-            continue
-        }
-        foreach shape [dict get $info shapes] {
-            lassign $shape layer rect
-            lassign $rect x1 y1 x2 y2
-            if {$layer eq "Metal5" && $x2 - $x1 >= 2.40 - 1e-6} {
-                lappend columns [list $x1 $x2]
-            }
-        }
-    }
-    return $columns
-}
-
-# ------------------------------------------------------------------------------
-# TopMetal1 straps
-# ------------------------------------------------------------------------------
 
 proc ::ibric_pdn::core {} {
     set core [[ord::get_db_block] getCoreArea]
     return [list [::ibric_block::um [$core xMin]] [::ibric_block::um [$core xMax]]]
 }
 
-# "free", "shared" (a strap of the same net is there) or "no"
+# free, shared (a strap of the same net already stands there) or no
 proc ::ibric_pdn::room {net x} {
     variable strap_width
     variable strap_spacing
@@ -160,7 +74,7 @@ proc ::ibric_pdn::room {net x} {
     if {$x - $strap_width / 2.0 < $x_min || $x + $strap_width / 2.0 > $x_max} {
         return no
     }
-    foreach range [dict get $keep_out $net] {
+    foreach range $keep_out {
         lassign $range low high
         if {$x > $low && $x < $high} {
             return no
@@ -175,17 +89,12 @@ proc ::ibric_pdn::room {net x} {
     return free
 }
 
-# adds a strap at the place nearest to x, searched on a 0.48 um step in the
-# direction given (-1, 1, or 0 for both) up to reach um; returns 1 when a strap
-# of the net is there afterwards
-proc ::ibric_pdn::place_strap {net x direction reach why} {
+# nearest place within reach, in 0.48 um steps either way
+proc ::ibric_pdn::place_strap {net x reach why} {
     variable straps
     set steps [expr {int($reach / 0.48)}]
     for {set step 0} {$step <= $steps} {incr step} {
         foreach sign {-1 1} {
-            if {$direction != 0 && $sign != $direction} {
-                continue
-            }
             set candidate [expr {round(($x + $sign * $step * 0.48) * 100) / 100.0}]
             switch [room $net $candidate] {
                 free {
@@ -201,45 +110,6 @@ proc ::ibric_pdn::place_strap {net x direction reach why} {
     return 0
 }
 
-# VSS straps over each high-current cell where its VSS rails take a stack,
-# else beside it, and a VDD strap beside each of its sides
-proc ::ibric_pdn::plan_cell_straps {} {
-    variable high_current
-    variable rail_run
-    variable beside_reach
-    set block [ord::get_db_block]
-    foreach inst [$block getInsts] {
-        if {[[$inst getMaster] getName] ni $high_current} {
-            continue
-        }
-        set name  [$inst getName]
-        set bbox  [$inst getBBox]
-        set left  [::ibric_block::um [$bbox xMin]]
-        set right [::ibric_block::um [$bbox xMax]]
-        set width [expr {$right - $left}]
-
-        set count [expr {int(ceil($width / $rail_run))}]
-        set over  0
-        for {set i 0} {$i < $count} {incr i} {
-            set x [expr {round(($left + ($i + 0.5) * $width / $count) * 100) / 100.0}]
-            incr over [place_strap VSS $x 0 0 "over $name"]
-        }
-        set sides [list VDD]
-        if {$over == 0} {
-            lappend sides VSS
-        }
-        foreach net $sides {
-            set found 0
-            foreach side {left right} edge [list $left $right] direction {-1 1} {
-                incr found [place_strap $net $edge $direction $beside_reach "$side of $name"]
-            }
-            if {$found == 0} {
-                utl::warn FLW 9021 "ibric: no $net strap within $beside_reach um of $name"
-            }
-        }
-    }
-}
-
 # the regular pattern, each strap moved to the nearest place it may run
 proc ::ibric_pdn::plan_grid_straps {} {
     variable strap_pitch
@@ -247,12 +117,20 @@ proc ::ibric_pdn::plan_grid_straps {} {
     variable grid_reach
     lassign [core] x_min x_max
     set index 0
+    set placed [dict create VDD 0 VSS 0]
     for {set x [expr {$x_min + $strap_offset}]} {$x < $x_max} {set x [expr {$x + $strap_pitch / 2.0}]} {
         set net [expr {$index % 2 == 0 ? "VDD" : "VSS"}]
-        if {![place_strap $net $x 0 $grid_reach "grid"]} {
+        if {[place_strap $net $x $grid_reach "grid"]} {
+            dict incr placed $net
+        } else {
             utl::report [format "ibric: grid %s strap at x = %.2f um dropped" $net $x]
         }
         incr index
+    }
+    dict for {net count} $placed {
+        if {$count == 0} {
+            utl::error FLW 9020 "ibric: no room for a grid strap of $net"
+        }
     }
 }
 
@@ -287,7 +165,6 @@ proc ::ibric_pdn::build {} {
     # TopMetal1 straps
     set straps {}
     find_keep_out
-    plan_cell_straps
     plan_grid_straps
     lassign [core] x_min x_max
     foreach strap [lsort -real -index 1 $straps] {
@@ -307,4 +184,26 @@ proc ::ibric_pdn::build {} {
     add_pdn_connect -grid core_grid -layers {TopMetal1 TopMetal2}
 }
 
+# ORFS calls pdngen without a failed-via report, and a stack that the
+# generator leaves out is otherwise only written there, so its pdngen is
+# given the report and fails the build when the report holds a line. The
+# generator writes the report only when it leaves a via out (seen with
+# OpenROAD 26Q2: no file after a clean grid, a file after a Metal3 shape of
+# another net was laid over a stack), so an empty report is laid down first
+# and a missing one afterwards fails.
+proc ::ibric_pdn::wrap_generator {} {
+    rename ::pdngen ::ibric_pdn::generator
+    proc ::pdngen {args} {
+        set report $::ibric_pdn::failed_vias
+        close [open $report w]
+        ::ibric_pdn::generator -failed_via_report $report {*}$args
+        set lines [::ibric_block::report_lines $report]
+        if {[llength $lines]} {
+            utl::error FLW 9023 "ibric: the power grid left vias out ([llength $lines] lines in $report)"
+        }
+        utl::report "ibric: the power grid left no via out ($report)"
+    }
+}
+
 ::ibric_pdn::build
+::ibric_pdn::wrap_generator

@@ -59,7 +59,7 @@ proc ::ibric_report::cells {block} {
 }
 
 # ------------------------------------------------------------------------------
-# Line nets: rule and routing. Their current density per segment and via is
+# Line nets: special wiring. Their current density per segment and via is
 # flow/block_checks.tcl's.
 # ------------------------------------------------------------------------------
 
@@ -87,29 +87,35 @@ proc ::ibric_report::lines {block} {
     }
     foreach net $nets {
         set name [$net getName]
-        set rule [$net getNonDefaultRule]
-        if {$rule eq "NULL"} {
-            fail "$name has no non-default rule"
+        if {![$net isSpecial]} {
+            fail "$name is not drawn as special wiring"
             continue
         }
-        set widths {}
-        set tech [ord::get_db_tech]
-        foreach layer {Metal2 Metal3 Metal4 Metal5} {
-            set layer_rule [$rule getLayerRule [$tech findLayer $layer]]
-            if {$layer_rule eq "NULL"} {
-                fail "$name: rule [$rule getName] has no width on $layer"
-                continue
+        if {[$net getWire] ne "NULL"} {
+            fail "$name carries router wiring beside its special wires"
+        }
+        set metal5 {}
+        set vias   [dict create]
+        foreach swire [$net getSWires] {
+            foreach box [$swire getWires] {
+                if {[$box isVia]} {
+                    set via [$box getTechVia]
+                    dict incr vias [expr {$via eq "NULL" ? "block" : [$via getName]}]
+                } elseif {[[$box getTechLayer] getName] eq "Metal5"} {
+                    lappend metal5 [um [expr {min([$box getDX], [$box getDY])}]]
+                }
             }
-            lappend widths "$layer [um [$layer_rule getWidth]]"
         }
-        puts "  $name  rule [$rule getName]: [join $widths {, }]"
-
-        set wire [$net getWire]
-        if {$wire eq "NULL"} {
-            fail "$name is not routed"
+        if {![llength $metal5]} {
+            fail "$name has no Metal5 wire"
             continue
         }
-        puts "    routed"
+        set landings [expr {[dict exists $vias Via4_line] ? [dict get $vias Via4_line] : 0}]
+        if {$landings < 2} {
+            fail "$name lands on $landings line pins, not on a driver's and a TERM50's"
+        }
+        set taps [expr {[dict exists $vias Via2_tap] ? [dict get $vias Via2_tap] : 0}]
+        puts "  $name  Metal5 [join $metal5 {, }] um, $landings line-pin landings, $taps receiver taps"
     }
 }
 

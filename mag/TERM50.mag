@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797817687
+timestamp 1797823060
 << nwell >>
 rect -48 350 1584 1162
 << psubdiff >>
@@ -705,7 +705,7 @@ rect 1474 400 1514 440
 rect 1392 232 1432 272
 << metal4 >>
 rect 1392 1280 1432 1290
-rect 48 981 408 1024
+rect 48 981 408 1280
 rect 48 941 58 981
 rect 98 941 158 981
 rect 198 941 258 981
@@ -741,8 +741,8 @@ rect 98 531 158 571
 rect 198 531 258 571
 rect 298 531 358 571
 rect 398 531 408 571
-rect 48 488 408 531
-rect 456 981 816 1024
+rect 48 232 408 531
+rect 456 981 816 1280
 rect 456 941 466 981
 rect 506 941 566 981
 rect 606 941 666 981
@@ -793,7 +793,7 @@ rect 506 531 566 571
 rect 606 531 666 571
 rect 706 531 766 571
 rect 806 531 816 571
-rect 456 488 816 531
+rect 456 232 816 531
 rect 1392 272 1432 1240
 rect 1474 1112 1514 1122
 rect 1474 440 1514 1072
@@ -827,9 +827,9 @@ rect 1226 694 1288 734
 rect 1328 694 1344 734
 rect 864 488 1344 694
 << labels >>
-flabel metal4 48 488 408 1024 0 FreeSans 320 0 0 0 P
+flabel metal4 48 232 408 1280 0 FreeSans 320 0 0 0 P
 port 1 nsew signal bidirectional
-flabel metal4 456 488 816 1024 0 FreeSans 320 0 0 0 N
+flabel metal4 456 232 816 1280 0 FreeSans 320 0 0 0 N
 port 2 nsew signal bidirectional
 flabel metal3 0 232 1536 272 0 FreeSans 320 0 0 0 TAILB
 port 3 nsew signal bidirectional

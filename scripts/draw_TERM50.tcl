@@ -59,6 +59,9 @@ set plate_x2 [expr {$leg_x2 - 0.02}]
 set cut_x1 [expr {$leg_x + 0.12}]
 set cut_x2 [expr {$leg_x2 - 0.12}]
 
+# Each Metal4 pin spans y 1.16 to 6.40, as TXDRV_X1's do, so that one Metal5
+# wire below the VDD band and one above it land on the driver's pins and these.
+
 # P: plate over the outer head, column up to the pin, pin on Metal2 to Metal4
 ::draw::rect      metal1 $plate_x1 [expr {$p_body - 0.36}] $plate_x2 [expr {$p_body + $leg_l - 0.12}]
 ::draw::cut_row   via1   $cut_x1 $cut_x2 [expr {$p_body - 0.33}] 0.20 0.41
@@ -66,7 +69,7 @@ set cut_x2 [expr {$leg_x2 - 0.12}]
 ::draw::rect      metal2 $p_x1 0.20 $plate_x2 1.85
 ::draw::rect      metal2 $p_x1 0.20 $p_x2 5.14
 ::draw::rect      metal3 $p_x1 2.44 $p_x2 5.12
-::draw::rect      metal4 $p_x1 2.44 $p_x2 5.12
+::draw::rect      metal4 $p_x1 1.16 $p_x2 6.40
 ::draw::via_array via2   [expr {$p_x1 + 0.04}] 2.48 [expr {$p_x2 - 0.04}] 5.08 0.20 0.50 0.41
 ::draw::via_array via3   [expr {$p_x1 + 0.04}] 2.48 [expr {$p_x2 - 0.04}] 5.08 0.20 0.50 0.41
 
@@ -77,7 +80,7 @@ set cut_x2 [expr {$leg_x2 - 0.12}]
 ::draw::rect      metal2 $n_x1 5.71 $plate_x2 7.36
 ::draw::rect      metal2 $n_x1 2.42 $n_x2 7.36
 ::draw::rect      metal3 $n_x1 2.44 $n_x2 5.12
-::draw::rect      metal4 $n_x1 2.44 $n_x2 5.12
+::draw::rect      metal4 $n_x1 1.16 $n_x2 6.40
 ::draw::via_array via2   [expr {$n_x1 + 0.04}] 2.48 [expr {$n_x2 - 0.04}] 5.08 0.20 0.50 0.41
 ::draw::via_array via3   [expr {$n_x1 + 0.04}] 2.48 [expr {$n_x2 - 0.04}] 5.08 0.20 0.50 0.41
 
@@ -85,8 +88,8 @@ set cut_x2 [expr {$leg_x2 - 0.12}]
 # Ports
 # ------------------------------------------------------------------------------
 
-::draw::pin P metal4 $p_x1 2.44 $p_x2 5.12 1
-::draw::pin N metal4 $n_x1 2.44 $n_x2 5.12 2
+::draw::pin P metal4 $p_x1 1.16 $p_x2 6.40 1
+::draw::pin N metal4 $n_x1 1.16 $n_x2 6.40 2
 ::draw::template_ports $width 3 4 5 6
 
 property GENERATOR "scripts/draw_TERM50.tcl"

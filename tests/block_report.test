@@ -48,9 +48,9 @@ proc report {odb} {
 # IBRIC cells on R0 rows
 # ------------------------------------------------------------------------------
 
-test block_report-r0 "cells on R0 rows in R0 raise no placement failure" -body {
+test block_report-r0 "cells on R0 rows in R0 raise no placement failure, and routed line nets fail" -body {
     lindex [report [mini_odb]] 1
-} -result {{FAIL line_p has no non-default rule} {FAIL line_n has no non-default rule}}
+} -result {{FAIL line_p is not drawn as special wiring} {FAIL line_n is not drawn as special wiring}}
 
 test block_report-mx-row "a cell on an MX row fails" -body {
     lassign [report [moved mx_row u_rx 3 R0]] status fails

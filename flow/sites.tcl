@@ -1,0 +1,369 @@
+# ==============================================================================
+# sites.tcl  Straps and stacks on the IBRIC cells' strap sites
+# ==============================================================================
+
+# Sourced by ORFS as POST_PDN_TCL, after pdngen has built the grid.
+
+namespace eval ::ibric_sites {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # TopMetal1 strap over a site, the 1.90 um widening that encloses a TopVia2
+    # cut over the whole height of a TopMetal2 crossing (per-cut patches on a
+    # ring segment leave notches under the TopMetal1 spacing), and the least
+    # distance between the centres of two site straps where one is widened
+    variable strap_width  1.64
+    variable patch_width  1.90
+    variable patch_reach  3.41
+
+    # The cell's own Via1 to Via4 cuts are repeated as block vias at the same
+    # places, so that the grid analysis sees the stack. Their metal reaches
+    # 0.05 um past the cuts along x, and along y 0.01 um below (V1.c on
+    # Metal1) and 0.005 um elsewhere, inside the cell's own pads.
+    # cut    cut layer  lower   upper   lower y  upper y
+    variable stack {
+        via1   Via1       Metal1  Metal2  0.010    0.005
+        via2   Via2       Metal2  Metal3  0.005    0.005
+        via3   Via3       Metal3  Metal4  0.005    0.005
+        via4   Via4       Metal4  Metal5  0.005    0.005
+    }
+    variable along_x 0.05
+
+    # TopVia1 rows on a site's Metal5 pad: 0.42 um cuts on a 0.84 um pitch,
+    # 0.10 um inside the pad
+    variable top_cut     0.42
+    variable top_pitch   0.84
+    variable top_inset   0.10
+
+    # TopVia2 rows on a ring segment: 0.90 um cuts on a 1.96 um pitch,
+    # 0.50 um inside the segment
+    variable ring_cut    0.90
+    variable ring_pitch  1.96
+    variable ring_inset  0.50
+
+    variable masters [dict create]
+    variable vias    [dict create]
+}
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $::ibric_sites::root scripts check_sites.tcl]
+
+# ------------------------------------------------------------------------------
+# Sites of a master, from its committed LEF and layout
+# ------------------------------------------------------------------------------
+
+proc ::ibric_sites::um {units} {
+    expr {double($units) / $::sites::unitsPerMicron}
+}
+
+# list of dicts: pin, rail, x, pad {x1 y1 x2 y2} and cuts (type -> rects), in
+# um in the master's own frame
+proc ::ibric_sites::master_sites {name} {
+    variable root
+    variable masters
+    if {[dict exists $masters $name]} {
+        return [dict get $masters $name]
+    }
+    set lef [file join $root lef $name.lef]
+    set mag [file join $root mag $name.mag]
+    foreach path [list $lef $mag] {
+        if {![file isfile $path]} {
+            utl::error FLW 9030 "ibric: there is no $path for the strap sites of $name"
+        }
+    }
+    if {[catch {
+        set cell   [lindex [::sites::read_lef $lef] 0]
+        set cuts   [::sites::read_layout $mag [dict get $cell width] [dict get $cell height]]
+        set shapes [::sites::pin_shapes $cell]
+    } message]} {
+        utl::error FLW 9031 "ibric: cannot read the strap sites of $name: $message"
+    }
+
+    set sites {}
+    foreach site [::sites::find_sites $cell] {
+        lassign [::sites::rail_row [dict get $site rail]] pin b1 b2 s1 s2
+        lassign [dict get $site column] c1 c2
+        set region [list $c1 $s1 $c2 $s2]
+        set kept [dict create]
+        foreach type $::sites::stackCuts {
+            set rule  [::sites::cut_rule $type]
+            set lower [::sites::shapes_of $shapes $pin [dict get $rule lower]]
+            set upper [::sites::shapes_of $shapes $pin [dict get $rule upper]]
+            set rects {}
+            foreach cut [dict get $cuts $type] {
+                if {[::tracks::inside $cut $region] && [::sites::covered $lower $cut]
+                    && [::sites::covered $upper $cut]} {
+                    lappend rects [lmap value $cut {um $value}]
+                }
+            }
+            if {![llength $rects]} {
+                utl::error FLW 9032 "ibric: the [dict get $site rail] site of $name at x\
+                    [format %.3f [um [dict get $site x]]] has no $type cut"
+            }
+            dict set kept $type $rects
+        }
+        lappend sites [dict create pin $pin rail [dict get $site rail] \
+            x [um [dict get $site x]] pad [lmap value [dict get $site rect] {um $value}] \
+            cuts $kept]
+    }
+    if {![llength $sites]} {
+        utl::error FLW 9033 "ibric: $name has no strap site"
+    }
+    dict set masters $name $sites
+    return $sites
+}
+
+# ------------------------------------------------------------------------------
+# Vias
+# ------------------------------------------------------------------------------
+
+proc ::ibric_sites::dbu {microns} {
+    ord::microns_to_dbu $microns
+}
+
+proc ::ibric_sites::layer {name} {
+    set layer [[ord::get_db_tech] findLayer $name]
+    if {$layer eq "NULL"} {
+        utl::error FLW 9034 "ibric: the technology has no layer $name"
+    }
+    return $layer
+}
+
+proc ::ibric_sites::tech_via {name} {
+    set via [[ord::get_db_tech] findVia $name]
+    if {$via eq "NULL"} {
+        utl::error FLW 9013 "ibric: the technology has no via $name (flow/line_vias.lef)"
+    }
+    return $via
+}
+
+# A block via repeating one cut layer of a site, mirrored about the master's
+# middle for MY. Its boxes are drawn about the centre of its cuts, because the
+# grid analysis puts a via's node at the point where it is placed. Returns the
+# via, that centre in the master's frame (um), and its upper layer and box
+# there.
+proc ::ibric_sites::stack_via {master site type orient} {
+    variable stack
+    variable along_x
+    variable vias
+    set key [list $master [dict get $site rail] [dict get $site x] $type $orient]
+    if {[dict exists $vias $key]} {
+        return [dict get $vias $key]
+    }
+    foreach {cut cut_layer lower upper below above} $stack {
+        if {$cut eq $type} {
+            break
+        }
+    }
+    set width [ord::dbu_to_microns [[[ord::get_db] findMaster $master] getWidth]]
+    set rects [dict get $site cuts $type]
+    if {$orient eq "MY"} {
+        set rects [lmap rect $rects {
+            lassign $rect x1 y1 x2 y2
+            list [expr {$width - $x2}] $y1 [expr {$width - $x1}] $y2
+        }]
+    }
+    lassign [lindex $rects 0] bx1 by1 bx2 by2
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        set bx1 [expr {min($bx1, $x1)}]
+        set by1 [expr {min($by1, $y1)}]
+        set bx2 [expr {max($bx2, $x2)}]
+        set by2 [expr {max($by2, $y2)}]
+    }
+    set xc [expr {round(($bx1 + $bx2) * 1000) / 2000.0}]
+    set yc [expr {round(($by1 + $by2) * 1000) / 2000.0}]
+
+    set name [format "ibric_%s_%s_%s_%s_%s" $master [dict get $site rail] \
+                  [string map {. p} [format %.3f [dict get $site x]]] $type $orient]
+    set via [odb::dbVia_create [ord::get_db_block] $name]
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        odb::dbBox_create $via [layer $cut_layer] [dbu [expr {$x1 - $xc}]] [dbu [expr {$y1 - $yc}]] \
+            [dbu [expr {$x2 - $xc}]] [dbu [expr {$y2 - $yc}]]
+    }
+    set bottom [list [expr {$bx1 - $along_x}] [expr {$by1 - $below}] \
+                     [expr {$bx2 + $along_x}] [expr {$by2 + $below}]]
+    set top    [list [expr {$bx1 - $along_x}] [expr {$by1 - $above}] \
+                     [expr {$bx2 + $along_x}] [expr {$by2 + $above}]]
+    foreach metal [list $lower $upper] box [list $bottom $top] {
+        lassign $box x1 y1 x2 y2
+        odb::dbBox_create $via [layer $metal] [dbu [expr {$x1 - $xc}]] [dbu [expr {$y1 - $yc}]] \
+            [dbu [expr {$x2 - $xc}]] [dbu [expr {$y2 - $yc}]]
+    }
+    dict set vias $key [list $via [list $xc $yc] $upper $top]
+    return [dict get $vias $key]
+}
+
+# centres of the rows of cuts that fit in a span, centred in it
+proc ::ibric_sites::rows {low high cut pitch inset} {
+    set room  [expr {$high - $low - 2 * $inset - $cut}]
+    if {$room < -1e-9} {
+        return {}
+    }
+    set count [expr {int(floor($room / $pitch + 1e-9)) + 1}]
+    set first [expr {($low + $high) / 2.0 - ($count - 1) * $pitch / 2.0}]
+    set centres {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend centres [expr {$first + $k * $pitch}]
+    }
+    return $centres
+}
+
+# ------------------------------------------------------------------------------
+# Straps
+# ------------------------------------------------------------------------------
+
+# horizontal TopMetal2 ring and stripe boxes of a net, {x1 y1 x2 y2} in dbu
+proc ::ibric_sites::crossings {net} {
+    set boxes {}
+    foreach swire [$net getSWires] {
+        foreach box [$swire getWires] {
+            if {[$box isVia] || [[$box getTechLayer] getName] ne "TopMetal2"
+                || [$box getDX] <= [$box getDY]} {
+                continue
+            }
+            lappend boxes [list [$box xMin] [$box yMin] [$box xMax] [$box yMax] \
+                              [$box getWireShapeType]]
+        }
+    }
+    return $boxes
+}
+
+# every site of every placed IBRIC instance, in the block's frame
+proc ::ibric_sites::placed_sites {} {
+    set placed {}
+    foreach inst [[ord::get_db_block] getInsts] {
+        if {![::ibric_block::double_height $inst]} {
+            continue
+        }
+        set master [[$inst getMaster] getName]
+        set orient [$inst getOrient]
+        if {$orient ni {R0 MY}} {
+            utl::error FLW 9035 "ibric: [$inst getName] is $orient, not R0 or MY"
+        }
+        lassign [$inst getOrigin] x0 y0
+        set bbox  [$inst getBBox]
+        set width [ord::dbu_to_microns [[$inst getMaster] getWidth]]
+        foreach site [master_sites $master] {
+            set x [dict get $site x]
+            if {$orient eq "MY"} {
+                set x [expr {$width - $x}]
+            }
+            lappend placed [dict create inst $inst master $master orient $orient site $site \
+                x [expr {[$bbox xMin] + [dbu $x]}] y0 [$bbox yMin]]
+        }
+    }
+    return $placed
+}
+
+proc ::ibric_sites::draw {} {
+    variable strap_width
+    variable patch_width
+    variable patch_reach
+    variable top_cut
+    variable top_pitch
+    variable top_inset
+    variable ring_cut
+    variable ring_pitch
+    variable ring_inset
+    set block  [ord::get_db_block]
+    set placed [placed_sites]
+    if {![llength $placed]} {
+        utl::error FLW 9036 "ibric: the block has no IBRIC strap site"
+    }
+    set half  [dbu [expr {$strap_width / 2.0}]]
+    set patch_half [dbu [expr {$patch_width / 2.0}]]
+    set drawn {}
+
+    foreach entry $placed {
+        set site [dict get $entry site]
+        set x    [dict get $entry x]
+        set y0   [dict get $entry y0]
+        set inst [dict get $entry inst]
+        set net  [$block findNet [dict get $site pin]]
+        if {$net eq "NULL"} {
+            utl::error FLW 9037 "ibric: there is no [dict get $site pin] net"
+        }
+
+        # rings and stripes of the net that the strap crosses
+        set rings [crossings $net]
+        set ring_boxes [lmap box $rings {expr {[lindex $box 4] eq "RING" ? $box : [continue]}}]
+        if {[llength $ring_boxes] < 2} {
+            utl::error FLW 9038 "ibric: the [$net getName] ring has [llength $ring_boxes]\
+                horizontal TopMetal2 segments, not two"
+        }
+        set low  [tcl::mathfunc::min {*}[lmap box $ring_boxes {lindex $box 1}]]
+        set high [tcl::mathfunc::max {*}[lmap box $ring_boxes {lindex $box 3}]]
+
+        set wire   [odb::dbSWire_create $net ROUTED]
+        set column [list [$net getName] $x]
+        set first  [expr {$column ni $drawn}]
+
+        # The cell's stack, repeated, with a pad between each two vias, because
+        # the grid analysis joins stacked vias only through a wire shape.
+        set x0 [[$inst getBBox] xMin]
+        foreach type $::sites::stackCuts {
+            lassign [stack_via [dict get $entry master] $site $type [dict get $entry orient]] \
+                via centre upper box
+            lassign $centre xc yc
+            odb::dbSBox_create $wire $via [expr {$x0 + [dbu $xc]}] [expr {$y0 + [dbu $yc]}] STRIPE
+            lassign $box bx1 by1 bx2 by2
+            odb::dbSBox_create $wire [layer $upper] [expr {$x0 + [dbu $bx1]}] [expr {$y0 + [dbu $by1]}] \
+                [expr {$x0 + [dbu $bx2]}] [expr {$y0 + [dbu $by2]}] STRIPE
+        }
+
+        # TopVia1 rows on the Metal5 pad
+        lassign [dict get $site pad] px1 py1 px2 py2
+        set centres [rows $py1 $py2 $top_cut $top_pitch $top_inset]
+        if {![llength $centres]} {
+            utl::error FLW 9039 "ibric: the Metal5 pad of a site of [$inst getName] holds no TopVia1"
+        }
+        foreach yc $centres {
+            odb::dbSBox_create $wire [tech_via TopVia1_site] $x [expr {$y0 + [dbu $yc]}] STRIPE
+        }
+
+        # One strap a column, with TopVia2 onto every crossing of the net's
+        # TopMetal2, where a patch keeps its spacing to the neighbouring straps
+        set joins 0
+        if {$first} {
+            lappend drawn $column
+            odb::dbSBox_create $wire [layer TopMetal1] [expr {$x - $half}] $low \
+                [expr {$x + $half}] $high STRIPE
+            set near 0
+            foreach other $placed {
+                set distance [expr {abs([dict get $other x] - $x)}]
+                if {$distance > 0 && $distance < [dbu $patch_reach]} {
+                    set near 1
+                }
+            }
+            if {!$near} {
+                foreach box $rings {
+                    lassign $box bx1 by1 bx2 by2
+                    if {$x - $half < $bx1 || $x + $half > $bx2} {
+                        continue
+                    }
+                    set centres2 [rows [ord::dbu_to_microns $by1] [ord::dbu_to_microns $by2] \
+                                      $ring_cut $ring_pitch $ring_inset]
+                    if {![llength $centres2]} {
+                        continue
+                    }
+                    odb::dbSBox_create $wire [layer TopMetal1] [expr {$x - $patch_half}] $by1 \
+                        [expr {$x + $patch_half}] $by2 STRIPE
+                    foreach yc $centres2 {
+                        odb::dbSBox_create $wire [tech_via TopVia2_strap] $x [dbu $yc] STRIPE
+                        incr joins
+                    }
+                }
+            }
+            if {$joins == 0} {
+                utl::error FLW 9040 "ibric: the strap over a site of [$inst getName] at x\
+                    [format %.2f [ord::dbu_to_microns $x]] um joins no TopMetal2 of [$net getName]"
+            }
+        }
+        utl::report [format "ibric: %-3s site at x = %8.2f um of %-12s %-10s %d TopVia1 rows, %s" \
+            [$net getName] [ord::dbu_to_microns $x] [$inst getName] [dict get $site rail] \
+            [llength $centres] [expr {$first ? "strap with $joins TopVia2 cuts" : "strap shared"}]]
+    }
+}
+
+::ibric_sites::draw
