@@ -152,7 +152,7 @@ CURRENTS_FF ?= flow/currents_ff.txt
 block-checks:
 	rm -rf build/block_checks
 	mkdir -p build/block_checks
-	ODB=$(BLOCK_ODB) OUT=build/block_checks CURRENTS=$(CURRENTS_TT) CURRENTS_FF=$(CURRENTS_FF) \
+	ODB=$(BLOCK_ODB) OUT=build/block_checks CURRENTS=$(CURRENTS_TT) \
 	    openroad -exit -no_init flow/block_dump.tcl \
 	    > build/block_checks/dump.log 2>&1 || { cat build/block_checks/dump.log; exit 1; }
 	@tclsh flow/block_checks.tcl --dir build/block_checks --currents $(CURRENTS_TT) \

@@ -300,12 +300,22 @@ The cells and the routed block showed twelve more points, recorded in the follow
        double-height cell then acts as a strap between its two VSS rails and
        along its width, so the drop along the rails inside a cell is not
        seen and the IR figures are optimistic. The grid's layer resistance
-       is reset to the kit's technology LEF values, which lie above the
-       process specification's typical sheet resistance.
-     - The IR-drop check keeps this model and states it. The tails' VSS
-       lies 0.76 to 0.97 mV from BIASMIR's, against 2 mV.
-     - Own check ``check:block_ir_drop`` (passing, ``make
-       block-checks``).
+       was the kit's technology LEF values, which lie above the process
+       specification's typical sheet resistance.
+     - The block checks solve the grid themselves. The dump writes each
+       supply net's nodes and conductances at the typical sheet and cut
+       resistance, and every IBRIC cell draws its current along the Metal1
+       followpins under its own rails, uniformly per um within its outline,
+       on segments split at the 0.48 um site pitch. The network is solved by
+       conjugate gradient with the sources held at 0 V. A tail's VSS is the
+       highest voltage on its rails and is judged against every rail node of
+       its BIASMIR. Current density at ff rests on the same solve.
+     - Own check ``check:block_ir_drop`` (``make block-checks``, figures in
+       the README's section 5). Its cases in ``tests/block_checks.test``
+       include a cell fed through one stack, which lies within 1% of its
+       current times the stack's cut resistance, and rails held at one end,
+       which rise by exactly a quarter of the cell's current times a rail's
+       resistance.
    * - BR-11
      - A CML load carries its stage's whole tail while the input is held.
        TXDRV_X1's pre-driver loads are rppd 0.5 um wide with one contact a

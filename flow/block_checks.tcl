@@ -1,32 +1,36 @@
 #!/usr/bin/env tclsh
 # ==============================================================================
-# block_checks.tcl  Current density and IR drop of the routed block
+# block_checks.tcl  Current density, IR drop and strap stacks of the block
 # ==============================================================================
 
 # usage: tclsh flow/block_checks.tcl ?--dir DIR? ?--currents FILE? ?--currents-ff FILE?
-#            ?--pending FILE?
+#            ?--lef DIR? ?--pending FILE?
 
 namespace eval ::block_checks {
     variable root        [file dirname [file dirname [file normalize [info script]]]]
     variable dir         [file join $root build block_checks]
     variable currents    [file join $root flow currents_tt.txt]
     variable currents_ff [file join $root flow currents_ff.txt]
+    variable lef_dir     [file join $root lef]
 
-    # DC limits of the kit, in mA per um of width or mA per cut
+    # DC limits of the kit. A line in the narrow range carries at most a
+    # fixed current in all, a wider line a current per um of width, and a
+    # via a current per cut.
+    # layer      kind   least  narrow to  mA narrow  mA per um or cut
     variable limits {
-        Metal1    {width  1.0}
-        Metal2    {width  2.0}
-        Metal3    {width  2.0}
-        Metal4    {width  2.0}
-        Metal5    {width  2.0}
-        TopMetal1 {width 15.0}
-        TopMetal2 {width 16.0}
-        Via1      {cut    0.4}
-        Via2      {cut    0.4}
-        Via3      {cut    0.4}
-        Via4      {cut    0.4}
-        TopVia1   {cut    1.4}
-        TopVia2   {cut   10.0}
+        Metal1     width  0.16   0.36       0.36        1.0
+        Metal2     width  0.20   0.30       0.60        2.0
+        Metal3     width  0.20   0.30       0.60        2.0
+        Metal4     width  0.20   0.30       0.60        2.0
+        Metal5     width  0.20   0.30       0.60        2.0
+        TopMetal1  width  -      -          -          15.0
+        TopMetal2  width  -      -          -          16.0
+        Via1       cut    -      -          -           0.4
+        Via2       cut    -      -          -           0.4
+        Via3       cut    -      -          -           0.4
+        Via4       cut    -      -          -           0.4
+        TopVia1    cut    -      -          -           1.4
+        TopVia2    cut    -      -          -          10.0
     }
 
     # layers from the bottom, each cut layer between its two metals
@@ -38,7 +42,6 @@ namespace eval ::block_checks {
     variable supply_nets  {VSS VDD}
     variable ir_limit_mv  2.0
     variable ir_net       VSS
-    variable ir_layer     Metal1
     variable tail_masters {TXDRV_X1 RXAMP C2S}
     variable reference    BIASMIR
     variable tail_pin     TAILB
@@ -47,15 +50,27 @@ namespace eval ::block_checks {
     variable near_um      3.78
     variable load_pct     0.5
     variable slack        1e-9
+    variable epsilon      1e-4
 
-    # checks of each pending row; the loads stand under both
+    # grid model
+    variable rail_layer   Metal1
+    variable split_um     0.48
+    variable cg_limit     10000
+    variable cg_tolerance 1e-10
+
+    # strap stacks
+    variable stack_cuts   {Via1 Via2 Via3 Via4 TopVia1}
+    variable orients      {R0 MY}
+
+    # checks of each pending row; the grid loads stand under both
     variable groups {
-        block_current_density {load line rail}
+        block_current_density {load line rail stack}
         block_ir_drop         {load ir}
     }
 
-    variable em_header    "Node0 Layer,Node0 X location,Node0 Y location,Node1 Layer,Node1 X location,Node1 Y location,Current"
-    variable volt_header  "Instance,Terminal,Layer,X location,Y location,Voltage"
+    # solved networks of one run
+    variable caching 0
+    variable cache   {}
 }
 
 # ------------------------------------------------------------------------------
@@ -133,33 +148,6 @@ proc ::block_checks::read_kinds {path counts} {
     return $rows
 }
 
-# rows of a CSV file that opens with the given header
-proc ::block_checks::read_csv {path header} {
-    set lines [read_lines $path]
-    if {[string trim [lindex $lines 0]] ne $header} {
-        error "[file tail $path] does not open with the header '$header'"
-    }
-    set count [llength [split $header ,]]
-    set rows {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set line [string trim $line]
-        if {$line eq ""} {
-            continue
-        }
-        set fields [split $line ,]
-        if {[llength $fields] != $count} {
-            error "[file tail $path] line $number: cannot parse '$line'"
-        }
-        lappend rows [list $number {*}$fields]
-    }
-    if {![llength $rows]} {
-        error "[file tail $path] holds no rows"
-    }
-    return $rows
-}
-
 # master -> pin -> {mA note}
 proc ::block_checks::read_currents {path} {
     set table [dict create]
@@ -177,16 +165,19 @@ proc ::block_checks::read_currents {path} {
     return $table
 }
 
-# instance -> {master x0 y0 x1 y1}
+# instance -> {master x0 y0 x1 y1 orient}
 proc ::block_checks::read_instances {dir} {
     set path [file join $dir instances.txt]
     set table [dict create]
-    foreach row [read_table $path 6] {
-        lassign $row number name master x0 y0 x1 y1
+    foreach row [read_table $path 7] {
+        lassign $row number name master x0 y0 x1 y1 orient
         foreach value [list $x0 $y0 $x1 $y1] {
             number $value "instances.txt line $number"
         }
-        dict set table $name [list $master $x0 $y0 $x1 $y1]
+        if {$x1 <= $x0 || $y1 <= $y0} {
+            error "instances.txt line $number: $name has an empty outline"
+        }
+        dict set table $name [list $master $x0 $y0 $x1 $y1 $orient]
     }
     return $table
 }
@@ -201,53 +192,96 @@ proc ::block_checks::read_pins {dir} {
     return $table
 }
 
-# net -> instance -> {master mA} of the loads that one analysis was given
-proc ::block_checks::read_loads {path} {
-    set table [dict create]
-    foreach row [read_table $path 5] {
-        lassign $row number net instance master current power
-        number $current "[file tail $path] line $number"
-        number $power   "[file tail $path] line $number"
-        dict set table $net $instance [list $master $current]
-    }
-    return $table
-}
-
-# An analysis is judged only on the loads of the table it is judged against,
-# so every load it was given must be that table's figure.
-proc ::block_checks::check_loads {loadsFile currents currentsFile} {
-    variable load_pct
-    set loads [read_loads $loadsFile]
-    dict for {net entries} $loads {
-        dict for {instance entry} $entries {
-            lassign $entry master current
-            if {![dict exists $currents $master $net]} {
-                error "[file tail $loadsFile] loads $instance ($master) on $net, which [file tail $currentsFile] does not give"
+# {shapes {net -> list of {layer x0 y0 x1 y1}} vias {list of {net layer cuts x0 y0 x1 y1}}}
+proc ::block_checks::read_grid {dir} {
+    set shapes [dict create]
+    set vias {}
+    foreach row [read_kinds [file join $dir grid.txt] {shape 7 via 8}] {
+        set where "grid.txt line [lindex $row 0]"
+        if {[lindex $row 1] eq "shape"} {
+            lassign $row number kind net layer x0 y0 x1 y1
+            foreach value [list $x0 $y0 $x1 $y1] {
+                number $value $where
             }
-            set figure [lindex [dict get $currents $master $net] 0]
-            if {abs($current - $figure) > $load_pct / 100.0 * $figure + 1e-6} {
-                error [format "%s gives %s (%s) %.4f mA on %s where %s gives %.4f mA, so the dump was made from another table" \
-                           [file tail $loadsFile] $instance $master $current $net [file tail $currentsFile] $figure]
+            dict lappend shapes $net [list $layer $x0 $y0 $x1 $y1]
+        } else {
+            lassign $row number kind net layer cuts x0 y0 x1 y1
+            foreach value [list $cuts $x0 $y0 $x1 $y1] {
+                number $value $where
             }
+            if {$cuts < 1 || $cuts != int($cuts)} {
+                error "$where: a via of $cuts cuts"
+            }
+            lappend vias [list $net $layer [expr {int($cuts)}] $x0 $y0 $x1 $y1]
         }
     }
-    return $loads
+    dict create shapes $shapes vias $vias
+}
+
+# layer -> value, from the summary of the dump
+proc ::block_checks::read_resistance {dir} {
+    set table [dict create]
+    foreach row [read_table [file join $dir summary.txt] 2 1] {
+        lassign $row number key value
+        if {$key ne "resistance"} {
+            continue
+        }
+        if {[llength $value] != 3} {
+            error "summary.txt line $number: cannot parse '$value'"
+        }
+        lassign $value layer ohms unit
+        number $ohms "summary.txt line $number"
+        dict set table $layer $ohms
+    }
+    if {![dict size $table]} {
+        error "summary.txt holds no layer resistance"
+    }
+    return $table
 }
 
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
 
-proc ::block_checks::limit {layer kind} {
+proc ::block_checks::limit_row {layer} {
     variable limits
-    if {![dict exists $limits $layer]} {
-        error "there is no current-density limit for layer $layer"
+    foreach {name kind least narrow fixed per} $limits {
+        if {$name eq $layer} {
+            return [list $kind $least $narrow $fixed $per]
+        }
     }
-    lassign [dict get $limits $layer] have value
-    if {$have ne $kind} {
-        error "layer $layer has a limit per $have, not per $kind"
+    error "there is no current-density limit for layer $layer"
+}
+
+proc ::block_checks::is_cut {layer} {
+    expr {[lindex [limit_row $layer] 0] eq "cut"}
+}
+
+proc ::block_checks::cut_limit {layer} {
+    lassign [limit_row $layer] kind least narrow fixed per
+    if {$kind ne "cut"} {
+        error "layer $layer has a limit per um of width, not per cut"
     }
-    return $value
+    return $per
+}
+
+# Figure and limit of a line WIDTH um wide that carries CURRENT mA, as
+# {value limit unit}. A line in the narrow range is judged by its current, a
+# wider one by its density. A line narrower than the kit allows has a limit
+# of 0 mA.
+proc ::block_checks::line_limit {layer width current} {
+    variable epsilon
+    lassign [limit_row $layer] kind least narrow fixed per
+    if {$kind ne "width"} {
+        error "layer $layer has a limit per cut, not per um of width"
+    }
+    if {$least ne "-" && $width < $least - $epsilon} {
+        return [list $current 0.0 "mA (narrower than $least um)"]
+    }
+    if {$narrow ne "-" && $width <= $narrow + $epsilon} {
+        return [list $current $fixed "mA in all"]
+    }
+    list [expr {$current / $width}] $per mA/um
 }
 
 # cut layer between two metal layers
@@ -286,6 +320,15 @@ proc ::block_checks::inside {x y box {margin 0.0}} {
     lassign $box x0 y0 x1 y1
     expr {$x >= $x0 - $margin && $x <= $x1 + $margin
           && $y >= $y0 - $margin && $y <= $y1 + $margin}
+}
+
+# The strap-site check is sourced only when a check needs its rail bands and
+# site finder, because it sources this file in turn.
+proc ::block_checks::load_sites {} {
+    variable root
+    if {[info commands ::sites::find_sites] eq ""} {
+        uplevel #0 [list source [file join $root scripts check_sites.tcl]]
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -374,13 +417,12 @@ proc ::block_checks::line_items {dir currentsFile} {
                 if {$width <= 0} {
                     error "$where: segment of width $width"
                 }
-                set limit   [limit $layer width]
-                set density [expr {$current / $width}]
+                lassign [line_limit $layer $width $current] value limit unit
                 incr count
-                lappend items [item line [within $density $limit] \
-                    [format "%s %s %s-%s %.3f um wide, %.2f um: %.3f mA/um, limit %.2f" \
-                         $net $layer [point $x0 $y0] [point $x1 $y1] $width $length $density $limit] \
-                    net $net layer $layer value $density limit $limit current $current]
+                lappend items [item line [within $value $limit] \
+                    [format "%s %s %s-%s %.3f um wide, %.2f um: %.3f %s, limit %.2f" \
+                         $net $layer [point $x0 $y0] [point $x1 $y1] $width $length $value $unit $limit] \
+                    net $net layer $layer value $value limit $limit unit $unit current $current]
             } else {
                 lassign $row number kind name layer cuts x y
                 foreach value [list $cuts $x $y] {
@@ -389,13 +431,13 @@ proc ::block_checks::line_items {dir currentsFile} {
                 if {$cuts < 1} {
                     error "$where: via of $cuts cuts"
                 }
-                set limit   [limit $layer cut]
+                set limit   [cut_limit $layer]
                 set per_cut [expr {$current / $cuts}]
                 incr count
                 lappend items [item line [within $per_cut $limit] \
                     [format "%s %s at %s, %d cuts: %.3f mA a cut, limit %.2f" \
                          $net $layer [point $x $y] $cuts $per_cut $limit] \
-                    net $net layer $layer value $per_cut limit $limit current $current]
+                    net $net layer $layer value $per_cut limit $limit unit "mA a cut" current $current]
             }
         }
         if {!$count} {
@@ -406,64 +448,543 @@ proc ::block_checks::line_items {dir currentsFile} {
 }
 
 # ------------------------------------------------------------------------------
-# Rails
+# Grid network
 # ------------------------------------------------------------------------------
 
-# net -> list of {layer x0 y0 x1 y1}
-proc ::block_checks::read_grid {dir} {
-    set shapes [dict create]
-    foreach row [read_table [file join $dir grid.txt] 7] {
-        lassign $row number kind net layer x0 y0 x1 y1
-        if {$kind ne "shape"} {
-            error "grid.txt line $number: cannot parse '[lrange $row 1 end]'"
-        }
-        foreach value [list $x0 $y0 $x1 $y1] {
-            number $value "grid.txt line $number"
-        }
-        dict lappend shapes $net [list $layer $x0 $y0 $x1 $y1]
-    }
-    return $shapes
+# key of a node, in 0.1 nm steps
+proc ::block_checks::node_key {layer x y} {
+    format "%s %.4f %.4f" $layer $x $y
 }
 
-# layer -> value, from the summary of the dump
-proc ::block_checks::read_resistance {dir} {
-    set table [dict create]
-    foreach row [read_table [file join $dir summary.txt] 2 1] {
-        lassign $row number key value
-        if {$key ne "resistance"} {
-            continue
+# Nodes and branches of one net's grid as the dump gives them, with every
+# node of kind source held at 0 V:
+# {names layers xs ys held current branches}, each branch {a b siemens}.
+proc ::block_checks::read_network {dir net} {
+    set nodesFile [file join $dir ${net}_nodes.txt]
+    set index  [dict create]
+    set names  {}
+    set layers {}
+    set xs     {}
+    set ys     {}
+    set held   {}
+    foreach row [read_table $nodesFile 4] {
+        lassign $row number kind layer x y
+        foreach value [list $x $y] {
+            number $value "${net}_nodes.txt line $number"
         }
-        if {[llength $value] != 3} {
-            error "summary.txt line $number: cannot parse '$value'"
+        if {$kind ni {grid source}} {
+            error "${net}_nodes.txt line $number: unknown node kind '$kind'"
         }
-        lassign $value layer ohms unit
-        number $ohms "summary.txt line $number"
-        dict set table $layer $ohms
+        set key [node_key $layer $x $y]
+        if {![dict exists $index $key]} {
+            dict set index $key [llength $names]
+            lappend names $key
+            lappend layers $layer
+            lappend xs $x
+            lappend ys $y
+            lappend held 0
+        }
+        if {$kind eq "source"} {
+            lset held [dict get $index $key] 1
+        }
     }
-    if {![dict size $table]} {
-        error "summary.txt holds no layer resistance"
-    }
-    return $table
-}
 
-# key of a connection between two nodes, in 0.1 nm steps
-proc ::block_checks::node_pair {layer0 x0 y0 layer1 x1 y1} {
-    format "%s %.4f %.4f %s %.4f %.4f" $layer0 $x0 $y0 $layer1 $x1 $y1
-}
-
-# node pair -> siemens
-proc ::block_checks::read_conductance {dir net} {
     set path [file join $dir ${net}_conductance.txt]
-    set table [dict create]
+    set branches {}
     foreach row [read_table $path 7] {
         lassign $row number layer0 x0 y0 layer1 x1 y1 siemens
+        set where "[file tail $path] line $number"
         foreach value [list $x0 $y0 $x1 $y1 $siemens] {
-            number $value "[file tail $path] line $number"
+            number $value $where
         }
-        dict set table [node_pair $layer0 $x0 $y0 $layer1 $x1 $y1] $siemens
+        if {$siemens <= 0} {
+            error "$where: conductance $siemens"
+        }
+        set ends {}
+        foreach key [list [node_key $layer0 $x0 $y0] [node_key $layer1 $x1 $y1]] {
+            if {![dict exists $index $key]} {
+                error "$where: node $key is not in ${net}_nodes.txt"
+            }
+            lappend ends [dict get $index $key]
+        }
+        lappend branches [list {*}$ends $siemens]
     }
-    return $table
+    dict create net $net names $names index $index layers $layers xs $xs ys $ys \
+        held $held current [lrepeat [llength $names] 0.0] branches $branches
 }
+
+proc ::block_checks::add_node {networkName layer x y} {
+    upvar 1 $networkName network
+    set key [node_key $layer $x $y]
+    if {[dict exists $network index $key]} {
+        return [dict get $network index $key]
+    }
+    set node [llength [dict get $network names]]
+    dict set network index $key $node
+    foreach {field value} [list names $key layers $layer xs $x ys $y held 0 current 0.0] {
+        dict lappend network $field $value
+    }
+    return $node
+}
+
+# Rails of every instance on the net, each {instance label y0 y1 x0 x1 amps},
+# with the cell's current shared equally among its rails of the net.
+proc ::block_checks::cell_rails {instances currents net} {
+    load_sites
+    set rails {}
+    dict for {name info} $instances {
+        lassign $info master x0 y0 x1 y1
+        set amps 0.0
+        if {[dict exists $currents $master $net]} {
+            set amps [expr {[lindex [dict get $currents $master $net] 0] * 1e-3}]
+        }
+        set bands {}
+        foreach {rail pin b1 b2 s1 s2} $::sites::rails {
+            if {$pin eq $net} {
+                lappend bands [list [::sites::rail_label $rail] [expr {$y0 + $b1}] [expr {$y0 + $b2}]]
+            }
+        }
+        foreach band $bands {
+            lassign $band label low high
+            lappend rails [list $name $label $low $high $x0 $x1 [expr {$amps / [llength $bands]}]]
+        }
+    }
+    return $rails
+}
+
+# whether a branch lies on the rail layer
+proc ::block_checks::on_rail_layer {network branch} {
+    variable rail_layer
+    lassign $branch a b
+    set layers [dict get $network layers]
+    expr {[lindex $layers $a] eq $rail_layer && [lindex $layers $b] eq $rail_layer}
+}
+
+# x span of a branch on the rail layer inside a rail's band and outline, or
+# {} where it has none
+proc ::block_checks::rail_span {network branch rail} {
+    variable epsilon
+    lassign $branch a b
+    lassign $rail name label low high x0 x1
+    set xa [lindex [dict get $network xs] $a]
+    set xb [lindex [dict get $network xs] $b]
+    foreach node [list $a $b] {
+        set y [lindex [dict get $network ys] $node]
+        if {$y < $low - $epsilon || $y > $high + $epsilon} {
+            return {}
+        }
+    }
+    set from [expr {max(min($xa, $xb), $x0)}]
+    set to   [expr {min(max($xa, $xb), $x1)}]
+    if {$to - $from <= $epsilon} {
+        return {}
+    }
+    list $from $to
+}
+
+# Each cell draws its current along the rail-layer segments under its rails
+# of the net, uniformly per um within its outline. The segments are first
+# split at the cell's edges and every split_um between them, each piece
+# taking the segment's conductance in inverse proportion to its length. Adds
+# to the network the current of every node and, for every instance, its rail
+# nodes and the current drawn at them.
+proc ::block_checks::draw_rails {networkName instances currents} {
+    upvar 1 $networkName network
+    variable rail_layer
+    variable split_um
+    variable epsilon
+    set net   [dict get $network net]
+    set rails [cell_rails $instances $currents $net]
+
+    # split points of every rail segment
+    set cuts [dict create]
+    set number 0
+    foreach branch [dict get $network branches] {
+        if {![on_rail_layer $network $branch]} {
+            incr number
+            continue
+        }
+        foreach rail $rails {
+            if {[rail_span $network $branch $rail] eq {}} {
+                continue
+            }
+            lassign $branch a b
+            set xa [lindex [dict get $network xs] $a]
+            set xb [lindex [dict get $network xs] $b]
+            lassign $rail name label low high x0 x1
+            set points [list $x1]
+            for {set k 0} {$x0 + $k * $split_um < $x1 - $epsilon} {incr k} {
+                lappend points [expr {$x0 + $k * $split_um}]
+            }
+            foreach x $points {
+                if {$x > min($xa, $xb) + $epsilon && $x < max($xa, $xb) - $epsilon} {
+                    dict lappend cuts $number [format %.4f $x]
+                }
+            }
+        }
+        incr number
+    }
+
+    # pieces
+    set branches {}
+    set number 0
+    foreach branch [dict get $network branches] {
+        if {![dict exists $cuts $number]} {
+            lappend branches $branch
+            incr number
+            continue
+        }
+        lassign $branch a b siemens
+        set xa [lindex [dict get $network xs] $a]
+        set ya [lindex [dict get $network ys] $a]
+        set xb [lindex [dict get $network xs] $b]
+        set yb [lindex [dict get $network ys] $b]
+        set span [expr {abs($xb - $xa)}]
+        set order [expr {$xa < $xb ? "-increasing" : "-decreasing"}]
+        set previous $a
+        set last $xa
+        foreach x [lsort -real -unique $order [dict get $cuts $number]] {
+            set y [expr {$ya + ($yb - $ya) * ($x - $xa) / ($xb - $xa)}]
+            set node [add_node network $rail_layer $x [format %.4f $y]]
+            lappend branches [list $previous $node [expr {$siemens * $span / abs($x - $last)}]]
+            set previous $node
+            set last $x
+        }
+        lappend branches [list $previous $b [expr {$siemens * $span / abs($xb - $last)}]]
+        incr number
+    }
+    dict set network branches $branches
+
+    # length of every rail's segments, then its current by length
+    set lengths [dict create]
+    set pieces {}
+    foreach branch $branches {
+        if {![on_rail_layer $network $branch]} {
+            continue
+        }
+        set number 0
+        foreach rail $rails {
+            set span [rail_span $network $branch $rail]
+            if {$span ne {}} {
+                lassign $span from to
+                dict set lengths $number [expr {$to - $from + \
+                    ([dict exists $lengths $number] ? [dict get $lengths $number] : 0.0)}]
+                lappend pieces [list $number {*}[lrange $branch 0 1] [expr {$to - $from}]]
+            }
+            incr number
+        }
+    }
+    set number 0
+    foreach rail $rails {
+        lassign $rail name label
+        if {![dict exists $lengths $number]} {
+            lassign [dict get $instances $name] master
+            error "$name ($master): no $net $rail_layer segment under its $label rail"
+        }
+        incr number
+    }
+    set current [dict get $network current]
+    set nodes [dict create]
+    set drawn [dict create]
+    foreach piece $pieces {
+        lassign $piece number a b length
+        lassign [lindex $rails $number] name label low high x0 x1 amps
+        set share [expr {$amps * $length / [dict get $lengths $number] / 2.0}]
+        foreach node [list $a $b] {
+            lset current $node [expr {[lindex $current $node] + $share}]
+            dict set nodes $name $node 1
+            dict set drawn $name [expr {$share + ([dict exists $drawn $name] ? [dict get $drawn $name] : 0.0)}]
+        }
+    }
+    dict set network current $current
+    dict set network rail_nodes [dict map {name members} $nodes {dict keys $members}]
+    dict set network drawn $drawn
+}
+
+# ------------------------------------------------------------------------------
+# Solver
+# ------------------------------------------------------------------------------
+
+proc ::block_checks::dot {a b} {
+    set sum 0.0
+    foreach x $a y $b {
+        set sum [expr {$sum + $x * $y}]
+    }
+    return $sum
+}
+
+# product of the reduced conductance matrix and a vector
+proc ::block_checks::product {diagonal neighbours conductances vector} {
+    lmap d $diagonal v $vector others $neighbours values $conductances {
+        set sum [expr {$d * $v}]
+        foreach j $others g $values {
+            set sum [expr {$sum - $g * [lindex $vector $j]}]
+        }
+        set sum
+    }
+}
+
+# Conjugate gradient with a diagonal preconditioner, as {solution iterations
+# residual}, the residual relative to the right-hand side. Iterations that
+# reach the limit first give an iteration count of -1.
+proc ::block_checks::conjugate_gradient {diagonal neighbours conductances rhs} {
+    variable cg_limit
+    variable cg_tolerance
+    set norm [expr {sqrt([dot $rhs $rhs])}]
+    set x [lrepeat [llength $rhs] 0.0]
+    if {$norm == 0.0} {
+        return [list $x 0 0.0]
+    }
+    set r $rhs
+    set z [lmap v $r d $diagonal {expr {$v / $d}}]
+    set p $z
+    set rz [dot $r $z]
+    set residual 1.0
+    for {set k 1} {$k <= $cg_limit} {incr k} {
+        set q [product $diagonal $neighbours $conductances $p]
+        set alpha [expr {$rz / [dot $p $q]}]
+        set x [lmap v $x w $p {expr {$v + $alpha * $w}}]
+        set r [lmap v $r w $q {expr {$v - $alpha * $w}}]
+        set residual [expr {sqrt([dot $r $r]) / $norm}]
+        if {$residual <= $cg_tolerance} {
+            return [list $x $k $residual]
+        }
+        set z [lmap v $r d $diagonal {expr {$v / $d}}]
+        set next [dot $r $z]
+        set beta [expr {$next / $rz}]
+        set rz $next
+        set p [lmap v $z w $p {expr {$v + $beta * $w}}]
+    }
+    list $x -1 $residual
+}
+
+# Node voltages of a network with its currents drawn, "" for a node with no
+# path to a source. Free nodes with one or two neighbours are eliminated
+# exactly first and restored after the solve, so that the conjugate gradient
+# runs on the junctions of the grid only.
+proc ::block_checks::solve {networkName} {
+    upvar 1 $networkName network
+    variable cg_limit
+    variable cg_tolerance
+    set solving [dict get $network net]
+    set count   [llength [dict get $network names]]
+    set held    [dict get $network held]
+    set current [dict get $network current]
+    if {[lsearch -exact $held 1] < 0} {
+        error "the $solving network has no source node"
+    }
+
+    # neighbours, parallel branches joined
+    for {set i 0} {$i < $count} {incr i} {
+        set adjacent($i) [dict create]
+    }
+    foreach branch [dict get $network branches] {
+        lassign $branch a b g
+        if {$a == $b} {
+            continue
+        }
+        dict set adjacent($a) $b [expr {$g + ([dict exists $adjacent($a) $b] ? [dict get $adjacent($a) $b] : 0.0)}]
+        dict set adjacent($b) $a [dict get $adjacent($a) $b]
+    }
+
+    # nodes with a path to a source
+    set queue {}
+    for {set i 0} {$i < $count} {incr i} {
+        if {[lindex $held $i]} {
+            set reached($i) 1
+            lappend queue $i
+        }
+    }
+    for {set head 0} {$head < [llength $queue]} {incr head} {
+        set i [lindex $queue $head]
+        foreach j [dict keys $adjacent($i)] {
+            if {![info exists reached($j)]} {
+                set reached($j) 1
+                lappend queue $j
+            }
+        }
+    }
+    set cut_off 0
+    for {set i 0} {$i < $count} {incr i} {
+        if {[info exists reached($i)]} {
+            continue
+        }
+        if {[lindex $current $i] != 0.0} {
+            error "the $solving node [lindex [dict get $network names] $i] draws current but has no path to a source"
+        }
+        incr cut_off
+    }
+
+    # elimination of free nodes with one or two neighbours
+    set steps {}
+    set queue {}
+    for {set i 0} {$i < $count} {incr i} {
+        if {[info exists reached($i)] && ![lindex $held $i] && [dict size $adjacent($i)] <= 2} {
+            lappend queue $i
+        }
+    }
+    for {set head 0} {$head < [llength $queue]} {incr head} {
+        set k [lindex $queue $head]
+        if {[info exists gone($k)] || [dict size $adjacent($k)] > 2} {
+            continue
+        }
+        set gone($k) 1
+        set ends [dict keys $adjacent($k)]
+        set amps [lindex $current $k]
+        if {[llength $ends] == 2} {
+            lassign $ends a b
+            set ga [dict get $adjacent($k) $a]
+            set gb [dict get $adjacent($k) $b]
+            dict unset adjacent($a) $k
+            dict unset adjacent($b) $k
+            set g [expr {$ga * $gb / ($ga + $gb)}]
+            if {[dict exists $adjacent($a) $b]} {
+                set g [expr {$g + [dict get $adjacent($a) $b]}]
+            }
+            dict set adjacent($a) $b $g
+            dict set adjacent($b) $a $g
+            lset current $a [expr {[lindex $current $a] + $amps * $ga / ($ga + $gb)}]
+            lset current $b [expr {[lindex $current $b] + $amps * $gb / ($ga + $gb)}]
+            lappend steps [list $k $amps $a $ga $b $gb]
+        } elseif {[llength $ends] == 1} {
+            set a [lindex $ends 0]
+            set ga [dict get $adjacent($k) $a]
+            dict unset adjacent($a) $k
+            lset current $a [expr {[lindex $current $a] + $amps}]
+            lappend steps [list $k $amps $a $ga]
+        } else {
+            error "the $solving node [lindex [dict get $network names] $k] lost its path to a source"
+        }
+        foreach a $ends {
+            if {![lindex $held $a] && ![info exists gone($a)] && [dict size $adjacent($a)] <= 2} {
+                lappend queue $a
+            }
+        }
+    }
+
+    # reduced system of the remaining free nodes
+    set free {}
+    for {set i 0} {$i < $count} {incr i} {
+        if {[info exists reached($i)] && ![lindex $held $i] && ![info exists gone($i)]} {
+            set position($i) [llength $free]
+            lappend free $i
+        }
+    }
+    set diagonal {}
+    set neighbours {}
+    set conductances {}
+    set rhs {}
+    foreach i $free {
+        set d 0.0
+        set others {}
+        set values {}
+        dict for {j g} $adjacent($i) {
+            set d [expr {$d + $g}]
+            if {[info exists position($j)]} {
+                lappend others $position($j)
+                lappend values $g
+            }
+        }
+        lappend diagonal $d
+        lappend neighbours $others
+        lappend conductances $values
+        lappend rhs [lindex $current $i]
+    }
+    lassign [conjugate_gradient $diagonal $neighbours $conductances $rhs] solution iterations residual
+    if {$iterations < 0} {
+        error [format "the %s solve did not converge in %d iterations (relative residual %.2e, limit %.0e)" \
+                   $solving $cg_limit $residual $cg_tolerance]
+    }
+
+    # voltages, the eliminated nodes restored in reverse order
+    set volts [lrepeat $count ""]
+    for {set i 0} {$i < $count} {incr i} {
+        if {[lindex $held $i]} {
+            lset volts $i 0.0
+        }
+    }
+    foreach i $free v $solution {
+        lset volts $i $v
+    }
+    foreach step [lreverse $steps] {
+        lassign $step k amps a ga b gb
+        if {$b eq ""} {
+            lset volts $k [expr {[lindex $volts $a] + $amps / $ga}]
+        } else {
+            lset volts $k [expr {($amps + $ga * [lindex $volts $a] + $gb * [lindex $volts $b]) / ($ga + $gb)}]
+        }
+    }
+    dict set network volts $volts
+    dict set network stats [dict create nodes $count eliminated [llength $steps] \
+        solved [llength $free] iterations $iterations residual $residual cut_off $cut_off]
+}
+
+# One net's network with the cells' currents of a table drawn and solved.
+# Within one run of the checks each is solved once.
+proc ::block_checks::model {dir net currentsFile} {
+    variable caching
+    variable cache
+    set key [list $dir $net $currentsFile]
+    if {$caching && [dict exists $cache $key]} {
+        return [dict get $cache $key]
+    }
+    set network [read_network $dir $net]
+    draw_rails network [read_instances $dir] [read_currents $currentsFile]
+    solve network
+    if {$caching} {
+        dict set cache $key $network
+    }
+    return $network
+}
+
+# ------------------------------------------------------------------------------
+# Grid load
+# ------------------------------------------------------------------------------
+
+# The current of every cell in the table must be drawn along its rails, at
+# tt for the IR drop and at ff for the density.
+proc ::block_checks::load_items {dir currentsFile ffFile} {
+    variable supply_nets
+    variable ir_net
+    variable load_pct
+    set instances [read_instances $dir]
+    set solves [list $ir_net tt $currentsFile]
+    foreach net $supply_nets {
+        lappend solves $net ff $ffFile
+    }
+    set items {}
+    foreach {net corner path} $solves {
+        set table   [read_currents $path]
+        set network [model $dir $net $path]
+        set set_total 0.0
+        set cells 0
+        dict for {name info} $instances {
+            set master [lindex $info 0]
+            if {[dict exists $table $master $net]} {
+                set set_total [expr {$set_total + [lindex [dict get $table $master $net] 0]}]
+                incr cells
+            }
+        }
+        set drawn_total 0.0
+        dict for {name amps} [dict get $network drawn] {
+            set drawn_total [expr {$drawn_total + 1e3 * $amps}]
+        }
+        set nodes [llength [lsort -unique [concat {*}[dict values [dict get $network rail_nodes]]]]]
+        set stats [dict get $network stats]
+        set pass [expr {abs($drawn_total - $set_total) <= $load_pct / 100.0 * $set_total + 1e-6}]
+        lappend items [item load $pass \
+            [format "%s at %s: %d cells, %.3f mA in %s, %.3f mA drawn at %d rail nodes; %d nodes, %d eliminated, %d solved by conjugate gradient in %d iterations (relative residual %.1e), %d without a path to a source" \
+                 $net $corner $cells $set_total [file tail $path] $drawn_total $nodes \
+                 [dict get $stats nodes] [dict get $stats eliminated] [dict get $stats solved] \
+                 [dict get $stats iterations] [dict get $stats residual] [dict get $stats cut_off]] \
+            net $net corner $corner value $drawn_total limit $set_total]
+    }
+    return $items
+}
+
+# ------------------------------------------------------------------------------
+# Rails and grid vias
+# ------------------------------------------------------------------------------
 
 # Shapes are filed by layer and by a square bin of the plane, so that a point
 # is looked up among the few shapes of its bin.
@@ -529,17 +1050,16 @@ proc ::block_checks::segment_width {index layer x0 y0 x1 y1} {
     list [tcl::mathfunc::min {*}$widths] ends
 }
 
+# Every branch of the grid at the ff currents: a segment by its width, a via
+# by its cuts, which follow from its conductance and the cut resistance.
 proc ::block_checks::rail_items {dir currentsFile} {
-    variable limits
     variable supply_nets
     variable rail_masters
     variable near_um
-    variable em_header
 
     set instances  [read_instances $dir]
-    set allShapes  [read_grid $dir]
+    set allShapes  [dict get [read_grid $dir] shapes]
     set resistance [read_resistance $dir]
-    check_loads [file join $dir loads_ff.txt] [read_currents $currentsFile] $currentsFile
 
     # neighbourhoods of the high-current cells
     set zones {}
@@ -555,55 +1075,55 @@ proc ::block_checks::rail_items {dir currentsFile} {
         if {![dict exists $allShapes $net]} {
             error "grid.txt has no shape of net $net"
         }
-        set index       [shape_index [dict get $allShapes $net]]
-        set conductance [read_conductance $dir $net]
-        set groups [dict create]
-        set failed {}
+        set index   [shape_index [dict get $allShapes $net]]
+        set network [model $dir $net $currentsFile]
+        set layers  [dict get $network layers]
+        set xs      [dict get $network xs]
+        set ys      [dict get $network ys]
+        set volts   [dict get $network volts]
+        set groups  [dict create]
+        set failed  {}
 
-        foreach row [read_csv [file join $dir ${net}_em.csv] $em_header] {
-            lassign $row number layer0 x0 y0 layer1 x1 y1 amps
-            set where "${net}_em.csv line $number"
-            foreach value [list $x0 $y0 $x1 $y1 $amps] {
-                number $value $where
+        foreach branch [dict get $network branches] {
+            lassign $branch a b siemens
+            if {[lindex $volts $a] eq "" || [lindex $volts $b] eq ""} {
+                continue
             }
-            set current [expr {abs($amps) * 1e3}]
+            set current [expr {1e3 * abs($siemens * ([lindex $volts $a] - [lindex $volts $b]))}]
+            lassign [list [lindex $layers $a] [lindex $xs $a] [lindex $ys $a]] layer0 x0 y0
+            lassign [list [lindex $layers $b] [lindex $xs $b] [lindex $ys $b]] layer1 x1 y1
 
             if {$layer0 eq $layer1} {
                 if {$x0 == $x1 && $y0 == $y1} {
-                    error "$where: segment of no length"
+                    error "${net}_conductance.txt: segment of no length at [point $x0 $y0] on $layer0"
                 }
                 set layer $layer0
-                set limit [limit $layer width]
                 lassign [segment_width $index $layer $x0 $y0 $x1 $y1] width source
                 if {$width <= 0} {
-                    error "$where: no $net shape on $layer holds [point $x0 $y0] or [point $x1 $y1]"
+                    error "no $net shape on $layer holds [point $x0 $y0] or [point $x1 $y1]"
                 }
-                set value [expr {$current / $width}]
-                set text  [format "%s %s %s-%s %.3f um wide%s: %.3f mA/um, limit %.2f" \
-                               $net $layer [point $x0 $y0] [point $x1 $y1] $width \
-                               [expr {$source eq "ends" ? " (narrower end)" : ""}] $value $limit]
+                lassign [line_limit $layer $width $current] value limit unit
+                set text [format "%s %s %s-%s %.3f um wide%s: %.3f %s, limit %.2f" \
+                              $net $layer [point $x0 $y0] [point $x1 $y1] $width \
+                              [expr {$source eq "ends" ? " (narrower end)" : ""}] $value $unit $limit]
             } else {
-                # cuts as the analysis counted them, from its conductance
                 set layer [cut_between $layer0 $layer1]
-                set limit [limit $layer cut]
-                set key   [node_pair $layer0 $x0 $y0 $layer1 $x1 $y1]
-                if {![dict exists $conductance $key]} {
-                    error "$where: ${net}_conductance.txt has no via $key"
-                }
+                set limit [cut_limit $layer]
                 if {![dict exists $resistance $layer]} {
                     error "summary.txt gives no resistance for $layer"
                 }
-                set cuts [expr {[dict get $conductance $key] * [dict get $resistance $layer]}]
+                set cuts [expr {$siemens * [dict get $resistance $layer]}]
                 if {$cuts < 0.99 || abs($cuts - round($cuts)) > 0.01} {
-                    error "$where: the via on $layer comes to [format %.3f $cuts] cuts"
+                    error "${net}_conductance.txt: the via on $layer at [point $x0 $y0] comes to [format %.3f $cuts] cuts"
                 }
                 set cuts  [expr {int(round($cuts))}]
                 set value [expr {$current / $cuts}]
+                set unit  "mA a cut"
                 set text  [format "%s %s %s-%s, %d cuts: %.3f mA a cut, limit %.2f" \
                                $net $layer [point $x0 $y0] [point $x1 $y1] $cuts $value $limit]
             }
 
-            # group by the cell it lies under or next to
+            # group by the cell it lies under or next to, worst by its share of the limit
             set zone ""
             set xm [expr {($x0 + $x1) / 2.0}]
             set ym [expr {($y0 + $y1) / 2.0}]
@@ -613,17 +1133,20 @@ proc ::block_checks::rail_items {dir currentsFile} {
                     break
                 }
             }
+            set share [expr {$limit > 0 ? $value / $limit : Inf}]
             set key [list $layer $zone]
             if {![dict exists $groups $key]} {
-                dict set groups $key [dict create count 0 value -1.0 limit $limit text ""]
+                dict set groups $key [dict create count 0 share -1.0 value 0.0 limit $limit text ""]
             }
             dict set groups $key count [expr {[dict get $groups $key count] + 1}]
-            if {$value > [dict get $groups $key value]} {
+            if {$share > [dict get $groups $key share]} {
+                dict set groups $key share $share
                 dict set groups $key value $value
+                dict set groups $key limit $limit
                 dict set groups $key text $text
             }
             if {![within $value $limit]} {
-                lappend failed [item rail 0 $text net $net layer $layer zone $zone value $value limit $limit]
+                lappend failed [item rail 0 $text net $net layer $layer zone $zone value $value limit $limit unit $unit]
             }
         }
 
@@ -633,7 +1156,7 @@ proc ::block_checks::rail_items {dir currentsFile} {
             set place [expr {$zone eq "" ? "elsewhere" : "near $zone"}]
             lappend items [item rail [within [dict get $group value] [dict get $group limit]] \
                 [format "%s %s %s: %d %s%s, worst %s" $net $layer $place [dict get $group count] \
-                     [expr {[lindex [dict get $limits $layer] 0] eq "cut" ? "via" : "segment"}] \
+                     [expr {[is_cut $layer] ? "via" : "segment"}] \
                      [expr {[dict get $group count] == 1 ? "" : "s"}] [dict get $group text]] \
                 net $net layer $layer zone $zone count [dict get $group count] \
                 value [dict get $group value] limit [dict get $group limit]]
@@ -644,128 +1167,31 @@ proc ::block_checks::rail_items {dir currentsFile} {
 }
 
 # ------------------------------------------------------------------------------
-# Grid load
-# ------------------------------------------------------------------------------
-
-# nodes of one net's analysis: {kind layer x y volts amps name}
-proc ::block_checks::read_nodes {dir net} {
-    set nodes {}
-    foreach row [read_table [file join $dir ${net}_nodes.txt] 7] {
-        lassign $row number kind layer x y volts amps name
-        foreach value [list $x $y $volts $amps] {
-            number $value "${net}_nodes.txt line $number"
-        }
-        if {$kind ni {grid iterm source bpin}} {
-            error "${net}_nodes.txt line $number: unknown node kind '$kind'"
-        }
-        lappend nodes [list $kind $layer $x $y $volts $amps $name]
-    }
-    return $nodes
-}
-
-# Every load row must reach the analysis as the current of its instance's
-# terminal node, and no other terminal may draw current.
-proc ::block_checks::load_items {dir currentsFile} {
-    variable supply_nets
-    variable load_pct
-
-    set loads [dict create]
-    dict for {net entries} [check_loads [file join $dir loads.txt] [read_currents $currentsFile] $currentsFile] {
-        dict for {instance entry} $entries {
-            dict set loads $net $instance [lindex $entry 1]
-        }
-    }
-
-    set items {}
-    foreach net $supply_nets {
-        if {![dict exists $loads $net]} {
-            error "loads.txt has no load on $net"
-        }
-        set drawn [dict create]
-        foreach node [read_nodes $dir $net] {
-            lassign $node kind layer x y volts amps name
-            if {$kind ne "iterm"} {
-                continue
-            }
-            set instance [string range $name 0 [expr {[string last / $name] - 1}]]
-            dict set drawn $instance [expr {abs($amps) * 1e3 + \
-                ([dict exists $drawn $instance] ? [dict get $drawn $instance] : 0.0)}]
-        }
-
-        set set_total 0.0
-        set seen_total 0.0
-        set count 0
-        dict for {instance current} [dict get $loads $net] {
-            set seen [expr {[dict exists $drawn $instance] ? [dict get $drawn $instance] : 0.0}]
-            set set_total  [expr {$set_total + $current}]
-            set seen_total [expr {$seen_total + $seen}]
-            incr count
-            if {abs($seen - $current) > $load_pct / 100.0 * $current + 1e-6} {
-                lappend items [item load 0 [format "%s %s: %.3f mA set, %.3f mA in the analysis" \
-                                                $net $instance $current $seen]]
-            }
-        }
-        set other 0.0
-        dict for {instance seen} $drawn {
-            if {![dict exists $loads $net $instance]} {
-                set other [expr {$other + $seen}]
-            }
-        }
-        set pass [expr {abs($seen_total - $set_total) <= $load_pct / 100.0 * $set_total + 1e-6
-                        && $other <= 1e-6}]
-        lappend items [item load $pass \
-            [format "%s: %d instances, %.3f mA set, %.3f mA in the analysis, %.3f mA on other cells (kit standard cells carry no load)" \
-                 $net $count $set_total $seen_total $other] \
-            net $net value $seen_total limit $set_total]
-    }
-    return $items
-}
-
-# ------------------------------------------------------------------------------
 # IR drop
 # ------------------------------------------------------------------------------
 
-# largest and smallest grid-node voltage on the pin layer inside an outline
-proc ::block_checks::outline_range {nodes box} {
-    variable ir_layer
-    set low  ""
-    set high ""
-    foreach node $nodes {
-        lassign $node kind layer x y volts
-        if {$kind ne "grid" || $layer ne $ir_layer || ![inside $x $y $box]} {
-            continue
-        }
-        if {$low eq "" || $volts < $low} {
-            set low $volts
-        }
-        if {$high eq "" || $volts > $high} {
-            set high $volts
-        }
+# lowest and highest voltage among an instance's rail nodes
+proc ::block_checks::rail_range {network name} {
+    if {![dict exists $network rail_nodes $name]} {
+        return {}
     }
-    list $low $high
+    set volts [lmap node [dict get $network rail_nodes $name] {lindex [dict get $network volts] $node}]
+    if {"" in $volts} {
+        error "$name: a rail node has no path to a source"
+    }
+    list [tcl::mathfunc::min {*}$volts] [tcl::mathfunc::max {*}$volts] [llength $volts]
 }
 
 proc ::block_checks::ir_items {dir currentsFile} {
     variable ir_net
-    variable ir_layer
     variable ir_limit_mv
     variable tail_masters
     variable reference
     variable tail_pin
     variable bias_pin
-    variable volt_header
 
     set instances [read_instances $dir]
     set pins      [read_pins $dir]
-    set nodes     [read_nodes $dir $ir_net]
-
-    # instance voltages written by analyze_power_grid
-    set terminal [dict create]
-    foreach row [read_csv [file join $dir ${ir_net}_voltage.csv] $volt_header] {
-        lassign $row number instance term layer x y volts
-        number $volts "${ir_net}_voltage.csv line $number"
-        dict set terminal $instance $volts
-    }
 
     # references by the net they bias
     set references [dict create]
@@ -778,6 +1204,7 @@ proc ::block_checks::ir_items {dir currentsFile} {
         }
     }
 
+    set network [model $dir $ir_net $currentsFile]
     set items {}
     foreach name [lsort [dict keys $instances]] {
         set info [dict get $instances $name]
@@ -798,26 +1225,19 @@ proc ::block_checks::ir_items {dir currentsFile} {
         }
         set ref [lindex $refs 0]
 
-        lassign [outline_range $nodes [lrange $info 1 4]] low high
-        if {$high eq ""} {
-            error "$name ($master): no $ir_net grid node on $ir_layer inside its outline"
-        }
-        lassign [outline_range $nodes [lrange [dict get $instances $ref] 1 4]] ref_low ref_high
-        if {$ref_low eq ""} {
-            error "$ref ($reference): no $ir_net grid node on $ir_layer inside its outline"
-        }
         foreach instance [list $name $ref] {
-            if {![dict exists $terminal $instance]} {
-                error "${ir_net}_voltage.csv has no row of $instance"
+            if {[rail_range $network $instance] eq {}} {
+                error "$instance ([lindex [dict get $instances $instance] 0]): no rail node on $ir_net"
             }
         }
+        lassign [rail_range $network $name] low high count
+        lassign [rail_range $network $ref] ref_low ref_high ref_count
 
         set drop [expr {1e3 * max(abs($high - $ref_low), abs($high - $ref_high))}]
         lappend items [item ir [within $drop $ir_limit_mv] \
-            [format "%s (%s) %s at most %.4f mV, %s (%s) %.4f to %.4f mV: difference %.4f mV, limit %.2f (terminal nodes %.4f and %.4f mV)" \
-                 $name $master $ir_net [expr {1e3 * $high}] $ref $reference \
-                 [expr {1e3 * $ref_low}] [expr {1e3 * $ref_high}] $drop $ir_limit_mv \
-                 [expr {1e3 * [dict get $terminal $name]}] [expr {1e3 * [dict get $terminal $ref]}]] \
+            [format "%s (%s) %s at most %.4f mV over %d rail nodes, %s (%s) %.4f to %.4f mV over %d: difference %.4f mV, limit %.2f" \
+                 $name $master $ir_net [expr {1e3 * $high}] $count $ref $reference \
+                 [expr {1e3 * $ref_low}] [expr {1e3 * $ref_high}] $ref_count $drop $ir_limit_mv] \
             instance $name reference $ref value $drop limit $ir_limit_mv]
     }
     if {![llength $items]} {
@@ -827,17 +1247,165 @@ proc ::block_checks::ir_items {dir currentsFile} {
 }
 
 # ------------------------------------------------------------------------------
+# Strap stacks
+# ------------------------------------------------------------------------------
+
+# A site's column and the rows of its stack, in block um, for an instance
+# placed by its outline and orientation: {x0 x1 y0 y1}.
+proc ::block_checks::site_box {site info} {
+    lassign $info master x0 y0 x1 y1 orient
+    lassign [::sites::rail_row [dict get $site rail]] pin b1 b2 s1 s2
+    lassign [dict get $site column] c1 c2
+    set c1 [expr {double($c1) / $::sites::unitsPerMicron}]
+    set c2 [expr {double($c2) / $::sites::unitsPerMicron}]
+    if {$orient eq "MY"} {
+        lassign [list [expr {$x1 - $c2}] [expr {$x1 - $c1}]] c1 c2
+    } else {
+        lassign [list [expr {$x0 + $c1}] [expr {$x0 + $c2}]] c1 c2
+    }
+    list $c1 $c2 [expr {$y0 + double($s1) / $::sites::unitsPerMicron}] \
+        [expr {$y0 + double($s2) / $::sites::unitsPerMicron}]
+}
+
+# Every strap site of every IBRIC instance must have special-wire cuts of its
+# net on each stack layer inside its column, between the midpoints of the
+# rails on either side, as the site check counts the cell's own cuts. No via
+# of a supply net may lie over an IBRIC instance outside its site columns.
+proc ::block_checks::stack_items {dir lefDir} {
+    variable stack_cuts
+    variable orients
+    variable supply_nets
+    variable epsilon
+    load_sites
+
+    set instances [read_instances $dir]
+    set pins      [read_pins $dir]
+    set vias      [dict get [read_grid $dir] vias]
+
+    set items {}
+    set cells 0
+    foreach name [lsort [dict keys $instances]] {
+        set info [dict get $instances $name]
+        lassign $info master x0 y0 x1 y1 orient
+        set path [file join $lefDir $master.lef]
+        if {![file isfile $path]} {
+            continue
+        }
+        incr cells
+        set cell ""
+        foreach macro [::sites::read_lef $path] {
+            if {[dict get $macro name] eq $master} {
+                set cell $macro
+            }
+        }
+        if {$cell eq ""} {
+            error "$path has no MACRO $master"
+        }
+        set width  [expr {double([dict get $cell width]) / $::sites::unitsPerMicron}]
+        set height [expr {double([dict get $cell height]) / $::sites::unitsPerMicron}]
+        if {abs($x1 - $x0 - $width) > $epsilon || abs($y1 - $y0 - $height) > $epsilon} {
+            error [format "%s (%s) is %.3f by %.3f um, its LEF %.3f by %.3f um" \
+                       $name $master [expr {$x1 - $x0}] [expr {$y1 - $y0}] $width $height]
+        }
+        if {$orient ni $orients} {
+            lappend items [item stack 0 "$name ($master) in orientation $orient, not [join $orients { or }]" \
+                               instance $name]
+            continue
+        }
+
+        # cuts of each site
+        set columns {}
+        set used [dict create]
+        foreach site [::sites::find_sites $cell] {
+            set pin [dict get $site pin]
+            if {![dict exists $pins $name $pin]} {
+                error "pins.txt has no pin $pin of $name"
+            }
+            set net [dict get $pins $name $pin]
+            lassign [site_box $site $info] c1 c2 r1 r2
+            lappend columns [list $net $c1 $c2]
+            set counts [dict create]
+            foreach layer $stack_cuts {
+                dict set counts $layer 0
+            }
+            set number 0
+            foreach via $vias {
+                lassign $via vnet layer cuts vx0 vy0 vx1 vy1
+                if {$vnet eq $net && [dict exists $counts $layer]
+                    && $vx0 >= $c1 - $epsilon && $vx1 <= $c2 + $epsilon && $vy0 < $r2 && $vy1 > $r1} {
+                    dict incr counts $layer $cuts
+                    dict set used $number 1
+                }
+                incr number
+            }
+            set missing {}
+            foreach layer $stack_cuts {
+                if {![dict get $counts $layer]} {
+                    lappend missing $layer
+                }
+            }
+            set text [format "%s (%s) %s site x %s at block x %.3f, column %.3f to %.3f over y %.3f to %.3f: %s" \
+                          $name $master [::sites::rail_label [dict get $site rail]] \
+                          [::sites::um [dict get $site x]] [expr {($c1 + $c2) / 2.0}] $c1 $c2 $r1 $r2 \
+                          [join [lmap layer $stack_cuts {format "%s %d" $layer [dict get $counts $layer]}] {, }]]
+            if {[llength $missing]} {
+                append text " cuts, none on [join $missing {, }]"
+            } else {
+                append text " cuts"
+            }
+            lappend items [item stack [expr {![llength $missing]}] $text \
+                               instance $name rail [dict get $site rail] counts $counts]
+        }
+
+        # supply vias over the cell outside its site columns
+        set number 0
+        foreach via $vias {
+            lassign $via vnet layer cuts vx0 vy0 vx1 vy1
+            if {$vnet in $supply_nets && ![dict exists $used $number]
+                && $vx0 < $x1 && $vx1 > $x0 && $vy0 < $y1 && $vy1 > $y0} {
+                set clear 0
+                foreach column $columns {
+                    lassign $column net c1 c2
+                    if {$net eq $vnet && $vx0 >= $c1 - $epsilon && $vx1 <= $c2 + $epsilon} {
+                        set clear 1
+                    }
+                }
+                if {!$clear} {
+                    lappend items [item stack 0 \
+                        [format "%s %s via of %d cuts within %s-%s over %s (%s) outside its %s site columns" \
+                             $vnet $layer $cuts [point $vx0 $vy0] [point $vx1 $vy1] $name $master $vnet] \
+                        instance $name]
+                }
+            }
+            incr number
+        }
+    }
+    if {!$cells} {
+        error "no instance has a master with a LEF in $lefDir"
+    }
+    return $items
+}
+
+# ------------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------------
 
-# The loads and the IR drop take the tt table, current density the ff one.
-proc ::block_checks::run {dir currentsFile ffFile {pendingFile ""}} {
+# The IR drop takes the tt table, current density the ff one, and the grid
+# loads both.
+proc ::block_checks::run {dir currentsFile ffFile {pendingFile ""} {lefDir ""}} {
     variable groups
+    variable caching
+    variable cache
+    variable lef_dir
+    if {$lefDir eq ""} {
+        set lefDir $lef_dir
+    }
     set lines {}
     set failed 0
     set total 0
     set checkFailed [dict create]
-    set tables [dict create load $currentsFile ir $currentsFile line $ffFile rail $ffFile]
+    set arguments [dict create load [list $currentsFile $ffFile] line [list $ffFile] \
+                       rail [list $ffFile] ir [list $currentsFile] stack [list $lefDir]]
 
     # currents used, placeholders marked
     foreach {corner path} [list tt $currentsFile ff $ffFile] {
@@ -864,17 +1432,20 @@ proc ::block_checks::run {dir currentsFile ffFile {pendingFile ""}} {
     }
     if {![catch {read_resistance $dir} resistance]} {
         dict for {layer ohms} $resistance {
-            set cut [expr {[dict exists $::block_checks::limits $layer]
-                           && [lindex [dict get $::block_checks::limits $layer] 0] eq "cut"}]
+            if {[catch {is_cut $layer} cut]} {
+                set cut 0
+            }
             lappend lines [format "note  resistance %-9s %s ohm %s" $layer $ohms \
                                [expr {$cut ? "a cut" : "a square"}]]
         }
     }
 
+    set caching 1
+    set cache {}
     set crashed {}
-    foreach check {load line rail ir} {
+    foreach check {load line rail ir stack} {
         dict set checkFailed $check 0
-        if {[catch {${check}_items $dir [dict get $tables $check]} items]} {
+        if {[catch {${check}_items $dir {*}[dict get $arguments $check]} items]} {
             lappend lines [format "FAIL  %-7s %s" $check $items]
             incr failed
             incr total
@@ -892,6 +1463,8 @@ proc ::block_checks::run {dir currentsFile ffFile {pendingFile ""}} {
                                $check [dict get $entry text]]
         }
     }
+    set caching 0
+    set cache {}
     if {$pendingFile eq ""} {
         if {$failed} {
             lappend lines "BLOCK CHECKS FAIL ($failed of $total items)"
@@ -960,11 +1533,11 @@ proc ::block_checks::pending_keys {path} {
     return $keys
 }
 
-
 proc ::block_checks::main {arguments} {
     variable dir
     variable currents
     variable currents_ff
+    variable lef_dir
     set pending ""
     while {[llength $arguments]} {
         set arguments [lassign $arguments option]
@@ -972,14 +1545,15 @@ proc ::block_checks::main {arguments} {
             --dir         { set arguments [lassign $arguments dir] }
             --currents    { set arguments [lassign $arguments currents] }
             --currents-ff { set arguments [lassign $arguments currents_ff] }
+            --lef         { set arguments [lassign $arguments lef_dir] }
             --pending     { set arguments [lassign $arguments pending] }
             default {
-                puts stderr "usage: block_checks.tcl ?--dir DIR? ?--currents FILE? ?--currents-ff FILE? ?--pending FILE?"
+                puts stderr "usage: block_checks.tcl ?--dir DIR? ?--currents FILE? ?--currents-ff FILE? ?--lef DIR? ?--pending FILE?"
                 return 2
             }
         }
     }
-    lassign [run $dir $currents $currents_ff $pending] status report
+    lassign [run $dir $currents $currents_ff $pending $lef_dir] status report
     puts $report
     return $status
 }

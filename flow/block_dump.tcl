@@ -2,13 +2,30 @@
 # block_dump.tcl  Line wiring and grid analysis tables of the block
 # ==============================================================================
 
-# usage: ODB=FILE OUT=DIR ?CURRENTS=FILE? ?CURRENTS_FF=FILE? openroad -exit -no_init flow/block_dump.tcl
+# usage: ODB=FILE OUT=DIR ?CURRENTS=FILE? openroad -exit -no_init flow/block_dump.tcl
 
 namespace eval ::block_dump {
-    variable root     [file dirname [file dirname [file normalize [info script]]]]
-    variable vdd      1.2
-    variable pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    variable tech_lef [file join $pdk_root ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable vdd  1.2
+
+    # typical resistance of the process, as the IR drop is judged at tt
+    # layer      ohm a square or a cut
+    variable resistance {
+        Metal1     0.110
+        Via1       9.0
+        Metal2     0.088
+        Via2       9.0
+        Metal3     0.088
+        Via3       9.0
+        Metal4     0.088
+        Via4       9.0
+        Metal5     0.088
+        TopVia1    2.2
+        TopMetal1  0.018
+        TopVia2    1.1
+        TopMetal2  0.011
+    }
+    variable resistance_source "typical values of the SG13G2 process specification"
 }
 source [file join $::block_dump::root flow block_checks.tcl]
 
@@ -79,36 +96,21 @@ proc ::block_dump::cut_layer {boxes} {
 
 # The flow's set_layer_rc figures are stored in the odb as layer resistance
 # (1.37 ohm per square on Metal1), and analyze_power_grid would use them.
-# They are replaced here by the kit tech LEF's RESISTANCE values.
-proc ::block_dump::lef_resistance {path} {
-    set table [dict create]
-    set layer ""
-    foreach line [::block_checks::read_lines $path] {
-        if {[regexp {^\s*LAYER\s+(\S+)\s*$} $line -> name]} {
-            set layer $name
-        } elseif {[regexp {^\s*END\s+(\S+)\s*$} $line -> name] && $name eq $layer} {
-            set layer ""
-        } elseif {$layer ne "" && [regexp {^\s*RESISTANCE\s+(?:RPERSQ\s+)?([-0-9.eE+]+)\s*;} $line -> value]} {
-            dict set table $layer $value
-        }
-    }
-    return $table
-}
-
+# They are replaced here by the table's values.
 proc ::block_dump::set_resistance {} {
-    variable tech_lef
-    set table [lef_resistance $tech_lef]
-    set lines [list "resistance_source $tech_lef"]
+    variable resistance
+    variable resistance_source
+    set lines [list "resistance_source $resistance_source"]
     foreach layer [$::block_dump::tech getLayers] {
         set name [$layer getName]
         if {$name ni $::block_checks::stack} {
             continue
         }
-        if {![dict exists $table $name]} {
-            error "block_dump: $tech_lef gives no resistance for $name"
+        if {![dict exists $resistance $name]} {
+            error "block_dump: the resistance table has no row for $name"
         }
-        $layer setResistance [dict get $table $name]
-        lappend lines [format "resistance %-9s %s %s" $name [dict get $table $name] \
+        $layer setResistance [dict get $resistance $name]
+        lappend lines [format "resistance %-9s %s %s" $name [dict get $resistance $name] \
                            [expr {[$layer getType] eq "CUT" ? "ohm_per_cut" : "ohm_per_square"}]]
     }
     return $lines
@@ -126,7 +128,7 @@ proc ::block_dump::cells {currents} {
         if {![dict exists $currents $master]} {
             continue
         }
-        lappend instances [concat [list [$inst getName] $master] [box [$inst getBBox]]]
+        lappend instances [concat [list [$inst getName] $master] [box [$inst getBBox]] [list [$inst getOrient]]]
         foreach iterm [$inst getITerms] {
             set net [$iterm getNet]
             lappend pins [list [$inst getName] [[$iterm getMTerm] getName] \
@@ -207,21 +209,36 @@ proc ::block_dump::grid_rows {net} {
                 continue
             }
 
-            # metal of a via, which joins the grid as the analysis sees it
+            # metal of a via, which joins the grid as the analysis sees it,
+            # and its cuts with their bounding box
             set via [$sbox getTechVia]
             if {$via eq "NULL"} {
                 set via [$sbox getBlockVia]
             }
             lassign [$sbox getViaXY] x y
+            set cuts {}
             foreach shape [$via getBoxes] {
                 set layer [$shape getTechLayer]
-                if {[$layer getType] ne "ROUTING"} {
-                    continue
+                set rect [list [expr {$x + [$shape xMin]}] [expr {$y + [$shape yMin]}] \
+                              [expr {$x + [$shape xMax]}] [expr {$y + [$shape yMax]}]]
+                if {[$layer getType] eq "CUT"} {
+                    lappend cuts [list [$layer getName] {*}$rect]
+                } elseif {[$layer getType] eq "ROUTING"} {
+                    lappend rows [concat [list shape $name [$layer getName]] [lmap value $rect {um $value}]]
                 }
-                lappend rows [list shape $name [$layer getName] \
-                                  [um [expr {$x + [$shape xMin]}]] [um [expr {$y + [$shape yMin]}]] \
-                                  [um [expr {$x + [$shape xMax]}]] [um [expr {$y + [$shape yMax]}]]]
             }
+            if {![llength $cuts]} {
+                error "block_dump: a via of $name at [um $x] [um $y] has no cut"
+            }
+            lassign [lindex $cuts 0] cutLayer x0 y0 x1 y1
+            foreach cut $cuts {
+                lassign $cut layer cx0 cy0 cx1 cy1
+                set x0 [expr {min($x0, $cx0)}]
+                set y0 [expr {min($y0, $cy0)}]
+                set x1 [expr {max($x1, $cx1)}]
+                set y1 [expr {max($y1, $cy1)}]
+            }
+            lappend rows [list via $name $cutLayer [llength $cuts] [um $x0] [um $y0] [um $x1] [um $y1]]
         }
     }
 
@@ -263,27 +280,12 @@ proc ::block_dump::grid_rows {net} {
 # Grid analysis
 # ------------------------------------------------------------------------------
 
-# The voltage file of analyze_power_grid holds only one node per instance
-# terminal, so every node's voltage and current is read from the solver's
-# debug dump (psm_nodes.txt, psm_V.txt and psm_J.txt in the current folder).
+# Grid and source nodes of the solver's debug dump (psm_nodes.txt in the
+# current folder). The block checks solve the network themselves, so the
+# instance and pin nodes are left out.
 proc ::block_dump::node_rows {folder} {
-    foreach table {nodes V J} {
-        set lines($table) [::block_checks::read_lines [file join $folder psm_$table.txt]]
-    }
-    set values [dict create]
-    foreach table {V J} {
-        foreach line $lines($table) {
-            if {$line eq ""} {
-                continue
-            }
-            if {![regexp "^$table\\\[(\\d+)\\\] = (\\S+)\$" $line -> index value]} {
-                error "block_dump: cannot parse psm_$table.txt line '$line'"
-            }
-            dict set values $table $index $value
-        }
-    }
     set rows {}
-    foreach line $lines(nodes) {
+    foreach line [::block_checks::read_lines [file join $folder psm_nodes.txt]] {
         if {$line eq ""} {
             continue
         }
@@ -292,25 +294,14 @@ proc ::block_dump::node_rows {folder} {
             error "block_dump: cannot parse psm_nodes.txt line '$line'"
         }
         switch -- [string trim $kind] {
-            ""       { set kind grid }
-            ITerm    { set kind iterm }
-            Source   { set kind source }
-            BPin     { set kind bpin }
-            default  { error "block_dump: unknown node kind in '$line'" }
+            ""            { lappend rows [list grid $layer $x $y] }
+            Source        { lappend rows [list source $layer $x $y] }
+            ITerm - BPin  { }
+            default       { error "block_dump: unknown node kind in '$line'" }
         }
-        foreach table {V J} {
-            if {![dict exists $values $table $index]} {
-                error "block_dump: node $index has no entry in psm_$table.txt"
-            }
-        }
-        if {$name eq ""} {
-            set name -
-        }
-        lappend rows [list $kind $layer $x $y [dict get $values V $index] [dict get $values J $index] \
-                          [string map {" " _} $name]]
     }
     if {![llength $rows]} {
-        error "block_dump: psm_nodes.txt holds no node"
+        error "block_dump: psm_nodes.txt holds no grid node"
     }
     return $rows
 }
@@ -334,44 +325,17 @@ proc ::block_dump::conductance_rows {folder} {
     return $rows
 }
 
-# One load a cell, that net's figure. analyze_power_grid turns an instance's
-# power into current through the VDD net's voltage on either net, so the power
-# is VDD x current on VSS as well.
-proc ::block_dump::set_loads {net currents} {
-    variable vdd
+# Nodes and conductances of one net. No instance draws current here, because
+# the block checks draw each cell's current along its own rails.
+proc ::block_dump::analyse {net out} {
     set name [$net getName]
-    set loads {}
-    foreach inst [$::block_dump::block getInsts] {
-        set master [[$inst getMaster] getName]
-        if {![dict exists $currents $master]} {
-            continue
-        }
-        set pins [dict get $currents $master]
-        if {![dict exists $pins VSS] || ![dict exists $pins VDD]} {
-            error "block_dump: the current table lacks the VSS or VDD row of $master"
-        }
-        set current [lindex [dict get $pins $name] 0]
-        set power   [expr {$vdd * $current * 1e-3}]
-        set_pdnsim_inst_power -inst [$inst getName] -power $power
-        lappend loads [list $name [$inst getName] $master $current $power]
-    }
-    return $loads
-}
-
-# voltages, nodes and conductances at the tt loads
-proc ::block_dump::analyse {net currents out} {
-    set name  [$net getName]
-    set loads [set_loads $net $currents]
-
     set folder [file join $out psm_$name]
     file delete -force $folder
     file mkdir $folder
     set here [pwd]
     cd $folder
     set_debug_level PSM dump 2
-    set status [catch {
-        analyze_power_grid -net $name -voltage_file [file join $out ${name}_voltage.csv]
-    } message]
+    set status [catch {analyze_power_grid -net $name} message]
     set_debug_level PSM dump 0
     cd $here
     if {$status} {
@@ -379,23 +343,10 @@ proc ::block_dump::analyse {net currents out} {
     }
 
     write_file [file join $out ${name}_nodes.txt] [concat \
-        [list "# kind layer x y volts amps name"] [node_rows $folder]]
+        [list "# kind layer x y"] [node_rows $folder]]
     write_file [file join $out ${name}_conductance.txt] [concat \
         [list "# layer0 x0 y0 layer1 x1 y1 siemens"] [conductance_rows $folder]]
     file delete -force $folder
-    return $loads
-}
-
-# currents of every grid segment and via at the ff loads
-proc ::block_dump::analyse_em {net currents out} {
-    set name  [$net getName]
-    set loads [set_loads $net $currents]
-    if {[catch {
-        analyze_power_grid -net $name -enable_em -em_outfile [file join $out ${name}_em.csv]
-    } message]} {
-        error "block_dump: analyze_power_grid -net $name at the ff loads failed: $message"
-    }
-    return $loads
 }
 
 # ------------------------------------------------------------------------------
@@ -413,40 +364,30 @@ proc ::block_dump::main {} {
     set out [file normalize $::env(OUT)]
     set currentsFile [expr {[info exists ::env(CURRENTS)] ? $::env(CURRENTS)
                             : [file join $::block_dump::root flow currents_tt.txt]}]
-    set ffFile [expr {[info exists ::env(CURRENTS_FF)] ? $::env(CURRENTS_FF)
-                      : [file join $::block_dump::root flow currents_ff.txt]}]
     if {![file isfile $odb]} {
         error "block_dump: there is no odb $odb"
     }
     set currents [::block_checks::read_currents $currentsFile]
-    set ff       [::block_checks::read_currents $ffFile]
-    foreach master [dict keys $currents] {
-        if {![dict exists $ff $master]} {
-            error "block_dump: $ffFile has no row of $master"
-        }
-    }
 
     # tables of an earlier run must not outlive a failed one
     file mkdir $out
-    foreach name {instances.txt pins.txt wires.txt grid.txt loads.txt loads_ff.txt summary.txt} {
+    foreach name {instances.txt pins.txt wires.txt grid.txt summary.txt} {
         file delete [file join $out $name]
     }
     foreach net $::block_checks::supply_nets {
-        foreach name {voltage.csv em.csv nodes.txt conductance.txt} {
+        foreach name {nodes.txt conductance.txt} {
             file delete [file join $out ${net}_$name]
         }
         file delete -force [file join $out psm_$net]
     }
 
-    # No Liberty is read, because analyze_power_grid adds the STA power of
-    # every Liberty cell to the grid load. The kit cells are left out so.
     read_db $odb
     variable block [ord::get_db_block]
     variable tech  [ord::get_db_tech]
     set summary [list "odb $odb" "vdd $vdd" {*}[set_resistance]]
 
     lassign [cells $currents] instances pins
-    write_file [file join $out instances.txt] [concat [list "# instance master x0 y0 x1 y1"] $instances]
+    write_file [file join $out instances.txt] [concat [list "# instance master x0 y0 x1 y1 orient"] $instances]
     write_file [file join $out pins.txt]      [concat [list "# instance pin net"] $pins]
 
     # line nets
@@ -473,9 +414,8 @@ proc ::block_dump::main {} {
     }
     write_file [file join $out wires.txt] $wires
 
-    # supply grid and its analysis
-    set grid  [list "# shape net layer x0 y0 x1 y1"]
-    set loads [list "# net instance master current_mA power_W"]
+    # supply grid and its network
+    set grid [list "# shape net layer x0 y0 x1 y1 | via net cutlayer cuts x0 y0 x1 y1"]
     foreach name $::block_checks::supply_nets {
         set net [$block findNet $name]
         if {$net eq "NULL"} {
@@ -485,15 +425,11 @@ proc ::block_dump::main {} {
     }
     set_pdnsim_net_voltage -net VDD -voltage $vdd
     set_pdnsim_net_voltage -net VSS -voltage 0
-    set loadsFF [list "# net instance master current_mA power_W"]
     foreach name $::block_checks::supply_nets {
-        lappend loads   {*}[analyse [$block findNet $name] $currents $out]
-        lappend loadsFF {*}[analyse_em [$block findNet $name] $ff $out]
+        analyse [$block findNet $name] $out
     }
-    write_file [file join $out grid.txt]     $grid
-    write_file [file join $out loads.txt]    $loads
-    write_file [file join $out loads_ff.txt] $loadsFF
-    write_file [file join $out summary.txt]  $summary
+    write_file [file join $out grid.txt]    $grid
+    write_file [file join $out summary.txt] $summary
 }
 
 # The tables are only written inside OpenROAD, so that tclsh can source this

@@ -1,5 +1,5 @@
 # ==============================================================================
-# block_checks.test  Current density and IR drop checks of the block
+# block_checks.test  Current density, IR drop and stack checks of the block
 # ==============================================================================
 
 package require tcltest
@@ -9,6 +9,7 @@ set root     [file dirname [file dirname [file normalize [info script]]]]
 set cases    [file join $root tests cases block_checks]
 set currents [file join $cases currents.txt]
 set ff_table [file join $cases currents_ff.txt]
+set lef      [file join $cases lef]
 set tmp      [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
                   "block_checks_test_[pid]"]
 source [file join $root flow block_dump.tcl]
@@ -70,9 +71,20 @@ proc find_item {items args} {
     error "no item with $args"
 }
 
+# texts of the failing items
+proc failing {items} {
+    set texts {}
+    foreach entry $items {
+        if {![dict get $entry pass]} {
+            lappend texts [dict get $entry text]
+        }
+    }
+    return $texts
+}
+
 # judge run as a process
 proc run_judge {args} {
-    set command [list [info nameofexecutable] [file join $::root flow block_checks.tcl] {*}$args]
+    set command [list [info nameofexecutable] [file join $::root flow block_checks.tcl] --lef $::lef {*}$args]
     set pipe [open |[concat $command [list 2>@1]] r]
     set output [read $pipe]
     set status 0
@@ -161,6 +173,39 @@ test block_checks-via-edges "a via array with one cut too few fails" -body {
     flags $items net line_p
 } -result {1 0 1 0 1 0 1 0 1 0}
 
+# line_p carries 0.359 mA and line_n 0.361 mA, against 0.36 mA in all on a
+# Metal1 line up to 0.36 um wide and 1 mA per um on a wider one
+test block_checks-narrow-edges "a narrow Metal1 line and a line just wider than the narrow range, each just under and just over its limit" -body {
+    set items [::block_checks::line_items [tables narrow_edges] [file join $cases narrow_edges currents.txt]]
+    list [flags $items net line_n] [flags $items net line_p] \
+         [lsort -unique [lmap entry $items {dict get $entry unit}]]
+} -result {{0 0 1 0} {1 1 1 1} {{mA in all} mA/um}}
+
+foreach {name layer width current expected} {
+    metal1-narrow-under  Metal1 0.16  0.3599 {0.3599 0.36 {mA in all} 1}
+    metal1-narrow-over   Metal1 0.16  0.3601 {0.3601 0.36 {mA in all} 0}
+    metal1-edge-over     Metal1 0.36  0.3601 {0.3601 0.36 {mA in all} 0}
+    metal1-wide-under    Metal1 0.50  0.4995 {0.9990 1.0 mA/um 1}
+    metal1-wide-over     Metal1 0.50  0.5005 {1.0010 1.0 mA/um 0}
+    metal1-too-narrow    Metal1 0.15  0.0100 {0.0100 0.0 {mA (narrower than 0.16 um)} 0}
+    metal2-narrow-under  Metal2 0.20  0.5999 {0.5999 0.60 {mA in all} 1}
+    metal2-narrow-over   Metal2 0.25  0.6001 {0.6001 0.60 {mA in all} 0}
+    metal2-wide-under    Metal2 1.20  2.3990 {1.9992 2.0 mA/um 1}
+    metal2-wide-over     Metal2 1.20  2.4010 {2.0008 2.0 mA/um 0}
+    metal5-narrow-over   Metal5 0.30  0.6001 {0.6001 0.60 {mA in all} 0}
+    metal5-wide-under    Metal5 0.31  0.6199 {1.9997 2.0 mA/um 1}
+    topmetal1-wide-over  TopMetal1 1.64 24.61 {15.0061 15.0 mA/um 0}
+} {
+    test block_checks-line-limit-$name "the line limit of $width um of $layer at $current mA" -body {
+        lassign [::block_checks::line_limit $layer $width $current] value limit unit
+        list [format %.4f $value] $limit $unit [::block_checks::within $value $limit]
+    } -result $expected
+}
+
+test block_checks-line-limit-cut "a cut layer has no line limit" -body {
+    ::block_checks::line_limit Via1 1.0 0.1
+} -returnCodes error -result {layer Via1 has a limit per cut, not per um of width}
+
 test block_checks-missing-net "a line net that is not in the wire table is an error" -body {
     ::block_checks::line_items [tables no_net] $currents
 } -returnCodes error -result {wires.txt has no net line_n}
@@ -174,71 +219,193 @@ test block_checks-missing-wires "a missing wire table is an error" -body {
 } -returnCodes error -match glob -result {there is no file */wires.txt}
 
 # ------------------------------------------------------------------------------
-# Rails
+# Grid network and solver
 # ------------------------------------------------------------------------------
 
-test block_checks-rail-pass "the passing tables pass every rail item" -body {
-    lsort -unique [flags [::block_checks::rail_items [tables pass] $currents]]
-} -result 1
+test block_checks-network-read "the node and conductance tables give nodes, holds and branches" -body {
+    set network [::block_checks::read_network [tables pass] VSS]
+    list [llength [dict get $network names]] [llength [lsearch -all [dict get $network held] 1]] \
+         [llength [dict get $network branches]]
+} -result {24 6 21}
 
-# 0.30 mA along a 0.44 um Metal1 rail, by hand 0.682 mA per um
-test block_checks-rail-hand "a rail segment's density agrees with the hand figure" -body {
-    set items [::block_checks::rail_items [tables pass] $currents]
-    set entry [find_item $items net VSS layer Metal1 zone u_tx]
-    set hand [expr {0.30 / 0.44}]
-    list [dict get $entry count] [expr {abs([dict get $entry value] - $hand) / $hand < 0.01}]
-} -result {2 1}
+# u_tx's two rails of 40 um split at 0.48 um: 83 pieces of 0.48 um and one
+# of 0.16 um each, with the node at x 10, 20 and 30 in between
+test block_checks-rail-split "a rail segment is split at the cell's 0.48 um sites, each piece by its length" -body {
+    set network [::block_checks::read_network [tables rail_hand] VSS]
+    ::block_checks::draw_rails network [::block_checks::read_instances [tables rail_hand]] \
+        [::block_checks::read_currents $currents]
+    set ohms 0.0
+    set pieces 0
+    foreach branch [dict get $network branches] {
+        lassign $branch a b g
+        if {[lindex [dict get $network ys] $a] == 0.0} {
+            set ohms [expr {$ohms + 1.0 / $g}]
+            incr pieces
+        }
+    }
+    list $pieces [format %.6f $ohms] [llength [dict get $network rail_nodes u_tx]] \
+         [format %.4f [expr {1e3 * [tcl::mathop::+ {*}[dict get $network current]]}]]
+} -result {84 10.000000 170 3.0700}
 
-test block_checks-rail-cuts "a via's cuts come from its conductance and the cut resistance" -body {
-    set items [::block_checks::rail_items [tables pass] $currents]
-    set entry [find_item $items layer Via1]
-    list [format %.3f [dict get $entry value]] [string match {*6 cuts*} [dict get $entry text]]
-} -result {0.200 1}
+# A rail held at one end and drawn uniformly rises by I R / 2 at its far
+# end. Each rail carries half of u_tx's 3.07 mA over 10 ohm.
+test block_checks-rail-uniform "a rail held at one end rises by half its current times its resistance" -body {
+    set network [::block_checks::model [tables rail_hand] VSS $currents]
+    lassign [::block_checks::rail_range $network u_tx] low high
+    list [format %.6f [expr {1e3 * $low}]] [format %.6f [expr {1e3 * $high}]] \
+         [format %.6f [expr {1e3 * 3.07e-3 / 2 * 10.0 / 2}]]
+} -result {0.000000 7.675000 7.675000}
 
-test block_checks-rail-layer "an em row on a layer without a limit is an error" -body {
-    ::block_checks::rail_items [tables no_layer_em] $currents
-} -returnCodes error -result {there is no current-density limit for layer Metal9}
+# u_tx's 3.07 mA leaves through one stack of 6, 6, 10 and 10 cuts at 9 ohm
+test block_checks-stack-hand "a cell fed through one stack lies its current times the stack's resistance above the hold" -body {
+    set network [::block_checks::model [tables stack_hand] VSS $currents]
+    lassign [::block_checks::rail_range $network u_tx] low high
+    set hand [expr {3.07e-3 * (9.0 / 6 + 9.0 / 6 + 9.0 / 10 + 9.0 / 10)}]
+    list [format %.4f [expr {1e3 * $hand}]] [expr {abs($high - $hand) / $hand < 0.01}]
+} -result {14.7360 1}
 
-test block_checks-rail-garbled "a garbled em row is an error" -body {
-    ::block_checks::rail_items [tables garbled_em] $currents
-} -returnCodes error -result {VSS_em.csv line 3: cannot parse 'Metal1,10.0000,7.5600,Metal1,30.0000'}
+test block_checks-solve-kirchhoff "the solve of a network with loops meets Kirchhoff's current law at every node" -body {
+    set network [::block_checks::model [tables mesh] VSS $currents]
+    set volts [dict get $network volts]
+    set net [lrepeat [llength $volts] 0.0]
+    foreach branch [dict get $network branches] {
+        lassign $branch a b g
+        set amps [expr {$g * ([lindex $volts $a] - [lindex $volts $b])}]
+        lset net $a [expr {[lindex $net $a] + $amps}]
+        lset net $b [expr {[lindex $net $b] - $amps}]
+    }
+    set worst 0.0
+    set into 0.0
+    foreach v $net i [dict get $network current] held [dict get $network held] {
+        if {$held} {
+            set into [expr {$into - $v}]
+        } else {
+            set worst [expr {max($worst, abs($v - $i))}]
+        }
+    }
+    list [expr {[dict get $network stats iterations] > 1}] [expr {$worst < 1e-12}] [format %.6f [expr {1e3 * $into}]]
+} -result {1 1 3.070000}
 
-test block_checks-rail-empty "an em file without rows is an error" -body {
-    ::block_checks::rail_items [tables empty_em] $currents
-} -returnCodes error -result {VSS_em.csv holds no rows}
+test block_checks-solve-unconverged "a solve that does not converge within its iteration limit is an error" -body {
+    set ::block_checks::cg_limit 1
+    ::block_checks::model [tables mesh] VSS $currents
+} -cleanup {
+    set ::block_checks::cg_limit 10000
+} -returnCodes error -match glob -result {the VSS solve did not converge in 1 iterations (relative residual *, limit 1e-10)}
 
-test block_checks-rail-missing "a missing em file is an error" -body {
-    ::block_checks::rail_items [tables no_em VDD_em.csv] $currents
-} -returnCodes error -match glob -result {there is no file */VDD_em.csv}
+test block_checks-solve-no-source "a network with no source node is an error" -body {
+    ::block_checks::model [tables no_source] VSS $currents
+} -returnCodes error -result {the VSS network has no source node}
 
-test block_checks-rail-resistance "a summary without layer resistance is an error" -body {
-    ::block_checks::rail_items [tables no_resistance] $currents
-} -returnCodes error -result {summary.txt holds no layer resistance}
+test block_checks-solve-island "a node that draws current with no path to a source is an error" -body {
+    ::block_checks::model [tables island] VSS $currents
+} -returnCodes error -match glob -result {the VSS node Metal1 * 15.1200 draws current but has no path to a source}
+
+test block_checks-solve-missing-nodes "a missing node table is an error" -body {
+    ::block_checks::model [tables no_nodes VSS_nodes.txt] VSS $currents
+} -returnCodes error -match glob -result {there is no file */VSS_nodes.txt}
+
+test block_checks-solve-missing-conductance "a missing conductance table is an error" -body {
+    ::block_checks::model [tables no_conductance VSS_conductance.txt] VSS $currents
+} -returnCodes error -match glob -result {there is no file */VSS_conductance.txt}
+
+test block_checks-solve-garbled-nodes "a node table with a coordinate that is not a number is an error" -body {
+    ::block_checks::model [tables garbled_nodes] VSS $currents
+} -returnCodes error -result {VSS_nodes.txt line 12: '10,0000' is not a number}
+
+test block_checks-solve-garbled-conductance "a conductance row with a field missing is an error" -body {
+    ::block_checks::model [tables garbled_conductance] VSS $currents
+} -returnCodes error -result {VSS_conductance.txt line 6: cannot parse 'Metal1 10.0000 0.0000 Metal1 20.0000'}
+
+test block_checks-solve-unknown-node "a conductance row to a node that is not in the node table is an error" -body {
+    ::block_checks::model [tables unknown_node] VSS $currents
+} -returnCodes error -result {VSS_conductance.txt line 23: node Metal1 55.0000 0.0000 is not in VSS_nodes.txt}
+
+test block_checks-solve-empty "a conductance table without rows is an error" -body {
+    set folder [tables empty_conductance]
+    set channel [open [file join $folder VSS_conductance.txt] w]
+    puts $channel "# layer0 x0 y0 layer1 x1 y1 siemens"
+    close $channel
+    ::block_checks::model $folder VSS $currents
+} -returnCodes error -result {VSS_conductance.txt holds no rows}
 
 # ------------------------------------------------------------------------------
 # Grid load
 # ------------------------------------------------------------------------------
 
-test block_checks-load-pass "every set load reaches the analysis" -body {
-    flags [::block_checks::load_items [tables pass] $currents]
-} -result {1 1}
+test block_checks-load-pass "every cell's current of both tables is drawn along its rails" -body {
+    set items [::block_checks::load_items [tables pass] $currents $ff_table]
+    lmap entry $items {list [dict get $entry net] [dict get $entry corner] \
+                           [format %.3f [dict get $entry value]] [dict get $entry pass]}
+} -result {{VSS tt 3.750 1} {VSS ff 5.170 1} {VDD ff 5.170 1}}
 
-test block_checks-load-kit "a kit cell that draws current fails the load item" -body {
-    flags [::block_checks::load_items [tables kit_load] $currents]
-} -result {0 1}
+test block_checks-load-no-rail "a cell with no rail segment under one of its rails is an error" -body {
+    ::block_checks::load_items [tables no_rail] $currents $ff_table
+} -returnCodes error -result {u_rx (RXAMP): no VSS Metal1 segment under its VSS upper rail}
 
-test block_checks-load-table "loads that are not the table's figures are an error" -body {
-    ::block_checks::load_items [tables pass] $ff_table
-} -returnCodes error -result {loads.txt gives u_tx (TXDRV_X1) 3.0700 mA on VSS where currents_ff.txt gives 4.2400 mA, so the dump was made from another table}
+test block_checks-load-table "the load items take the tt table for VSS and the ff table for both nets" -body {
+    set items [::block_checks::load_items [tables pass] $currents $ff_table]
+    lmap entry $items {regexp -inline {mA in [^ ,]+} [dict get $entry text]}
+} -result {{{mA in currents.txt}} {{mA in currents_ff.txt}} {{mA in currents_ff.txt}}}
+
+# ------------------------------------------------------------------------------
+# Rails and grid vias
+# ------------------------------------------------------------------------------
+
+test block_checks-rail-pass "the passing tables pass every rail item" -body {
+    lsort -unique [flags [::block_checks::rail_items [tables pass] $ff_table]]
+} -result 1
+
+# The piece next to the hold carries the rail's 1.535 mA less the half share
+# of its own 0.48 um at the hold, along 0.44 um of Metal1.
+test block_checks-rail-hand "a rail piece's density agrees with the hand figure" -body {
+    set items [::block_checks::rail_items [tables rail_hand] $currents]
+    set entry [find_item $items net VSS layer Metal1 zone u_tx]
+    set hand [expr {3.07 / 2 * (1.0 - 0.24 / 40.0) / 0.44}]
+    list [dict get $entry count] [expr {abs([dict get $entry value] - $hand) / $hand < 0.01}]
+} -result {168 1}
+
+test block_checks-rail-cuts "a via's cuts come from its conductance and the cut resistance" -body {
+    set items [::block_checks::rail_items [tables pass] $ff_table]
+    set entry [find_item $items net VDD layer Via1 zone u_term]
+    list [format %.3f [dict get $entry value]] [string match {*12 cuts*} [dict get $entry text]]
+} -result {0.134 1}
+
+test block_checks-rail-layer "a branch on a layer without a limit is an error" -body {
+    set folder [tables rail_layer]
+    foreach {file row} {
+        VSS_nodes.txt       "grid Metal9 50.0000 0.0000"
+        VSS_conductance.txt "Metal1 50.0000 0.0000 Metal9 50.0000 0.0000 1.0"
+    } {
+        set channel [open [file join $folder $file] a]
+        puts $channel $row
+        close $channel
+    }
+    ::block_checks::rail_items $folder $ff_table
+} -returnCodes error -result {layer Metal9 is not in the layer stack}
+
+test block_checks-rail-missing "a missing conductance table of VDD is an error" -body {
+    ::block_checks::rail_items [tables no_vdd VDD_conductance.txt] $ff_table
+} -returnCodes error -match glob -result {there is no file */VDD_conductance.txt}
+
+test block_checks-rail-resistance "a summary without layer resistance is an error" -body {
+    ::block_checks::rail_items [tables no_resistance] $ff_table
+} -returnCodes error -result {summary.txt holds no layer resistance}
+
+test block_checks-rail-grid "a garbled grid row is an error" -body {
+    set folder [tables garbled_grid]
+    set channel [open [file join $folder grid.txt] a]
+    puts $channel "via VSS Via1 5 1.0 2.0 3.0"
+    close $channel
+    ::block_checks::rail_items $folder $ff_table
+} -returnCodes error -result {grid.txt line 40: cannot parse 'via VSS Via1 5 1.0 2.0 3.0'}
 
 # ------------------------------------------------------------------------------
 # Two tables
 # ------------------------------------------------------------------------------
 
-# In ff_table the dump's em analysis had the ff loads and its IR analysis the
-# tt ones, as the two tables give them.
 test block_checks-ff-line "line density takes the ff table's current" -body {
-    set items [::block_checks::line_items [tables ff_table] $ff_table]
+    set items [::block_checks::line_items [tables pass] $ff_table]
     set entry [find_item $items layer Metal2]
     list [format %.4f [dict get $entry value]] [dict get $entry pass] [lsort -unique [flags $items]]
 } -result [list [format %.4f [expr {3.15 / 1.26}]] 0 0]
@@ -251,27 +418,29 @@ test block_checks-line-both-ends "a line net listed at its driver and its termin
          [dict get [::block_checks::line_nets [::block_checks::read_currents $currents] $instances $pins] line_p]
 } -result {{3.15 {u_tx/Y, u_term/P}} {2.4 u_tx/Y}}
 
-test block_checks-ff-rail "rail density runs on the analysis of the ff loads" -body {
-    lsort -unique [flags [::block_checks::rail_items [tables ff_table] $ff_table]]
-} -result 1
+# Every figure of the grid scales with the currents drawn, so the ff table's
+# 4.24 mA of u_tx against 3.07 mA gives its rail piece that ratio.
+test block_checks-ff-rail "rail density draws the ff table's currents" -body {
+    set ff [find_item [::block_checks::rail_items [tables rail_hand] $ff_table] net VSS layer Metal1 zone u_tx]
+    set tt [find_item [::block_checks::rail_items [tables rail_hand] $currents] net VSS layer Metal1 zone u_tx]
+    format %.4f [expr {[dict get $ff value] / [dict get $tt value]}]
+} -result [format %.4f [expr {4.24 / 3.07}]]
 
-test block_checks-ff-rail-tt "rail density against the tt table is an error" -body {
-    ::block_checks::rail_items [tables ff_table] $currents
-} -returnCodes error -result {loads_ff.txt gives u_tx (TXDRV_X1) 4.2400 mA on VSS where currents.txt gives 3.0700 mA, so the dump was made from another table}
-
-test block_checks-ff-cli "the command line judges density at ff and the loads and IR drop at tt" -body {
-    lassign [run_judge --dir [tables ff_table] --currents $currents --currents-ff $ff_table] status output
+test block_checks-ff-cli "the command line judges density at ff and the IR drop at tt" -body {
+    lassign [run_judge --dir [tables pass] --currents $currents --currents-ff $ff_table] status output
     set lines [split $output \n]
     list $status [lsort -unique [lmap line [lsearch -all -inline $lines {*  line *}] {lindex $line 0}]] \
-         [lsort -unique [lmap line [lsearch -all -inline -regexp $lines {^\S+\s+(load|ir|rail) }] {lindex $line 0}]] \
+         [lsort -unique [lmap line [lsearch -all -inline -regexp $lines {^\S+\s+(load|ir|rail|stack) }] {lindex $line 0}]] \
          [llength [lsearch -all $lines {note  current  ff *}]] [lindex $lines end]
-} -result {1 FAIL pass 12 {BLOCK CHECKS FAIL (6 of 14 items)}}
+} -result {1 FAIL pass 12 {BLOCK CHECKS FAIL (6 of 26 items)}}
 
-test block_checks-ff-cli-swapped "the tables given the other way round stop the rail and load checks" -body {
-    lassign [run_judge --dir [tables ff_table] --currents $ff_table --currents-ff $currents] status output
-    set lines [split $output \n]
-    list $status [lsearch -all -inline $lines {FAIL  rail *}] [lsearch -all -inline $lines {FAIL  load *}]
-} -result {1 {{FAIL  rail    loads_ff.txt gives u_tx (TXDRV_X1) 4.2400 mA on VSS where currents.txt gives 3.0700 mA, so the dump was made from another table}} {{FAIL  load    loads.txt gives u_tx (TXDRV_X1) 3.0700 mA on VSS where currents_ff.txt gives 4.2400 mA, so the dump was made from another table}}}
+# The IR drop of the ff table's currents is that of the tt table scaled by
+# the ratio of u_tx's currents on the tie case.
+test block_checks-ff-cli-swapped "the tables given the other way round judge the IR drop at the ff currents" -body {
+    set tt [find_item [::block_checks::ir_items [tables ir_hand] $currents] instance u_tx]
+    set ff [find_item [::block_checks::ir_items [tables ir_hand] $ff_table] instance u_tx]
+    format %.4f [expr {[dict get $ff value] / [dict get $tt value]}]
+} -result [format %.4f [expr {4.24 / 3.07}]]
 
 # ------------------------------------------------------------------------------
 # IR drop
@@ -280,10 +449,10 @@ test block_checks-ff-cli-swapped "the tables given the other way round stop the 
 test block_checks-ir-pass "the passing tables pass both tails" -body {
     set items [::block_checks::ir_items [tables pass] $currents]
     lmap entry $items {list [dict get $entry instance] [format %.3f [dict get $entry value]] [dict get $entry pass]}
-} -result {{u_rx 0.850 1} {u_tx 0.950 1}}
+} -result {{u_rx 0.773 1} {u_tx 0.763 1}}
 
 foreach order {ascending descending} {
-    test block_checks-ir-$order "the worst difference is picked with the nodes in $order order" -body {
+    test block_checks-ir-$order "the worst difference is picked with the rows in $order order" -body {
         set items [::block_checks::ir_items [tables ir_$order] $currents]
         lmap entry $items {list [dict get $entry instance] [format %.3f [dict get $entry value]] [dict get $entry pass]}
     } -result {{u_rx 2.900 0} {u_tx 1.400 1}}
@@ -294,10 +463,11 @@ test block_checks-ir-edges "a drop just under 2 mV passes and one just over fail
     lmap entry $items {list [dict get $entry instance] [format %.3f [dict get $entry value]] [dict get $entry pass]}
 } -result {{u_rx 2.001 0} {u_tx 1.999 1}}
 
-# 1.0 mA along 8.8 um of a 0.44 um Metal1 rail at 0.110 ohm per square
+# 3.07 mA, half along each rail, and u_tx's lower rail of 40 um of 0.44 um
+# Metal1 at 0.110 ohm per square held at one end: I R / 4
 test block_checks-ir-hand "the reported drop agrees with the rail's hand figure" -body {
     set entry [find_item [::block_checks::ir_items [tables ir_hand] $currents] instance u_tx]
-    set hand [expr {0.110 * 8.8 / 0.44 * 1.0}]
+    set hand [expr {1e3 * 3.07e-3 * (0.110 * 40 / 0.44) / 4}]
     list [expr {abs([dict get $entry value] - $hand) / $hand < 0.01}] [dict get $entry pass]
 } -result {1 0}
 
@@ -310,25 +480,88 @@ test block_checks-ir-missing "a missing node table is an error" -body {
 } -returnCodes error -match glob -result {there is no file */VSS_nodes.txt}
 
 # ------------------------------------------------------------------------------
+# Strap stacks
+# ------------------------------------------------------------------------------
+
+test block_checks-stack-pass "every site of the passing tables has a stack" -body {
+    set items [::block_checks::stack_items [tables pass] $lef]
+    list [llength $items] [lsort -unique [flags $items]]
+} -result {6 1}
+
+test block_checks-stack-counts "a site's cut counts are summed over the vias of its column" -body {
+    set entry [find_item [::block_checks::stack_items [tables pass] $lef] instance u_tx rail vss_lower]
+    dict get $entry counts
+} -result {Via1 10 Via2 10 Via3 10 Via4 10 TopVia1 2}
+
+test block_checks-stack-missing "a site without TopVia1 cuts fails" -body {
+    set items [::block_checks::stack_items [tables stack_missing] $lef]
+    set entry [find_item $items instance u_tx rail vss_upper]
+    list [dict get $entry pass] [string match {*none on TopVia1} [dict get $entry text]] \
+         [llength [lsearch -all [flags $items] 0]]
+} -result {0 1 1}
+
+test block_checks-stack-stray "a supply via over a cell outside its site columns of its net fails" -body {
+    set items [::block_checks::stack_items [tables stack_stray] $lef]
+    failing $items
+} -result {{VSS Via1 via of 5 cuts within (29.100,-0.100)-(30.900,0.300) over u_tx (TXDRV_X1) outside its VSS site columns} {VDD Via1 via of 5 cuts within (13.100,3.500)-(14.900,4.000) over u_tx (TXDRV_X1) outside its VDD site columns}}
+
+# u_tx mirrored about y: its VDD site moves from x 5 to 35 and its VSS sites
+# from x 14 to 26
+test block_checks-stack-my "the sites of an MY instance are mirrored in its outline" -body {
+    set mirrored [::block_checks::stack_items [tables stack_my] $lef]
+    set folder [tables stack_my_unmoved]
+    file copy -force [file join $cases stack_my instances.txt] $folder
+    set unmoved [::block_checks::stack_items $folder $lef]
+    set places {}
+    foreach entry $mirrored {
+        if {[dict get $entry instance] eq "u_tx"} {
+            lappend places [lindex [regexp -inline {block x ([0-9.]+)} [dict get $entry text]] 1]
+        }
+    }
+    list [lsort -unique [flags $mirrored]] [lsort -unique [flags $unmoved instance u_tx]] $places
+} -result {1 0 {35.000 26.000 26.000}}
+
+test block_checks-stack-orient "an instance in an orientation other than R0 or MY fails" -body {
+    set items [::block_checks::stack_items [tables stack_orient] $lef]
+    find_item $items instance u_tx
+} -result {check stack pass 0 text {u_tx (TXDRV_X1) in orientation MX, not R0 or MY} instance u_tx}
+
+test block_checks-stack-size "an outline that differs from the LEF size is an error" -body {
+    ::block_checks::stack_items [tables stack_size] $lef
+} -returnCodes error -result {u_tx (TXDRV_X1) is 41.000 by 7.560 um, its LEF 40.000 by 7.560 um}
+
+test block_checks-stack-no-lef "a block without an instance of a master with a LEF is an error" -body {
+    ::block_checks::stack_items [tables pass] [file join $tmp no_lef]
+} -returnCodes error -match glob -result {no instance has a master with a LEF in */no_lef}
+
+# the committed TXDRV_X1 has one VDD site and ten VSS pairs
+test block_checks-stack-committed "every site of the committed LEF is an item" -body {
+    set items [::block_checks::stack_items [tables real_lef] [file join $root lef]]
+    list [llength $items] [lsort -unique [flags $items]] \
+         [llength [lsearch -all -glob [lmap entry $items {dict get $entry rail}] vss_*]]
+} -result {21 0 20}
+
+# ------------------------------------------------------------------------------
 # Dump parsers
 # ------------------------------------------------------------------------------
 
-test block_checks-dump-nodes "the solver's node dump is joined with its voltages and currents" -body {
+test block_checks-dump-nodes "the solver's grid and source nodes are kept" -body {
     ::block_dump::node_rows [file join $cases psm]
-} -result {{grid Metal1 10.0000 0.0000 2.000000000000000e-04 0.000000000000000e+00 -} {grid Metal1 20.0000 0.0000 1.200000000000000e-03 0.000000000000000e+00 -} {grid Metal2 10.0000 0.0000 1.000000000000000e-04 0.000000000000000e+00 -} {iterm Metal1 20.0000 3.7800 1.201000000000000e-03 3.070000000000000e-03 u_tx/VSS} {bpin TopMetal1 10.0000 0.0000 0.000000000000000e+00 0.000000000000000e+00 -} {source TopMetal1 10.0000 0.0000 0.000000000000000e+00 0.000000000000000e+00 -}}
+} -result {{grid Metal1 10.0000 0.0000} {grid Metal1 20.0000 0.0000} {grid Metal2 10.0000 0.0000} {source TopMetal1 10.0000 0.0000}}
 
 test block_checks-dump-garbled "a garbled line of the solver's dump is an error" -body {
     ::block_dump::node_rows [file join $cases psm_garbled]
-} -returnCodes error -result {block_dump: cannot parse psm_V.txt line 'V[5] 0.0'}
+} -returnCodes error -result {block_dump: cannot parse psm_nodes.txt line '2: Node: (10.0000 0.0000) on Metal2'}
 
 test block_checks-dump-conductance "only connections between grid nodes are kept" -body {
     ::block_dump::conductance_rows [file join $cases psm]
 } -result {{Metal1 10.0000 0.0000 Metal1 20.0000 0.0000 3.259259259259259e-01} {Metal1 10.0000 0.0000 Metal2 10.0000 0.0000 3.000000000000000e-01}}
 
-test block_checks-dump-resistance "the kit tech LEF gives the layer resistance" -body {
-    set table [::block_dump::lef_resistance $::block_dump::tech_lef]
-    lmap layer {Metal1 Metal2 Via1 TopMetal1 TopVia1} {dict get $table $layer}
-} -result {0.135 0.103 20 0.021 4.0}
+test block_checks-dump-resistance "the grid takes the process's typical resistance" -body {
+    lmap layer {Metal1 Metal2 Metal5 Via1 Via4 TopVia1 TopMetal1 TopVia2 TopMetal2} {
+        dict get $::block_dump::resistance $layer
+    }
+} -result {0.110 0.088 0.088 9.0 9.0 2.2 0.018 1.1 0.011}
 
 test block_checks-dump-place "a master rectangle follows the instance's orientation" -body {
     list [::block_dump::place R0 {1000 2000} 0 0 100 50] \
@@ -342,7 +575,8 @@ test block_checks-dump-place "a master rectangle follows the instance's orientat
 # ------------------------------------------------------------------------------
 
 # A small block is built from the committed LEF and dumped. It fails, never
-# skips, where openroad or the kit is missing.
+# skips, where openroad or the kit is missing. Its grid drops stacks over the
+# cells beside their sites, so that its stack items fail.
 test block_checks-dump-openroad "the dump writes the tables of a small block" -body {
     set folder [file join $tmp mini]
     set odb    [file join $folder mini.odb]
@@ -355,12 +589,16 @@ test block_checks-dump-openroad "the dump writes the tables of a small block" -b
     set wires [::block_checks::read_kinds [file join $out wires.txt] {net 3 segment 9 via 6}]
     set table [file join $root flow currents_tt.txt]
     set ff    [file join $root flow currents_ff.txt]
+    set grid  [::block_checks::read_grid $out]
+    set stack [::block_checks::stack_items $out [file join $root lef]]
     list [lmap row $wires {lrange $row 1 end}] \
-         [flags [::block_checks::load_items $out $table]] \
+         [lsort -unique [lmap info [dict values [::block_checks::read_instances $out]] {lindex $info 5}]] \
+         [lsort -unique [lmap via [dict get $grid vias] {lindex $via 1}]] \
+         [flags [::block_checks::load_items $out $table $ff]] \
          [lmap entry [::block_checks::ir_items $out $table] {dict get $entry instance}] \
-         [dict size [::block_checks::check_loads [file join $out loads_ff.txt] \
-                         [::block_checks::read_currents $ff] $ff]]
-} -result {{{net line_p routed} {segment line_p Metal2 0.2000 12.0000 200.0000 23.0000 212.0000 23.0000} {via line_p Via2 1 212.0000 23.0000} {segment line_p Metal3 0.2000 2.0000 212.0000 23.0000 214.0000 23.0000} {net line_n unrouted}} {1 1} {u_rx u_tx} 2}
+         [llength [lsearch -all [lmap entry $stack {dict exists $entry rail}] 1]] \
+         [lsort -unique [flags $stack]]
+} -result {{{net line_p routed} {segment line_p Metal2 0.2000 12.0000 200.0000 23.0000 212.0000 23.0000} {via line_p Via2 1 212.0000 23.0000} {segment line_p Metal3 0.2000 2.0000 212.0000 23.0000 214.0000 23.0000} {net line_n unrouted}} R0 {TopVia1 Via1 Via2 Via3 Via4} {1 1 1} {u_rx u_tx} 29 0}
 
 # ------------------------------------------------------------------------------
 # Command line
@@ -369,7 +607,7 @@ test block_checks-dump-openroad "the dump writes the tables of a small block" -b
 test block_checks-cli-pass "the passing tables give exit 0 and a pass verdict" -body {
     lassign [run_judge --dir [tables pass] --currents $currents --currents-ff $currents] status output
     list $status [lindex [split $output \n] end]
-} -result {0 {BLOCK CHECKS PASS (14 items)}}
+} -result {0 {BLOCK CHECKS PASS (26 items)}}
 
 test block_checks-cli-fail "one failing item gives exit 1 and a fail verdict" -body {
     lassign [run_judge --dir [tables ir_edges] --currents $currents --currents-ff $currents] status output
@@ -379,8 +617,7 @@ test block_checks-cli-fail "one failing item gives exit 1 and a fail verdict" -b
 test block_checks-cli-missing "a missing table folder fails every check" -body {
     lassign [run_judge --dir [file join $tmp not_there] --currents $currents --currents-ff $currents] status output
     list $status [llength [lsearch -all [split $output \n] {FAIL  *}]] [lindex [split $output \n] end]
-} -result {1 4 {BLOCK CHECKS FAIL (4 of 4 items)}}
-
+} -result {1 5 {BLOCK CHECKS FAIL (5 of 5 items)}}
 
 # ------------------------------------------------------------------------------
 # Verdicts against the pending list
@@ -400,7 +637,7 @@ test block_checks-pending-pass "passing tables with no row listed pass" -body {
     lassign [run_judge --dir [tables pass] --currents $currents --currents-ff $currents \
                  --pending [file join $cases pending no_check_rows.txt]] status output
     list $status [lindex [split $output \n] end]
-} -result {0 {BLOCK CHECKS PASS (0 of 14 items fail)}}
+} -result {0 {BLOCK CHECKS PASS (0 of 26 items fail)}}
 
 test block_checks-pending-open "a failing IR item under its pending row is open, exit 0" -body {
     lassign [run_judge --dir [tables ir_edges] --currents $currents --currents-ff $currents \
@@ -409,6 +646,13 @@ test block_checks-pending-open "a failing IR item under its pending row is open,
     list $status [lsearch -inline $lines {* check:block_ir_drop*}] [lindex $lines end]
 } -match glob -result {0 {OPEN  group   check:block_ir_drop, * failing items} {BLOCK CHECKS OPEN (* of * items fail)}}
 
+test block_checks-pending-stack "a failing stack item under the current-density row is open, exit 0" -body {
+    lassign [run_judge --dir [tables stack_stray] --currents $currents --currents-ff $currents \
+                 --pending [file join $cases pending current_open.txt]] status output
+    set lines [split $output \n]
+    list $status [lsearch -inline $lines {* check:block_current_density*}] [lindex $lines end]
+} -result {0 {OPEN  group   check:block_current_density, 2 failing items} {BLOCK CHECKS OPEN (2 of 28 items fail)}}
+
 test block_checks-pending-stale "a passing group whose row is still listed fails" -body {
     lassign [run_judge --dir [tables pass] --currents $currents --currents-ff $currents \
                  --pending [file join $cases pending both_open.txt]] status output
@@ -416,11 +660,11 @@ test block_checks-pending-stale "a passing group whose row is still listed fails
 } -result {1 {{FAIL  group   check:block_current_density, 0 failing items} {FAIL  group   check:block_ir_drop, 0 failing items}}}
 
 test block_checks-pending-broken "a check that cannot run fails its group, even under its pending row" -body {
-    lassign [run_judge --dir [tables pass VDD_em.csv] --currents $currents --currents-ff $currents \
+    lassign [run_judge --dir [tables pass grid.txt] --currents $currents --currents-ff $currents \
                  --pending [file join $cases pending current_open.txt]] status output
     set lines [split $output \n]
     list $status [lsearch -inline $lines {* check:block_current_density*}] [lindex $lines end]
-} -match glob -result {1 {FAIL  group   check:block_current_density, 1 failing items, could not run: rail} {BLOCK CHECKS FAIL (1 of * items fail)}}
+} -match glob -result {1 {FAIL  group   check:block_current_density, 2 failing items, could not run: rail, stack} {BLOCK CHECKS FAIL (2 of * items fail)}}
 
 test block_checks-pending-missing "a missing pending list fails" -body {
     lassign [run_judge --dir [tables pass] --currents $currents --currents-ff $currents \

@@ -134,14 +134,45 @@ are not fed by the grid yet. The router works on abstracts of the cells
 as obstructions, and the block's GDS holds the drawn cells.
 
 signoff's `routed` check passes on this block (the kit's DRC and netgen LVS
-of its GDS). The project's own checks (`flow/block_dump.tcl` in OpenROAD,
-then `flow/block_checks.tcl`) solve the grid twice. The IR drop and the grid
-loads are judged at the tt currents of `flow/currents_tt.txt`, and current
-density at the ff currents of `flow/currents_ff.txt`, because every tail
-follows BIASMIR's unit current, which is highest at ff. A line net carries at
-most half the sum of its listed pins' currents, which is one leg's current
-for a driver and its TERM50. The following table gives the figures of the CI
-run of commit c9ec9e2.
+of its GDS). The project's own checks run in two steps. `flow/block_dump.tcl`
+runs in OpenROAD and writes the line wiring, the grid's shapes and
+special-wire vias, every IBRIC instance with its orientation, and the nodes
+and conductances of each supply net as `analyze_power_grid` builds them. The
+grid takes the process's typical resistance, 0.110 ohm a square on Metal1,
+0.088 on Metal2 to Metal5, 0.018 on TopMetal1 and 0.011 on TopMetal2, and
+9 ohm a cut on Via1 to Via4, 2.2 on TopVia1 and 1.1 on TopVia2, because the
+IR drop is judged at tt. `flow/block_checks.tcl` then solves each network
+itself. Every IBRIC cell draws its current along the Metal1 followpins under
+its own rails of the net, an equal share a rail and uniformly per um within
+its outline, on segments split at the 0.48 um CoreSite pitch. Nodes of kind
+source are held at 0 V, nodes with one or two neighbours are eliminated
+exactly, and the rest is solved by conjugate gradient with a diagonal
+preconditioner to a relative residual of 1e-10 within 10000 iterations. A
+solve that does not converge, a current with no path to a source and a
+network without a source fail the check.
+
+The IR drop is judged at the tt currents of `flow/currents_tt.txt`. A tail's
+VSS is the highest voltage among its rail nodes, and it must lie within 2 mV
+of every rail node of the BIASMIR whose NB drives its TAILB net. Current
+density is judged on the same model at the ff currents of
+`flow/currents_ff.txt`, because every tail follows BIASMIR's unit current,
+which is highest at ff. Each branch of both grids carries its conductance
+times the voltage across it. A segment takes the width of the grid shapes at
+its ends, and a via's cut count follows from its conductance and the cut
+resistance. A Metal1 line 0.16 to 0.36 um wide carries at most 0.36 mA in
+all, and a Metal2 to Metal5 line 0.2 to 0.3 um wide at most 0.6 mA. Wider
+lines carry at most 1 mA per um on Metal1 and 2 mA per um on Metal2 to
+Metal5. A line net carries at most half the sum of its listed pins' currents,
+which is one leg's current for a driver and its TERM50.
+
+The stack check places the strap sites of every IBRIC cell's LEF, found as
+`scripts/check_sites.tcl` finds them, by the instance's origin and
+orientation (R0 or MY). Every site must have special-wire cuts of its net on
+each of Via1, Via2, Via3, Via4 and TopVia1 within its column, between the
+midpoints of the rails on either side. A special-wire via of VDD or VSS over
+an IBRIC cell outside the cell's site columns of that net fails. The stack
+items stand under `check:block_current_density`. The following table gives
+the figures of the CI run of commit c9ec9e2.
 
 | check | figure | limit | state |
 |---|---|---|---|

@@ -7,7 +7,8 @@ README.md  Routed block of IBRIC
 # Routed block
 
 This folder holds the ORFS configuration, the floorplan Tcl, the structural
-Verilog and the own current-density and IR-drop checks of the block that
-places and routes every IBRIC row cell beside the kit's cells. `make block`
-builds it into `build/block`, and `make block-checks` runs the checks on it.
+Verilog and the own current-density, IR-drop and strap-stack checks of the
+block that places and routes every IBRIC row cell beside the kit's cells.
+`make block` builds it into `build/block`, and `make block-checks` runs the
+checks on it.
 The main README's section 5 describes the block and gives its figures.
