@@ -55,6 +55,15 @@ namespace eval ::block_checks {
     # grid model
     variable rail_layer   Metal1
     variable split_um     0.48
+
+    # Cells whose current on a net enters under their sites of that net, by
+    # drawing: the CML loads' VDD heads and TERM50's VDD plate lie under the
+    # VDD sites. Every other cell draws along its rails.
+    variable site_drawn {
+        TXDRV_X1  VDD
+        RXAMP     VDD
+        TERM50    VDD
+    }
     variable cg_limit     10000
     variable cg_tolerance 1e-10
 
@@ -383,7 +392,7 @@ proc ::block_checks::line_items {dir currentsFile} {
     set instances [read_instances $dir]
     set pins      [read_pins $dir]
     set nets      [line_nets $currents $instances $pins]
-    set rows      [read_kinds [file join $dir wires.txt] {net 3 segment 9 via 6}]
+    set rows      [read_kinds [file join $dir wires.txt] {net 3 segment 9 via 6 tap 6}]
 
     # wiring of each net
     set state [dict create]
@@ -399,7 +408,7 @@ proc ::block_checks::line_items {dir currentsFile} {
         if {![dict exists $state $net]} {
             error "wires.txt has no net $net"
         }
-        if {[dict get $state $net] ne "routed"} {
+        if {[dict get $state $net] ni {routed special}} {
             error "net $net is [dict get $state $net]"
         }
         set count 0
@@ -432,6 +441,16 @@ proc ::block_checks::line_items {dir currentsFile} {
                     error "$where: via of $cuts cuts"
                 }
                 set limit   [cut_limit $layer]
+
+                # a tap leads only to a receiver's input, which draws no DC current
+                if {$kind eq "tap"} {
+                    incr count
+                    lappend items [item line 1 \
+                        [format "%s %s tap at %s, %d cuts: no DC current into a receiver input" \
+                             $net $layer [point $x $y] $cuts] \
+                        net $net layer $layer value 0.0 limit $limit unit "mA a cut" current 0.0]
+                    continue
+                }
                 set per_cut [expr {$current / $cuts}]
                 incr count
                 lappend items [item line [within $per_cut $limit] \
@@ -528,8 +547,12 @@ proc ::block_checks::add_node {networkName layer x y} {
 }
 
 # Rails of every instance on the net, each {instance label y0 y1 x0 x1 amps},
-# with the cell's current shared equally among its rails of the net.
+# with the cell's current shared equally among its rails of the net. A cell
+# and net of site_drawn draws its current under its sites of that net, one
+# rail piece a site column, with the current shared equally among them.
 proc ::block_checks::cell_rails {instances currents net} {
+    variable site_drawn
+    variable lef_dir
     load_sites
     set rails {}
     dict for {name info} $instances {
@@ -541,15 +564,49 @@ proc ::block_checks::cell_rails {instances currents net} {
         set bands {}
         foreach {rail pin b1 b2 s1 s2} $::sites::rails {
             if {$pin eq $net} {
-                lappend bands [list [::sites::rail_label $rail] [expr {$y0 + $b1}] [expr {$y0 + $b2}]]
+                lappend bands [list $rail [::sites::rail_label $rail] [expr {$y0 + $b1}] [expr {$y0 + $b2}]]
             }
         }
+        if {[dict exists $site_drawn $master] && $net in [dict get $site_drawn $master]} {
+            set pieces {}
+            foreach site [master_sites $master] {
+                if {[dict get $site pin] ne $net} {
+                    continue
+                }
+                lassign [site_box $site $info] c1 c2
+                foreach band $bands {
+                    lassign $band rail label low high
+                    if {$rail eq [dict get $site rail]} {
+                        lappend pieces [list $name "$label site x [format %.3f $c1]" $low $high $c1 $c2]
+                    }
+                }
+            }
+            if {![llength $pieces]} {
+                error "$name ($master): no $net site to draw its current under"
+            }
+            foreach piece $pieces {
+                lappend rails [list {*}$piece [expr {$amps / [llength $pieces]}]]
+            }
+            continue
+        }
         foreach band $bands {
-            lassign $band label low high
+            lassign $band rail label low high
             lappend rails [list $name $label $low $high $x0 $x1 [expr {$amps / [llength $bands]}]]
         }
     }
     return $rails
+}
+
+# sites of a master's committed LEF
+proc ::block_checks::master_sites {master} {
+    variable lef_dir
+    set path [file join $lef_dir $master.lef]
+    foreach macro [::sites::read_lef $path] {
+        if {[dict get $macro name] eq $master} {
+            return [::sites::find_sites $macro]
+        }
+    }
+    error "$path has no MACRO $master"
 }
 
 # whether a branch lies on the rail layer
@@ -699,6 +756,90 @@ proc ::block_checks::draw_rails {networkName instances currents} {
     dict set network current $current
     dict set network rail_nodes [dict map {name members} $nodes {dict keys $members}]
     dict set network drawn $drawn
+}
+
+# The grid analysis joins a site stack's Via1 array to the rail at one node
+# at the column's edge, which sends the whole site current along the rail
+# inside the column. The cuts stand along the whole column, so each Via1
+# branch of a site is spread over the rail nodes within its column, the
+# conductance shared equally.
+proc ::block_checks::spread_stacks {networkName instances} {
+    upvar 1 $networkName network
+    variable rail_layer
+    variable epsilon
+    set net    [dict get $network net]
+    set layers [dict get $network layers]
+    set xs     [dict get $network xs]
+    set ys     [dict get $network ys]
+
+    # site columns of the net and their rail bands
+    set columns {}
+    dict for {name info} $instances {
+        lassign $info master x0 y0
+        if {[catch {master_sites $master}]} {
+            continue
+        }
+        foreach site [master_sites $master] {
+            if {[dict get $site pin] ne $net} {
+                continue
+            }
+            lassign [site_box $site $info] c1 c2 s1 s2
+            lassign [::sites::rail_row [dict get $site rail]] pin b1 b2
+            lappend columns [list $c1 $c2 $s1 $s2 \
+                [expr {$y0 + double($b1) / $::sites::unitsPerMicron}] \
+                [expr {$y0 + double($b2) / $::sites::unitsPerMicron}]]
+        }
+    }
+    if {![llength $columns]} {
+        return
+    }
+
+    set branches {}
+    foreach branch [dict get $network branches] {
+        lassign $branch a b siemens
+        set pair [list [lindex $layers $a] [lindex $layers $b]]
+        if {$pair eq [list $rail_layer Metal2]} {
+            set low $a
+            set high $b
+        } elseif {$pair eq [list Metal2 $rail_layer]} {
+            set low $b
+            set high $a
+        } else {
+            lappend branches $branch
+            continue
+        }
+        set hx [lindex $xs $high]
+        set hy [lindex $ys $high]
+        set home ""
+        foreach column $columns {
+            lassign $column c1 c2 s1 s2 b1 b2
+            if {$hx >= $c1 - $epsilon && $hx <= $c2 + $epsilon && $hy >= $s1 && $hy <= $s2} {
+                set home $column
+                break
+            }
+        }
+        if {$home eq ""} {
+            lappend branches $branch
+            continue
+        }
+        lassign $home c1 c2 s1 s2 b1 b2
+        set feet {}
+        set index 0
+        foreach layer $layers x $xs y $ys {
+            if {$layer eq $rail_layer && $x >= $c1 - $epsilon && $x <= $c2 + $epsilon
+                && $y >= $b1 - $epsilon && $y <= $b2 + $epsilon} {
+                lappend feet $index
+            }
+            incr index
+        }
+        if {![llength $feet]} {
+            error "$net: no $rail_layer node under the site column [format %.3f $c1] to [format %.3f $c2]"
+        }
+        foreach foot $feet {
+            lappend branches [list $foot $high [expr {$siemens / [llength $feet]}] [llength $feet]]
+        }
+    }
+    dict set network branches $branches
 }
 
 # ------------------------------------------------------------------------------
@@ -929,7 +1070,9 @@ proc ::block_checks::model {dir net currentsFile} {
         return [dict get $cache $key]
     }
     set network [read_network $dir $net]
-    draw_rails network [read_instances $dir] [read_currents $currentsFile]
+    set instances [read_instances $dir]
+    draw_rails network $instances [read_currents $currentsFile]
+    spread_stacks network $instances
     solve network
     if {$caching} {
         dict set cache $key $network
@@ -1112,15 +1255,18 @@ proc ::block_checks::rail_items {dir currentsFile} {
                 if {![dict exists $resistance $layer]} {
                     error "summary.txt gives no resistance for $layer"
                 }
-                set cuts [expr {$siemens * [dict get $resistance $layer]}]
+                # a site's Via1 spread over its column counts in pieces
+                set pieces [expr {[llength $branch] > 3 ? [lindex $branch 3] : 1}]
+                set cuts [expr {$siemens * [dict get $resistance $layer] * $pieces}]
                 if {$cuts < 0.99 || abs($cuts - round($cuts)) > 0.01} {
                     error "${net}_conductance.txt: the via on $layer at [point $x0 $y0] comes to [format %.3f $cuts] cuts"
                 }
                 set cuts  [expr {int(round($cuts))}]
-                set value [expr {$current / $cuts}]
+                set value [expr {$current * $pieces / $cuts}]
                 set unit  "mA a cut"
-                set text  [format "%s %s %s-%s, %d cuts: %.3f mA a cut, limit %.2f" \
-                               $net $layer [point $x0 $y0] [point $x1 $y1] $cuts $value $limit]
+                set share [expr {$pieces > 1 ? " (one of $pieces pieces of the site's array)" : ""}]
+                set text  [format "%s %s %s-%s, %d cuts%s: %.3f mA a cut, limit %.2f" \
+                               $net $layer [point $x0 $y0] [point $x1 $y1] $cuts $share $value $limit]
             }
 
             # group by the cell it lies under or next to, worst by its share of the limit

@@ -147,6 +147,9 @@ proc ::block_dump::cells {currents} {
 
 proc ::block_dump::wire_rows {net} {
     set name [$net getName]
+    if {[$net isSpecial]} {
+        return [special_rows $net]
+    }
     set wire [$net getWire]
     if {$wire eq "NULL"} {
         return [list [list net $name unrouted]]
@@ -188,6 +191,42 @@ proc ::block_dump::wire_rows {net} {
             }
             set x0 $x1
             set y0 $y1
+        }
+    }
+    return $rows
+}
+
+# A line net drawn as special wires: each box a segment along its longer side,
+# each via at its place. The one-cut stacks that flow/floorplan.tcl lays onto
+# a receiver's input (vias named *_tap) are written as taps.
+proc ::block_dump::special_rows {net} {
+    set name [$net getName]
+    set rows [list [list net $name special]]
+    foreach swire [$net getSWires] {
+        foreach box [$swire getWires] {
+            if {[$box isVia]} {
+                set via [$box getTechVia]
+                if {$via eq "NULL"} {
+                    set via [$box getBlockVia]
+                }
+                set boxes [$via getBoxes]
+                set kind  [expr {[string match *_tap [$via getName]] ? "tap" : "via"}]
+                lassign [$box getViaXY] x y
+                lappend rows [list $kind $name [cut_layer $boxes] [cut_count $boxes] [um $x] [um $y]]
+                continue
+            }
+            set dx [$box getDX]
+            set dy [$box getDY]
+            if {$dx >= $dy} {
+                set yc [expr {([$box yMin] + [$box yMax]) / 2}]
+                set ends [list [$box xMin] $yc [$box xMax] $yc]
+            } else {
+                set xc [expr {([$box xMin] + [$box xMax]) / 2}]
+                set ends [list $xc [$box yMin] $xc [$box yMax]]
+            }
+            lappend rows [concat [list segment $name [[$box getTechLayer] getName] \
+                                      [um [expr {min($dx, $dy)}]] [um [expr {max($dx, $dy)}]]] \
+                              [lmap value $ends {um $value}]]
         }
     }
     return $rows

@@ -14,6 +14,12 @@ set tmp      [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/
                   "block_checks_test_[pid]"]
 source [file join $root flow block_dump.tcl]
 
+# The cases' networks are drawn by hand for the cells' outlines, with the
+# sites of the LEF in tests/cases/block_checks/lef, so every cell draws along
+# its rails unless a case says otherwise.
+set ::block_checks::site_drawn {}
+set ::block_checks::lef_dir    $lef
+
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
@@ -339,6 +345,15 @@ test block_checks-load-pass "every cell's current of both tables is drawn along 
                            [format %.3f [dict get $entry value]] [dict get $entry pass]}
 } -result {{VSS tt 3.750 1} {VSS ff 5.170 1} {VDD ff 5.170 1}}
 
+test block_checks-load-site-drawn "a cell of site_drawn draws its current under its site column only" -body {
+    set ::block_checks::site_drawn {TERM50 VDD}
+    set network [::block_checks::model [tables pass] VDD $ff_table]
+    set ::block_checks::site_drawn {}
+    set xs [lmap node [dict get $network rail_nodes u_term] {lindex [dict get $network xs] $node}]
+    list [format %.2f [tcl::mathfunc::min {*}$xs]] [format %.2f [tcl::mathfunc::max {*}$xs]] \
+        [format %.4f [expr {1e3 * [dict get $network drawn u_term]}]]
+} -result {42.16 44.56 3.1600}
+
 test block_checks-load-no-rail "a cell with no rail segment under one of its rails is an error" -body {
     ::block_checks::load_items [tables no_rail] $currents $ff_table
 } -returnCodes error -result {u_rx (RXAMP): no VSS Metal1 segment under its VSS upper rail}
@@ -420,6 +435,16 @@ test block_checks-line-both-ends "a line net listed at its driver and its termin
 
 # Every figure of the grid scales with the currents drawn, so the ff table's
 # 4.24 mA of u_tx against 3.07 mA gives its rail piece that ratio.
+test block_checks-line-tap "a tap onto a receiver input is judged at no DC current, a landing at the line current" -body {
+    set folder [tables pass]
+    set channel [open [file join $folder wires.txt] a]
+    puts $channel "tap line_p Via2 1 30.0000 3.0000"
+    close $channel
+    set items [::block_checks::line_items $folder $ff_table]
+    set tap [find_item $items net line_p layer Via2 value 0.0]
+    list [dict get $tap pass] [string match {*no DC current*} [dict get $tap text]]
+} -result {1 1}
+
 test block_checks-ff-rail "rail density draws the ff table's currents" -body {
     set ff [find_item [::block_checks::rail_items [tables rail_hand] $ff_table] net VSS layer Metal1 zone u_tx]
     set tt [find_item [::block_checks::rail_items [tables rail_hand] $currents] net VSS layer Metal1 zone u_tx]
