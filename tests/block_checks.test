@@ -380,6 +380,21 @@ test block_checks-rail-hand "a rail piece's density agrees with the hand figure"
     list [dict get $entry count] [expr {abs([dict get $entry value] - $hand) / $hand < 0.01}]
 } -result {168 1}
 
+# The stack's 10 cuts of 9 ohm land at x 3.80, and the rail is split every
+# 0.48 um from the cell's edge, so six rail nodes lie in the column.
+test block_checks-rail-spread "a site's Via1 is spread over the rail nodes of its column" -body {
+    set network [::block_checks::model [tables spread] VDD $ff_table]
+    set xs {}
+    set siemens 0.0
+    foreach branch [dict get $network branches] {
+        if {[llength $branch] == 4} {
+            lappend xs [format %.2f [lindex [dict get $network xs] [lindex $branch 0]]]
+            set siemens [expr {$siemens + [lindex $branch 2]}]
+        }
+    }
+    list [lsort -real $xs] [format %.4f [expr {$siemens * 9.0}]]
+} -result {{3.80 3.84 4.32 4.80 5.28 5.76} 10.0000}
+
 test block_checks-rail-cuts "a via's cuts come from its conductance and the cut resistance" -body {
     set items [::block_checks::rail_items [tables pass] $ff_table]
     set entry [find_item $items net VDD layer Via1 zone u_term]
