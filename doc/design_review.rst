@@ -97,7 +97,8 @@ severity, the fix, and the row, test or run that covers it. A row of
      - At most 2 mV between a tail's VSS and its reference's VSS, TopMetal1
        straps over the high-current cells, and an own IR check on the block.
      - The own check ``check:block_ir_drop`` on the routed block (passing,
-       0.76 to 0.97 mV, with the model limits of BR-10).
+       0.47 to 0.78 mV in the CI run of commit 8110222, with each cell's
+       current drawn along its own rails, BR-10).
    * - DR-9
      - A TXDRV_X1 line leg carries up to 2.4 mA, six times a minimum Metal2
        route, and TERM50 draws it from a 0.44 um Metal1 rail.
@@ -117,9 +118,9 @@ severity, the fix, and the row, test or run that covers it. A row of
      - The own check ``scripts/check_sites.tcl`` (``make site-check``)
        judges each line pin's width and every cut layer on its path against
        the ff current, on the committed LEF and layout. The own
-       current-density check on the routed block fails on the VDD rails and
-       on pin-access segments and is pending as
-       ``check:block_current_density`` (BR-8).
+       current-density check on the routed block passes on the line nets and
+       fails on the VDD rails beside TERM50 and TXDRV_X1, pending as
+       ``check:block_current_density`` (BR-8, BR-13).
    * - DR-10
      - The old 35 uA floor for BIASMIR's unit current failed at ss.
      - medium
@@ -171,7 +172,7 @@ are built. The following table records them.
 3 Findings while building
 =========================
 
-The cells and the routed block showed twelve more points, recorded in the following table.
+The cells and the routed block showed thirteen more points, recorded in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -276,13 +277,17 @@ The cells and the routed block showed twelve more points, recorded in the follow
        The router also reaches the line pins with 0.2 um pin-access segments
        that ignore the non-default rule, three of them on the DC path
        between TXDRV_X1 and TERM50.
-     - The block keeps the 1.2 um rule with eight-cut vias (Via2 to Via4),
-       which pass. The rails and the pin-access segments are listed with
-       their figures. The fix is a cell change: a VDD strap site kept free
-       of Metal2 to Metal5 in every cell, and line pins of TXDRV_X1 and
-       TERM50 that meet on Metal3 where the two cells abut.
-     - Pending as ``check:block_current_density`` with its figures
-       (``make block-checks``).
+     - Every cell now has a VDD strap site and, where it draws more than
+       0.4 mA from a rail, sites over the points where it draws it. The
+       block puts a TopMetal1 strap with its stack on every site
+       (``flow/sites.tcl``), and the line nets are drawn as special wires on
+       Metal5 with 16-cut Via4 arrays on Metal4 line pins, so no pin-access
+       segment carries line current. In the CI run of commit 8110222 the
+       line wires carry 1.75 mA per um, the Via4 arrays 0.20 mA a cut and the
+       VSS rails at most 0.31 mA per um. The VDD rails beside TERM50 and
+       TXDRV_X1 still fail (BR-13).
+     - ``check:block_current_density`` (``make block-checks``), pending for
+       the VDD rails of BR-13.
    * - BR-9
      - OpenROAD's pin access on the committed LEF of TXDRV_X1 ran for more
        than 30 minutes without an end, because the cell's pins and detailed
@@ -337,12 +342,34 @@ The cells and the routed block showed twelve more points, recorded in the follow
        site's own cut arrays at other positions, and the block's DRC found
        Via1 and Via2 spacing errors where a VSS strap crossed TXDRV_X1's
        last site.
-     - Until the block is fed through its sites, ``flow/pdn.tcl`` keeps
-       every TopMetal1 strap off every site column, and ``flow/abstract.tcl``
-       keeps the sites' Metal2 to Metal5 pads as obstructions, which the
-       router had crossed.
-     - signoff ``routed`` (passing). The straps over the sites are pending
-       as ``check:block_current_density``.
+     - The generator's own straps stand only where no IBRIC cell lies
+       (``flow/pdn.tcl``). The straps over the sites are drawn as special
+       wiring by ``flow/sites.tcl``, with TopVia1 cuts onto the site's Metal5
+       pad and the cell's own Via1 to Via4 cuts repeated at exactly their
+       places, which the kit's DRC takes as one. ``flow/abstract.tcl`` keeps
+       the sites' Metal2 to Metal5 pads as obstructions, which the router had
+       crossed.
+     - signoff ``routed`` (passing), and the stack items of
+       ``check:block_current_density`` (every site has a stack, and no supply
+       via lies elsewhere over an IBRIC cell).
+   * - BR-13
+     - The VDD rail runs on through abutting cells, so a cell's VDD current
+       divides between its own site's stack and the rail to the next VDD
+       stacks in proportion to their resistance. TERM50 draws 3.16 mA at ff
+       through one site of 10 cuts a layer and 3 TopVia1 cuts (about 4.3 ohm
+       at the typical resistance), and C2S's site lies 15.6 um along the rail
+       and the generator's VDD strap 13.4 um. In the CI run of commit 8110222
+       the rail from TERM50 carries up to 2.36 mA per um, and the rail from
+       TXDRV_X1's site to BIASMIR's up to 1.06 mA per um, against 1 mA per
+       um.
+     - Not fixed yet. Each side's rail carries at most 0.44 mA only when the
+       cell's own stack has a small fraction of the resistance of the paths
+       beside it. TERM50's column has room for Metal2 to Metal5 pads over
+       most of the cell's height, which would take about 35 Via1, 25 Via2 and
+       Via3, 40 Via4 and 8 TopVia1 cuts (about 1.5 ohm by the same count),
+       and the block can keep 50 um of rail or more between a high-current
+       cell's site and the next VDD stack. Both are estimates, not runs.
+     - Pending as ``check:block_current_density`` with its figures.
 
 4 Findings of the review of the TXDRV_RB change
 ===============================================
@@ -562,3 +589,80 @@ kept. The kept size was then drawn and extracted.
 On the netlist that ``signoff extract`` wrote for the kept layout
 (``parasitics = "rc"``), ``signoff sim`` gave a delay of 137.7 ps at tt and
 192.1 ps at ss, with a supply current of 132.7 uA and 84.8 uA.
+
+7 Findings of the review of the supply-strap, line-wire, Liberty and CI change
+==============================================================================
+
+The Design review of the IBRIC plan records a third review, of the change that
+added supply strap sites, pre-drawn line nets, ff-current sizing, Liberty for
+every cell with logic and a new CI budget (findings DR-16 to DR-20). The
+following table gives each finding, its severity, the fix and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-16
+     - A TopMetal1 strap is at least 1.64 um wide, the power-grid generator
+       makes each stack's Metal2 to Metal5 pads as wide as its strap, and it
+       reads no obstruction of a core cell, so no legal stack fits a 1.44 um
+       site and a strap across every row drops stacks on any IBRIC cell it
+       crosses.
+     - high
+     - Sites are 2.40 um columns holding only the rail's net on Metal2 to
+       Metal5 (``doc/template.rst`` section 5). The cell draws the site's
+       own pads and Via1 to Via4 arrays, the block draws a 1.64 um strap with
+       TopVia1 on every site and repeats the cell's cuts, and the
+       generator's straps are kept off the IBRIC cells.
+     - ``scripts/check_sites.tcl`` on every LEF and layout (passing), and
+       the stack items of ``check:block_current_density`` (every site has a
+       stack, none elsewhere, CI run of commit 8110222).
+   * - DR-17
+     - A stack sized for current density alone (11 cuts a level, 4 TopVia1)
+       is 3.8 ohm, or 12 mV at TXDRV_X1's 3.07 mA at tt, against the 2 mV
+       between a tail's VSS and its reference's.
+     - high
+     - The IR budget sets the VSS stack count. TXDRV_X1 has ten VSS columns
+       (twenty sites of 6, 6, 10 and 10 cuts on Via1 to Via4, 4.8 ohm each),
+       so its stacks drop 0.73 mV at tt (``make site-check``). The block
+       check draws each cell's current along its own rails and through its
+       sites' stacks.
+     - ``check:block_ir_drop``: 0.47 to 0.78 mV in the CI run of commit
+       8110222. One case of ``tests/block_checks.test`` compares a cell fed
+       through one stack with its current times the cut resistance.
+   * - DR-18
+     - The CI step table summed to 100 core-minutes with no margin, against
+       at least 142 core-minutes for Release 2.
+     - high
+     - CI is budgeted on the eight-core machine (45 of 60 minutes, 150
+       core-minutes), and each issue states the core-minutes its steps add.
+     - The CI table in ``README.md`` (32.7 core-minutes in the CI run of
+       commit 8110222).
+   * - DR-19
+     - The global router adds only nets without special wires, and the
+       generator removes any stack that meets another net's shape on Metal2
+       to Metal5, saying so only in its failed-via report.
+     - medium
+     - ``flow/floorplan.tcl`` draws every pin of each line net (the
+       driver's and TERM50's line pins and a tap onto each receiver input).
+       The generator runs with its failed-via report, and the build fails
+       when the report holds a line.
+     - signoff ``routed`` (passing, LVS of the block), ``flow/report.tcl``
+       (each line net special, with its landings), and
+       ``tests/pdn_report.test``.
+   * - DR-20
+     - A TXDRV_X1 leg carries 3.2 mA at ff, so a Metal3 pin needs 1.62 um,
+       and two such pins with their spacing do not fit between the SWREF
+       tracks.
+     - medium
+     - The line pins of TXDRV_X1 and TERM50 are vertical Metal4 columns
+       1.80 um wide (3.6 mA), joined by Via3 arrays to the Metal3 that
+       gathers the leg current, and clear of the sites.
+     - ``scripts/check_sites.tcl``: each line pin's width and every cut
+       layer on its path against the ff leg current of 3.15 mA
+       (``flow/currents_ff.txt``), passing.

@@ -68,7 +68,7 @@ them beside the kit's standard cells, and the datasheet `doc/datasheet.rst`.
 Every cell has at least one VDD strap site, and a cell that draws more than
 0.4 mA from a rail has sites over the points where it draws it
 (`doc/template.rst` section 5 lists them by x). The following table gives the
-state of each cell. Figures are from the CI run of commit c9ec9e2 (section 6),
+state of each cell. Figures are from the CI run of commit 8110222 (section 6),
 on the netlists that `signoff extract` writes with wire resistance and
 capacitance (`parasitics = "rc"`).
 
@@ -76,7 +76,7 @@ capacitance (`parasitics = "rc"`).
 |---|---|---|---|
 | TERM50 | 7.68 x 7.56 | one VDD | DRC, LVS, LEF, abutment and original pass. Legs 50.06 and 49.95 ohm at tt and 52.50 and 52.39 ohm at ss, 0.22% apart. Line pins on Metal4, 1.80 um wide |
 | BIASMIR | 25.92 x 7.56 | one VDD | DRC, LVS, LEF, abutment and original pass. Unit current 49.7 uA at tt and 36.5 uA at ss, supply 107 uA at tt |
-| TXDRV_X1 | 180.48 x 7.56 | one VDD, ten VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. Into one TERM50 and 200 fF a leg: swing 114.6 mV at tt and 71.9 mV at ss, supply 3073 uA and energy 1466 fJ at tt. Line pins on Metal4, 1.80 um wide. Delay 79.1 ps at tt and 87.9 ps at ss, and a rate of 2.5 Gb/s at ss, miss their rows |
+| TXDRV_X1 | 180.48 x 7.56 | one VDD, ten VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. Into one TERM50 and 200 fF a leg: swing 114.8 mV at tt and 71.8 mV at ss, supply 3073 uA and energy 1466 fJ at tt. Line pins on Metal4, 1.80 um wide. Delay 79.3 ps at tt and 86.9 ps at ss, and a rate of 2.5 Gb/s at ss, miss their rows |
 | RXAMP | 46.08 x 7.56 | two VDD, two VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. From a 70 mV line input into 20 fF a leg: swing 226.7 mV at tt and 146.9 mV at ss, rate 5 Gb/s at ss, supply 569 uA and energy 273 fJ at tt, input offset -16.9 to 16.5 mV (three sigma of 30 samples about the mean). Delay 80.5 ps at tt and 88.4 ps at ss misses its row |
 | C2S | 16.80 x 7.56 | one VDD | DRC, LVS, LEF, abutment, original and logic pass. From a 240 mV CML input into a kit `sg13g2_inv_1`: output share of VDD 99.98% at tt and 99.96% at ss, delay 138.2 ps at tt and 192.7 ps at ss, rate 8 Gb/s at tt and 6.4 Gb/s at ss, supply 132.7 uA and energy 69.2 fJ at tt. Every row is met |
 
@@ -103,8 +103,8 @@ following table.
 Everything that is not built or not met yet is a row of `signoff/pending`
 with its reason, and CI prints that list. For Release 1 these are the delay
 rows of TXDRV_X1 and RXAMP and TXDRV_X1's rate at ss (design review records
-BR-4 and BR-5), the current density at ff of the routed block's VDD rails,
-line wires and pin-access segments (BR-8), the load currents of TXDRV_X1's
+BR-4 and BR-5), the current density at ff of the routed block's VDD rails
+(BR-13), the load currents of TXDRV_X1's
 pre-driver and of RXAMP's load heads at ff (BR-11), the tail unit's
 compliance, and Liberty with its arcs, which come in Release 2. No release is
 cut while the list holds a row.
@@ -120,18 +120,32 @@ C2S's output behind a kit clock buffer. The structural netlist skips
 synthesis (`SYNTH_NETLIST_FILES`), because the IBRIC cells have no Liberty
 yet.
 
-The floorplan script places every IBRIC cell with `place_inst` on an R0 row
-in R0 orientation and fixes it before the kit cells are placed, and
+The floorplan script places every IBRIC cell with `place_inst` on one R0
+row in R0 orientation and fixes it before the kit cells are placed, and
 `flow/report.tcl` fails the build when a cell lies on an MX row or in a flip
-other than R0 or MY. The line nets have a non-default rule of 1.2 um on
-Metal2 to Metal5 with eight-cut via arrays. The power grid has Metal1
-followpins, a TopMetal1 and TopMetal2 ring, TopMetal1 VSS straps over
-TXDRV_X1, and VDD and VSS straps beside TERM50 and the other cells. No strap
-runs over a strap site yet, because the grid generator's own stack would fall
-beside the site's cut arrays (design review record BR-12), so the cells' sites
-are not fed by the grid yet. The router works on abstracts of the cells
-(`flow/abstract.tcl`, design review record BR-9), which keep the sites' pads
-as obstructions, and the block's GDS holds the drawn cells.
+other than R0 or MY. The cells stand in the order BIASMIR, TXDRV_X1, RXAMP,
+C2S and TERM50, with a gap of four sites before TXDRV_X1 and before C2S, whose
+inputs the router reaches at their left sides. TERM50 ends the line beyond
+the receiver's taps.
+
+The floorplan script draws each line net as special wiring, which the router
+leaves alone: a Metal5 wire 1.80 um wide from the driver's Metal4 line pin
+to TERM50's (P below the VDD band, N above it), a four-by-four Via4 array on
+each line pin, and a one-cut stack onto each receiver input, which draws no
+DC current. The vias are defined in `flow/line_vias.lef`.
+
+The power grid has Metal1 followpins, a TopMetal1 and TopMetal2 ring and
+TopMetal2 stripes. The generator's own TopMetal1 straps stand only where no
+IBRIC cell lies, because the generator drops a stack wherever its strap
+crosses a rail of its net. `flow/sites.tcl` then draws, as special wiring, a
+1.64 um TopMetal1 strap over every strap site of every IBRIC cell from ring to
+ring, widened to 1.90 um where it crosses a TopMetal2 segment of its net to
+take TopVia2 cuts, TopVia1 cuts onto the site's Metal5 pad, and the cell's own
+Via1 to Via4 cuts repeated at the same places, so that the grid analysis sees
+the stack. The generator runs with a failed-via report, and the build fails
+when the report holds a line (`flow/pdn.tcl`). The router works on abstracts
+of the cells (`flow/abstract.tcl`, design review record BR-9), which keep the
+sites' pads as obstructions, and the block's GDS holds the drawn cells.
 
 signoff's `routed` check passes on this block (the kit's DRC and netgen LVS
 of its GDS). The project's own checks run in two steps. `flow/block_dump.tcl`
@@ -144,7 +158,13 @@ grid takes the process's typical resistance, 0.110 ohm a square on Metal1,
 IR drop is judged at tt. `flow/block_checks.tcl` then solves each network
 itself. Every IBRIC cell draws its current along the Metal1 followpins under
 its own rails of the net, an equal share a rail and uniformly per um within
-its outline, on segments split at the 0.48 um CoreSite pitch. Nodes of kind
+its outline, on segments split at the 0.48 um CoreSite pitch. TXDRV_X1, RXAMP
+and TERM50 draw their VDD current under their VDD sites instead, because
+their loads' VDD heads and TERM50's VDD plate lie there. The analysis joins a
+site's Via1 array to the rail at one node at the column's edge, so each such
+via is spread over the rail nodes of its column with its conductance shared
+equally. The analysis holds every TopMetal1 and TopMetal2 node as a source, so
+the straps and the ring carry no drop in this model. Nodes of kind
 source are held at 0 V, nodes with one or two neighbours are eliminated
 exactly, and the rest is solved by conjugate gradient with a diagonal
 preconditioner to a relative residual of 1e-10 within 10000 iterations. A
@@ -163,7 +183,8 @@ resistance. A Metal1 line 0.16 to 0.36 um wide carries at most 0.36 mA in
 all, and a Metal2 to Metal5 line 0.2 to 0.3 um wide at most 0.6 mA. Wider
 lines carry at most 1 mA per um on Metal1 and 2 mA per um on Metal2 to
 Metal5. A line net carries at most half the sum of its listed pins' currents,
-which is one leg's current for a driver and its TERM50.
+which is one leg's current for a driver and its TERM50, and a tap onto a
+receiver input carries no DC current.
 
 The stack check places the strap sites of every IBRIC cell's LEF, found as
 `scripts/check_sites.tcl` finds them, by the instance's origin and
@@ -172,17 +193,23 @@ each of Via1, Via2, Via3, Via4 and TopVia1 within its column, between the
 midpoints of the rails on either side. A special-wire via of VDD or VSS over
 an IBRIC cell outside the cell's site columns of that net fails. The stack
 items stand under `check:block_current_density`. The following table gives
-the figures of the CI run of commit c9ec9e2.
+the figures of the CI run of commit 8110222.
 
 | check | figure | limit | state |
 |---|---|---|---|
-| IR drop at tt, tail VSS against BIASMIR's VSS | 0.75 to 1.01 mV | 2 mV | passes (model limits in BR-10) |
-| line nets at ff, 1.2 um wires | 2.63 mA per um | 2 mA per um | fails, pending |
-| line nets at ff, eight-cut vias | 0.39 mA a cut | 0.4 mA a cut | passes |
-| line nets at ff, 0.2 um pin-access segments | 15.8 mA per um | 2 mA per um | fails, pending |
-| VDD Metal1 rails of the IBRIC row at ff | up to 8.11 mA per um | 1 mA per um | fails, pending |
-| VSS Metal1 rails at ff | 0.61 mA per um at most | 1 mA per um | passes |
-| grid vias of VDD and VSS at ff | 0.33 mA a cut (Via1 to Via4), 0.83 mA a cut (TopVia1) | 0.4 and 1.4 mA a cut | passes |
+| IR drop at tt, tail VSS against BIASMIR's VSS | 0.47 (C2S), 0.53 (RXAMP) and 0.78 mV (TXDRV_X1) | 2 mV | passes |
+| line nets at ff, 1.80 um Metal5 wires | 1.75 mA per um | 2 mA per um | passes |
+| line nets at ff, Via4 arrays on the line pins | 0.20 mA a cut (16 cuts) | 0.4 mA a cut | passes |
+| strap sites with a stack on Via1 to Via4 and TopVia1 | 30 of 30, and no supply via elsewhere over an IBRIC cell | every site | passes |
+| VSS Metal1 rails at ff | 0.31 mA per um at most | 1 mA per um | passes |
+| grid vias at ff, Via1 to Via4 | 0.12 mA a cut at most | 0.4 mA a cut | passes |
+| grid vias at ff, TopVia1 | 1.24 mA a cut at most (TERM50's site) | 1.4 mA a cut | passes |
+| VDD Metal1 rails at ff | up to 2.36 mA per um, 51 segments over the limit | 1 mA per um | fails, pending (BR-13) |
+
+The VDD rails that fail lie beside TERM50 and TXDRV_X1. Each cell's VDD
+current enters its own site's stack, but the rail is continuous through the
+abutting cells, so part of it flows along the rail to the next VDD stacks in
+parallel (design review record BR-13).
 
 ## 6 CI
 
@@ -190,28 +217,29 @@ the figures of the CI run of commit c9ec9e2.
 It fails when the views, the static currents, `signoff run`, the block
 checks, the site check or the own tests fail. The following table gives the
 wall time of each step as `make test` printed it, in a run of `.ci/run` on a
-clean clone of commit c9ec9e2 on all 8 cores of this machine, which ended in
-`SIGNOFF OPEN`, `BLOCK CHECKS OPEN`, `SITE CHECK PASS` and 441 passed, 0
-failed, with exit code 0. The whole run took 41.9 core-minutes (41.1 minutes
-of user and 0.8 of system time). No run held to two cores was made for this
+clean clone of commit 8110222 on all 8 cores of this machine, which ended in
+`SIGNOFF OPEN`, `BLOCK CHECKS OPEN`, `SITE CHECK PASS` and 485 passed, 0
+failed, with exit code 0. The whole run took 32.7 core-minutes (31.9 minutes
+of user and 0.7 of system time). No run held to two cores was made for this
 commit. The setup time is the whole less the steps.
 
 | step | 8 cores |
 |---|---|
 | setup (packages present) | 1 s |
-| views (GDS, LEF, extraction and the routed block) | 130 s |
-| static currents at tt and ff (`make currents`) | 10 s |
-| signoff run (all checks, benches and the four faults) | 407 s |
+| views (GDS, LEF, extraction and the routed block) | 105 s |
+| static currents at tt and ff (`make currents`) | 8 s |
+| signoff run (all checks, benches and the four faults) | 387 s |
 | block checks (current density and IR drop) | 10 s |
 | site check (strap sites and line pins) | 2 s |
-| own tests (441 cases) | 24 s |
-| whole `make test` | 584 s |
+| own tests (485 cases) | 25 s |
+| whole `make test` | 538 s |
 
-The strap-site repair added about 0.2 core-minutes of its own steps (the
-currents run took 12.1 s of user and system time in one run, the site check
-about 1 s) to the 42 core-minutes that the plan gives for Release 1. The
-TXDRV_X1 bench takes most of the sign-off, because its extracted netlist
-holds more than 400 devices (design review record BR-6).
+The CI run of commit c9ec9e2 (the strap-site repair alone) took 41.9
+core-minutes. The block repair's own steps add little: the block checks' own
+solve took 12.0 s of user and system time in one run, and the routed block
+now takes about 1.8 core-minutes, because the router no longer draws the line
+nets. The TXDRV_X1 bench takes most of the sign-off, because its extracted
+netlist holds more than 400 devices (design review record BR-6).
 
 ## 7 Layout of the repository
 
