@@ -31,3 +31,20 @@ proc ::ibric_block::report_lines {path} {
     }
     return $lines
 }
+
+# technology via and layer by name, the vias from flow/line_vias.lef
+proc ::ibric_block::tech_via {name} {
+    set via [[ord::get_db_tech] findVia $name]
+    if {$via eq "NULL"} {
+        utl::error FLW 9013 "ibric: the technology has no via $name (flow/line_vias.lef)"
+    }
+    return $via
+}
+
+proc ::ibric_block::layer {name} {
+    set layer [[ord::get_db_tech] findLayer $name]
+    if {$layer eq "NULL"} {
+        utl::error FLW 9034 "ibric: the technology has no layer $name"
+    }
+    return $layer
+}

@@ -162,14 +162,6 @@ proc ::ibric_floorplan::pin_box {inst pin layer} {
     return $best
 }
 
-proc ::ibric_floorplan::tech_via {name} {
-    set via [[ord::get_db_tech] findVia $name]
-    if {$via eq "NULL"} {
-        utl::error FLW 9013 "ibric: the technology has no via $name (flow/line_vias.lef)"
-    }
-    return $via
-}
-
 # Each net on a driver's Y or Y_N pin runs as one Metal5 special wire from the
 # driver's pin to its TERM50's, with a via array on each, and a tap stack onto
 # every receiver input on the net. The global router leaves a net with special
@@ -222,14 +214,14 @@ proc ::ibric_floorplan::draw_lines {} {
             set right [expr {[tcl::mathfunc::max {*}$xs] + $half}]
             $net setSpecial
             set wire [odb::dbSWire_create $net ROUTED]
-            odb::dbSBox_create $wire [[ord::get_db_tech] findLayer Metal5]                 $left [expr {$y - $half}] $right [expr {$y + $half}] STRIPE
+            odb::dbSBox_create $wire [::ibric_block::layer Metal5]                 $left [expr {$y - $half}] $right [expr {$y + $half}] STRIPE
             foreach end $ends {
-                odb::dbSBox_create $wire [tech_via Via4_line] [lindex $end 0] $y STRIPE
+                odb::dbSBox_create $wire [::ibric_block::tech_via Via4_line] [lindex $end 0] $y STRIPE
             }
             foreach tap $taps {
                 lassign $tap x ty
                 foreach name {Via4_tap Via3_tap Via2_tap} {
-                    odb::dbSBox_create $wire [tech_via $name] $x $ty STRIPE
+                    odb::dbSBox_create $wire [::ibric_block::tech_via $name] $x $ty STRIPE
                 }
             }
             utl::report [format "ibric: line net %s drawn on Metal5 from %.2f to %.2f um, %d taps" \

@@ -120,22 +120,6 @@ proc ::ibric_sites::dbu {microns} {
     ord::microns_to_dbu $microns
 }
 
-proc ::ibric_sites::layer {name} {
-    set layer [[ord::get_db_tech] findLayer $name]
-    if {$layer eq "NULL"} {
-        utl::error FLW 9034 "ibric: the technology has no layer $name"
-    }
-    return $layer
-}
-
-proc ::ibric_sites::tech_via {name} {
-    set via [[ord::get_db_tech] findVia $name]
-    if {$via eq "NULL"} {
-        utl::error FLW 9013 "ibric: the technology has no via $name (flow/line_vias.lef)"
-    }
-    return $via
-}
-
 # A block via repeating one cut layer of a site, mirrored about the master's
 # middle for MY. Its boxes are drawn about the centre of its cuts, because the
 # grid analysis puts a via's node at the point where it is placed. Returns the
@@ -178,7 +162,7 @@ proc ::ibric_sites::stack_via {master site type orient} {
     set via [odb::dbVia_create [ord::get_db_block] $name]
     foreach rect $rects {
         lassign $rect x1 y1 x2 y2
-        odb::dbBox_create $via [layer $cut_layer] [dbu [expr {$x1 - $xc}]] [dbu [expr {$y1 - $yc}]] \
+        odb::dbBox_create $via [::ibric_block::layer $cut_layer] [dbu [expr {$x1 - $xc}]] [dbu [expr {$y1 - $yc}]] \
             [dbu [expr {$x2 - $xc}]] [dbu [expr {$y2 - $yc}]]
     }
     set bottom [list [expr {$bx1 - $along_x}] [expr {$by1 - $below}] \
@@ -187,7 +171,7 @@ proc ::ibric_sites::stack_via {master site type orient} {
                      [expr {$bx2 + $along_x}] [expr {$by2 + $above}]]
     foreach metal [list $lower $upper] box [list $bottom $top] {
         lassign $box x1 y1 x2 y2
-        odb::dbBox_create $via [layer $metal] [dbu [expr {$x1 - $xc}]] [dbu [expr {$y1 - $yc}]] \
+        odb::dbBox_create $via [::ibric_block::layer $metal] [dbu [expr {$x1 - $xc}]] [dbu [expr {$y1 - $yc}]] \
             [dbu [expr {$x2 - $xc}]] [dbu [expr {$y2 - $yc}]]
     }
     dict set vias $key [list $via [list $xc $yc] $upper $top]
@@ -308,7 +292,7 @@ proc ::ibric_sites::draw {} {
             lassign $centre xc yc
             odb::dbSBox_create $wire $via [expr {$x0 + [dbu $xc]}] [expr {$y0 + [dbu $yc]}] STRIPE
             lassign $box bx1 by1 bx2 by2
-            odb::dbSBox_create $wire [layer $upper] [expr {$x0 + [dbu $bx1]}] [expr {$y0 + [dbu $by1]}] \
+            odb::dbSBox_create $wire [::ibric_block::layer $upper] [expr {$x0 + [dbu $bx1]}] [expr {$y0 + [dbu $by1]}] \
                 [expr {$x0 + [dbu $bx2]}] [expr {$y0 + [dbu $by2]}] STRIPE
         }
 
@@ -319,7 +303,7 @@ proc ::ibric_sites::draw {} {
             utl::error FLW 9039 "ibric: the Metal5 pad of a site of [$inst getName] holds no TopVia1"
         }
         foreach yc $centres {
-            odb::dbSBox_create $wire [tech_via TopVia1_site] $x [expr {$y0 + [dbu $yc]}] STRIPE
+            odb::dbSBox_create $wire [::ibric_block::tech_via TopVia1_site] $x [expr {$y0 + [dbu $yc]}] STRIPE
         }
 
         # One strap a column, with TopVia2 onto every crossing of the net's
@@ -327,7 +311,7 @@ proc ::ibric_sites::draw {} {
         set joins 0
         if {$first} {
             lappend drawn $column
-            odb::dbSBox_create $wire [layer TopMetal1] [expr {$x - $half}] $low \
+            odb::dbSBox_create $wire [::ibric_block::layer TopMetal1] [expr {$x - $half}] $low \
                 [expr {$x + $half}] $high STRIPE
             set near 0
             foreach other $placed {
@@ -347,10 +331,10 @@ proc ::ibric_sites::draw {} {
                     if {![llength $centres2]} {
                         continue
                     }
-                    odb::dbSBox_create $wire [layer TopMetal1] [expr {$x - $patch_half}] $by1 \
+                    odb::dbSBox_create $wire [::ibric_block::layer TopMetal1] [expr {$x - $patch_half}] $by1 \
                         [expr {$x + $patch_half}] $by2 STRIPE
                     foreach yc $centres2 {
-                        odb::dbSBox_create $wire [tech_via TopVia2_strap] $x [dbu $yc] STRIPE
+                        odb::dbSBox_create $wire [::ibric_block::tech_via TopVia2_strap] $x [dbu $yc] STRIPE
                         incr joins
                     }
                 }
