@@ -49,7 +49,6 @@ namespace eval ::block_checks {
     variable rail_masters {TXDRV_X1 TERM50}
     variable near_um      3.78
     variable load_pct     0.5
-    variable slack        1e-9
     variable epsilon      1e-4
 
     # grid model
@@ -82,57 +81,11 @@ namespace eval ::block_checks {
     variable cache   {}
 }
 
+source [file join [file dirname [file normalize [info script]]] tables.tcl]
+
 # ------------------------------------------------------------------------------
 # Readers
 # ------------------------------------------------------------------------------
-
-proc ::block_checks::is_number {value} {
-    expr {[string is double -strict $value] && $value == $value && abs($value) < Inf}
-}
-
-proc ::block_checks::number {value where} {
-    if {![is_number $value]} {
-        error "$where: '$value' is not a number"
-    }
-    return $value
-}
-
-proc ::block_checks::read_lines {path} {
-    if {![file isfile $path]} {
-        error "there is no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    split $text \n
-}
-
-# Rows of a whitespace table, each with its line number. A row has at least
-# COUNT fields, and exactly COUNT unless REST is set, which joins the fields
-# from COUNT on into the last one.
-proc ::block_checks::read_table {path count {rest 0}} {
-    set rows {}
-    set number 0
-    foreach line [read_lines $path] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[catch {llength $line} length] || $length < $count || (!$rest && $length > $count)} {
-            error "[file tail $path] line $number: cannot parse '$line'"
-        }
-        if {$rest} {
-            set line [concat [lrange $line 0 [expr {$count - 2}]] \
-                          [list [join [lrange $line [expr {$count - 1}] end]]]]
-        }
-        lappend rows [list $number {*}$line]
-    }
-    if {![llength $rows]} {
-        error "[file tail $path] holds no rows"
-    }
-    return $rows
-}
 
 # rows of a table of mixed kinds, each kind with its own field count
 proc ::block_checks::read_kinds {path counts} {
@@ -155,23 +108,6 @@ proc ::block_checks::read_kinds {path counts} {
         error "[file tail $path] holds no rows"
     }
     return $rows
-}
-
-# master -> pin -> {mA note}
-proc ::block_checks::read_currents {path} {
-    set table [dict create]
-    foreach row [read_table $path 4 1] {
-        lassign $row number master pin current note
-        number $current "[file tail $path] line $number"
-        if {$current < 0} {
-            error "[file tail $path] line $number: negative current $current"
-        }
-        if {[dict exists $table $master $pin]} {
-            error "[file tail $path] line $number: $master $pin is listed twice"
-        }
-        dict set table $master $pin [list $current $note]
-    }
-    return $table
 }
 
 # instance -> {master x0 y0 x1 y1 orient}
@@ -308,13 +244,6 @@ proc ::block_checks::cut_between {lower upper} {
         error "$lower and $upper are not neighbouring metals"
     }
     lindex $stack [expr {$low + 1}]
-}
-
-# A figure at its limit passes. The relative slack only absorbs the rounding
-# of a quotient such as 2.40 mA over 6 cuts.
-proc ::block_checks::within {value limit} {
-    variable slack
-    expr {$value <= $limit * (1.0 + $slack)}
 }
 
 proc ::block_checks::item {check pass text args} {
@@ -600,10 +529,14 @@ proc ::block_checks::cell_rails {instances currents net} {
 # sites of a master's committed LEF
 proc ::block_checks::master_sites {master} {
     variable lef_dir
-    set path [file join $lef_dir $master.lef]
+    ::sites::find_sites [master_cell [file join $lef_dir $master.lef] $master]
+}
+
+# a master's MACRO in a LEF file, as the site check reads it
+proc ::block_checks::master_cell {path master} {
     foreach macro [::sites::read_lef $path] {
         if {[dict get $macro name] eq $master} {
-            return [::sites::find_sites $macro]
+            return $macro
         }
     }
     error "$path has no MACRO $master"
@@ -1438,15 +1371,7 @@ proc ::block_checks::stack_items {dir lefDir} {
             continue
         }
         incr cells
-        set cell ""
-        foreach macro [::sites::read_lef $path] {
-            if {[dict get $macro name] eq $master} {
-                set cell $macro
-            }
-        }
-        if {$cell eq ""} {
-            error "$path has no MACRO $master"
-        }
+        set cell [master_cell $path $master]
         set width  [expr {double([dict get $cell width]) / $::sites::unitsPerMicron}]
         set height [expr {double([dict get $cell height]) / $::sites::unitsPerMicron}]
         if {abs($x1 - $x0 - $width) > $epsilon || abs($y1 - $y0 - $height) > $epsilon} {
@@ -1664,19 +1589,6 @@ proc ::block_checks::group_verdict {group failing listed {broken 0}} {
         return FAIL
     }
     return PASS
-}
-
-# keys of the pending list's rows
-proc ::block_checks::pending_keys {path} {
-    set keys {}
-    foreach line [read_lines $path] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        lappend keys [lindex [split $line] 0]
-    }
-    return $keys
 }
 
 proc ::block_checks::main {arguments} {

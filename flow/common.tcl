@@ -4,6 +4,8 @@
 
 namespace eval ::ibric_block {}
 
+source [file join [file dirname [file normalize [info script]]] tables.tcl]
+
 proc ::ibric_block::um {dbu} {
     return [ord::dbu_to_microns $dbu]
 }
@@ -20,16 +22,9 @@ proc ::ibric_block::report_lines {path} {
     if {![file isfile $path]} {
         error "ibric: there is no report $path"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string trim $line] ne ""} {
-            lappend lines $line
-        }
+    lmap line [::block_checks::read_lines $path] {
+        expr {[string trim $line] ne "" ? $line : [continue]}
     }
-    return $lines
 }
 
 # technology via and layer by name, the vias from flow/line_vias.lef

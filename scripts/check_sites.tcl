@@ -5,11 +5,7 @@
 
 source [file join [file dirname [file normalize [info script]]] check_tracks.tcl]
 
-# The block checks source this file in turn, so they are sourced only once.
-if {[info commands ::block_checks::read_currents] eq ""} {
-    source [file join [file dirname [file dirname [file normalize [info script]]]] \
-                flow block_checks.tcl]
-}
+source [file join [file dirname [file dirname [file normalize [info script]]]] flow tables.tcl]
 
 namespace eval ::sites {
     variable root [file dirname [file dirname [file normalize [info script]]]]

@@ -11,7 +11,7 @@ set built [file join $root build currents]
 set tmp   [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
                "currents_test_[pid]"]
 source [file join $root char currents.tcl]
-source [file join $root flow block_checks.tcl]
+source [file join $root flow tables.tcl]
 
 # The run outputs in tests/cases/currents/run/ff are those of an ff run of
 # char/currents.tcl on the extracted netlists. The other inputs are:
