@@ -82,8 +82,8 @@ over the substrate regions and VDD over the NWell band.
 Signal pins are on Metal2 and reach the band between the inner SWREF tracks
 (y 2.44 to 5.12 for a wide shape, 2.41 to 5.15 for a minimum-width one), where
 the router's Metal3 can land on them. A line pin is a vertical Metal4 column
-1.80 um wide, joined by Via3 arrays to the Metal3 that gathers its current,
-so that a Metal5 wire can land on it with a Via4 array. Its width and every
+at least 1.80 um wide, joined by Via3 arrays to the Metal3 that gathers its
+current, so that a Metal5 wire can land on it with a Via4 array. Its width and every
 cut layer on its path carry the leg current at ff. No Metal3 other than the
 bias tracks and the line wiring is drawn. The LEF is written by Magic's
 ``lef write`` without ``-hide``, so every internal shape appears as its own
@@ -149,27 +149,28 @@ RXAMP      VSS upper  13.23
 RXAMP      VSS lower  31.73
 RXAMP      VSS upper  31.73
 RXAMP      VDD        44.64
-TXDRV_X1   VDD        2.16
-TXDRV_X1   VSS lower  7.50
-TXDRV_X1   VSS upper  7.50
-TXDRV_X1   VSS lower  26.45
-TXDRV_X1   VSS upper  26.45
-TXDRV_X1   VSS lower  45.41
-TXDRV_X1   VSS upper  45.41
-TXDRV_X1   VSS lower  64.36
-TXDRV_X1   VSS upper  64.36
-TXDRV_X1   VSS lower  83.52
-TXDRV_X1   VSS upper  83.52
-TXDRV_X1   VSS lower  102.36
-TXDRV_X1   VSS upper  102.36
-TXDRV_X1   VSS lower  121.22
-TXDRV_X1   VSS upper  121.22
-TXDRV_X1   VSS lower  140.17
-TXDRV_X1   VSS upper  140.17
-TXDRV_X1   VSS lower  159.13
-TXDRV_X1   VSS upper  159.13
-TXDRV_X1   VSS lower  178.24
-TXDRV_X1   VSS upper  178.24
+TXDRV_X1   VSS lower  8.00
+TXDRV_X1   VSS upper  8.00
+TXDRV_X1   VSS lower  31.01
+TXDRV_X1   VSS upper  31.01
+TXDRV_X1   VDD        42.00
+TXDRV_X1   VDD        50.06
+TXDRV_X1   VSS lower  74.45
+TXDRV_X1   VSS upper  74.45
+TXDRV_X1   VSS lower  88.71
+TXDRV_X1   VSS upper  88.71
+TXDRV_X1   VSS lower  103.24
+TXDRV_X1   VSS upper  103.24
+TXDRV_X1   VSS lower  117.40
+TXDRV_X1   VSS upper  117.40
+TXDRV_X1   VSS lower  131.84
+TXDRV_X1   VSS upper  131.84
+TXDRV_X1   VSS lower  146.09
+TXDRV_X1   VSS upper  146.09
+TXDRV_X1   VSS lower  160.44
+TXDRV_X1   VSS upper  160.44
+TXDRV_X1   VSS lower  174.78
+TXDRV_X1   VSS upper  174.78
 =========  =========  ======
 
 6 Checks

@@ -12,35 +12,54 @@ erase *
 # Floorplan
 # ------------------------------------------------------------------------------
 
-# The input pins stand at the left edge, then the VDD site over the
-# pre-driver's load heads, the bias straps and the pre-driver.
-set pin_x    0.50
-set vdd_x    2.16
-set load_x   1.60
-set strap_x  {4.00 4.48}
-set pre_x    5.10
-set out_gap  1.60
+# Each half of the cell holds one side of both stages in one diffusion row:
+# the pre-driver's tail units, its pair, a junction column for the drain
+# node, the output pair and the output tail units. The two pairs stand in a
+# short span around the junction, so the node that the pre-driver's loads
+# charge spans about 35 um instead of the cell's length. The input pins and
+# the bias straps stand at the left edge.
+set pin_x      0.50
+set strap_x    {1.10 1.58}
+set pre_x      2.00
+set pre_tails  40
+set pre_pair   16
+set out_pair   48
+set out_tails  120
 
-# pre-driver: 8 tail units (40 fingers) and 8 pair groups on each side
-set pre_lower [::cml::tokens 40 8 A   PN PT]
-set pre_upper [::cml::tokens 40 8 A_N PP PT]
+# Pre-driver loads: two rppd of 1250 ohm in parallel on each drain node,
+# 0.7 um wide with two contacts a head, so that each carries half the
+# pre-driver's tail. Both start at the junction column and run away from it,
+# one over each pair, each ending on a VDD site.
+set load_w     0.70
+set load_l     3.15
+set load_y     2.53
 
-# output stage: 24 tail units (120 fingers) and 24 pair groups on each side
-set out_lower [::cml::tokens 120 24 PN Y   OT]
-set out_upper [::cml::tokens 120 24 PP Y_N OT]
+set pre_lower [::cml::join_runs [::cml::tail_run $pre_tails PT] [::cml::pair_run $pre_pair A   PN PT]]
+set pre_upper [::cml::join_runs [::cml::tail_run $pre_tails PT] [::cml::pair_run $pre_pair A_N PP PT]]
+set out_lower [::cml::join_runs [::cml::pair_run $out_pair PN Y   OT] [::cml::tail_run $out_tails OT]]
+set out_upper [::cml::join_runs [::cml::pair_run $out_pair PP Y_N OT] [::cml::tail_run $out_tails OT]]
 
 # ------------------------------------------------------------------------------
 # Chains
 # ------------------------------------------------------------------------------
 
-set plo [::cml::chain lower $pre_x $pre_lower]
-set pup [::cml::chain upper $pre_x $pre_upper]
-set out_x [expr {[dict get $plo xend] + $out_gap}]
-set olo [::cml::chain lower $out_x $out_lower]
-set oup [::cml::chain upper $out_x $out_upper]
+set plo [::cml::chain lower $pre_x $pre_lower {PT}]
+set pup [::cml::chain upper $pre_x $pre_upper {PT}]
+set pre_end [dict get $plo xend]
 
+# junction column and the output chain beyond it
+set join_x [expr {$pre_end + 1.05}]
+set out_x  [expr {$join_x + 1.05}]
+set olo [::cml::chain lower $out_x $out_lower {OT}]
+
+# VDD sites over the loads' VDD heads, each 0.28 um past its body's end
+set vdd_sites [list \
+    [format %.2f [expr {$join_x - 0.60 - $load_l - 0.28}]] \
+    [format %.2f [expr {$join_x + 0.60 + $load_l + 0.28}]]]
+set oup [::cml::chain upper $out_x $out_upper {OT}]
 set out_end [dict get $olo xend]
-set width [expr {0.48 * ceil(($out_end + 1.0) / 0.48)}]
+
+set width [expr {0.48 * ceil(($out_end + 1.00) / 0.48)}]
 ::draw::template $width {*}$strap_x
 
 foreach chain [list $plo $pup $olo $oup] {
@@ -48,78 +67,122 @@ foreach chain [list $plo $pup $olo $oup] {
     ::cml::wire_tailb $chain
 }
 
+# x where each pair run starts and ends: the strip shared with the tails
+set pre_pair_x [expr {$pre_x + $pre_tails * 0.88 - 0.19}]
+set out_pair_x [expr {$out_x + $out_pair * 0.51 - 0.19}]
+
 # ------------------------------------------------------------------------------
-# Tail nodes: local runs, risers and their joining bus over the VDD rail
+# Tail nodes: risers onto Metal2 sheets over the middle of the cell
 # ------------------------------------------------------------------------------
 
-::cml::wire_tails $plo $pup PT {PN PP}
-::cml::wire_tails $olo $oup OT {Y Y_N}
+# Over the tail units a sheet spans y 1.94 to 5.62, clear of the TAILB pads.
+# Over a pair it comes down to y 1.10, where the pair's sources meet it
+# through a via1 at y 1.06, clear of the drains' Metal2 below. Each sheet
+# carries a stage's whole tail current at ff on one half when that half's
+# pair device is on.
+foreach {chain side} [list $plo lower $pup upper] {
+    ::cml::risers $chain PT 0.70 1.94 -1e9 [expr {$pre_pair_x - 0.01}]
+    ::cml::risers $chain PT 1.06 1.10 [expr {$pre_pair_x - 0.01}] 1e9
+}
+foreach {chain side} [list $olo lower $oup upper] {
+    ::cml::risers $chain OT 1.06 1.10 -1e9 [expr {$out_pair_x + 0.01}]
+    ::cml::risers $chain OT 0.70 1.94 [expr {$out_pair_x + 0.01}] 1e9
+}
+
+# Over the pairs the sheets leave the VDD band free where the VDD sites
+# stand.
+::draw::rect metal2 [expr {$pre_x - 0.29}] 1.94 [expr {$pre_pair_x + 0.10}] 5.62
+foreach side {lower upper} {
+    ::cml::rect $side metal2 [expr {$pre_pair_x - 0.10}] 1.10 [expr {$pre_end + 0.29}] 3.10
+}
+set site_x [lindex $vdd_sites 1]
+::draw::rect metal2 [expr {$out_x - 0.29}] 1.10 [expr {$out_pair_x + 0.10}] 3.10
+::draw::rect metal2 [expr {$out_x - 0.29}] 4.46 [expr {$out_pair_x + 0.10}] 6.46
+::draw::rect metal2 [expr {$out_x - 0.29}] 3.10 [expr {$site_x - 1.46}] 4.46
+::draw::rect metal2 [expr {$site_x + 1.46}] 3.10 [expr {$out_pair_x + 0.10}] 4.46
+::draw::rect metal2 [expr {$out_pair_x - 0.10}] 1.94 [expr {$out_end + 0.29}] 5.62
 
 # ------------------------------------------------------------------------------
 # Pre-driver: input buses and pins
 # ------------------------------------------------------------------------------
 
-set pre_end [dict get $plo xend]
 ::cml::wire_inputs $plo $pup $pin_x
-
-# ------------------------------------------------------------------------------
-# Pre-driver: drains, loads and the buses to the output gates
-# ------------------------------------------------------------------------------
-
-# Each drain bus runs at y 2.74, well clear of the input bus, from its load
-# under the VDD site to a drop onto the output gate bus at y 1.86 in the gap
-# between the stages.
-set drop_x [expr {$pre_end + 0.50}]
-foreach {side chain net} [list lower $plo PN upper $pup PP] {
-    foreach x [::cml::wire_drains $chain $net 2.87] {
-        ::cml::via1 $side $x 2.87
-    }
-    set yload [expr {$side eq "lower" ? 2.73 : 7.56 - 3.23}]
-    lassign [::draw::rppd_h $load_x $yload 0.955] head_vdd head_bus
-    lassign $head_vdd hx1 hy1 hx2 hy2
-    ::cml::rect $side metal1 $hx1 3.16 $hx2 3.56
-    lassign $head_bus hx1 hy1 hx2 hy2
-    ::cml::rect $side metal1 $hx1 2.74 [expr {$drop_x + 0.13}] 3.00
-    ::cml::rect $side metal1 [expr {$drop_x - 0.13}] 1.86 [expr {$drop_x + 0.13}] 3.00
+foreach {side chain net} [list lower $plo A upper $pup A_N] {
+    set xs [::cml::wire_gates $chain $net]
+    ::cml::rect $side metal1 $pin_x 1.86 [expr {[lindex $xs end] + 0.30}] 2.12
 }
-::draw::site vdd $vdd_x
+
+# ------------------------------------------------------------------------------
+# Pre-driver drains, junction column and loads
+# ------------------------------------------------------------------------------
+
+# The drains gather on Metal3 and Metal2 bands under the pair and reach the
+# junction column, a Metal1 column that joins them to the load heads and the
+# output pair's gate bus.
+foreach {side chain net} [list lower $plo PN upper $pup PP] {
+    ::cml::drains_down $chain $net [expr {$join_x + 0.45}]
+    ::cml::rect $side metal2 [expr {$join_x - 0.45}] 0.13 [expr {$join_x + 0.45}] 1.25
+    foreach y {0.55 0.97} {
+        foreach dx {-0.21 0.21} {
+            ::cml::via1 $side [expr {$join_x + $dx}] [expr {$y + 0.10}]
+        }
+    }
+    foreach y {0.17 0.62} {
+        foreach dx {-0.25 0.25} {
+            ::cml::via2 $side [expr {$join_x + $dx}] [expr {$y + 0.10}]
+        }
+    }
+    ::cml::rect $side metal1 [expr {$join_x - 0.45}] 0.45 [expr {$join_x + 0.45}] \
+        [expr {$load_y + $load_w - 0.07}]
+
+    # The VDD head's Metal1 widens to 0.70 um on its way to the rail, for the
+    # load's whole current at ff.
+    set yload [expr {$side eq "lower" ? $load_y : 7.56 - $load_y - $load_w}]
+    foreach x [list [expr {$join_x - 0.60 - $load_l}] [expr {$join_x + 0.60}]] {
+        lassign [::draw::rppd_wide $x $yload $load_l $load_w 1] left right
+        set head_vdd [expr {$x < $join_x ? $left : $right}]
+        lassign $head_vdd hx1 hy1 hx2 hy2
+        ::cml::rect $side metal1 [expr {$hx1 - 0.22}] [expr {$load_y + 0.07}] [expr {$hx2 + 0.22}] 3.56
+    }
+}
+foreach x $vdd_sites {
+    ::draw::site vdd $x
+}
 
 # ------------------------------------------------------------------------------
 # Output stage: gate buses and line collectors
 # ------------------------------------------------------------------------------
 
 foreach {side chain net} [list lower $olo PN upper $oup PP] {
-    ::cml::wire_gates $chain $net
-    ::cml::rect $side metal1 [expr {$drop_x - 0.13}] 1.86 [expr {$out_end - 0.20}] 2.12
+    set xs [::cml::wire_gates $chain $net]
+    ::cml::rect $side metal1 $join_x 1.86 [expr {[lindex $xs end] + 0.30}] 2.12
 }
 
-# Each collector gathers its drains on Metal3 and carries at most half the
-# line current either way to its Metal4 pin in the middle of the stage.
-set line_x1 [expr {$out_x - 0.40}]
-set line_x2 [expr {$out_end + 0.20}]
-foreach {side chain net} [list lower $olo Y upper $oup Y_N] {
-    foreach x [::cml::wire_drains $chain $net 3.25] {
-        ::cml::via2 $side $x 2.60
-        ::cml::via2 $side $x 3.20
-    }
-    ::cml::rect $side metal3 $line_x1 2.44 $line_x2 3.66
+# Each collector gathers its drains on Metal3 and Metal2 bands along the
+# cell's edge and carries at most half the line current either way to its
+# Metal4 pin in the middle of the pair.
+foreach {chain net} [list $olo Y $oup Y_N] {
+    ::cml::drains_down $chain $net
 }
 
 # ------------------------------------------------------------------------------
 # Line pins: vertical Metal4 over the collectors
 # ------------------------------------------------------------------------------
 
-# Each pin is 1.80 um wide for the ff leg current and spans y 1.16 to 6.40,
-# so that a Metal5 wire can land on it above or below the VDD band.
-set pin_w   1.80
-set y_x1    [expr {0.48 * round(($out_x + $out_end) / 2.0 / 0.48) - $pin_w - 0.12}]
+# Each pin is 2.60 um wide, for a via3 array of ten cuts onto its collector
+# (4.0 mA against the 3.15 mA leg at ff), and spans y 1.16 to 6.40 and on to
+# its collector, so that a Metal5 wire can land on it above or below the VDD
+# band.
+set pin_w   2.60
+set centre  [expr {0.48 * round(($out_x + $out_pair_x) / 2.0 / 0.48)}]
+set y_x1    [expr {$centre - $pin_w - 0.12}]
 set y_x2    [expr {$y_x1 + $pin_w}]
 set yn_x1   [expr {$y_x2 + 0.24}]
 set yn_x2   [expr {$yn_x1 + $pin_w}]
-foreach {x1 x2 ylow yhigh} [list $y_x1 $y_x2 2.48 3.62 $yn_x1 $yn_x2 3.94 5.08] {
-    ::draw::rect      metal4 $x1 1.16 $x2 6.40
-    ::draw::via_array via3   [expr {$x1 + 0.04}] $ylow [expr {$x2 - 0.04}] $yhigh 0.20 0.50 0.41
-}
+::draw::rect metal4 $y_x1 0.13 $y_x2 6.40
+::draw::rect metal4 $yn_x1 1.16 $yn_x2 7.43
+::draw::via_array via3 [expr {$y_x1 + 0.04}] 0.13 [expr {$y_x2 - 0.04}] 0.92 0.20 0.50 0.41
+::draw::via_array via3 [expr {$yn_x1 + 0.04}] 6.64 [expr {$yn_x2 - 0.04}] 7.43 0.20 0.50 0.41
 
 # ------------------------------------------------------------------------------
 # VSS strap sites
@@ -154,19 +217,21 @@ proc clear_of_strips {x chains} {
     }
 }
 
-# Ten columns spread over the tails hold the stacks' drop at the tt current
-# near 0.7 mV, with none over the line pins.
-set columns 10
-set first   [expr {$pre_x + 2.40}]
-set last    [expr {$width - 2.40}]
-for {set k 0} {$k < $columns} {incr k} {
-    set x [expr {$first + $k * ($last - $first) / ($columns - 1)}]
-    if {$x + 1.20 > $y_x1 - 0.24 && $x - 1.20 < $yn_x2 + 0.24} {
-        set x [expr {$yn_x2 + 1.44}]
+set vss_sites {}
+
+# The VSS current is drawn only under the tail units, so two columns stand
+# over the pre-driver's tails and eight over the output stage's, each group
+# spread evenly.
+foreach {count first last} [list \
+        2 [expr {$pre_x + 6.00}]      [expr {$pre_pair_x - 6.00}] \
+        8 [expr {$out_pair_x + 3.00}] [expr {$out_end - 2.00}]] {
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {$first + $k * ($last - $first) / ($count - 1)}]
+        set x [clear_of_strips [format %.2f $x] [list $plo $olo]]
+        lappend vss_sites $x
+        ::draw::site vss_lower $x
+        ::draw::site vss_upper $x
     }
-    set x [clear_of_strips [format %.2f $x] [list $plo $olo]]
-    ::draw::site vss_lower $x
-    ::draw::site vss_upper $x
 }
 
 # ------------------------------------------------------------------------------
@@ -178,6 +243,9 @@ for {set k 0} {$k < $columns} {incr k} {
 ::draw::pin Y   metal4 $y_x1 1.16 $y_x2 6.40 3
 ::draw::pin Y_N metal4 $yn_x1 1.16 $yn_x2 6.40 4
 ::draw::template_ports $width 5 6 7 8
+
+puts [format "geometry: width %.2f pre_end %.2f join_x %.2f out_x %.2f out_pair_x %.2f out_end %.2f vdd sites %s vss sites %s pins %.2f %.2f %.2f %.2f" \
+    $width $pre_end $join_x $out_x $out_pair_x $out_end $vdd_sites $vss_sites $y_x1 $y_x2 $yn_x1 $yn_x2]
 
 property GENERATOR "scripts/draw_TXDRV_X1.tcl"
 ::draw::report_drc

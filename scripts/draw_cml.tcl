@@ -50,9 +50,10 @@ proc ::cml::m2 {side x1 y1 x2 y2} {
 # {VSS {TAILB 0.5} OT {PN 0.13} Y ...}. Each finger is a gate net and length.
 # Channels run from y 0.48 to 1.28 on the lower side and are mirrored on the
 # upper side; the gates of neighbouring fingers on one net share a poly bar
-# 0.12 past the channel. Returns a dict: strips (net and centre of each),
-# groups (gate net, bar x1 and x2, contact x) and the chain's right end.
-proc ::cml::chain {side x0 tokens} {
+# 0.12 past the channel, except across a strip whose net is in breaks.
+# Returns a dict: strips (net and centre of each), groups (gate net, bar x1
+# and x2, contact x) and the chain's right end.
+proc ::cml::chain {side x0 tokens {breaks {}}} {
     variable width
     variable strip
     set ylow  0.48
@@ -98,7 +99,8 @@ proc ::cml::chain {side x0 tokens} {
     while {$index < [llength $fingers]} {
         set net [lindex $fingers $index 0]
         set last $index
-        while {$last + 1 < [llength $fingers] && [lindex $fingers [expr {$last + 1}] 0] eq $net} {
+        while {$last + 1 < [llength $fingers] && [lindex $fingers [expr {$last + 1}] 0] eq $net
+               && [lindex $strips [expr {$last + 1}] 0] ni $breaks} {
             incr last
         }
         set bx1 [lindex $fingers $index 1]
@@ -157,6 +159,40 @@ proc ::cml::tokens {tails groups gate drain {source OT}} {
         lappend tokens $tail $source
     }
     return $tokens
+}
+
+# Tokens of a run of tail fingers on TAILB, each two around a VSS strip and
+# between source strips: "S T VSS T S ...". Starts and ends on the source.
+proc ::cml::tail_run {count source} {
+    if {$count % 2} {
+        error "a tail run needs an even finger count, not $count"
+    }
+    set tokens [list $source]
+    for {set i 0} {$i < $count / 2} {incr i} {
+        lappend tokens [list TAILB 0.5] VSS [list TAILB 0.5] $source
+    }
+    return $tokens
+}
+
+# Tokens of a run of pair fingers, each two around a drain strip and between
+# source strips: "S P D P S ...". Starts and ends on the source.
+proc ::cml::pair_run {count gate drain source} {
+    if {$count % 2} {
+        error "a pair run needs an even finger count, not $count"
+    }
+    set tokens [list $source]
+    for {set i 0} {$i < $count / 2} {incr i} {
+        lappend tokens [list $gate 0.13] $drain [list $gate 0.13] $source
+    }
+    return $tokens
+}
+
+# two runs joined on their shared end strip
+proc ::cml::join_runs {first second} {
+    if {[lindex $first end] ne [lindex $second 0]} {
+        error "runs end on [lindex $first end] and start on [lindex $second 0]"
+    }
+    return [concat $first [lrange $second 1 end]]
 }
 
 # ------------------------------------------------------------------------------
@@ -277,4 +313,48 @@ proc ::cml::wire_inputs {lower upper x} {
         via1 $side $x 1.99
         m2   $side $x 1.99 $x 3.19
     }
+}
+
+# Source strips of a net each up (down) on Metal2 from a via1 at yvia to
+# ytop, where a sheet of the net takes them; returns their x
+proc ::cml::risers {chain net yvia ytop {x1 -1e9} {x2 1e9}} {
+    set side [dict get $chain side]
+    set xs {}
+    foreach entry [dict get $chain strips] {
+        lassign $entry snet cx
+        if {$snet eq $net && $cx >= $x1 && $cx <= $x2} {
+            via1 $side $cx $yvia
+            rect $side metal2 [expr {$cx - 0.10}] [expr {$yvia - 0.15}] [expr {$cx + 0.10}] $ytop
+            lappend xs $cx
+        }
+    }
+    return $xs
+}
+
+# Drain strips of a net down (up) through a via1 and a via2 at y 0.70 onto
+# a Metal3 band from y 0.13 to 0.92, with a Metal2 band from 0.13 to 0.50
+# beside it; the bands reach from the first drain to x2 or, if x2 is empty,
+# to the last drain. Returns the drains' x.
+proc ::cml::drains_down {chain net {x2 ""}} {
+    set side [dict get $chain side]
+    set xs {}
+    foreach entry [dict get $chain strips] {
+        lassign $entry snet cx
+        if {$snet eq $net} {
+            via1 $side $cx 0.70
+            via2 $side $cx 0.70
+            rect $side metal2 [expr {$cx - 0.10}] 0.13 [expr {$cx + 0.10}] 0.85
+            lappend xs $cx
+        }
+    }
+    if {![llength $xs]} {
+        error "no drain on $net"
+    }
+    set x1 [expr {[lindex $xs 0] - 0.10}]
+    if {$x2 eq ""} {
+        set x2 [expr {[lindex $xs end] + 0.10}]
+    }
+    rect $side metal3 $x1 0.13 $x2 0.92
+    rect $side metal2 $x1 0.13 $x2 0.50
+    return $xs
 }

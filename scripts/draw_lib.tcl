@@ -269,6 +269,26 @@ proc ::draw::rppd_h {x y l} {
     return [list $left $right]
 }
 
+# rppd with its body running along x from x to x + l and w wide from y, each
+# head holding cols columns of contacts across its width so that it carries
+# cols times the rows of 0.3 mA; returns the Metal1 boxes of the two heads
+proc ::draw::rppd_wide {x y l w cols} {
+    set xr   [expr {$x + $l}]
+    set yt   [expr {$y + $w}]
+    set head [expr {0.43 + 0.34 * ($cols - 1)}]
+    set span [expr {0.16 + 0.34 * ($cols - 1)}]
+    rect ppolyres $x $y $xr $yt
+    rect poly [expr {$x - $head}] $y $x $yt
+    rect poly $xr $y [expr {$xr + $head}] $yt
+    rect polycont [expr {$x - 0.20 - $span}] [expr {$y + 0.07}] [expr {$x - 0.20}] [expr {$yt - 0.07}]
+    rect polycont [expr {$xr + 0.20}] [expr {$y + 0.07}] [expr {$xr + 0.20 + $span}] [expr {$yt - 0.07}]
+    set left  [list [expr {$x - 0.25 - $span}] [expr {$y + 0.07}] [expr {$x - 0.15}] [expr {$yt - 0.07}]]
+    set right [list [expr {$xr + 0.15}] [expr {$y + 0.07}] [expr {$xr + 0.25 + $span}] [expr {$yt - 0.07}]]
+    rect metal1 {*}$left
+    rect metal1 {*}$right
+    return [list $left $right]
+}
+
 # MOS of n fingers of width w and length l, channels from y to y + w, the
 # first gate at x; neighbouring fingers share a source or drain. The gates
 # are joined by a poly bar on the given side (top or bottom) that carries

@@ -574,12 +574,12 @@ test block_checks-stack-no-lef "a block without an instance of a master with a L
     ::block_checks::stack_items [tables pass] [file join $tmp no_lef]
 } -returnCodes error -match glob -result {no instance has a master with a LEF in */no_lef}
 
-# the committed TXDRV_X1 has one VDD site and ten VSS pairs
+# the committed TXDRV_X1 has two VDD sites and ten VSS pairs
 test block_checks-stack-committed "every site of the committed LEF is an item" -body {
     set items [::block_checks::stack_items [tables real_lef] [file join $root lef]]
     list [llength $items] [lsort -unique [flags $items]] \
          [llength [lsearch -all -glob [lmap entry $items {dict get $entry rail}] vss_*]]
-} -result {21 0 20}
+} -result {22 0 20}
 
 # ------------------------------------------------------------------------------
 # Dump parsers
@@ -638,7 +638,7 @@ test block_checks-dump-openroad "the dump writes the tables of a small block" -b
          [lmap entry [::block_checks::ir_items $out $table] {dict get $entry instance}] \
          [llength [lsearch -all [lmap entry $stack {dict exists $entry rail}] 1]] \
          [lsort -unique [flags $stack]]
-} -result {{{net line_p routed} {segment line_p Metal2 0.2000 12.0000 200.0000 23.0000 212.0000 23.0000} {via line_p Via2 1 212.0000 23.0000} {segment line_p Metal3 0.2000 2.0000 212.0000 23.0000 214.0000 23.0000} {net line_n unrouted}} R0 {TopVia1 Via1 Via2 Via3 Via4} {1 1 1} {u_rx u_tx} 29 0}
+} -result {{{net line_p routed} {segment line_p Metal2 0.2000 12.0000 200.0000 23.0000 212.0000 23.0000} {via line_p Via2 1 212.0000 23.0000} {segment line_p Metal3 0.2000 2.0000 212.0000 23.0000 214.0000 23.0000} {net line_n unrouted}} R0 {TopVia1 Via1 Via2 Via3 Via4} {1 1 1} {u_rx u_tx} 30 0}
 
 # ------------------------------------------------------------------------------
 # Command line

@@ -1,0 +1,2 @@
+* capacitors without a subcircuit line
+C1 PN VSS 1e-15
