@@ -6,18 +6,18 @@
 * in the NWell band and take VDD as their third terminal.
 .subckt TXDRV_X1 A A_N Y Y_N TAILB SWREF VDD VSS
 
-* pre-driver, 16 tail units into 625 ohm, each load two 1250 ohm rppd in
+* pre-driver, 18 tail units into 800 ohm, each load two 1600 ohm rppd in
 * parallel
-XMPA  PN A PT VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=16
-XMPB  PP A_N PT VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=16
-XRPA1 VDD PN VDD rppd w=0.7u l=3.15u b=0 m=1
-XRPA2 VDD PN VDD rppd w=0.7u l=3.15u b=0 m=1
-XRPB1 VDD PP VDD rppd w=0.7u l=3.15u b=0 m=1
-XRPB2 VDD PP VDD rppd w=0.7u l=3.15u b=0 m=1
-XMPT PT TAILB VSS VSS sg13_lv_nmos w=0.8u l=0.5u ng=1 m=80
+XMPA  PN A PT VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=12
+XMPB  PP A_N PT VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=12
+XRPA1 VDD PN VDD rppd w=0.7u l=4.11u b=0 m=1
+XRPA2 VDD PN VDD rppd w=0.7u l=4.11u b=0 m=1
+XRPB1 VDD PP VDD rppd w=0.7u l=4.11u b=0 m=1
+XRPB2 VDD PP VDD rppd w=0.7u l=4.11u b=0 m=1
+XMPT PT TAILB VSS VSS sg13_lv_nmos w=0.8u l=0.5u ng=1 m=90
 
 * open-drain output pair, 48 tail units
-XMOA Y PN OT VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=48
-XMOB Y_N PP OT VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=48
+XMOA Y PN OT VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=32
+XMOB Y_N PP OT VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=32
 XMOT OT TAILB VSS VSS sg13_lv_nmos w=0.8u l=0.5u ng=1 m=240
 .ends TXDRV_X1

@@ -149,28 +149,28 @@ RXAMP      VSS upper  13.23
 RXAMP      VSS lower  31.73
 RXAMP      VSS upper  31.73
 RXAMP      VDD        44.64
-TXDRV_X1   VSS lower  8.00
-TXDRV_X1   VSS upper  8.00
-TXDRV_X1   VSS lower  31.01
-TXDRV_X1   VSS upper  31.01
-TXDRV_X1   VDD        42.00
-TXDRV_X1   VDD        50.06
-TXDRV_X1   VSS lower  74.45
-TXDRV_X1   VSS upper  74.45
-TXDRV_X1   VSS lower  88.71
-TXDRV_X1   VSS upper  88.71
-TXDRV_X1   VSS lower  103.24
-TXDRV_X1   VSS upper  103.24
-TXDRV_X1   VSS lower  117.40
-TXDRV_X1   VSS upper  117.40
-TXDRV_X1   VSS lower  131.84
-TXDRV_X1   VSS upper  131.84
-TXDRV_X1   VSS lower  146.09
-TXDRV_X1   VSS upper  146.09
-TXDRV_X1   VSS lower  160.44
-TXDRV_X1   VSS upper  160.44
-TXDRV_X1   VSS lower  174.78
-TXDRV_X1   VSS upper  174.78
+TXDRV_X1   VSS lower  8.16
+TXDRV_X1   VSS upper  8.16
+TXDRV_X1   VSS lower  35.41
+TXDRV_X1   VSS upper  35.41
+TXDRV_X1   VDD        43.40
+TXDRV_X1   VDD        53.38
+TXDRV_X1   VSS lower  68.65
+TXDRV_X1   VSS upper  68.65
+TXDRV_X1   VSS lower  82.91
+TXDRV_X1   VSS upper  82.91
+TXDRV_X1   VSS lower  97.26
+TXDRV_X1   VSS upper  97.26
+TXDRV_X1   VSS lower  111.60
+TXDRV_X1   VSS upper  111.60
+TXDRV_X1   VSS lower  126.04
+TXDRV_X1   VSS upper  126.04
+TXDRV_X1   VSS lower  140.29
+TXDRV_X1   VSS upper  140.29
+TXDRV_X1   VSS lower  154.64
+TXDRV_X1   VSS upper  154.64
+TXDRV_X1   VSS lower  168.98
+TXDRV_X1   VSS upper  168.98
 =========  =========  ======
 
 6 Checks

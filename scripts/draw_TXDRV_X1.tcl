@@ -16,22 +16,22 @@ erase *
 # the pre-driver's tail units, its pair, a junction column for the drain
 # node, the output pair and the output tail units. The two pairs stand in a
 # short span around the junction, so the node that the pre-driver's loads
-# charge spans about 35 um instead of the cell's length. The input pins and
+# charge spans about 25 um instead of the cell's length. The input pins and
 # the bias straps stand at the left edge.
 set pin_x      0.50
 set strap_x    {1.10 1.58}
 set pre_x      2.00
-set pre_tails  40
-set pre_pair   16
-set out_pair   48
+set pre_tails  45
+set pre_pair   12
+set out_pair   32
 set out_tails  120
 
-# Pre-driver loads: two rppd of 1250 ohm in parallel on each drain node,
+# Pre-driver loads: two rppd of 1600 ohm in parallel on each drain node,
 # 0.7 um wide with two contacts a head, so that each carries half the
 # pre-driver's tail. Both start at the junction column and run away from it,
 # one over each pair, each ending on a VDD site.
 set load_w     0.70
-set load_l     3.15
+set load_l     4.11
 set load_y     2.53
 
 set pre_lower [::cml::join_runs [::cml::tail_run $pre_tails PT] [::cml::pair_run $pre_pair A   PN PT]]
@@ -173,8 +173,13 @@ foreach {chain net} [list $olo Y $oup Y_N] {
 # (4.0 mA against the 3.15 mA leg at ff), and spans y 1.16 to 6.40 and on to
 # its collector, so that a Metal5 wire can land on it above or below the VDD
 # band.
+# The pins stand right of the VDD site's column, with the wide-metal
+# spacing.
 set pin_w   2.60
 set centre  [expr {0.48 * round(($out_x + $out_pair_x) / 2.0 / 0.48)}]
+while {$centre - $pin_w - 0.12 < [lindex $vdd_sites 1] + 1.20 + 0.30} {
+    set centre [expr {$centre + 0.48}]
+}
 set y_x1    [expr {$centre - $pin_w - 0.12}]
 set y_x2    [expr {$y_x1 + $pin_w}]
 set yn_x1   [expr {$y_x2 + 0.24}]

@@ -162,12 +162,14 @@ proc ::cml::tokens {tails groups gate drain {source OT}} {
 }
 
 # Tokens of a run of tail fingers on TAILB, each two around a VSS strip and
-# between source strips: "S T VSS T S ...". Starts and ends on the source.
+# between source strips: "S T VSS T S ...". Ends on the source, and starts
+# on it too unless the count is odd, when a lone finger from a VSS strip
+# leads: "VSS T S T VSS T S ...".
 proc ::cml::tail_run {count source} {
-    if {$count % 2} {
-        error "a tail run needs an even finger count, not $count"
-    }
     set tokens [list $source]
+    if {$count % 2} {
+        set tokens [list VSS [list TAILB 0.5] $source]
+    }
     for {set i 0} {$i < $count / 2} {incr i} {
         lappend tokens [list TAILB 0.5] VSS [list TAILB 0.5] $source
     }
