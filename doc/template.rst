@@ -153,24 +153,24 @@ TXDRV_X1   VSS lower  8.16
 TXDRV_X1   VSS upper  8.16
 TXDRV_X1   VSS lower  35.41
 TXDRV_X1   VSS upper  35.41
-TXDRV_X1   VDD        43.40
-TXDRV_X1   VDD        53.38
-TXDRV_X1   VSS lower  68.65
-TXDRV_X1   VSS upper  68.65
-TXDRV_X1   VSS lower  82.91
-TXDRV_X1   VSS upper  82.91
-TXDRV_X1   VSS lower  97.26
-TXDRV_X1   VSS upper  97.26
-TXDRV_X1   VSS lower  111.60
-TXDRV_X1   VSS upper  111.60
-TXDRV_X1   VSS lower  126.04
-TXDRV_X1   VSS upper  126.04
-TXDRV_X1   VSS lower  140.29
-TXDRV_X1   VSS upper  140.29
-TXDRV_X1   VSS lower  154.64
-TXDRV_X1   VSS upper  154.64
-TXDRV_X1   VSS lower  168.98
-TXDRV_X1   VSS upper  168.98
+TXDRV_X1   VDD        43.50
+TXDRV_X1   VDD        53.48
+TXDRV_X1   VSS lower  68.85
+TXDRV_X1   VSS upper  68.85
+TXDRV_X1   VSS lower  83.11
+TXDRV_X1   VSS upper  83.11
+TXDRV_X1   VSS lower  97.46
+TXDRV_X1   VSS upper  97.46
+TXDRV_X1   VSS lower  111.80
+TXDRV_X1   VSS upper  111.80
+TXDRV_X1   VSS lower  126.24
+TXDRV_X1   VSS upper  126.24
+TXDRV_X1   VSS lower  140.49
+TXDRV_X1   VSS upper  140.49
+TXDRV_X1   VSS lower  154.84
+TXDRV_X1   VSS upper  154.84
+TXDRV_X1   VSS lower  169.18
+TXDRV_X1   VSS upper  169.18
 =========  =========  ======
 
 6 Checks

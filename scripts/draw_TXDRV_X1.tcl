@@ -48,8 +48,8 @@ set pup [::cml::chain upper $pre_x $pre_upper {PT}]
 set pre_end [dict get $plo xend]
 
 # junction column and the output chain beyond it
-set join_x [expr {$pre_end + 1.05}]
-set out_x  [expr {$join_x + 1.05}]
+set join_x [expr {$pre_end + 1.15}]
+set out_x  [expr {$join_x + 1.15}]
 set olo [::cml::chain lower $out_x $out_lower {OT}]
 
 # VDD sites over the loads' VDD heads, each 0.28 um past its body's end
@@ -117,8 +117,8 @@ foreach {side chain net} [list lower $plo A upper $pup A_N] {
 # ------------------------------------------------------------------------------
 
 # The drains gather on Metal3 and Metal2 bands under the pair and reach the
-# junction column, a Metal1 column that joins them to the load heads and the
-# output pair's gate bus.
+# junction column, a Metal1 column 1.2 um wide that joins them to the load
+# heads and the output pair's gate bus and carries both loads' current at ff.
 foreach {side chain net} [list lower $plo PN upper $pup PP] {
     ::cml::drains_down $chain $net [expr {$join_x + 0.45}]
     ::cml::rect $side metal2 [expr {$join_x - 0.45}] 0.13 [expr {$join_x + 0.45}] 1.25
@@ -132,7 +132,7 @@ foreach {side chain net} [list lower $plo PN upper $pup PP] {
             ::cml::via2 $side [expr {$join_x + $dx}] [expr {$y + 0.10}]
         }
     }
-    ::cml::rect $side metal1 [expr {$join_x - 0.45}] 0.45 [expr {$join_x + 0.45}] \
+    ::cml::rect $side metal1 [expr {$join_x - 0.60}] 0.45 [expr {$join_x + 0.60}] \
         [expr {$load_y + $load_w - 0.07}]
 
     # The VDD head's Metal1 widens to 0.70 um on its way to the rail, for the
