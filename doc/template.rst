@@ -143,12 +143,12 @@ cell       rail       x (um)
 TERM50     VDD        5.52
 BIASMIR    VDD        4.56
 C2S        VDD        6.72
-RXAMP      VDD        1.44
-RXAMP      VSS lower  13.23
-RXAMP      VSS upper  13.23
-RXAMP      VSS lower  31.73
-RXAMP      VSS upper  31.73
-RXAMP      VDD        44.64
+RXAMP      VDD        10.20
+RXAMP      VSS lower  14.63
+RXAMP      VSS upper  14.63
+RXAMP      VDD        33.62
+RXAMP      VSS lower  38.09
+RXAMP      VSS upper  38.09
 TXDRV_X1   VDD        2.16
 TXDRV_X1   VSS lower  7.50
 TXDRV_X1   VSS upper  7.50

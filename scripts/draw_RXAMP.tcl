@@ -9,20 +9,152 @@ select top cell
 erase *
 
 # ------------------------------------------------------------------------------
+# Loads
+# ------------------------------------------------------------------------------
+
+# rppd with its body along x from x to x + l and its width along y from y,
+# on the given side. Each head holds one column of contacts over its whole
+# width. The VDD head, at the left or right end, gets a Metal1 stub of the
+# given width up to the VDD rail. Returns the Metal1 box of the other head,
+# in the lower side's coordinates.
+proc load_h {side x y l w vdd_end stub} {
+    set xr [expr {$x + $l}]
+    set yt [expr {$y + $w}]
+    ::cml::rect $side ppolyres $x $y $xr $yt
+    ::cml::rect $side poly [expr {$x - 0.43}] $y $x $yt
+    ::cml::rect $side poly $xr $y [expr {$xr + 0.43}] $yt
+    ::cml::rect $side polycont [expr {$x - 0.36}] [expr {$y + 0.07}] [expr {$x - 0.20}] [expr {$yt - 0.07}]
+    ::cml::rect $side polycont [expr {$xr + 0.20}] [expr {$y + 0.07}] [expr {$xr + 0.36}] [expr {$yt - 0.07}]
+    set left  [list [expr {$x - 0.41}] [expr {$y + 0.07}] [expr {$x - 0.15}] [expr {$yt - 0.07}]]
+    set right [list [expr {$xr + 0.15}] [expr {$y + 0.07}] [expr {$xr + 0.41}] [expr {$yt - 0.07}]]
+    ::cml::rect $side metal1 {*}$left
+    ::cml::rect $side metal1 {*}$right
+
+    # stub from the VDD head to the rail
+    if {$vdd_end eq "left"} {
+        lassign $left hx1 hy1 hx2 hy2
+        ::cml::rect $side metal1 [expr {$hx2 - $stub}] $hy1 $hx2 3.56
+        return $right
+    }
+    lassign $right hx1 hy1 hx2 hy2
+    ::cml::rect $side metal1 $hx1 $hy1 [expr {$hx1 + $stub}] 3.56
+    return $left
+}
+
+# Tail-node runs of the two sides of a stage as ::cml::wire_tails draws
+# them, but with each run's riser on its strip nearest x, so that the bus over
+# the VDD rail stays within the stage's pair groups
+proc wire_tail_node {lower upper net drains x} {
+    set risers {}
+    foreach chain [list $lower $upper] {
+        set side [dict get $chain side]
+        set runs {}
+        set run {}
+        foreach entry [dict get $chain strips] {
+            lassign $entry snet cx
+            if {$snet eq $net} {
+                lappend run $cx
+            } elseif {$snet in $drains && [llength $run]} {
+                lappend runs $run
+                set run {}
+            }
+        }
+        if {[llength $run]} {
+            lappend runs $run
+        }
+        set ends {}
+        foreach run $runs {
+            foreach cx $run {
+                ::cml::via1 $side $cx 0.70
+            }
+            if {[llength $run] > 1} {
+                ::cml::m2 $side [lindex $run 0] 0.70 [lindex $run end] 0.70
+            }
+            set best [lindex $run 0]
+            foreach cx $run {
+                if {abs($cx - $x) < abs($best - $x)} {
+                    set best $cx
+                }
+            }
+            lappend ends $best
+        }
+        lappend risers $ends
+    }
+    lassign $risers lows ups
+    if {$lows ne $ups} {
+        error "tail-node runs of $net differ between the sides"
+    }
+    foreach cx $lows {
+        ::cml::m2 lower $cx 0.70 $cx 6.86
+    }
+    ::cml::m2 lower [lindex $lows 0] 3.78 [lindex $lows end] 3.78
+}
+
+# tokens of tail blocks "T source T VSS"
+proc tail_blocks {count source} {
+    set tokens {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend tokens {TAILB 0.5} $source {TAILB 0.5} VSS
+    }
+    return $tokens
+}
+
+# x of the strips of one net in a chain
+proc strips_of {chain net} {
+    set xs {}
+    foreach entry [dict get $chain strips] {
+        lassign $entry snet cx
+        if {$snet eq $net} {
+            lappend xs $cx
+        }
+    }
+    return $xs
+}
+
+# ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
 
-# Each stage has 3 tail units on each side. The first stage has 4 pair
-# groups for a lower input offset, the second 3 for less load on the first.
-# The first stage's loads sit left of it and the second stage's right of the
-# output pins, each group's VDD heads under a VDD strap site.
-set first_x 6.10
-set gap     1.60
+# Each stage has 35 tail fingers (7 units), 18 on the lower side and 17 on
+# the upper, and its pair fingers side by side at the end next to the other
+# stage, so that the buses between the stages stay short. The first stage
+# has 10 pair fingers a side for a lower input offset, the second 6 for less
+# load on the first. Each load lies over its stage's tails in the NWell band,
+# from its drain bus to a VDD head under a VDD strap site.
+set first_x  2.50
+set gap      1.60
+set groups1  5
+set groups2  3
+set load_w   1.00
+set load1_l  6.47
+set load2_l  4.61
+set stub     0.60
+set load_y   2.23
+set bus_y1   2.62
+set bus_y2   3.12
+set pin_left 3.00
+set width    46.08
 
-set s1_lower [::cml::tokens 15 4 A   SN ST]
-set s1_upper [::cml::tokens 15 4 A_N SP ST]
-set s2_lower [::cml::tokens 15 3 SN  Y  OT]
-set s2_upper [::cml::tokens 15 3 SP  Y_N OT]
+set tail {TAILB 0.5}
+
+# first stage: tails, then the pairs
+set s1_upper [list VSS {*}[tail_blocks 8 ST] $tail ST]
+set s1_lower $s1_upper
+for {set i 0} {$i < $groups1} {incr i} {
+    lappend s1_lower {A 0.13}   SN {A 0.13}   ST
+    lappend s1_upper {A_N 0.13} SP {A_N 0.13} ST
+}
+lappend s1_lower $tail VSS
+
+# second stage: the pairs, then the tails
+set s2_lower [list VSS $tail OT]
+set s2_upper $s2_lower
+for {set i 0} {$i < $groups2} {incr i} {
+    lappend s2_lower {SN 0.13} Y   {SN 0.13} OT
+    lappend s2_upper {SP 0.13} Y_N {SP 0.13} OT
+}
+lappend s2_lower $tail VSS {*}[tail_blocks 8 OT]
+lappend s2_upper $tail VSS {*}[tail_blocks 7 OT] $tail OT
 
 # ------------------------------------------------------------------------------
 # Chains
@@ -36,9 +168,17 @@ set b_lo [::cml::chain lower $second_x $s2_lower]
 set b_up [::cml::chain upper $second_x $s2_upper]
 set s2_end [dict get $b_lo xend]
 
-set pin_right [expr {$s2_end + 0.90}]
-set load2_x   [expr {$pin_right + 0.90}]
-set width [expr {0.48 * ceil(($load2_x + 2.58 + 0.80) / 0.48)}]
+# The first stage's load ends in its bus head just left of the first drain,
+# the second's just right of the last drain.
+set sn_drains [strips_of $a_lo SN]
+set y_drains  [strips_of $b_lo Y]
+set load1_x [expr {[lindex $sn_drains 0] - 0.66 - $load1_l}]
+set load2_x [expr {[lindex $y_drains end] + 0.66}]
+set vdd1_x  [expr {$load1_x - 0.45}]
+set vdd2_x  [expr {$load2_x + $load2_l + 0.45}]
+if {$vdd2_x > $width - 1.44} {
+    error "second VDD site at $vdd2_x lies past the cell's edge"
+}
 
 # The bias straps cross the VDD band, so they stand in the gap between the
 # stages, clear of every site column.
@@ -54,26 +194,29 @@ foreach chain [list $a_lo $a_up $b_lo $b_up] {
 # Tail nodes: local runs, risers and their joining bus over the VDD rail
 # ------------------------------------------------------------------------------
 
-::cml::wire_tails $a_lo $a_up ST {SN SP}
-::cml::wire_tails $b_lo $b_up OT {Y Y_N}
+wire_tail_node $a_lo $a_up ST {SN SP} $s1_end
+wire_tail_node $b_lo $b_up OT {Y Y_N} $second_x
 
 # ------------------------------------------------------------------------------
 # Supply strap sites
 # ------------------------------------------------------------------------------
 
 # VDD over each stage's load heads
-::draw::site vdd 1.44
-::draw::site vdd [expr {$width - 1.44}]
+::draw::site vdd $vdd1_x
+::draw::site vdd $vdd2_x
 
-# VSS pairs under each stage, centred on the VSS strip nearest its middle so
-# that no column edge leaves a Metal1 notch beside a strip
+# VSS pairs under each stage, centred on the VSS strip nearest its middle
+# that keeps the strap spacing to the VDD sites, so that no column edge
+# leaves a Metal1 notch beside a strip
 foreach {chain middle} [list \
         $a_lo [expr {($first_x + $s1_end) / 2.0}] \
         $b_lo [expr {($second_x + $s2_end) / 2.0}]] {
     set site_x ""
-    foreach entry [dict get $chain strips] {
-        lassign $entry net cx
-        if {$net eq "VSS" && ($site_x eq "" || abs($cx - $middle) < abs($site_x - $middle))} {
+    foreach cx [strips_of $chain VSS] {
+        if {abs($cx - $vdd1_x) < 3.28 || abs($cx - $vdd2_x) < 3.28} {
+            continue
+        }
+        if {$site_x eq "" || abs($cx - $middle) < abs($site_x - $middle)} {
             set site_x $cx
         }
     }
@@ -85,72 +228,60 @@ foreach {chain middle} [list \
 # First stage: input buses and pins
 # ------------------------------------------------------------------------------
 
-# The input pins stand over the first stage's loads, 0.26 um right of the
-# VDD site's pads, because the site column must hold no other net.
-set pin_left 3.00
+# input pins at the left end, over the tails
 ::cml::wire_inputs $a_lo $a_up $pin_left
 
 # ------------------------------------------------------------------------------
 # Drain buses and loads
 # ------------------------------------------------------------------------------
 
-# Each drain bus runs at y 2.74, well clear of the gate buses, from its load
-# beside the stage. The first stage's bus drops onto the second stage's gate
-# bus at y 1.86 in the gap between them.
+# Each drain bus is 0.50 um wide, because it carries the whole tail while
+# the input is held. The first stage's bus runs on into the gap and drops
+# onto the second stage's gate bus at y 1.86.
 set drop_x [expr {$s1_end + 0.50}]
-foreach {side chain net load_x load_l x2} [list \
-        lower $a_lo SN  1.00     3.66 [expr {$drop_x + 0.13}] \
-        upper $a_up SP  1.00     3.66 [expr {$drop_x + 0.13}] \
-        lower $b_lo Y   $load2_x 2.58 0 \
-        upper $b_up Y_N $load2_x 2.58 0] {
-    foreach x [::cml::wire_drains $chain $net 2.87] {
+foreach {side chain net} [list lower $a_lo SN upper $a_up SP lower $b_lo Y upper $b_up Y_N] {
+    set xs [::cml::wire_drains $chain $net 2.87]
+    foreach x $xs {
         ::cml::via1 $side $x 2.87
     }
-
-    # The first stage's load has VDD on its left head, the second's on its
-    # right, so that each bus head faces its stage.
-    set yload [expr {$side eq "lower" ? 2.73 : 7.56 - 3.23}]
-    lassign [::draw::rppd_h $load_x $yload $load_l] left right
     if {$net in {SN SP}} {
-        set head_vdd $left
-        set head_bus $right
-        set x1 [lindex $head_bus 0]
+        set head [load_h $side $load1_x $load_y $load1_l $load_w left $stub]
+        set x1 [lindex $head 0]
+        set x2 [expr {$drop_x + 0.13}]
     } else {
-        set head_vdd $right
-        set head_bus $left
-        set x1 $second_x
-        set x2 [lindex $head_bus 2]
+        set head [load_h $side $load2_x $load_y $load2_l $load_w right $stub]
+        set x1 [expr {[lindex $xs 0] - 0.25}]
+        set x2 [lindex $head 2]
     }
-    lassign $head_vdd hx1 hy1 hx2 hy2
-    ::cml::rect $side metal1 $hx1 3.16 $hx2 3.56
-    ::cml::rect $side metal1 $x1 2.74 $x2 3.00
+    ::cml::rect $side metal1 $x1 $bus_y1 $x2 $bus_y2
 }
 
 foreach side {lower upper} {
-    ::cml::rect $side metal1 [expr {$drop_x - 0.13}] 1.86 [expr {$drop_x + 0.13}] 3.00
+    ::cml::rect $side metal1 [expr {$drop_x - 0.13}] 1.86 [expr {$drop_x + 0.13}] $bus_y1
 }
 
 # ------------------------------------------------------------------------------
 # Second stage: gate buses and output pins
 # ------------------------------------------------------------------------------
 
+# Each output pin stands on the last drain riser of its side.
 foreach {side chain net} [list lower $b_lo SN upper $b_up SP] {
-    ::cml::wire_gates $chain $net
-    ::cml::rect $side metal1 [expr {$drop_x - 0.13}] 1.86 [expr {$s2_end - 0.30}] 2.12
+    set xs [::cml::wire_gates $chain $net]
+    ::cml::rect $side metal1 [expr {$drop_x - 0.13}] 1.86 [expr {[lindex $xs end] + 0.30}] 2.12
 }
-foreach side {lower upper} {
-    ::cml::via1 $side $pin_right 2.87
-    ::cml::m2   $side $pin_right 2.60 $pin_right 3.19
+foreach {side chain net} [list lower $b_lo Y upper $b_up Y_N] {
+    set pin_x($net) [lindex [strips_of $chain $net] end]
+    ::cml::m2 $side $pin_x($net) 2.87 $pin_x($net) 3.19
 }
 
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
 
-::draw::pin A   metal2 [expr {$pin_left - 0.10}]  2.44 [expr {$pin_left + 0.10}]  3.34 1
-::draw::pin A_N metal2 [expr {$pin_left - 0.10}]  4.22 [expr {$pin_left + 0.10}]  5.12 2
-::draw::pin Y   metal2 [expr {$pin_right - 0.10}] 2.44 [expr {$pin_right + 0.10}] 3.34 3
-::draw::pin Y_N metal2 [expr {$pin_right - 0.10}] 4.22 [expr {$pin_right + 0.10}] 5.12 4
+::draw::pin A   metal2 [expr {$pin_left - 0.10}]   2.44 [expr {$pin_left + 0.10}]   3.34 1
+::draw::pin A_N metal2 [expr {$pin_left - 0.10}]   4.22 [expr {$pin_left + 0.10}]   5.12 2
+::draw::pin Y   metal2 [expr {$pin_x(Y) - 0.10}]   2.44 [expr {$pin_x(Y) + 0.10}]   3.34 3
+::draw::pin Y_N metal2 [expr {$pin_x(Y_N) - 0.10}] 4.22 [expr {$pin_x(Y_N) + 0.10}] 5.12 4
 ::draw::template_ports $width 5 6 7 8
 
 property GENERATOR "scripts/draw_RXAMP.tcl"
