@@ -13,7 +13,7 @@ namespace eval ::cml_hand {
     variable share_pct 5.0
 
     # tail units of each bench's cell, each fed at the unit current
-    variable units {txdrv_x1 64 rxamp 12 c2s 3}
+    variable units {txdrv_x1 64 rxamp 14 c2s 3}
 }
 source [file join $::cml_hand::root char cml_post.tcl]
 
