@@ -130,8 +130,8 @@ set load1_l  6.47
 set load2_l  4.61
 set stub     0.60
 set load_y   2.23
-set bus_y1   2.62
-set bus_y2   3.12
+set bus_y1   2.57
+set bus_y2   3.17
 set pin_left 3.00
 set width    46.08
 
@@ -235,7 +235,7 @@ foreach {chain middle} [list \
 # Drain buses and loads
 # ------------------------------------------------------------------------------
 
-# Each drain bus is 0.50 um wide, because it carries the whole tail while
+# Each drain bus is 0.60 um wide, because it carries the whole tail while
 # the input is held. The first stage's bus runs on into the gap and drops
 # onto the second stage's gate bus at y 1.86.
 set drop_x [expr {$s1_end + 0.50}]
