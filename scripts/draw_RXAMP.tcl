@@ -41,9 +41,14 @@ proc load_h {side x y l w vdd_end stub} {
     return $left
 }
 
+# ------------------------------------------------------------------------------
+# Chain tokens and tail nodes
+# ------------------------------------------------------------------------------
+
 # Tail-node runs of the two sides of a stage as ::cml::wire_tails draws
-# them, but with each run's riser on its strip nearest x, so that the bus over
-# the VDD rail stays within the stage's pair groups
+# them, but with each run's riser on its strip nearest x. The bus over the
+# VDD rail then stays within the stage's pair fingers, clear of the VDD
+# sites over the tails.
 proc wire_tail_node {lower upper net drains x} {
     set risers {}
     foreach chain [list $lower $upper] {
