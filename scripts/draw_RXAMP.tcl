@@ -16,84 +16,25 @@ erase *
 # on the given side. Each head holds one column of contacts over its whole
 # width. The VDD head, at the left or right end, gets a Metal1 stub of the
 # given width up to the VDD rail. Returns the Metal1 box of the other head,
-# in the lower side's coordinates.
+# whose x is the same on either side.
 proc load_h {side x y l w vdd_end stub} {
-    set xr [expr {$x + $l}]
-    set yt [expr {$y + $w}]
-    ::cml::rect $side ppolyres $x $y $xr $yt
-    ::cml::rect $side poly [expr {$x - 0.43}] $y $x $yt
-    ::cml::rect $side poly $xr $y [expr {$xr + 0.43}] $yt
-    ::cml::rect $side polycont [expr {$x - 0.36}] [expr {$y + 0.07}] [expr {$x - 0.20}] [expr {$yt - 0.07}]
-    ::cml::rect $side polycont [expr {$xr + 0.20}] [expr {$y + 0.07}] [expr {$xr + 0.36}] [expr {$yt - 0.07}]
-    set left  [list [expr {$x - 0.41}] [expr {$y + 0.07}] [expr {$x - 0.15}] [expr {$yt - 0.07}]]
-    set right [list [expr {$xr + 0.15}] [expr {$y + 0.07}] [expr {$xr + 0.41}] [expr {$yt - 0.07}]]
-    ::cml::rect $side metal1 {*}$left
-    ::cml::rect $side metal1 {*}$right
+    set drawn [expr {$side eq "lower" ? $y : $::cml::height - $y - $w}]
+    lassign [::draw::rppd_wide $x $drawn $l $w 1] left right
 
     # stub from the VDD head to the rail
     if {$vdd_end eq "left"} {
         lassign $left hx1 hy1 hx2 hy2
-        ::cml::rect $side metal1 [expr {$hx2 - $stub}] $hy1 $hx2 3.56
+        ::cml::rect $side metal1 [expr {$hx2 - $stub}] [expr {$y + 0.07}] $hx2 3.56
         return $right
     }
     lassign $right hx1 hy1 hx2 hy2
-    ::cml::rect $side metal1 $hx1 $hy1 [expr {$hx1 + $stub}] 3.56
+    ::cml::rect $side metal1 $hx1 [expr {$y + 0.07}] [expr {$hx1 + $stub}] 3.56
     return $left
 }
 
 # ------------------------------------------------------------------------------
-# Chain tokens and tail nodes
+# Chain tokens and strips
 # ------------------------------------------------------------------------------
-
-# Tail-node runs of the two sides of a stage as ::cml::wire_tails draws
-# them, but with each run's riser on its strip nearest x. The bus over the
-# VDD rail then stays within the stage's pair fingers, clear of the VDD
-# sites over the tails.
-proc wire_tail_node {lower upper net drains x} {
-    set risers {}
-    foreach chain [list $lower $upper] {
-        set side [dict get $chain side]
-        set runs {}
-        set run {}
-        foreach entry [dict get $chain strips] {
-            lassign $entry snet cx
-            if {$snet eq $net} {
-                lappend run $cx
-            } elseif {$snet in $drains && [llength $run]} {
-                lappend runs $run
-                set run {}
-            }
-        }
-        if {[llength $run]} {
-            lappend runs $run
-        }
-        set ends {}
-        foreach run $runs {
-            foreach cx $run {
-                ::cml::via1 $side $cx 0.70
-            }
-            if {[llength $run] > 1} {
-                ::cml::m2 $side [lindex $run 0] 0.70 [lindex $run end] 0.70
-            }
-            set best [lindex $run 0]
-            foreach cx $run {
-                if {abs($cx - $x) < abs($best - $x)} {
-                    set best $cx
-                }
-            }
-            lappend ends $best
-        }
-        lappend risers $ends
-    }
-    lassign $risers lows ups
-    if {$lows ne $ups} {
-        error "tail-node runs of $net differ between the sides"
-    }
-    foreach cx $lows {
-        ::cml::m2 lower $cx 0.70 $cx 6.86
-    }
-    ::cml::m2 lower [lindex $lows 0] 3.78 [lindex $lows end] 3.78
-}
 
 # tokens of tail blocks "T source T VSS"
 proc tail_blocks {count source} {
@@ -199,8 +140,11 @@ foreach chain [list $a_lo $a_up $b_lo $b_up] {
 # Tail nodes: local runs, risers and their joining bus over the VDD rail
 # ------------------------------------------------------------------------------
 
-wire_tail_node $a_lo $a_up ST {SN SP} $s1_end
-wire_tail_node $b_lo $b_up OT {Y Y_N} $second_x
+# Each run's riser stands on its strip nearest the other stage, so that the
+# bus over the VDD rail stays within the stage's pair fingers, clear of the
+# VDD sites over the tails.
+::cml::wire_tails $a_lo $a_up ST {SN SP} $s1_end
+::cml::wire_tails $b_lo $b_up OT {Y Y_N} $second_x
 
 # ------------------------------------------------------------------------------
 # Supply strap sites

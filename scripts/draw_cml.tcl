@@ -244,9 +244,9 @@ proc ::cml::wire_gates {chain net} {
 }
 
 # Source strips of one net joined by Metal2 runs that stop at any strip of
-# another net that is wired on Metal2 (a drain); returns the x of the first
-# strip of each run, where a riser may start.
-proc ::cml::wire_local {chain net stops} {
+# another net that is wired on Metal2 (a drain); returns the x of the strip
+# of each run where a riser may start, the first or the one nearest x near.
+proc ::cml::wire_local {chain net stops {near ""}} {
     set side [dict get $chain side]
     set runs {}
     set run {}
@@ -270,32 +270,30 @@ proc ::cml::wire_local {chain net stops} {
         if {[llength $run] > 1} {
             m2 $side [lindex $run 0] 0.70 [lindex $run end] 0.70
         }
-        lappend starts [lindex $run 0]
+        set start [lindex $run 0]
+        if {$near ne ""} {
+            foreach cx $run {
+                if {abs($cx - $near) < abs($start - $near)} {
+                    set start $cx
+                }
+            }
+        }
+        lappend starts $start
     }
     return $starts
 }
 
 # drain strips of one net up (down) on Metal2 to y; returns their x
 proc ::cml::wire_drains {chain net ytop} {
-    set side [dict get $chain side]
-    set xs {}
-    foreach entry [dict get $chain strips] {
-        lassign $entry snet cx
-        if {$snet eq $net} {
-            via1 $side $cx 1.06
-            m2 $side $cx 1.06 $cx $ytop
-            lappend xs $cx
-        }
-    }
-    return $xs
+    risers $chain $net 1.06 $ytop
 }
 
 # Tail-node runs of the two sides of a stage, a riser from each run on the
-# lower side to its image on the upper side, and a Metal2 bus over the VDD
-# rail joining the risers
-proc ::cml::wire_tails {lower upper net drains} {
-    set lows [wire_local $lower $net $drains]
-    set ups  [wire_local $upper $net $drains]
+# lower side to its image on the upper side, on the run's first strip or the
+# one nearest x near, and a Metal2 bus over the VDD rail joining the risers
+proc ::cml::wire_tails {lower upper net drains {near ""}} {
+    set lows [wire_local $lower $net $drains $near]
+    set ups  [wire_local $upper $net $drains $near]
     if {$lows ne $ups} {
         error "tail-node runs of $net differ between the sides"
     }
@@ -317,8 +315,8 @@ proc ::cml::wire_inputs {lower upper x} {
     }
 }
 
-# Source strips of a net each up (down) on Metal2 from a via1 at yvia to
-# ytop, where a sheet of the net takes them; returns their x
+# Strips of a net between x1 and x2, each up (down) on Metal2 from a via1
+# at yvia to ytop; returns their x
 proc ::cml::risers {chain net yvia ytop {x1 -1e9} {x2 1e9}} {
     set side [dict get $chain side]
     set xs {}
@@ -326,7 +324,7 @@ proc ::cml::risers {chain net yvia ytop {x1 -1e9} {x2 1e9}} {
         lassign $entry snet cx
         if {$snet eq $net && $cx >= $x1 && $cx <= $x2} {
             via1 $side $cx $yvia
-            rect $side metal2 [expr {$cx - 0.10}] [expr {$yvia - 0.15}] [expr {$cx + 0.10}] $ytop
+            m2 $side $cx $yvia $cx $ytop
             lappend xs $cx
         }
     }
