@@ -40,11 +40,12 @@ severity, the fix, and the row, test or run that covers it. A row of
      - high
      - A 48-unit tail and a tapered pre-driver. Swing is taken at the bit
        centre over a PRBS7. TXDRV_X1 is drawn with one pre-driver stage of
-       16 units into 625 ohm between S2C's 6 units and the output's 48
+       18 units into 800 ohm between S2C's 6 units and the output's 48
        (BR-4 gives the reason).
-     - Spec row ``txdrv_x1_swing`` at ss (passing: 72.0 mV, CI run of commit
-       5a030c8). ``txdrv_x1_delay`` (77 and 86 ps) and ``txdrv_x1_rate`` at
-       ss (2.5 Gb/s) are missed and stand in ``signoff/pending``.
+     - Spec rows ``txdrv_x1_swing``, ``txdrv_x1_delay`` and
+       ``txdrv_x1_rate`` at ss (passing: 73.51 mV, 59.41 ps and 3.2 Gb/s, CI
+       run of commit 8194635), met since the compact output core and the
+       resized pre-driver of BR-4.
    * - DR-3
      - The TXDRV_X1 energy budget left out the pre-driver, and some supply
        current rows allowed more energy than the energy rows.
@@ -52,8 +53,8 @@ severity, the fix, and the row, test or run that covers it. A row of
      - ``idd_ua`` is the static current and every energy target is
        recomputed with the pre-driver.
      - The ``energy_fj`` and ``energy_agree_pct`` rows (passing for TXDRV_X1
-       at 1466 fJ and RXAMP at 273 fJ at tt, agreement under 0.04%, CI run of
-       commit 5a030c8), and the own tests of ``char/energy.tcl``. The other
+       at 1452.6 fJ and RXAMP at 317.1 fJ at tt, CI run of commit 8194635),
+       and the own tests of ``char/energy.tcl``. The other
        CML cells' rows are pending until those cells are drawn.
    * - DR-4
      - A replica bias that copies BIASMIR's law gives 244 mV at ss, below the
@@ -97,18 +98,19 @@ severity, the fix, and the row, test or run that covers it. A row of
      - At most 2 mV between a tail's VSS and its reference's VSS, TopMetal1
        straps over the high-current cells, and an own IR check on the block.
      - The own check ``check:block_ir_drop`` on the routed block (passing,
-       0.47 to 0.78 mV in the CI run of commit 8110222, with each cell's
+       0.29 to 1.10 mV in the CI run of commit 8194635, with each cell's
        current drawn along its own rails, BR-10).
    * - DR-9
      - A TXDRV_X1 line leg carries up to 2.4 mA, six times a minimum Metal2
        route, and TERM50 draws it from a 0.44 um Metal1 rail.
      - high
-     - Line pins and wiring sized for the leg current at ff, 3.15 mA
-       (``flow/currents_ff.txt``). The line pins of TXDRV_X1 and TERM50 are
-       vertical Metal4 columns 1.80 um wide (3.6 mA). TXDRV_X1's drains feed
-       two Metal3 collectors that carry at most half the leg current each
-       way to the pins, which stand in the middle of the output stage, with
-       12 Via3 cuts under each pin. TERM50's pins stand side by side at its
+     - Line pins and wiring sized for the leg current at ff, 2.97 mA
+       (``flow/currents_ff.txt``, CI run of commit 8194635). The line pins
+       are vertical Metal4 columns, 2.60 um wide on TXDRV_X1 (5.2 mA) and
+       1.80 um on TERM50 (3.6 mA). TXDRV_X1's drains feed a Metal3 and a
+       Metal2 collector along the cell's edge on each side, which carry the
+       leg current each way to the pins in the middle of the output pair,
+       with 10 Via3 cuts under each pin. TERM50's pins stand side by side at its
        left side, each on a Metal2 column 1.80 um wide with 24 Via2 and 24
        Via3 cuts, each leg's outer head reaches Metal2 through 20 Via1 cuts
        and 12 contacts, and its inner head reaches the VDD rail through a
@@ -217,33 +219,48 @@ The cells and the routed block showed thirteen more points, recorded in the foll
        the leg, and compare the tt share with the netlist's wire resistors.
 
    * - BR-4
-     - TXDRV_X1 cannot meet the 60 ps delay row, nor 3.2 Gb/s at ss, within
-       the 1500 fJ row. Its 48-unit tail takes 2.39 mA at tt, which leaves
-       about 0.7 mA for the pre-driver, and a second pre-driver stage adds
-       its own delay, so the pre-driver is one stage that charges the output
-       pair's gates and their wiring through 625 ohm. Section 5 gives the
-       sizes tried.
-     - The sizing kept has the most swing margin at ss of those under 80 ps
-       at tt: a pre-driver pair of 16 fingers, an output pair of 48 fingers
-       of 0.8 um and 16 pre-driver units. In the first layout the drain buses
-       ran 0.18 um from the input and tail-node buses, and the extracted
-       delay at tt was 96 ps against 61 ps on the schematic. The drain bus
-       now runs 0.62 um from the input bus, and the tail-node bus runs over
-       the VDD rail. At ss the pre-driver's swing does not switch the output
-       pair fully, and the settled swing is 77.6 mV against 84.9 mV of line
-       current times a leg (``char/cml_hand.tcl --corner ss``, CI run of
-       commit 5a030c8).
-     - Spec rows ``txdrv_x1_delay`` and ``txdrv_x1_rate``, missed and
-       pending with their figures.
+     - TXDRV_X1 missed the 60 ps delay row and 3.2 Gb/s at ss within the
+       1500 fJ row (79.3 ps at tt and 86.9 ps at ss, 2.5 Gb/s at ss, CI run
+       of commit 8110222). The output pair's fingers were spread among its
+       tail units along the whole cell, so the gate node that the
+       pre-driver's loads charge carried 40.77 fF of wiring. At ss the
+       pre-driver, a 16-finger pair, leaves 12% of its tail on the off side
+       from the 229 mV input, and the off output device then carries 4.7% of
+       the line current. Section 5 gives the sizes tried.
+     - A compact output core. Each half of the cell holds its side of both
+       stages in one diffusion row: the pre-driver's tail units, its pair, a
+       junction column for the drain node, the output pair and the output
+       tail units, with each stage's tail node on a Metal2 sheet over the
+       middle of the cell. The gate node's wiring fell to 17.15 fF with the
+       old sizing, which then gave 60.21 ps and 67.91 ps. The pre-driver was
+       then resized within the energy row to 18 units, a 12-finger pair and
+       800 ohm loads, with a 32-finger output pair on the 48-unit tail
+       (12.64 fF of wiring), which gives 51.51 ps at tt and 59.41 ps at ss,
+       73.51 mV at ss and 3.2 Gb/s at ss (CI run of commit 8194635). A
+       pre-driver with capacitive degeneration was tried and rejected,
+       because a capacitor alone keeps no DC steering and a resistor in
+       parallel costs more swing at ss than it gives back in delay.
+     - Spec rows ``txdrv_x1_delay`` and ``txdrv_x1_rate`` (passing, with
+       0.6 ps of delay and 1.1 mV of PRBS5 swing at 3.2 Gb/s to spare at
+       ss). ``char/netcap.tcl`` gives the wiring capacitance of a net of an
+       extracted netlist, with its own tests against a hand sum.
    * - BR-5
      - RXAMP's delay, its rate at ss and its offset pull its sizing three
-       ways. Narrower pairs and smaller loads are faster, but lose the swing
-       at 5 Gb/s at ss and raise the offset.
-     - A first-stage pair of 8 fingers (offset), a second-stage pair of 6
-       fingers (less load on the first stage) and loads of 2 kohm and
-       1.45 kohm. The delay row is missed by 0.5 ps at tt and 8 ps at ss,
-       and the rate and offset rows are met.
-     - Spec row ``rxamp_delay``, missed and pending with its figures.
+       ways. With 6 tail units a stage the delay row was missed (80.5 ps at
+       tt and 88.4 ps at ss, CI run of commit 8110222), and narrower pairs
+       or smaller loads lost the swing at 5 Gb/s at ss or the offset.
+     - Larger tails with smaller loads, within the energy and supply rows: 7
+       units a stage, a first-stage pair of 10 fingers into 1.75 kohm and a
+       second-stage pair of 6 fingers into 1.27 kohm. Each stage's pair
+       fingers stand side by side next to the other stage, and each load
+       lies over its stage's tails, which cut the wiring of the first
+       stage's drain node SN from 10.15 fF to 8.08 fF (``char/netcap.tcl``
+       on the extracted netlists of commits df60c9f and 8194635). The delay
+       is 68.86 ps at tt and 75.90 ps at ss, with the offset at -16.2 to
+       14.6 mV and 131.2 mV of PRBS5 swing at 5 Gb/s at ss (CI run of
+       commit 8194635).
+     - Spec rows ``rxamp_delay``, ``rxamp_rate`` and ``rxamp_offset``
+       (passing).
    * - BR-6
      - With ``parasitics = "rc"`` an extracted TXDRV_X1 has more than 400
        devices, and one PRBS7 period at 2.5 Gb/s took about 8 minutes with a
@@ -282,10 +299,10 @@ The cells and the routed block showed thirteen more points, recorded in the foll
        block puts a TopMetal1 strap with its stack on every site
        (``flow/sites.tcl``), and the line nets are drawn as special wires on
        Metal5 with 16-cut Via4 arrays on Metal4 line pins, so no pin-access
-       segment carries line current. In the CI run of commit 8110222 the
-       line wires carry 1.75 mA per um, the Via4 arrays 0.20 mA a cut and the
-       VSS rails at most 0.31 mA per um. The VDD rails beside TERM50 and
-       TXDRV_X1 still fail (BR-13).
+       segment carries line current. In the CI run of commit 8194635 the
+       line wires carry 1.65 mA per um, the Via4 arrays 0.19 mA a cut and the
+       VSS rails at most 0.49 mA per um. The VDD rails beside TERM50 still
+       fail (BR-13).
      - ``check:block_current_density`` (``make block-checks``), pending for
        the VDD rails of BR-13.
    * - BR-9
@@ -323,19 +340,24 @@ The cells and the routed block showed thirteen more points, recorded in the foll
        resistance.
    * - BR-11
      - A CML load carries its stage's whole tail while the input is held.
-       TXDRV_X1's pre-driver loads are rppd 0.5 um wide with one contact a
-       head and a 0.26 um Metal1 stub to VDD, and carry 0.77 mA at tt and
+       TXDRV_X1's pre-driver loads were rppd 0.5 um wide with one contact a
+       head and a 0.26 um Metal1 stub to VDD, and carried 0.77 mA at tt and
        1.08 mA at ff, against the kit's 0.6 mA rating of a 0.5 um rppd,
        0.3 mA a contact and 0.36 mA in all for a Metal1 line under 0.36 um.
-       RXAMP's loads have the same heads and carry 0.40 mA each at ff
+       RXAMP's loads had the same heads and carried 0.40 mA each at ff
        (``char/currents.tcl``, ``flow/currents_tt.txt`` and
        ``flow/currents_ff.txt``).
-     - The loads are redrawn with the repair of TXDRV_X1's and RXAMP's
-       delay, which resizes both stages, as parallel rppd segments or wider
-       heads with one contact for every 0.3 mA at ff.
-     - Pending as ``check:txdrv_x1_predriver_load`` and
-       ``check:rxamp_load_heads``, with their figures. No own check judges
-       currents inside a cell other than at its strap sites and line pins.
+     - The loads were redrawn with the delay repairs (BR-4 and BR-5). Each
+       TXDRV_X1 drain node now has two 1600 ohm rppd in parallel, 0.7 um
+       wide with two contacts a head (0.6 mA) and a 0.70 um Metal1 stub to
+       VDD, each on a VDD site of its own, and the junction column that takes
+       both is 1.2 um of Metal1. The pre-driver draws 1.18 mA at ff, so each
+       load carries at most about 0.59 mA. Each RXAMP load is 1 um wide
+       with three contacts a head (0.9 mA), a 0.60 um stub and a 0.60 um
+       drain bus, against at most 0.46 mA (half of RXAMP's 0.92 mA at ff).
+     - No own check judges currents inside a cell other than at its strap
+       sites and line pins, so these figures are by reading the drawn
+       widths and contact counts against the tables of ``char/currents.tcl``.
    * - BR-12
      - The power-grid generator drops its own via stack wherever a strap
        crosses a rail of its net. Over a strap site its cuts fall beside the
@@ -361,7 +383,10 @@ The cells and the routed block showed thirteen more points, recorded in the foll
        and the generator's VDD strap 13.4 um. In the CI run of commit 8110222
        the rail from TERM50 carries up to 2.36 mA per um, and the rail from
        TXDRV_X1's site to BIASMIR's up to 1.06 mA per um, against 1 mA per
-       um.
+       um. Since TXDRV_X1 has a VDD site over each of its load heads (BR-11)
+       its rails pass, and in the CI run of commit 8194635 only the rails
+       beside TERM50 fail, at up to 2.16 mA per um (41 of 150 items, TERM50
+       drawing 2.97 mA at ff).
      - Not fixed yet. Each side's rail carries at most 0.44 mA only when the
        cell's own stack has a small fraction of the resistance of the paths
        beside it. TERM50's column has room for Metal2 to Metal5 pads over
@@ -432,105 +457,223 @@ reason for none, and what covers it.
 5 Sizes tried for TXDRV_X1 and RXAMP
 ====================================
 
-The following tables give the sizes tried while drawing the two cells. Each
-row comes from a run of the bench's PRBS7 part on the netlist that
-``signoff extract`` wrote for that layout (``parasitics = "rc"``). These runs
-were made while sizing and are not kept. The kept rows' figures match those of
-the CI run of commit 5a030c8 within 0.5 ps and 0.1 mV.
+5.1 TXDRV_X1 on the extracted netlist
+-------------------------------------
 
-The first table gives TXDRV_X1 with 16 pre-driver units into 625 ohm, by the
-fingers of 0.8 um in each pre-driver and output device.
+The following table gives every TXDRV_X1 layout that was simulated on the
+netlist that ``signoff extract`` wrote for it (``parasitics = "rc"``), by the
+fingers of 0.8 um in each pair device, the pre-driver's tail units and its load
+at tt. The spread layout interleaves each pair's fingers with its tail units
+along the whole cell. The compact layout puts both pairs in a short span
+beside a junction column, with the tail units beyond them on Metal2 sheets
+(BR-4). The swing is the smallest PRBS7 mid-bit value at ss, and the rate at
+ss the highest rate of the list whose PRBS5 mid-bit swing stays at 70 mV.
+The spread rows other than the one kept until then were run while sizing the
+first layout and are not kept, and their rate at ss was not run. The compact
+rows were run with ``signoff sim`` at tt and ss, and their runs are not kept.
+The kept row's figures are those of the CI run of commit 8194635.
 
-.. list-table::
-   :header-rows: 1
+.. csv-table::
+   :header: "layout", "pre-driver pair", "pre-driver units", "load (ohm)", "output pair", "delay tt (ps)", "delay ss (ps)", "swing ss (mV)", "rate ss (Gb/s)", "energy tt (fJ)"
 
-   * - pre-driver pair
-     - output pair
-     - delay tt (ps)
-     - delay ss (ps)
-     - swing ss (mV)
-     - energy tt (fJ)
-   * - 16
-     - 40
-     - 72.5
-     - 80.0
-     - 69.8
-     - 1456
-   * - 24
-     - 40
-     - 80.6
-     - 89.0
-     - 70.7
-     - 1464
-   * - 16
-     - 48 (kept)
-     - 77.5
-     - 85.8
-     - 72.1
-     - 1466
-   * - 20
-     - 44
-     - 79.5
-     - 88.0
-     - 71.9
-     - 1466
-   * - 16
-     - 56
-     - 82.9
-     - 91.7
-     - 73.6 (67.5 at 3.2 Gb/s)
-     - 1474
+   "spread", 16, 16, 625, 40, 72.5, 80.0, 69.8, "not run", 1456
+   "spread", 24, 16, 625, 40, 80.6, 89.0, 70.7, "not run", 1464
+   "spread (kept until this change)", 16, 16, 625, 48, 79.3, 86.9, 71.8, 2.5, 1466
+   "spread", 20, 16, 625, 44, 79.5, 88.0, 71.9, "not run", 1466
+   "spread", 16, 16, 625, 56, 82.9, 91.7, 73.6, "2.5 (67.5 mV at 3.2)", 1474
+   "compact", 16, 16, 625, 48, 60.21, 67.91, 74.56, 3.2, 1468.2
+   "compact", 12, 18, 800, 36, 54.15, 62.05, 75.52, 3.2, 1461.5
+   "compact", 12, 18, 850, 32, 52.41, 61.41, 74.23, 3.2, 1446.6
+   "compact", 12, 18, 760, 32, 50.55, 57.57, 72.64, "3.2 (70.2 mV)", 1456.9
+   "compact", 12, 18, 800, 30, 50.13, 57.91, 72.17, "2.5 (69.9 mV at 3.2)", 1447.4
+   "compact (kept)", 12, 18, 800, 32, 51.51, 59.41, 73.51, "3.2 (71.1 mV)", 1452.6
 
-The second table gives RXAMP by the fingers of each stage's pair and the two
-loads. The offset is three sigma of 30 mismatch samples at tt (seeds 1 to 30,
-about the mean), the 5 Gb/s swing the smallest mid-bit value of a PRBS5 at
-ss.
+The compact layout cuts the wiring capacitance of the output pair's gate node
+PN from 40.77 fF to 17.15 fF with the kept sizing of the spread layout, and to
+12.64 fF with the kept sizing (``char/netcap.tcl`` on the extracted netlists of
+commits df60c9f, f28426a and 8194635, each capacitor with one terminal on PN
+and the other off it; the gate capacitance of the devices is in the models and
+is not counted). With the same sizing it took 19.1 ps off the delay at tt and
+19.0 ps at ss, and raised the PRBS5 swing at 3.2 Gb/s at ss over 70 mV.
 
-.. list-table::
-   :header-rows: 1
+Of the compact rows that meet every row, the kept one has the most margin on
+its tightest row: 0.9 ps of delay at ss and 1.0 mV of PRBS5 swing at
+3.2 Gb/s at ss. The 760 ohm load gives 2.4 ps of delay margin but only 0.2 mV
+of swing at 3.2 Gb/s.
 
-   * - pairs
-     - loads (kohm)
-     - delay tt (ps)
-     - delay ss (ps)
-     - swing ss (mV)
-     - 5 Gb/s ss (mV)
-     - offset (mV)
-   * - 8, 8
-     - 2, 1.45
-     - 86.6
-     - 95.2
-     - 158
-     - 122.8
-     - 19.5
-   * - 6, 6
-     - 2, 1.45
-     - 78.2
-     - 85.6
-     - 136
-     -
-     - 22.9
-   * - 8, 6 (kept)
-     - 2, 1.45
-     - 80.5
-     - 88.3
-     - 147
-     - 122.3
-     - 16.7
-   * - 8, 6
-     - 1.9, 1.45
-     - 79.4
-     - 87.1
-     - 142
-     - 119.9
-     - 16.8
-   * - 8, 6
-     - 2, 1.35
-     - 78.5
-     - 86.2
-     - 138
-     - 117.5
-     - 16.7
+5.2 TXDRV_X1 pre-driver study on the schematic
+----------------------------------------------
+
+The pre-driver was studied on the schematic (``signoff sim --schematic`` at tt
+and ss), with the output pair's gate nodes as drawn (0 fF) and with 25 fF from
+PN and from PP to VSS standing for wiring. The runs are not kept. The kept
+sizing of the spread layout gave 56.6 ps and 63.1 ps on the schematic with
+0 fF, against 79.3 ps and 86.9 ps extracted.
+
+At ss the kept sizing of the spread layout loses 9.4% of its settled swing
+against the line current times a leg (74.6 mV against 82.4 mV). The bench's
+input stage gives 229 mV at ss, and the 16-finger pre-driver pair then leaves
+12.0% of its 554 uA on the off side, so the pre-driver swings 283 mV instead
+of 368 mV. The off output device then carries 4.7% of the 1635 uA line
+current. About 7.4 points of the 9.4% come from the pre-driver's incomplete
+steering and about 2 from the output pair, which even 368 mV does not switch
+fully at 125 C (a DC sweep with an ideal input). Tail compliance lowers the
+line current itself: the output tail node sits at 0.290 V at ss, where a unit
+gives 34.1 uA against 37.2 uA at the diode's drain voltage.
+
+The following table gives the capacitive degeneration trials: the pre-driver
+tail split into two tails of 8 units, one at each pair source, with a
+capacitor between the sources, alone or with an rppd resistor in parallel.
+"none" for a rate means that no rate of the list kept 70 mV.
+
+.. csv-table::
+   :header: "degeneration", "delay tt / ss, 0 fF (ps)", "delay tt / ss, 25 fF (ps)", "settled swing ss, 0 fF (mV)", "PRBS7 swing ss, 0 / 25 fF (mV)", "rate ss, 0 / 25 fF (Gb/s)", "energy tt (fJ)"
+
+   "none (spread layout's sizing)", "56.6 / 63.1", "66.5 / 73.8", 74.6, "72.3 / 70.2", "2.5 / 2.5", 1485
+   "C 100 fF alone", "9.6 / 13.7", "9.8 / 16.2", 7.1, "6.9 / 7.0", "none / none", 1443
+   "sg13_lv_nmos C alone, gate on one source", "10.1 / 15.4", "12.4 / 17.8", 7.1, "7.1 / 7.1", "none / none", 1436
+   "R 200 ohm alone", "57.7 / 64.1", "67.7 / 76.0", 67.7, "65.0 / 62.9", "none / none", 1472
+   "C 100 fF, R 100 ohm", "56.1 / 62.7", "67.5 / 73.9", 71.3, "68.7 / 66.6", "2 / 1.6", 1478
+   "C 200 fF, R 100 ohm", "55.5 / 61.6", "65.1 / 72.4", 71.3, "68.8 / 66.6", "2 / 1.6", 1478
+   "C 50 fF, R 200 ohm", "55.4 / 61.7", "65.5 / 72.6", 67.7, "65.0 / 62.9", "none / none", 1472
+   "C 100 fF, R 200 ohm", "53.5 / 59.6", "63.8 / 70.8", 67.7, "65.2 / 63.0", "none / none", 1472
+   "C 200 fF, R 200 ohm", "50.6 / 57.8", "61.0 / 68.5", 67.7, "65.7 / 63.5", "none / none", 1473
+   "C 100 fF, R 400 ohm", "47.2 / 53.2", "56.6 / 63.6", 60.8, "59.5 / 57.3", "none / none", 1463
+   "sg13_lv_nmos C to VDD a side, R 200 ohm", "57.9 / 63.6", "68.2 / 75.6", 67.7, "65.2 / 63.1", "none / none", 1472
+
+With a capacitor alone the split pair keeps no DC differential current, so the
+settled swing falls to 7.1 mV and the delays of those rows are crossings of a
+transient of a few mV. With a resistor in parallel the delay falls, but the
+degeneration raises the input that full steering needs, and no value keeps the
+PRBS7 swing at ss at 70 mV. Along the load and the current split, a millivolt
+of settled swing at ss costs 1.1 ps to 1.6 ps of delay at ss with 25 fF.
+Degeneration gives back about 0.8 ps a millivolt, so it was rejected. An
+sg13_lv_nmos capacitor between the two sources has no gate voltage, because
+both sources sit near 0.3 V to 0.4 V, and stays depleted: three fingers of
+2.2 um by 1.0 um gave 16.5 fF at 1 GHz. With its gate on VDD it gives 88.6 fF
+at ss, but the 200 fF of the fastest trial would need about 30 um2 of gate a
+side, twice the area beside the pre-driver.
+
+The following table gives the other changes tried on the schematic: the
+pre-driver pair, the load and its width, the split of the tail units between
+the stages, the output pair and a cross-coupled pair on PN and PP. The rows
+marked 0 fF only were run after the compact layout's extracted figures were
+known.
+
+.. csv-table::
+   :header: "pre-driver pair", "pre-driver units", "load (ohm, um wide)", "output pair (tail units)", "other", "delay tt / ss, 0 fF (ps)", "delay tt / ss, 25 fF (ps)", "settled swing ss, 0 fF (mV)", "PRBS7 swing ss, 0 / 25 fF (mV)", "rate ss, 0 / 25 fF (Gb/s)", "energy tt (fJ)"
+
+   16, 16, "631, 0.5", "48 (48)", "", "56.6 / 63.1", "66.5 / 73.8", 74.6, "72.3 / 70.2", "2.5 / 2.5", 1485
+   20, 16, "631, 0.5", "48 (48)", "", "60.7 / 66.5", "70.7 / 78.0", 76.5, "73.4 / 71.3", "2.5 / 2.5", 1490
+   24, 16, "631, 0.5", "48 (48)", "", "63.8 / 70.5", "74.6 / 82.1", 77.8, "73.9 / 71.8", "2.5 / 2.5", 1494
+   16, 16, "631, 0.5", "40 (48)", "", "51.5 / 57.6", "62.0 / 69.4", 71.6, "69.8 / 68.0", "2 / 1.6", 1474
+   16, 16, "631, 0.5", "56 (48)", "", "61.1 / 68.4", "70.9 / 78.9", 76.8, "74.1 / 71.9", "3.2 / 2.5", 1494
+   16, 16, "551, 0.5", "48 (48)", "", "52.7 / 58.7", "62.1 / 68.7", 69.9, "68.0 / 66.4", "1.25 / 1", 1490
+   16, 16, "700, 0.5", "48 (48)", "", "59.7 / 66.3", "70.2 / 78.4", 77.4, "75.0 / 72.7", "3.2 / 2.5", 1481
+   16, 16, "625, 1.4", "48 (48)", "", "56.2 / 63.7", "66.5 / 75.0", 75.3, "73.0 / 70.9", "2.5 / 2.5", 1486
+   16, 18, "631, 0.5", "48 (46)", "", "56.0 / 62.5", "65.7 / 73.6", 74.0, "72.3 / 70.6", "2.5 / 2.5", 1480
+   16, 18, "556, 0.5", "48 (46)", "", "53.0 / 58.7", "61.5 / 68.5", 70.7, "69.0 / 67.6", "2 / 1.6", 1486
+   16, 20, "500, 0.5", "48 (44)", "", "50.1 / 54.8", "58.1 / 64.3", 67.0, "65.8 / 64.7", "none / none", 1485
+   16, 15, "631, 0.5", "48 (48)", "cross pair of 4 fingers on 1 unit", "63.8 / 71.2", "75.2 / 83.0", 75.9, "73.0 / 70.5", "2.5 / 2.5", 1488
+   16, 14, "631, 0.5", "48 (48)", "cross pair of 4 fingers on 2 units", "66.9 / 74.6", "80.0 / 88.1", 76.8, "73.6 / 70.8", "2.5 / 2.5", 1489
+   16, 14, "631, 0.5", "48 (48)", "cross pair of 8 fingers on 2 units", "72.3 / 81.5", "84.7 / 94.3", 77.0, "73.3 / 70.4", "2.5 / 2.5", 1490
+   16, 13, "631, 0.5", "48 (48)", "cross pair of 6 fingers on 3 units", "73.3 / 82.2", "87.3 / 97.2", 77.7, "74.0 / 71.0", "2.5 / 2.5", 1491
+   16, 16, "700, 1.4", "40 (48)", "", "54.5 / 61.9", "65.8 / 74.5", 75.5, "73.4 / 71.2", "3.2 / 2.5", 1470
+   16, 16, "750, 1.4", "40 (48)", "", "55.7 / 64.0", "68.0 / 77.6", 76.8, "74.8 / 72.4", "3.2 / 2.5", 1466
+   16, 16, "700, 1.4", "44 (48)", "", "57.2 / 64.7", "68.2 / 77.2", 76.8, "74.6 / 72.3", "3.2 / 2.5", 1475
+   16, 16, "800, 1.4", "36 (48)", "", "55.7 / 62.2", "67.5 / 77.0", 76.4, "74.5 / 72.0", "3.2 / 2.5", 1455
+   16, 16, "850, 1.4", "32 (48)", "", "53.3 / 61.4", "66.5 / 76.6", 75.4, "73.5 / 71.1", "3.2 / 2.5", 1442
+   16, 17, "750, 1.8", "36 (48)", "", "53.0 / 60.6", "65.0 / 74.1", 76.0, "74.2 / 72.0", "3.2 / 2.5", 1477
+   16, 17, "800, 1.4", "36 (48)", "", "54.4 / 62.6", "66.8 / 76.4", 76.7, "75.1 / 72.8", "3.2 / 2.5", 1472
+   16, 17, "800, 1.4", "32 (48)", "", "51.4 / 59.7", "65.1 / 73.8", 75.0, "73.3 / 71.1", "3.2 / 2.5", 1463
+   16, 17, "700, 1.4", "40 (48)", "", "54.8 / 61.5", "65.3 / 73.9", 76.3, "74.3 / 72.2", "3.2 / 2.5", 1488
+   16, 18, "700, 1.8", "36 (48)", "", "51.5 / 58.9", "62.6 / 71.2", 75.4, "73.7 / 71.6", "3.2 / 2.5", 1499
+   16, 18, "760, 1.8", "32 (48)", "", "50.4 / 57.9", "63.3 / 71.8", 74.7, "73.1 / 71.0", "3.2 / 2.5", 1484
+   16, 18, "800, 1.8", "32 (48)", "", "51.9 / 59.5", "64.8 / 74.1", 75.2, "73.7 / 71.5", "3.2 / 2.5", 1479
+   18, 18, "760, 1.8", "32 (48)", "", "52.4 / 60.0", "65.2 / 73.6", 75.5, "73.5 / 71.5", "3.2 / 2.5", 1487
+   16, 18, "800, 1.8", "28 (48)", "", "48.2 / 56.4", "61.7 / 71.0", 72.9, "71.3 / 69.1", "2.5 / 2", 1468
+   16, 18, "780, 1.8", "30 (48)", "", "49.4 / 57.3", "62.6 / 71.3", 73.9, "72.3 / 70.3", "2.5 / 2.5", 1477
+   16, 18, "760, 1.8", "34 (48)", "", "51.9 / 59.8", "64.1 / 72.9", 75.6, "74.1 / 72.0", "3.2 / 2.5", 1489
+   14, 18, "760, 1.8", "32 (48)", "", "47.7 / 55.9", "60.2 / 70.0", 73.7, "72.4 / 70.3", "3.2 / 2.5", 1480
+   14, 18, "800, 1.8", "32 (48)", "", "48.9 / 57.3", "61.8 / 71.6", 74.3, "73.0 / 70.9", "3.2 / 2.5", 1476
+   14, 18, "850, 1.8", "32 (48)", "", "49.5 / 59.4", "63.0 / 74.2", 74.6, "73.6 / 71.2", "3.2 / 2.5", 1469
+   12, 18, "800, 1.8", "32 (48)", "kept, drawn as two 1600 ohm loads 0.7 um wide", "46.7 / 54.6", "60.3 / 69.0", 73.1, "72.0 / 70.0", "3.2 / 2", 1471
+   12, 18, "850, 1.8", "32 (48)", "", "47.5 / 56.2", "61.1 / 71.2", 73.6, "72.7 / 70.5", "3.2 / 2.5", 1464
+   14, 17, "800, 1.4", "32 (48)", "", "49.6 / 57.4", "63.0 / 71.4", 74.1, "72.6 / 70.3", "3.2 / 2.5", 1460
+   14, 18, "760, 1.8", "36 (48)", "", "50.7 / 59.3", "62.8 / 72.4", 75.6, "74.3 / 72.3", "3.2 / 2.5", 1489
+   14, 18, "800, 1.8", "36 (48)", "", "51.8 / 60.1", "65.0 / 74.4", 76.1, "74.9 / 72.8", "3.2 / 2.5", 1484
+   12, 18, "800, 1.8", "36 (48)", "load length not recorded", "49.6 / 58.1", "62.1 / 72.3", 75.0, "74.0 / 71.9", "3.2 / 2.5", 1480
+   14, 17, "800, 1.4", "36 (48)", "", "52.1 / 60.3", "64.5 / 74.5", 75.9, "74.4 / 72.2", "3.2 / 2.5", 1468
+   12, 18, "800, 1.8", "36 (48)", "the study's recommendation, load 5.285 um long", "49.4 / 57.5", "62.6 / 72.2", 75.0, "74.0 / 71.9", "3.2 / 2.5", 1480
+   12, 18, "760, 0.7 (two 1520 ohm)", "32 (48)", "0 fF only", "45.7 / 53.7", "not run", 72.4, "71.3 / not run", "2.5 / not run", 1475
+   12, 18, "800, 0.7 (two 1600 ohm)", "30 (48)", "0 fF only", "45.3 / 53.1", "not run", 72.0, "70.9 / not run", "2.5 / not run", 1465
+
+Each single change moves the design along one line, trading delay at ss
+against settled swing at ss. A cross-coupled pair raises the swing but holds
+the old state, and adds 7 ps to 23 ps. Two changes together move off that
+line. A narrower output pair needs less gate charge, and its larger gate
+voltage lowers the output tail node, so the output tail draws 58 uA to 83 uA
+less at tt through compliance. Two more pre-driver units and a larger load
+then give the pre-driver more swing, and a narrower pre-driver pair takes
+drain capacitance off PN and PP. For the three sizings run both ways, the
+schematic's PRBS7 swing at ss reads 1.3 mV to 1.5 mV under the extracted
+compact layout's, and its delay 3.9 ps to 4.9 ps faster at both corners.
+
+5.3 RXAMP
+---------
+
+The following table gives every RXAMP size tried, by the fingers of 0.8 um in
+each stage's pair a side, the tail units of each stage and the loads at tt
+(260 ohm a square and 35 ohm um a head of the drawn rppd). Each row was run
+with ``signoff sim`` at tt and ss, on the schematic or on the netlist of
+``signoff extract`` for the layout then drawn (``parasitics = "rc"``), and
+the runs are not kept. The 5 Gb/s swing is the smallest PRBS5 mid-bit value
+at 5 Gb/s at ss, read from the run's waveform with ``char/swing.tcl``. The
+offset is three sigma of 30 mismatch samples at tt about the mean, given as
+the mean less and plus three sigma. The rows "schematic and C" add fixed
+capacitors to ground to the schematic (10 fF on SN and SP, 5.4 fF on Y and
+Y_N, 2.4 fF a unit on ST and 2.2 fF a unit on OT), sized from the wiring
+capacitance of the earlier extracted layout. They read about 5 ps slower at
+ss than that layout did (94.1 ps against 88.4 ps) and served only to rank
+sizes. Layout A keeps the earlier chains, with pair groups spread among the
+tails, and puts the new loads over the tails. Layout B, kept, puts each
+stage's pair fingers side by side at the end next to the other stage. Its
+rows have drain buses 0.50 um wide, except the kept row, whose buses are
+0.60 um wide for the load current at ff. The kept row's figures are those of
+the CI run of commit 8194635.
+
+.. csv-table::
+   :header: "pairs", "tail units", "loads (ohm, um wide)", "netlist", "delay tt (ps)", "delay ss (ps)", "swing ss (mV)", "5 Gb/s swing ss (mV)", "energy tt (fJ)", "idd tt (uA)", "offset (mV)"
+
+   "8, 6", "6, 6", "2043, 1482, 0.5", "extracted, layout of commit df60c9f (kept until this change)", 80.51, 88.41, 146.9, 123.4, 273.1, 569.2, "-16.9 to 16.5 (CI run of commit 8110222)"
+   "8, 6", "6, 6", "2043, 1482, 0.5", "schematic", 66.9, 72.4, 149.8, 134.3, 275.0, 573.0, "not run"
+   "8, 6", "6, 6", "2043, 1482, 0.5", "schematic and C", 83.0, 94.1, 145.6, 119.8, 274.9, 573.0, "not run"
+   "8, 6", "7, 7", "1752, 1268, 0.5", "schematic and C", 72.5, 82.5, 134.5, 116.3, 318.3, 663.4, "not run"
+   "8, 8", "7, 7", "1752, 1268, 0.5", "schematic and C", 77.6, 88.4, 146.4, 122.6, 321.1, 669.2, "not run"
+   "8, 6", "6, 8", "2043, 1112, 0.5", "schematic and C", 75.0, 83.9, 132.7, 113.9, 314.7, 656.0, "not run"
+   "8, 8", "6, 8", "2043, 1112, 0.5", "schematic and C", 80.5, 90.3, 144.9, 120.0, 318.2, 663.4, "not run"
+   "8, 6", "8, 6", "1544, 1482, 0.5", "schematic and C", 72.3, 83.4, 137.5, 118.1, 321.2, 669.3, "not run"
+   "10, 8", "7, 7", "1752, 1268, 0.5", "schematic and C", 79.4, 87.7, 154.3, 127.5, 322.3, 671.9, "not run"
+   "12, 6", "7, 7", "1752, 1268, 0.5", "schematic and C", 76.6, 85.1, 147.9, 125.9, 320.5, 668.1, "not run"
+   "12, 8", "7, 7", "1752, 1268, 0.5", "schematic and C", 81.6, 86.9, 160.4, 131.1, 323.3, 673.9, "not run"
+   "12, 8", "7, 7", "1596, 1268, 0.5", "schematic and C", 79.1, 85.6, 152.0, 126.5, 325.2, 677.9, "not run"
+   "12, 8", "8, 6", "1544, 1482, 0.5", "schematic and C", 80.3, 93.1, 164.6, 136.2, 326.0, 679.5, "not run"
+   "12, 8", "6, 8", "2043, 1112, 0.5", "schematic and C", 82.0, 94.4, 158.1, 129.7, 320.0, 667.2, "not run"
+   "16, 8", "7, 7", "1596, 1268, 0.5", "schematic and C", 79.6, 90.3, 161.2, 133.5, 326.6, 680.9, "not run"
+   "12, 6", "7, 7", "1596, 1268, 0.5", "schematic and C", 74.8, 81.5, 139.9, 120.1, 322.7, 672.5, "not run"
+   "12, 6", "7, 7", "1752, 1154, 0.5", "schematic and C", 73.1, 79.0, 135.6, 116.1, 320.6, 668.3, "not run"
+   "10, 6", "7, 7", "1752, 1268, 0.5", "schematic and C", 73.3, 81.7, 142.0, 121.1, 319.6, 666.1, "not run"
+   "10, 6", "7, 7", "1648, 1206, 0.5", "schematic and C", 72.8, 78.0, 130.9, 113.2, 321.1, 669.2, "not run"
+   "12, 6", "6, 8", "1856, 1112, 0.5", "schematic and C", 75.1, 83.6, 137.6, 117.5, 319.2, 665.3, "not run"
+   "12, 6", "8, 6", "1544, 1388, 0.5", "schematic and C", 74.7, 84.3, 143.9, 123.4, 323.9, 675.1, "not run"
+   "10, 6", "7, 7", "1752, 1269, 1.0", "extracted, layout A", 76.34, 84.37, 145.4, 125.5, 317.3, 661.3, "not run"
+   "10, 6", "7, 7", "1752, 1269, 1.0", "extracted, layout B with 0.50 um drain buses", 68.57, 75.57, 146.6, 131.4, 317.1, 660.8, "-16.2 to 14.6"
+   "10, 6", "7, 7", "1752, 1269, 1.0", "extracted, layout B with 0.60 um drain buses (kept)", 68.86, 75.90, 146.6, 131.2, 317.1, 660.8, "-16.2 to 14.6"
+   "10, 6", "7, 7", "1664, 1204, 1.0", "extracted, layout B", 66.34, 73.14, 135.7, 123.0, 318.4, 663.6, "not run"
+   "10, 8", "7, 7", "1752, 1269, 1.0", "extracted, layout B", 73.86, 81.11, 160.1, 139.3, 319.9, 666.6, "not run"
+   "8, 6", "7, 7", "1752, 1269, 1.0", "extracted, layout B", 65.82, 72.51, 138.7, 125.4, 315.9, 658.2, "not run"
+   "8, 6", "7, 7", "1838, 1269, 1.0", "extracted, layout B", 66.69, 73.49, 142.6, 128.4, 314.5, 655.5, "-20.9 to 20.9 (missed)"
+   "10, 6", "7, 7", "1682, 1269, 1.0", "extracted, layout B", 67.81, 74.71, 143.1, 128.7, 318.1, 662.9, "not run"
 
 6 Sizes tried for C2S
 =====================
@@ -661,8 +804,8 @@ following table gives each finding, its severity, the fix and what covers it.
        tracks.
      - medium
      - The line pins of TXDRV_X1 and TERM50 are vertical Metal4 columns
-       1.80 um wide (3.6 mA), joined by Via3 arrays to the Metal3 that
+       at least 1.80 um wide, joined by Via3 arrays to the Metal3 that
        gathers the leg current, and clear of the sites.
      - ``scripts/check_sites.tcl``: each line pin's width and every cut
-       layer on its path against the ff leg current of 3.15 mA
-       (``flow/currents_ff.txt``), passing.
+       layer on its path against the ff leg current of 2.97 mA
+       (``flow/currents_ff.txt``, CI run of commit 8194635), passing.

@@ -90,13 +90,8 @@ source [file join [file dirname [file normalize [info script]]] tables.tcl]
 # rows of a table of mixed kinds, each kind with its own field count
 proc ::block_checks::read_kinds {path counts} {
     set rows {}
-    set number 0
-    foreach line [read_lines $path] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach entry [data_lines $path] {
+        lassign $entry number line
         if {[catch {llength $line}]
             || ![dict exists $counts [lindex $line 0]]
             || [llength $line] != [dict get $counts [lindex $line 0]]} {

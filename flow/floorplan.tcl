@@ -25,7 +25,7 @@ namespace eval ::ibric_floorplan {
         termination   12    297.12   R0
     }
 
-    # A line wire is Metal5 1.80 um wide (3.6 mA against the 3.15 mA leg at
+    # A line wire is Metal5 1.80 um wide (3.6 mA against the 2.97 mA leg at
     # ff), P below the VDD band and N above it, each landing on the Metal4
     # line pins with a Via4_line array and on a receiver's Metal2 input with a
     # one-cut tap (flow/line_vias.lef). y is from the row's lower edge.

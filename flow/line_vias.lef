@@ -4,7 +4,7 @@
 
 # A line wire is 1.80 um of Metal5 over a 1.80 um Metal4 pin, so Via4_line
 # holds four by four cuts of 0.19 um on a 0.48 um pitch: 6.4 mA at the kit's
-# 0.4 mA a cut against 3.15 mA of leg current at ff. A receiver input draws no
+# 0.4 mA a cut against 2.97 mA of leg current at ff. A receiver input draws no
 # DC current, so its tap takes one cut a layer (Via2_tap to Via4_tap).
 # TopVia1_site lands a strap on a site's Metal5 pad with one 0.42 um cut
 # (1.4 mA), enclosed by 0.10 um of Metal5 and 0.42 um of TopMetal1.

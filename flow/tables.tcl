@@ -31,18 +31,28 @@ proc ::block_checks::read_lines {path} {
     split $text \n
 }
 
+# Each line of a table that is neither blank nor a comment, trimmed, with its
+# line number
+proc ::block_checks::data_lines {path} {
+    set lines {}
+    set number 0
+    foreach line [read_lines $path] {
+        incr number
+        set line [string trim $line]
+        if {$line ne "" && [string index $line 0] ne "#"} {
+            lappend lines [list $number $line]
+        }
+    }
+    return $lines
+}
+
 # Rows of a whitespace table, each with its line number. A row has at least
 # COUNT fields, and exactly COUNT unless REST is set, which joins the fields
 # from COUNT on into the last one.
 proc ::block_checks::read_table {path count {rest 0}} {
     set rows {}
-    set number 0
-    foreach line [read_lines $path] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach entry [data_lines $path] {
+        lassign $entry number line
         if {[catch {llength $line} length] || $length < $count || (!$rest && $length > $count)} {
             error "[file tail $path] line $number: cannot parse '$line'"
         }

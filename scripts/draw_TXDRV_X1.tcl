@@ -170,7 +170,7 @@ foreach {chain net} [list $olo Y $oup Y_N] {
 # ------------------------------------------------------------------------------
 
 # Each pin is 2.60 um wide, for a via3 array of ten cuts onto its collector
-# (4.0 mA against the 3.15 mA leg at ff), and spans y 1.16 to 6.40 and on to
+# (4.0 mA against the 2.97 mA leg at ff), and spans y 1.16 to 6.40 and on to
 # its collector, so that a Metal5 wire can land on it above or below the VDD
 # band.
 # The pins stand right of the VDD site's column, with the wide-metal

@@ -68,7 +68,7 @@ them beside the kit's standard cells, and the datasheet `doc/datasheet.rst`.
 Every cell has at least one VDD strap site, and a cell that draws more than
 0.4 mA from a rail has sites over the points where it draws it
 (`doc/template.rst` section 5 lists them by x). The following table gives the
-state of each cell. Figures are from the CI run of commit 8110222 (section 6),
+state of each cell. Figures are from the CI run of commit 8194635 (section 6),
 on the netlists that `signoff extract` writes with wire resistance and
 capacitance (`parasitics = "rc"`).
 
@@ -76,38 +76,36 @@ capacitance (`parasitics = "rc"`).
 |---|---|---|---|
 | TERM50 | 7.68 x 7.56 | one VDD | DRC, LVS, LEF, abutment and original pass. Legs 50.06 and 49.95 ohm at tt and 52.50 and 52.39 ohm at ss, 0.22% apart. Line pins on Metal4, 1.80 um wide |
 | BIASMIR | 25.92 x 7.56 | one VDD | DRC, LVS, LEF, abutment and original pass. Unit current 49.7 uA at tt and 36.5 uA at ss, supply 107 uA at tt |
-| TXDRV_X1 | 180.48 x 7.56 | one VDD, ten VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. Into one TERM50 and 200 fF a leg: swing 114.8 mV at tt and 71.8 mV at ss, supply 3073 uA and energy 1466 fJ at tt. Line pins on Metal4, 1.80 um wide. Delay 79.3 ps at tt and 86.9 ps at ss, and a rate of 2.5 Gb/s at ss, miss their rows |
-| RXAMP | 46.08 x 7.56 | two VDD, two VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. From a 70 mV line input into 20 fF a leg: swing 226.7 mV at tt and 146.9 mV at ss, rate 5 Gb/s at ss, supply 569 uA and energy 273 fJ at tt, input offset -16.9 to 16.5 mV (three sigma of 30 samples about the mean). Delay 80.5 ps at tt and 88.4 ps at ss misses its row |
+| TXDRV_X1 | 172.32 x 7.56 | two VDD, ten VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. Into one TERM50 and 200 fF a leg: swing 110.6 mV at tt and 73.5 mV at ss, delay 51.5 ps at tt and 59.4 ps at ss, rate 6.4 Gb/s at tt and 3.2 Gb/s at ss, supply 3043 uA and energy 1453 fJ at tt. Line pins on Metal4, 2.60 um wide. Every row is met |
+| RXAMP | 46.08 x 7.56 | two VDD, two VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. From a 70 mV line input into 20 fF a leg: swing 224.2 mV at tt and 146.6 mV at ss, delay 68.9 ps at tt and 75.9 ps at ss, rate 8 Gb/s at tt and 6.4 Gb/s at ss, supply 661 uA and energy 317 fJ at tt, input offset -16.2 to 14.6 mV (three sigma of 30 samples about the mean). Every row is met |
 | C2S | 16.80 x 7.56 | one VDD | DRC, LVS, LEF, abutment, original and logic pass. From a 240 mV CML input into a kit `sg13g2_inv_1`: output share of VDD 99.98% at tt and 99.96% at ss, delay 138.2 ps at tt and 192.7 ps at ss, rate 8 Gb/s at tt and 6.4 Gb/s at ss, supply 132.7 uA and energy 69.2 fJ at tt. Every row is met |
 
 The static currents of every cell at tt and at ff (mos_ff, res_bcs, 1.32 V,
 -40 C) are taken by `char/currents.tcl` from ngspice operating points on the
 extracted netlists and committed as `flow/currents_tt.txt` and
 `flow/currents_ff.txt`, which name the run that made them. A TXDRV_X1 leg
-carries 3.15 mA at ff, 2.1% under 48 units of the same run's 67.1 uA unit
-current. `scripts/check_sites.tcl` (`make site-check`) judges every cell's
+carries 2.97 mA at ff, 7.9% under 48 units of the same run's 67.1 uA unit
+current, because the 32-finger output pair's gate voltage puts the tail node
+where a unit loses part of its current (design review record BR-4). `scripts/check_sites.tcl` (`make site-check`) judges every cell's
 sites and line pins against these tables and passes on every cell. Its
 figures for the cells that draw more than 0.4 mA from a rail are given in the
 following table.
 
 | cell | rail or pin | ff current | capacity | stack drop at tt |
 |---|---|---|---|---|
-| TERM50 | VDD | 3.16 mA | 4.0 mA | not judged (the 2 mV budget is on VSS) |
-| TERM50 | P, N | 3.15 mA | 3.6 mA (1.80 um Metal4), 24 Via2 and 24 Via3 cuts, 20 Via1 cuts, 12 contacts | |
-| TXDRV_X1 | VDD | 1.08 mA | 4.0 mA | not judged |
-| TXDRV_X1 | VSS | 4.24 mA | 48 mA | 0.73 mV at 3.05 mA |
-| TXDRV_X1 | Y, Y_N | 3.15 mA | 3.6 mA (1.80 um Metal4), 12 Via3 cuts | |
-| RXAMP | VDD | 0.79 mA | 8.0 mA | not judged |
-| RXAMP | VSS | 0.79 mA | 9.6 mA | 0.68 mV at 0.57 mA |
+| TERM50 | VDD | 2.97 mA | 4.0 mA | not judged (the 2 mV budget is on VSS) |
+| TERM50 | P, N | 2.97 mA | 3.6 mA (1.80 um Metal4), 24 Via2 and 24 Via3 cuts, 20 Via1 cuts, 12 contacts | |
+| TXDRV_X1 | VDD | 1.18 mA | 8.0 mA | not judged |
+| TXDRV_X1 | VSS | 4.15 mA | 48 mA | 0.72 mV at 3.01 mA |
+| TXDRV_X1 | Y, Y_N | 2.97 mA | 5.2 mA (2.60 um Metal4), 10 Via3 cuts | |
+| RXAMP | VDD | 0.92 mA | 8.0 mA | not judged |
+| RXAMP | VSS | 0.92 mA | 9.6 mA | 0.79 mV at 0.66 mA |
 
 Everything that is not built or not met yet is a row of `signoff/pending`
-with its reason, and CI prints that list. For Release 1 these are the delay
-rows of TXDRV_X1 and RXAMP and TXDRV_X1's rate at ss (design review records
-BR-4 and BR-5), the current density at ff of the routed block's VDD rails
-(BR-13), the load currents of TXDRV_X1's
-pre-driver and of RXAMP's load heads at ff (BR-11), the tail unit's
-compliance, and Liberty with its arcs, which come in Release 2. No release is
-cut while the list holds a row.
+with its reason, and CI prints that list. For Release 1 these are the current
+density at ff of the routed block's VDD rails beside TERM50 (design review
+record BR-13), the tail unit's compliance, and Liberty with its arcs, which
+come in Release 2. No release is cut while the list holds a row.
 
 ## 5 Routed block
 
@@ -193,23 +191,24 @@ each of Via1, Via2, Via3, Via4 and TopVia1 within its column, between the
 midpoints of the rails on either side. A special-wire via of VDD or VSS over
 an IBRIC cell outside the cell's site columns of that net fails. The stack
 items stand under `check:block_current_density`. The following table gives
-the figures of the CI run of commit 8110222.
+the figures of the CI run of commit 8194635.
 
 | check | figure | limit | state |
 |---|---|---|---|
-| IR drop at tt, tail VSS against BIASMIR's VSS | 0.47 (C2S), 0.53 (RXAMP) and 0.78 mV (TXDRV_X1) | 2 mV | passes |
-| line nets at ff, 1.80 um Metal5 wires | 1.75 mA per um | 2 mA per um | passes |
-| line nets at ff, Via4 arrays on the line pins | 0.20 mA a cut (16 cuts) | 0.4 mA a cut | passes |
-| strap sites with a stack on Via1 to Via4 and TopVia1 | 30 of 30, and no supply via elsewhere over an IBRIC cell | every site | passes |
-| VSS Metal1 rails at ff | 0.31 mA per um at most | 1 mA per um | passes |
+| IR drop at tt, tail VSS against BIASMIR's VSS | 0.29 (C2S), 0.39 (RXAMP) and 1.10 mV (TXDRV_X1) | 2 mV | passes |
+| line nets at ff, 1.80 um Metal5 wires | 1.65 mA per um | 2 mA per um | passes |
+| line nets at ff, Via4 arrays on the line pins | 0.19 mA a cut (16 cuts) | 0.4 mA a cut | passes |
+| strap sites with a stack on Via1 to Via4 and TopVia1 | 31 of 31, and no supply via elsewhere over an IBRIC cell | every site | passes |
+| VSS Metal1 rails at ff | 0.49 mA per um at most | 1 mA per um | passes |
 | grid vias at ff, Via1 to Via4 | 0.12 mA a cut at most | 0.4 mA a cut | passes |
-| grid vias at ff, TopVia1 | 1.24 mA a cut at most (TERM50's site) | 1.4 mA a cut | passes |
-| VDD Metal1 rails at ff | up to 2.36 mA per um, 51 segments over the limit | 1 mA per um | fails, pending (BR-13) |
+| grid vias at ff, TopVia1 | 1.20 mA a cut at most (TERM50's site) | 1.4 mA a cut | passes |
+| VDD Metal1 rails at ff | up to 2.16 mA per um, 41 of 150 items failing | 1 mA per um | fails, pending (BR-13) |
 
-The VDD rails that fail lie beside TERM50 and TXDRV_X1. Each cell's VDD
-current enters its own site's stack, but the rail is continuous through the
-abutting cells, so part of it flows along the rail to the next VDD stacks in
-parallel (design review record BR-13).
+The VDD rails that fail lie beside TERM50. Its VDD current enters its own
+site's stack, but the rail is continuous through the abutting cells, so part
+of it flows along the rail to the next VDD stacks in parallel (design review
+record BR-13). TXDRV_X1, which draws its pre-driver's current at two VDD
+sites over its load heads, no longer moves its rails over the limit.
 
 ## 6 CI
 
@@ -217,29 +216,31 @@ parallel (design review record BR-13).
 It fails when the views, the static currents, `signoff run`, the block
 checks, the site check or the own tests fail. The following table gives the
 wall time of each step as `make test` printed it, in a run of `.ci/run` on a
-clean clone of commit 8110222 on all 8 cores of this machine, which ended in
-`SIGNOFF OPEN`, `BLOCK CHECKS OPEN`, `SITE CHECK PASS` and 485 passed, 0
-failed, with exit code 0. The whole run took 32.7 core-minutes (31.9 minutes
-of user and 0.7 of system time). No run held to two cores was made for this
-commit. The setup time is the whole less the steps.
+clean clone of commit 8194635 on all 8 cores of this machine, which ended in
+`SIGNOFF OPEN`, `BLOCK CHECKS OPEN`, `SITE CHECK PASS` and 492 passed, 0
+failed, with exit code 0. The whole run took 9.8 minutes and 46.2
+core-minutes (45.2 minutes of user and 1.0 of system time). No run held to
+two cores was made for this commit. The setup time is the whole less the
+steps.
 
 | step | 8 cores |
 |---|---|
 | setup (packages present) | 1 s |
-| views (GDS, LEF, extraction and the routed block) | 105 s |
-| static currents at tt and ff (`make currents`) | 8 s |
-| signoff run (all checks, benches and the four faults) | 387 s |
-| block checks (current density and IR drop) | 10 s |
-| site check (strap sites and line pins) | 2 s |
-| own tests (485 cases) | 25 s |
-| whole `make test` | 538 s |
+| views (GDS, LEF, extraction and the routed block) | 112 s |
+| static currents at tt and ff (`make currents`) | 12 s |
+| signoff run (all checks, benches and the four faults) | 410 s |
+| block checks (current density and IR drop) | 16 s |
+| site check (strap sites and line pins) | 1 s |
+| own tests (492 cases) | 34 s |
+| whole `make test` | 586 s |
 
-The CI run of commit c9ec9e2 (the strap-site repair alone) took 41.9
-core-minutes. The block repair's own steps add little: the block checks' own
-solve took 12.0 s of user and system time in one run, and the routed block
-now takes about 1.8 core-minutes, because the router no longer draws the line
-nets. The TXDRV_X1 bench takes most of the sign-off, because its extracted
-netlist holds more than 400 devices (design review record BR-6).
+The delay and rate repair of TXDRV_X1 and RXAMP adds no step. Its own code,
+`char/netcap.tcl`, runs only in its seven test cases, which take well under
+a second. The TXDRV_X1 bench takes most of the sign-off, because its
+extracted netlist holds more than 400 devices (design review record BR-6).
+The CI runs of commit 8110222 (32.7 core-minutes) and of commit df60c9f
+(47.6 core-minutes) ran the same steps, and the spread between them was not
+traced.
 
 ## 7 Layout of the repository
 
