@@ -2,7 +2,7 @@
 # Makefile  Build every IBRIC view and run the sign-off
 # ==============================================================================
 
-CELLS   := TERM50 BIASMIR TXDRV_X1 RXAMP C2S
+CELLS   := TERM50 BIASMIR TXDRV_X1 RXAMP C2S RXLATCH RXMSFF
 LAYOUTS := ibric_template $(CELLS)
 
 PDK_ROOT   ?= /opt/pdk

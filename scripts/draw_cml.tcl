@@ -50,9 +50,10 @@ proc ::cml::m2 {side x1 y1 x2 y2} {
 # {VSS {TAILB 0.5} OT {PN 0.13} Y ...}. Each finger is a gate net and length.
 # Channels run from y 0.48 to 1.28 on the lower side and are mirrored on the
 # upper side; the gates of neighbouring fingers on one net share a poly bar
-# 0.12 past the channel, except across a strip whose net is in breaks.
-# Returns a dict: strips (net and centre of each), groups (gate net, bar x1
-# and x2, contact x) and the chain's right end.
+# 0.12 past the channel, except across a strip whose net is in breaks or
+# whose token ends in "!" (VSS!, a break at that strip alone). Returns a
+# dict: strips (net and centre of each), groups (gate net, bar x1 and x2,
+# contact x) and the chain's right end.
 proc ::cml::chain {side x0 tokens {breaks {}}} {
     variable width
     variable strip
@@ -62,11 +63,14 @@ proc ::cml::chain {side x0 tokens {breaks {}}} {
     # finger positions
     set strips {}
     set fingers {}
+    set cut {}
     set x $x0
     set first 1
     foreach token $tokens {
         if {[llength $token] == 1} {
-            lappend strips [list $token [expr {$x - $strip / 2.0}]]
+            set net [string trimright $token !]
+            lappend cut [expr {$net ne $token || $net in $breaks}]
+            lappend strips [list $net [expr {$x - $strip / 2.0}]]
         } else {
             lassign $token net l
             lappend fingers [list $net $x [expr {$x + $l}]]
@@ -100,7 +104,7 @@ proc ::cml::chain {side x0 tokens {breaks {}}} {
         set net [lindex $fingers $index 0]
         set last $index
         while {$last + 1 < [llength $fingers] && [lindex $fingers [expr {$last + 1}] 0] eq $net
-               && [lindex $strips [expr {$last + 1}] 0] ni $breaks} {
+               && ![lindex $cut [expr {$last + 1}]]} {
             incr last
         }
         set bx1 [lindex $fingers $index 1]
@@ -189,10 +193,27 @@ proc ::cml::pair_run {count gate drain source} {
     return $tokens
 }
 
+# Tokens of a run of fingers of one gate and length between strips that
+# alternate from first to second: "F G S G F ...". Strips of the net named
+# by cut end in "!", so that the gate groups break there.
+proc ::cml::alt_run {count gate length first second {cut ""}} {
+    set tokens {}
+    for {set i 0} {$i <= $count} {incr i} {
+        set net [expr {$i % 2 ? $second : $first}]
+        lappend tokens [expr {$net eq $cut ? "$net!" : $net}]
+        if {$i < $count} {
+            lappend tokens [list $gate $length]
+        }
+    }
+    return $tokens
+}
+
 # two runs joined on their shared end strip
 proc ::cml::join_runs {first second} {
-    if {[lindex $first end] ne [lindex $second 0]} {
-        error "runs end on [lindex $first end] and start on [lindex $second 0]"
+    set end   [string trimright [lindex $first end] !]
+    set start [string trimright [lindex $second 0] !]
+    if {$end ne $start} {
+        error "runs end on $end and start on $start"
     }
     return [concat $first [lrange $second 1 end]]
 }
@@ -331,16 +352,14 @@ proc ::cml::risers {chain net yvia ytop {x1 -1e9} {x2 1e9}} {
     return $xs
 }
 
-# Drain strips of a net down (up) through a via1 and a via2 at y 0.70 onto
-# a Metal3 band from y 0.13 to 0.92, with a Metal2 band from 0.13 to 0.50
-# beside it; the bands reach from the first drain to x2 or, if x2 is empty,
-# to the last drain. Returns the drains' x.
-proc ::cml::drains_down {chain net {x2 ""}} {
+# Strips of a net between x1 and x2, each down (up) through a via1 and a
+# via2 at y 0.70 with a Metal2 pad to the cell's edge; returns their x
+proc ::cml::drain_stacks {chain net {x1 -1e9} {x2 1e9}} {
     set side [dict get $chain side]
     set xs {}
     foreach entry [dict get $chain strips] {
         lassign $entry snet cx
-        if {$snet eq $net} {
+        if {$snet eq $net && $cx >= $x1 && $cx <= $x2} {
             via1 $side $cx 0.70
             via2 $side $cx 0.70
             rect $side metal2 [expr {$cx - 0.10}] 0.13 [expr {$cx + 0.10}] 0.85
@@ -350,11 +369,24 @@ proc ::cml::drains_down {chain net {x2 ""}} {
     if {![llength $xs]} {
         error "no drain on $net"
     }
-    set x1 [expr {[lindex $xs 0] - 0.10}]
+    return $xs
+}
+
+# Metal3 band from y 0.13 to 0.92 and Metal2 band from 0.13 to 0.50 along
+# the cell's edge, from x1 to x2
+proc ::cml::edge_bands {side x1 x2} {
+    rect $side metal3 $x1 0.13 $x2 0.92
+    rect $side metal2 $x1 0.13 $x2 0.50
+}
+
+# Drain strips of a net between from and to down (up) onto edge bands that
+# reach from the first drain to x2 or, if x2 is empty, to the last drain;
+# returns the drains' x.
+proc ::cml::drains_down {chain net {x2 ""} {from -1e9} {to 1e9}} {
+    set xs [drain_stacks $chain $net $from $to]
     if {$x2 eq ""} {
         set x2 [expr {[lindex $xs end] + 0.10}]
     }
-    rect $side metal3 $x1 0.13 $x2 0.92
-    rect $side metal2 $x1 0.13 $x2 0.50
+    edge_bands [dict get $chain side] [expr {[lindex $xs 0] - 0.10}] $x2
     return $xs
 }

@@ -87,7 +87,8 @@ proc ::draw::via_array {layer x1 y1 x2 y2 size xpitch ypitch} {
 # ------------------------------------------------------------------------------
 
 # rails, NWell band, ties, bias tracks and their straps for a cell of the
-# given width; the straps are Metal4 columns at the given x centres
+# given width; the straps are Metal4 columns at the given x centres, or none
+# for an empty x
 proc ::draw::template {width tailb_strap_x swref_strap_x} {
     variable height
     variable site
@@ -120,9 +121,14 @@ proc ::draw::template {width tailb_strap_x swref_strap_x} {
         rect metal3 0 [expr {$y - 0.10}] $width [expr {$y + 0.10}]
     }
 
-    # straps joining each pair of tracks
-    strap $tailb_strap_x 1.26 6.30
-    strap $swref_strap_x 2.10 5.46
+    # straps joining each pair of tracks, left out where the cell's
+    # subcells hold them
+    if {$tailb_strap_x ne ""} {
+        strap $tailb_strap_x 1.26 6.30
+    }
+    if {$swref_strap_x ne ""} {
+        strap $swref_strap_x 2.10 5.46
+    }
 
     property FIXED_BBOX  "0 0 $width $height"
     property LEFclass    "CORE"
