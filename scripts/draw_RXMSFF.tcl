@@ -28,6 +28,7 @@ if {![info exists latch_w]} {
     error "RXLATCH.mag has no FIXED_BBOX"
 }
 
+addpath [::draw::out_dir]
 load RXMSFF -silent
 select top cell
 erase *
