@@ -12,8 +12,14 @@ namespace eval ::cml_hand {
     variable delay_ps  1.0
     variable share_pct 5.0
 
-    # tail units of each bench's cell, each fed at the unit current
-    variable units {txdrv_x1 66 rxamp 14 c2s 3}
+    # tail units of each bench's cell, each fed at the unit current; a latch
+    # draws one of its two tails at a time
+    variable units {txdrv_x1 66 rxamp 14 c2s 3 rxlatch 6 rxmsff 12}
+
+    # RXLATCH's load at tt: 260 ohm a square and 35 ohm um a head
+    variable sheet_ohm 260.0
+    variable head_ohm_um 35.0
+    variable load_um {1.0 3.58}
 }
 source [file join $::cml_hand::root char cml_post.tcl]
 
@@ -60,6 +66,25 @@ proc ::cml_hand::swing {static_mv static_in_mv line_ua leg_ohm} {
         dict set result sense right
     }
     return $result
+}
+
+# typical rppd value of a width and length in um
+proc ::cml_hand::rppd_ohm {width length} {
+    variable sheet_ohm
+    variable head_ohm_um
+    foreach value [list $width $length] {
+        if {![::energy::is_number $value] || $value <= 0} {
+            error "cml_hand: rppd size '$value' is not a positive number of um"
+        }
+    }
+    expr {$sheet_ohm * $length / $width + 2.0 * $head_ohm_um / $width}
+}
+
+# The latch's settled swing, transparent with the input held, is its one
+# running tail's current times a load.
+proc ::cml_hand::latch_swing {static_mv static_in_mv idd_ua} {
+    variable load_um
+    swing $static_mv $static_in_mv $idd_ua [rppd_ohm {*}$load_um]
 }
 
 # static supply current against the sum of the tails
@@ -137,6 +162,11 @@ proc ::cml_hand::check_swing {corner} {
     set leg [figures term50 $corner {r_p_ohm r_n_ohm}]
     set ohm [expr {([dict get $leg r_p_ohm] + [dict get $leg r_n_ohm]) / 2.0}]
     swing [dict get $run static_mv] [dict get $run static_in_mv] [dict get $run line_ua] $ohm
+}
+
+proc ::cml_hand::check_latch_swing {corner} {
+    set run [figures rxlatch $corner {static_mv static_in_mv idd_ua}]
+    latch_swing [dict get $run static_mv] [dict get $run static_in_mv] [dict get $run idd_ua]
 }
 
 proc ::cml_hand::check_idd {bench corner} {

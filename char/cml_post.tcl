@@ -9,10 +9,17 @@ namespace eval ::cml_post {
     variable limits  signoff/ibric.limits.toml
     variable names   {energy_fj tstart_ns prbs7_lead_bits prbs7_bits
                       prbs5_lead_bits prbs5_bits bit_ps delay_ps}
-    variable figures {swing_mv swing_pct sense_errors energy_trap_fj energy_agree_pct rate_gbps}
+    variable figures {swing_mv swing_pct sense_errors energy_trap_fj energy_agree_pct rate_gbps sens_mv}
 
     # benches whose output is one CMOS pin, judged against VDD/2
     variable cmos    {c2s}
+
+    # clocked benches: sampled a clock phase later, rates from the row's limit
+    variable clocked {rxlatch rxmsff}
+
+    # benches with a sensitivity search, inputs in mV differential
+    variable sensed  {rxmsff}
+    variable inputs  {20 30 50 70 100 150}
 }
 source [file join $::cml_post::root char energy.tcl]
 source [file join $::cml_post::root char swing.tcl]
@@ -84,7 +91,24 @@ proc ::cml_post::check_log {values path} {
     if {[dict get $values delay_ps] < 0} {
         error "cml_post: $path delay_ps = [dict get $values delay_ps] is negative"
     }
+    if {[dict exists $values clock_edge_bits]} {
+        set edge [dict get $values clock_edge_bits]
+        if {$edge < 0 || $edge >= 1} {
+            error "cml_post: $path clock_edge_bits = $edge is not in 0 to 1"
+        }
+    }
     return $values
+}
+
+# Output sample after an input bit's centre, in seconds. A clocked output
+# changes a delay after CLK's rise, which lies clock_edge_bits into the bit,
+# and the middle of its bit is half a bit after that change.
+proc ::cml_post::sample_delay {log tb} {
+    set delay [expr {[dict get $log delay_ps] * 1e-12}]
+    if {[dict exists $log clock_edge_bits]} {
+        set delay [expr {$delay + [dict get $log clock_edge_bits] * $tb}]
+    }
+    return $delay
 }
 
 # ------------------------------------------------------------------------------
@@ -108,7 +132,7 @@ proc ::cml_post::swing_part {dir log bench} {
         return [list swing_pct [::swing::swing_pct $samples $vdd] \
                     sense_errors [::swing::cmos_sense_errors $samples $vdd]]
     }
-    set values [::swing::mid_bit_values $table $t0 $tb $bits [expr {[dict get $log delay_ps] * 1e-12}]]
+    set values [::swing::mid_bit_values $table $t0 $tb $bits [sample_delay $log $tb]]
     list swing_mv [::swing::worst_mv $values] sense_errors [::swing::sense_errors $values]
 }
 
@@ -126,6 +150,13 @@ proc ::cml_post::energy_part {dir log bench limits} {
 
 proc ::cml_post::rate_part {dir log bench limits} {
     variable cmos
+    variable clocked
+    if {$bench in $clocked} {
+        set swings [::swing::rate_swings $dir [expr {[dict get $log tstart_ns] * 1e-9}] \
+                        [dict get $log prbs5_lead_bits] [dict get $log prbs5_bits] \
+                        [expr {[dict get $log delay_ps] * 1e-12}] [dict get $log clock_edge_bits]]
+        return [list rate_gbps [::swing::least_rate_from_limit $swings $bench $limits]]
+    }
     if {$bench in $cmos} {
         set figures [::swing::cmos_rate_figures $dir [expr {[dict get $log tstart_ns] * 1e-9}] \
                          [dict get $log prbs5_lead_bits] [dict get $log prbs5_bits] \
@@ -138,22 +169,56 @@ proc ::cml_post::rate_part {dir log bench limits} {
     list rate_gbps [::swing::least_rate $swings $bench $limits]
 }
 
+# Smallest listed input at which it and every larger one are retimed without
+# a sense error, from the PRBS5 runs sens_N.txt at the PRBS7 bit period.
+proc ::cml_post::sens_part {dir log} {
+    variable inputs
+    set tb   [expr {[dict get $log bit_ps] * 1e-12}]
+    set t0   [expr {[dict get $log tstart_ns] * 1e-9 + [dict get $log prbs5_lead_bits] * $tb}]
+    set bits [dict get $log prbs5_bits]
+    set passed ""
+    foreach input [lreverse $inputs] {
+        set path [file join $dir sens_$input.txt]
+        if {![file isfile $path]} {
+            error "cml_post: sensitivity run $path does not exist"
+        }
+        set values [::swing::mid_bit_values [::swing::read_run $path] $t0 $tb $bits [sample_delay $log $tb]]
+        if {[::swing::sense_errors $values]} {
+            break
+        }
+        set passed $input
+    }
+    if {$passed eq ""} {
+        error "cml_post: the largest input of [lindex $inputs end] mV is not retimed without error"
+    }
+    list sens_mv $passed
+}
+
 # figures that could be judged, and the reasons for the others
 proc ::cml_post::figures {bench dir limits} {
     variable names
     variable cmos
+    variable clocked
+    variable sensed
     set found  {}
     set errors {}
     set wanted $names
     if {$bench in $cmos} {
         lappend wanted vdd_v
     }
+    if {$bench in $clocked} {
+        lappend wanted clock_edge_bits
+    }
     if {[catch {check_log [read_log [file join $dir run.log] $wanted] [file join $dir run.log]} log]} {
         return [list {} [list $log]]
     }
-    foreach part [list [list swing_part $dir $log $bench] \
-                      [list energy_part $dir $log $bench $limits] \
-                      [list rate_part $dir $log $bench $limits]] {
+    set parts [list [list swing_part $dir $log $bench] \
+                   [list energy_part $dir $log $bench $limits] \
+                   [list rate_part $dir $log $bench $limits]]
+    if {$bench in $sensed} {
+        lappend parts [list sens_part $dir $log]
+    }
+    foreach part $parts {
         if {[catch {{*}$part} result]} {
             lappend errors $result
         } else {
@@ -165,7 +230,7 @@ proc ::cml_post::figures {bench dir limits} {
 
 proc ::cml_post::format_figure {name value} {
     switch -- $name {
-        sense_errors - rate_gbps { return "$name = $value" }
+        sense_errors - rate_gbps - sens_mv { return "$name = $value" }
         default                  { return "$name = [format %.9g $value]" }
     }
 }

@@ -195,16 +195,20 @@ proc ::swing::rate_files {dir} {
 }
 
 # worst swing in mV of every rate file, times in seconds
-# The bit period of a rate R in Gb/s is 1/R ns.
-proc ::swing::rate_swings {dir tstart lead bits delay} {
+# The bit period of a rate R in Gb/s is 1/R ns. A clocked output is sampled
+# a further share of a bit later (shift, in bits).
+proc ::swing::rate_swings {dir tstart lead bits delay {shift 0}} {
     if {![string is integer -strict $lead] || $lead < 0} {
         error "swing: lead-in '$lead' is not a whole number"
+    }
+    if {![::energy::is_number $shift] || $shift < 0 || $shift >= 1} {
+        error "swing: sample shift '$shift' is not a share of a bit from 0 to 1"
     }
     set swings [dict create]
     dict for {rate path} [rate_files $dir] {
         set tb [expr {1e-9 / $rate}]
         set t0 [expr {$tstart + $lead * $tb}]
-        set values [mid_bit_values [read_run $path] $t0 $tb $bits $delay]
+        set values [mid_bit_values [read_run $path] $t0 $tb $bits [expr {$delay + $shift * $tb}]]
         dict set swings $rate [worst_mv $values]
     }
     return $swings
@@ -336,6 +340,29 @@ proc ::swing::walk_cmos_rates {figures min_pct {listed ""}} {
 # highest passing rate against the bench's swing row
 proc ::swing::least_rate {swings bench {limits ""}} {
     walk_rates $swings [row_limit ${bench}_swing min $limits]
+}
+
+# listed rates from a row's limit up
+proc ::swing::rates_from {least} {
+    variable rates
+    set index -1
+    set position 0
+    foreach rate $rates {
+        if {[::energy::is_number $least] && $rate == $least} {
+            set index $position
+        }
+        incr position
+    }
+    if {$index < 0} {
+        error "swing: rate limit '$least' is not a listed rate ([join $rates {, }] Gb/s)"
+    }
+    lrange $rates $index end
+}
+
+# highest passing rate of a search that starts at the rate row's limit
+proc ::swing::least_rate_from_limit {swings bench {limits ""}} {
+    set listed [rates_from [row_limit ${bench}_rate min $limits]]
+    walk_rates $swings [row_limit ${bench}_swing min $limits] $listed
 }
 
 proc ::swing::least_cmos_rate {figures bench {limits ""}} {

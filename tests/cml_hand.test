@@ -90,6 +90,34 @@ test cml_hand-swing-sense "a swing of the input's opposite sign is flagged" -bod
 } -result {1 wrong}
 
 # ------------------------------------------------------------------------------
+# Latch swing by hand
+# ------------------------------------------------------------------------------
+
+test cml_hand-rppd "the typical load of RXLATCH by hand" -body {
+    format %.1f [::cml_hand::rppd_ohm 1.0 3.58]
+} -result 1000.8
+
+test cml_hand-rppd-bad "a load size that is not a positive number is an error" -body {
+    ::cml_hand::rppd_ohm 0 3.58
+} -returnCodes error -result {cml_hand: rppd size '0' is not a positive number of um}
+
+# 300 uA into 1000.8 ohm is 300.24 mV.
+test cml_hand-latch-edges "a latch swing just past 5 % either way is flagged" -body {
+    list [flag [::cml_hand::latch_swing 315.3 240 300]] [flag [::cml_hand::latch_swing 315.2 240 300]] \
+         [flag [::cml_hand::latch_swing -285.2 -240 300]] [flag [::cml_hand::latch_swing -285.3 -240 300]]
+} -result {1 0 1 0}
+
+test cml_hand-latch-sense "a latch swing of the input's opposite sign is flagged" -body {
+    set one [::cml_hand::latch_swing 300 -240 300]
+    list [flag $one] [dict get $one sense]
+} -result {1 wrong}
+
+test cml_hand-idd-latch "a latch's supply is one tail of six units" -body {
+    list [flag [::cml_hand::idd 296 [dict get $::cml_hand::units rxlatch] 49.7]] \
+         [flag [::cml_hand::idd 592 [dict get $::cml_hand::units rxlatch] 49.7]]
+} -result {0 1}
+
+# ------------------------------------------------------------------------------
 # CMOS output share by hand
 # ------------------------------------------------------------------------------
 

@@ -389,6 +389,138 @@ test cml_post-no-rows "a bench without rows leaves out the figures that need the
     list $status [printed $output] [split $errors \n]
 } -result {0 {swing_mv sense_errors} {{energy: the limits have no row nobench_energy_agree} {swing: the limits have no row nobench_swing}}}
 
+# ------------------------------------------------------------------------------
+# Clocked benches
+# ------------------------------------------------------------------------------
+
+    # run_ok with clock_edge_bits added to its log; CLK at the input's edge
+    # keeps run_ok's samples
+    proc run_clocked {name {edge 0}} {
+        set folder [run_copy $name]
+        set channel [open [file join $folder run.log] a]
+        puts $channel "clock_edge_bits = $edge"
+        close $channel
+        return $folder
+    }
+
+    # PRBS5 file of one lead bit and two bits of 400 ps from 1 ns, outputs
+    # 100 ps late
+    proc write_bits {path outs} {
+        set channel [open $path w]
+        puts $channel "time                 vin                  vout"
+        set ins {0.2 0.2 -0.2}
+        for {set i 0} {$i <= 120} {incr i} {
+            set time [expr {$i * 20e-12}]
+            set k [expr {max(0, min(2, int(floor(($time - 1e-9) / 400e-12))))}]
+            set j [expr {max(0, min(2, int(floor(($time - 1.1e-9) / 400e-12))))}]
+            puts $channel [format "% .8e  % .8e  % .8e" $time [lindex $ins $k] [lindex $outs $j]]
+        }
+        close $channel
+    }
+
+    # sensitivity runs, each input's two output bits given
+    proc write_sens {folder runs} {
+        foreach {input first second} $runs {
+            write_bits [file join $folder sens_$input.txt] [list 0.2 $first $second]
+        }
+    }
+
+test cml_post-clock-edge-range "a clock edge below 0 or of a whole bit is an error" -body {
+    set log {prbs7_bits 4 prbs5_bits 2 prbs7_lead_bits 2 prbs5_lead_bits 1 bit_ps 400 delay_ps 100}
+    list [catch {::cml_post::check_log [dict merge $log {clock_edge_bits -0.001}] run.log} one] $one \
+         [catch {::cml_post::check_log [dict merge $log {clock_edge_bits 1}] run.log} two] $two \
+         [catch {::cml_post::check_log [dict merge $log {clock_edge_bits 0.999}] run.log}]
+} -result {1 {cml_post: run.log clock_edge_bits = -0.001 is not in 0 to 1} 1 {cml_post: run.log clock_edge_bits = 1 is not in 0 to 1} 0}
+
+test cml_post-sample-delay "a clocked sample lies the clock edge's share of a bit later" -body {
+    list [format %.4g [::cml_post::sample_delay {delay_ps 100 clock_edge_bits 0.25} 400e-12]] \
+         [format %.4g [::cml_post::sample_delay {delay_ps 100} 400e-12]]
+} -result {2e-10 1e-10}
+
+test cml_post-clocked-no-edge "a clocked run log without clock_edge_bits exits 1" -body {
+    run_post --bench rxlatch --dir [run_copy clocked_no_edge]
+} -match glob -result {1 {} {cml_post: *run.log has no line 'clock_edge_bits = number'}}
+
+test cml_post-clocked-garbled "a garbled clock_edge_bits exits 1" -body {
+    run_post --bench rxlatch --dir [run_clocked clocked_garbled 0.2S]
+} -match glob -result {1 {} {cml_post: *clock_edge_bits = '0.2S', not a number}}
+
+# Half a bit more puts run_ok's samples at 2.3, 2.7, 3.1 and 3.5 ns, where
+# vout is 25, -190, 20 and 220 mV against inputs +, -, - and +.
+test cml_post-clocked-late "a clock edge half a bit late moves every sample half a bit" -body {
+    lrange [split [lindex [run_post --bench rxlatch --dir [run_clocked clocked_late 0.5]] 1] \n] 0 1
+} -result {{swing_mv = -20} {sense_errors = 1}}
+
+test cml_post-clocked-rates-below "rate files below the rate row's limit leave out rate_gbps" -body {
+    lassign [run_post --bench rxlatch --dir [run_clocked clocked_low]] status output errors
+    list $status [printed $output] $errors
+} -result {0 {swing_mv sense_errors energy_trap_fj energy_agree_pct} {swing: rate '1' is not listed (4, 5, 6.4, 8 Gb/s)}}
+
+test cml_post-clocked-rates "rates from the row's limit give the highest passing one" -setup {
+    set folder [run_clocked clocked_rates]
+    foreach path [glob -directory $folder rate_*.txt] {
+        file delete $path
+    }
+    foreach {rate first second} {4 0.25 0.3 5 0.2 0.2 6.4 0.1999 0.3} {
+        set tb [expr {1e-9 / $rate}]
+        set channel [open [file join $folder rate_$rate.txt] w]
+        puts $channel "time                 vin                  vout"
+        for {set i 0} {$i <= 200} {incr i} {
+            set time [expr {$i * $tb / 20.0}]
+            set k [expr {max(0, min(2, int(floor(($time - 1e-9) / $tb))))}]
+            set j [expr {max(0, min(2, int(floor(($time - 1.1e-9) / $tb))))}]
+            puts $channel [format "% .8e  % .8e  % .8e" $time [lindex {0.2 0.2 -0.2} $k] \
+                               [lindex [list 0.2 $first [expr {-$second}]] $j]]
+        }
+        close $channel
+    }
+} -body {
+    lindex [split [lindex [run_post --bench rxlatch --dir $folder] 1] \n] end
+} -result {rate_gbps = 5}
+
+test cml_post-sens "the smallest input above which every input is retimed without error" -setup {
+    set folder [run_clocked sens]
+    write_sens $folder {150 0.3 -0.3 100 0.3 -0.3 70 0.2 -0.2 50 0.01 -0.01 30 0.1 0.1 20 0.1 -0.1}
+} -body {
+    lindex [split [lindex [run_post --bench rxmsff --dir $folder] 1] \n] end
+} -result {sens_mv = 50}
+
+test cml_post-sens-edge "an output just past zero on the wrong side is an error at that input" -setup {
+    set folder [run_clocked sens_edge]
+    write_sens $folder {150 0.3 -0.3 100 0.3 -0.3 70 0.2 0.0001 50 0.1 -0.1 30 0.1 -0.1 20 0.1 -0.1}
+} -body {
+    lindex [split [lindex [run_post --bench rxmsff --dir $folder] 1] \n] end
+} -result {sens_mv = 100}
+
+test cml_post-sens-none "an error at the largest input leaves out sens_mv" -setup {
+    set folder [run_clocked sens_none]
+    write_sens $folder {150 -0.3 -0.3 100 0.3 -0.3 70 0.2 -0.2 50 0.1 -0.1 30 0.1 -0.1 20 0.1 -0.1}
+} -body {
+    lassign [run_post --bench rxmsff --dir $folder] status output errors
+    list $status [lsearch -inline [printed $output] sens_mv] [lindex [split $errors \n] end]
+} -result {0 {} {cml_post: the largest input of 150 mV is not retimed without error}}
+
+test cml_post-sens-missing "a missing sensitivity run leaves out sens_mv" -setup {
+    set folder [run_clocked sens_missing]
+    write_sens $folder {150 0.3 -0.3 100 0.3 -0.3 50 0.1 -0.1 30 0.1 -0.1 20 0.1 -0.1}
+} -body {
+    lassign [run_post --bench rxmsff --dir $folder] status output errors
+    list $status [lsearch -inline [printed $output] sens_mv] [string match {*sens_70.txt does not exist} $errors]
+} -result {0 {} 1}
+
+test cml_post-sens-garbled "a garbled sensitivity run leaves out sens_mv" -setup {
+    set folder [run_clocked sens_garbled]
+    write_sens $folder {150 0.3 -0.3 100 0.3 -0.3 70 0.2 -0.2 50 0.1 -0.1 30 0.1 -0.1 20 0.1 -0.1}
+    set path [file join $folder sens_100.txt]
+    set text [string map {"3.00000000e-01" "3.0000000Oe-01"} [read_file $path]]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+} -body {
+    lassign [run_post --bench rxmsff --dir $folder] status output errors
+    list $status [lsearch -inline [printed $output] sens_mv] [string match {*sens_100.txt row * is not a number} $errors]
+} -result {0 {} 1}
+
     file delete -force $tmp
     if {$saved_dir ne ""} {
         set ::env(SIGNOFF_DIR) $saved_dir

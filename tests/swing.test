@@ -458,6 +458,54 @@ test swing-rate-files-short "a rate file that ends before its last sample is an 
     ::swing::rate_swings $folder 1e-9 1 4 100e-12
 } -returnCodes error -match glob -result {swing: bit * is outside *rate_1.txt*}
 
+# ------------------------------------------------------------------------------
+# Rate search from the row's limit
+# ------------------------------------------------------------------------------
+
+test swing-rates-from "the listed rates from a limit up" -body {
+    list [::swing::rates_from 4] [::swing::rates_from 8]
+} -result {{4 5 6.4 8} 8}
+
+test swing-rates-from-unlisted "a limit off the list is an error" -body {
+    ::swing::rates_from 3
+} -returnCodes error -match glob -result {swing: rate limit '3' is not a listed rate*}
+
+test swing-from-limit-edges "a swing just under the row at 5 Gb/s stops the walk at 4" -body {
+    list [::swing::least_rate_from_limit {4 250 5 199.999 6.4 250} rxlatch] \
+         [::swing::least_rate_from_limit {6.4 250 5 200 4 250} rxlatch]
+} -result {4 6.4}
+
+test swing-from-limit-fails "a swing just under the row at the limit fails the search" -body {
+    ::swing::least_rate_from_limit {4 199.999 5 300} rxlatch
+} -returnCodes error -result {swing: no rate passes, 4 Gb/s has 199.999 mV below 200.0 mV}
+
+test swing-from-limit-below "a rate below the limit is an error" -body {
+    ::swing::least_rate_from_limit {3.2 300 4 300} rxlatch
+} -returnCodes error -match glob -result {swing: rate '3.2' is not listed (4, 5, 6.4, 8 Gb/s)}
+
+test swing-from-limit-missing "a search without the limit's own rate is an error" -body {
+    ::swing::least_rate_from_limit {5 300 6.4 300} rxlatch
+} -returnCodes error -result {swing: rate 4 Gb/s is missing below a higher rate}
+
+# A clocked output a delay of 100 ps and three quarters of a 250 ps bit late
+# reads its own bits only with the shift.
+test swing-rate-shift "a sample shift in bits moves every sample of a rate file" -setup {
+    set folder [scratch shift]
+    write_run [file join $folder rate_4.txt] \
+        [run_rows 250e-12 1e-9 {0.2 0.2 -0.2} {0.2 0.25 -0.3} 287.5e-12]
+} -body {
+    list [dict get [::swing::rate_swings $folder 1e-9 1 2 100e-12 0.75] 4] \
+         [dict get [::swing::rate_swings $folder 1e-9 1 2 100e-12] 4]
+} -result {250.0 -250.0}
+
+test swing-rate-shift-range "a shift below 0 or of a whole bit is an error" -setup {
+    set folder [rate_folder shift_range {1 0.2}]
+} -body {
+    list [catch {::swing::rate_swings $folder 1e-9 1 2 100e-12 -0.001} one] $one \
+         [catch {::swing::rate_swings $folder 1e-9 1 2 100e-12 1} two] $two \
+         [catch {::swing::rate_swings $folder 1e-9 1 2 100e-12 0.999}]
+} -result {1 {swing: sample shift '-0.001' is not a share of a bit from 0 to 1} 1 {swing: sample shift '1' is not a share of a bit from 0 to 1} 0}
+
     file delete -force $tmp
 }
 

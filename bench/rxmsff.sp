@@ -1,0 +1,217 @@
+RXMSFF bench
+* ==============================================================================
+* rxmsff.sp  Swing, delay, current, energy, rate and sensitivity of RXMSFF
+* ==============================================================================
+
+* signoff drops the .lib lines and the .include lines, supplies its own
+* models, .temp and vdd, and puts the project's root for $ROOT.
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.include ../cdl/RXMSFF.cdl
+.include ../cdl/RXLATCH.cdl
+.include ../cdl/BIASMIR.cdl
+.param vdd=1.2
+
+* pattern timing, shared with char/cml_post.tcl through the printed values
+.param tstart=1n
+.param bit=400p
+.param prbs7=1
+
+* CLK rises in the middle of each input bit, so the master closes on a
+* settled bit and opens as the next one begins. phase=1 holds CLK high from
+* the start for the operating points.
+.param clockat=0.5
+.param edge=20p
+.param phase=0
+
+* The data source swings 240 mV differential, each leg from VDD down to
+* VDD - 0.24 V, the smallest CML level (BIASMIR at ss). The sensitivity
+* search lowers it.
+.param cml=0.24
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+
+* VDD feeds the flip-flop alone. VREF feeds the bias and the data source,
+* and VCLK the clock inverters, which are not counted.
+VDD   vdd   0 {vdd}
+VREF  vref  0 {vdd}
+VCLK  vclk  0 {vdd}
+
+* ------------------------------------------------------------------------------
+* Bias, data and clocks
+* ------------------------------------------------------------------------------
+
+XBIAS vref tailb swref tailb vref 0 BIASMIR
+
+* PRBS7 or PRBS5, one bit per unit of time in the pattern files
+A7 %v([p7]) pattern7
+A5 %v([p5]) pattern5
+.model pattern7 filesource(file="$ROOT/bench/prbs7.txt" amploffset=[0] amplscale=[1]
++ timeoffset={tstart} timescale={bit} timerelative=false amplstep=false)
+.model pattern5 filesource(file="$ROOT/bench/prbs5.txt" amploffset=[0] amplscale=[1]
++ timeoffset={tstart} timescale={bit} timerelative=false amplstep=false)
+* The selection is written without braces, because ngspice pastes a braced
+* expression into a B-source line without parentheses.
+BDI di 0 v=vdd/2 + vdd/2 * (prbs7 * v(p7) + (1 - prbs7) * v(p5))
+BDN dn 0 v=vdd/2 - vdd/2 * (prbs7 * v(p7) + (1 - prbs7) * v(p5))
+
+* CML data stage: a fully steered pair with an ideal tail of cml/1 kohm into
+* ideal 1 kohm loads, so the level holds at every corner.
+XSA d_n di ts 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 m=8
+XSB d   dn ts 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 m=8
+RSA vref d_n 1k
+RSB vref d   1k
+IST ts 0 {cml / 1k}
+
+* Ideal pulses through kit inverters, as the CLKRX outputs will be
+VCKA cka 0 pulse({vdd * (1 - phase)} {vdd * phase} {tstart + clockat * bit} {edge} {edge} {bit / 2 - edge} {bit})
+VCKB ckb 0 pulse({vdd * phase} {vdd * (1 - phase)} {tstart + clockat * bit} {edge} {edge} {bit / 2 - edge} {bit})
+XCKA clk   cka vclk 0 sg13g2_inv_4
+XCKB clk_n ckb vclk 0 sg13g2_inv_4
+
+* ------------------------------------------------------------------------------
+* Flip-flop and load
+* ------------------------------------------------------------------------------
+
+* 10 fF a leg stands for the input of C2S and its wiring.
+XDUT d d_n clk clk_n q q_n tailb swref vdd 0 RXMSFF
+CQ   q   0 10f
+CQN  q_n 0 10f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option noinit
+
+* Pattern layout of bench/prbs7.txt and bench/prbs5.txt, and the start time.
+* These are variables, not vectors, so that every plot sees them.
+set tstart = 1e-9
+set lead7 = 16
+set bits7 = 127
+set lead5 = 8
+set bits5 = 31
+set bit7 = 400e-12
+
+* ------------------------------------------------------------------------------
+* Operating points with the input held
+* ------------------------------------------------------------------------------
+
+* CLK high, the slave's track switch and the master's hold switch on
+alterparam phase=1
+reset
+op
+let idd_ua = -i(vdd) * 1e6
+let slave_track_drop_mv = (v(xdut.xslave.st) - v(xdut.xslave.tt)) * 1e3
+let master_hold_drop_mv = (v(xdut.xmaster.sh) - v(xdut.xmaster.th)) * 1e3
+print idd_ua slave_track_drop_mv master_hold_drop_mv
+set high_drop = $&slave_track_drop_mv
+set high_hold_drop = $&master_hold_drop_mv
+
+* CLK low, the master's track switch and the slave's hold switch on
+alterparam phase=0
+reset
+op
+let master_track_drop_mv = (v(xdut.xmaster.st) - v(xdut.xmaster.tt)) * 1e3
+let slave_hold_drop_mv = (v(xdut.xslave.sh) - v(xdut.xslave.th)) * 1e3
+let switch_drop_mv = max(max($high_drop, $high_hold_drop), max(master_track_drop_mv, slave_hold_drop_mv))
+print master_track_drop_mv slave_hold_drop_mv switch_drop_mv
+
+* ------------------------------------------------------------------------------
+* PRBS7 at 2.5 Gb/s
+* ------------------------------------------------------------------------------
+
+* The run goes two bits past the period, so that the last output sample,
+* taken a clock phase and a delay after the bit's centre, lies inside it.
+save v(d) v(d_n) v(q) v(q_n) v(clk) v(vdd) i(vdd)
+let tstop = $tstart + ($lead7 + $bits7 + 2) * $bit7
+let tmax = $bit7 / 10
+tran $&tmax $&tstop 0 $&tmax
+
+let tb = $bit7
+let t0 = $tstart + $lead7 * tb
+let t1 = t0 + $bits7 * tb
+let vin = v(d) - v(d_n)
+let vout = v(q) - v(q_n)
+let vclock = v(clk) - v(vdd) / 2
+let ptot = -v(vdd) * i(vdd)
+wrdata prbs7.txt vin vout
+wrdata supply.txt v(vdd) i(vdd)
+
+* energy per bit over the period
+meas tran e_period integ ptot from=$&t0 to=$&t1
+let energy_fj = e_period / $bits7 * 1e15
+print energy_fj
+
+* Delay from CLK's rise through VDD/2 to the output's crossing, on the fall
+* after the run of seven ones (bit 7) and the rise after the run of six
+* zeros (bit 13). The output's first crossing after the data edge is taken in
+* either direction, so an output that moves before the clock gives a negative
+* delay, and an inverted one shows as a negative swing.
+let tfall = t0 + 6.5 * tb
+let trise = t0 + 12.5 * tb
+let tfall_edge = t0 + 7 * tb
+let trise_edge = t0 + 13 * tb
+meas tran clk_fall when vclock=0 rise=1 td=$&tfall_edge
+meas tran out_fall when vout=0 cross=1 td=$&tfall
+meas tran clk_rise when vclock=0 rise=1 td=$&trise_edge
+meas tran out_rise when vout=0 cross=1 td=$&trise
+let fall_ps = (out_fall - clk_fall) * 1e12
+let rise_ps = (out_rise - clk_rise) * 1e12
+let delay_ps = max(fall_ps, rise_ps)
+print fall_ps rise_ps delay_ps
+
+* values that char/cml_post.tcl reads; clock_edge_bits is where CLK rises
+* in an input bit, as measured on the two edges
+let tstart_ns = $tstart * 1e9
+let bit_ps = tb * 1e12
+let prbs7_lead_bits = $lead7
+let prbs7_bits = $bits7
+let prbs5_lead_bits = $lead5
+let prbs5_bits = $bits5
+let clock_edge_bits = ((clk_fall - tfall_edge) + (clk_rise - trise_edge)) / (2 * tb)
+print tstart_ns bit_ps prbs7_lead_bits prbs7_bits prbs5_lead_bits prbs5_bits clock_edge_bits
+
+* ------------------------------------------------------------------------------
+* PRBS5 from the rate row's limit up
+* ------------------------------------------------------------------------------
+
+alterparam prbs7=0
+foreach rate 4 5 6.4 8
+  let tb = 1e-9 / $rate
+  let tstop = $tstart + ($lead5 + $bits5 + 2) * tb
+  let tmax = tb / 10
+  alterparam bit=$&tb
+  alterparam edge=20p
+  reset
+  tran $&tmax $&tstop 0 $&tmax
+  let vin = v(d) - v(d_n)
+  let vout = v(q) - v(q_n)
+  set fname = rate_$rate
+  wrdata {$fname}.txt vin vout
+end
+
+* ------------------------------------------------------------------------------
+* Sensitivity
+* ------------------------------------------------------------------------------
+
+* PRBS5 at 2.5 Gb/s with the data source's swing lowered to each listed
+* input, in mV differential
+foreach input 20 30 50 70 100 150
+  let tb = $bit7
+  let tstop = $tstart + ($lead5 + $bits5 + 2) * tb
+  let tmax = tb / 10
+  let level = $input * 1e-3
+  alterparam bit=$&tb
+  alterparam cml=$&level
+  reset
+  tran $&tmax $&tstop 0 $&tmax
+  let vin = v(d) - v(d_n)
+  let vout = v(q) - v(q_n)
+  set fname = sens_$input
+  wrdata {$fname}.txt vin vout
+end
+.endc
+.end

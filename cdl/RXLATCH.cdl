@@ -1,0 +1,29 @@
+* ==============================================================================
+* RXLATCH.cdl  CML D-latch with clocked tails
+* ==============================================================================
+
+* SWREF passes through the cell and connects to no device. The load bodies lie
+* in the NWell band and take VDD as their third terminal.
+.subckt RXLATCH D D_N CLK CLK_N Q Q_N TAILB SWREF VDD VSS
+
+* track pair
+XMDA Q_N D   ST VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=8
+XMDB Q   D_N ST VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=8
+
+* hold pair
+XMHA Q_N Q   SH VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=8
+XMHB Q   Q_N SH VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=8
+
+* loads
+XRA VDD Q_N VDD rppd w=1u l=3.58u b=0 m=1
+XRB VDD Q   VDD rppd w=1u l=3.58u b=0 m=1
+
+* The switches sit between each tail's drain and its pair, so that they do
+* not degenerate the mirror.
+XMST ST CLK   TT VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=56
+XMSH SH CLK_N TH VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=56
+
+* tails
+XMTT TT TAILB VSS VSS sg13_lv_nmos w=0.8u l=0.5u ng=1 m=30
+XMTH TH TAILB VSS VSS sg13_lv_nmos w=0.8u l=0.5u ng=1 m=30
+.ends RXLATCH
