@@ -22,14 +22,14 @@ set data_x     1.00
 set first_x    2.00
 set gap        2.30
 set tails      15
-set switches   15
+set switches   29
 set track      8
 set hold       8
 
-# loads: 1 kohm of rppd 0.7 um wide, two contacts a head
-set load_w     0.70
-set load_l     2.46
-set load_y     2.53
+# loads: 1 kohm of rppd 1.0 um wide, three contacts a head
+set load_w     1.00
+set load_l     3.58
+set load_y     2.23
 
 # Bus heights on the lower side: gate buses, then the data bus above them.
 # Each switch is one gate group with its contact in the middle, because a
@@ -211,6 +211,19 @@ foreach {chain x1 x2} [list $alo $first_x $switch_x $blo $htail_x $b_end] {
     ::draw::site vss_lower $site_x
     ::draw::site vss_upper $site_x
 }
+
+# ------------------------------------------------------------------------------
+# Inner nets named as in the schematic
+# ------------------------------------------------------------------------------
+
+proc net_label {name layer x y} {
+    box values [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
+    label $name FreeSans 0.1 0 0 0 c $layer
+}
+net_label ST metal2 [expr {$a_end - 0.50}] 2.60
+net_label SH metal2 [expr {$htail_x - 1.00}] 2.60
+net_label TT metal3 [expr {$switch_x + 1.00}] 0.50
+net_label TH metal3 [expr {$htail_x - 1.00}] 0.50
 
 # ------------------------------------------------------------------------------
 # Ports

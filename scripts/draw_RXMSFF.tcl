@@ -28,7 +28,9 @@ if {![info exists latch_w]} {
     error "RXLATCH.mag has no FIXED_BBOX"
 }
 
+# The cell starts anew, because erase leaves an old layout's instances.
 addpath [::draw::out_dir]
+file delete -force [file join [::draw::out_dir] RXMSFF.mag]
 load RXMSFF -silent
 select top cell
 erase *
