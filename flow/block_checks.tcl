@@ -42,7 +42,7 @@ namespace eval ::block_checks {
     variable supply_nets  {VSS VDD}
     variable ir_limit_mv  2.0
     variable ir_net       VSS
-    variable tail_masters {TXDRV_X1 RXAMP C2S}
+    variable tail_masters {TXDRV_X1 RXAMP C2S RXLATCH RXMSFF}
     variable reference    BIASMIR
     variable tail_pin     TAILB
     variable bias_pin     NB
@@ -62,6 +62,8 @@ namespace eval ::block_checks {
         TXDRV_X1  VDD
         RXAMP     VDD
         TERM50    VDD
+        RXLATCH   VDD
+        RXMSFF    VDD
     }
     variable cg_limit     10000
     variable cg_tolerance 1e-10
@@ -1026,6 +1028,18 @@ proc ::block_checks::load_items {dir currentsFile ffFile} {
     set items {}
     foreach {net corner path} $solves {
         set table   [read_currents $path]
+
+        # cells the table gives no current
+        dict for {name info} $instances {
+            set master [lindex $info 0]
+            if {![dict exists $table $master $net]} {
+                lappend items [item load 0 \
+                    [format "%s at %s: %s (%s) has no row in %s, so its current is not drawn" \
+                         $net $corner $name $master [file tail $path]] \
+                    net $net corner $corner instance $name]
+            }
+        }
+
         set network [model $dir $net $path]
         set set_total 0.0
         set cells 0

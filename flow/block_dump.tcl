@@ -120,12 +120,16 @@ proc ::block_dump::set_resistance {} {
 # Instances and pins
 # ------------------------------------------------------------------------------
 
+# Every instance of a master in the current table, and every double-height
+# cell, so that an IBRIC cell with no current row is still checked and fails.
 proc ::block_dump::cells {currents} {
     set instances {}
     set pins {}
     foreach inst [$::block_dump::block getInsts] {
         set master [[$inst getMaster] getName]
-        if {![dict exists $currents $master]} {
+        set site   [[$inst getMaster] getSite]
+        set double [expr {$site ne "NULL" && [[$inst getMaster] getHeight] > [$site getHeight]}]
+        if {![dict exists $currents $master] && !$double} {
             continue
         }
         lappend instances [concat [list [$inst getName] $master] [box [$inst getBBox]] [list [$inst getOrient]]]
@@ -437,6 +441,9 @@ proc ::block_dump::main {} {
     }
     foreach row $instances {
         lassign $row instance master
+        if {![dict exists $currents $master]} {
+            continue
+        }
         dict for {pin entry} [dict get $currents $master] {
             if {$pin in $::block_checks::supply_nets || ![dict exists $pinNets $instance $pin]} {
                 continue

@@ -32,8 +32,8 @@ export ADDITIONAL_GDS  = $(foreach cell,$(IBRIC_CELLS),$(IBRIC_ROOT)/build/gds/$
 
 # 28 kit rows of core, at least 20 um inside the die on every side; the core's
 # lower edge is a whole number of rows above the die's
-export DIE_AREA  = 0 0 382.08 151.20
-export CORE_AREA = 20.16 22.68 361.92 128.52
+export DIE_AREA  = 0 0 553.44 151.20
+export CORE_AREA = 20.16 22.68 533.28 128.52
 
 export PRE_FLOORPLAN_TCL  = $(IBRIC_FLOW)/protect.tcl
 export POST_FLOORPLAN_TCL = $(IBRIC_FLOW)/floorplan.tcl
@@ -49,6 +49,15 @@ export POST_PDN_TCL       = $(IBRIC_FLOW)/sites.tcl
 export DONT_BUFFER_PORTS   = 1
 export GPL_TIMING_DRIVEN   = 0
 export PLACE_DENSITY       = 0.60
+
+# ------------------------------------------------------------------------------
+# Clock tree
+# ------------------------------------------------------------------------------
+
+# The capture flip-flop's clock net is the tree's only root. From the CLK port
+# the tree would also take the CML clock cells, which are kept as drawn, and
+# OpenROAD 26Q2 stopped there with signal 11 on the kit inverter.
+export CTS_ARGS = -clk_nets clock -sink_clustering_enable -repair_clock_nets
 
 # ------------------------------------------------------------------------------
 # Route and finish

@@ -20,8 +20,14 @@ module ibric_r1 (
     wire line_n;
     wire rx_y;
     wire rx_y_n;
+    wire retimed_q;
+    wire retimed_q_n;
+    wire latched_q;
+    wire latched_q_n;
     wire c2s_y;
     wire clock;
+    wire cml_clock;
+    wire cml_clock_n;
 
     // Bias
     sg13g2_tiehi enable_tie (
@@ -61,12 +67,49 @@ module ibric_r1 (
         .SWREF (swref)
     );
 
+    // Retiming
+    RXMSFF retimer (
+        .D     (rx_y),
+        .D_N   (rx_y_n),
+        .CLK   (cml_clock),
+        .CLK_N (cml_clock_n),
+        .Q     (retimed_q),
+        .Q_N   (retimed_q_n),
+        .TAILB (tailb),
+        .SWREF (swref)
+    );
+
+    // The latch is open while CLK is low, so C2S's output changes half a
+    // period away from the capture flip-flop's rising edge. The CML cells
+    // have no Liberty, so no timing check covers that hand-over.
+    RXLATCH latch (
+        .D     (retimed_q),
+        .D_N   (retimed_q_n),
+        .CLK   (cml_clock_n),
+        .CLK_N (cml_clock),
+        .Q     (latched_q),
+        .Q_N   (latched_q_n),
+        .TAILB (tailb),
+        .SWREF (swref)
+    );
+
     C2S converter (
-        .A     (rx_y),
-        .A_N   (rx_y_n),
+        .A     (latched_q),
+        .A_N   (latched_q_n),
         .Y     (c2s_y),
         .TAILB (tailb),
         .SWREF (swref)
+    );
+
+    // CML clocks
+    sg13g2_buf_2 cml_clock_buffer (
+        .A (CLK),
+        .X (cml_clock)
+    );
+
+    sg13g2_inv_2 cml_clock_inverter (
+        .A (CLK),
+        .Y (cml_clock_n)
     );
 
     // Capture

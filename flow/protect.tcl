@@ -5,11 +5,11 @@
 # Sourced by ORFS as PRE_FLOORPLAN_TCL. The IBRIC cells drive no timed
 # output, so the floorplan's dead-logic pass would delete them, and buffers
 # on their CML or bias nets would break the cells' levels. Every double-height
-# cell, its nets and the clock buffer are therefore marked do-not-touch.
+# cell, its nets and the clock cells are therefore marked do-not-touch.
 # global_connect skips such instances, so the supplies are joined first.
 
 namespace eval ::ibric_protect {
-    variable kept_instances {clock_buffer}
+    variable kept_instances {clock_buffer cml_clock_buffer cml_clock_inverter}
 }
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 

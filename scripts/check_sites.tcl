@@ -224,8 +224,8 @@ proc ::sites::check_mag_text {text} {
         incr number
         set line [string trim $line]
         regexp {^<< (\S+) >>$} $line -> section
-        if {[regexp {^use } $line]} {
-            error "line $number: subcell '$line', only paint can be read"
+        if {[regexp {^array } $line]} {
+            error "line $number: subcell array '$line', only single subcells can be read"
         }
         if {[regexp {^tri } $line] && $section in [cut_types]} {
             error "line $number: a triangle on $section, only rectangles can be read"
@@ -320,10 +320,60 @@ proc ::sites::region_cuts {type box} {
     return $cuts
 }
 
-# type -> cut squares, in the placed frame of a cell WIDTH by HEIGHT units
-proc ::sites::read_layout {path width height} {
+# Paint of a layout and of its subcells, each {type rect line} in the units
+# of a parsed layout, a subcell's rects mapped by its transform and given the
+# line of its use. A subcell is read from the folder of its parent.
+proc ::sites::flat_paint {path {depth 0}} {
+    if {$depth > 8} {
+        error "subcells nest deeper than 8 levels"
+    }
     set text [::tracks::read_text $path]
     check_mag_text $text
+    set layout [::tracks::mag_parse $text]
+    set scale  [dict get $layout scale]
+    set paint  [dict get $layout paint]
+
+    # Subcells
+    set used   ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            use {
+                set used [list [lindex $words 1] $number]
+            }
+            transform {
+                if {$used eq "" || [llength $words] != 7} {
+                    error "line $number: '[string trim $line]' follows no subcell"
+                }
+                lassign $used name at
+                set child [file join [file dirname $path] $name.mag]
+                if {[catch {flat_paint $child [expr {$depth + 1}]} inner]} {
+                    error "line $at: subcell $name: $inner"
+                }
+                lassign [lrange $words 1 end] a b c d e f
+                foreach entry $inner {
+                    lassign $entry type rect
+                    lassign $rect x1 y1 x2 y2
+                    lappend paint [list $type [::tracks::normalise \
+                        [expr {$a * $x1 + $b * $y1 + $c * $scale}] [expr {$d * $x1 + $e * $y1 + $f * $scale}] \
+                        [expr {$a * $x2 + $b * $y2 + $c * $scale}] [expr {$d * $x2 + $e * $y2 + $f * $scale}]] $at]
+                }
+                set used ""
+            }
+        }
+    }
+    if {$used ne ""} {
+        error "line [lindex $used 1]: subcell [lindex $used 0] has no transform"
+    }
+    return $paint
+}
+
+# type -> cut squares, in the placed frame of a cell WIDTH by HEIGHT units
+proc ::sites::read_layout {path width height} {
+    set text   [::tracks::read_text $path]
+    set paint  [flat_paint $path]
     set layout [::tracks::mag_parse $text]
     set scale  [dict get $layout scale]
 
@@ -346,7 +396,7 @@ proc ::sites::read_layout {path width height} {
     foreach type [cut_types] {
         dict set tiles $type {}
     }
-    foreach entry [dict get $layout paint] {
+    foreach entry $paint {
         lassign $entry type rect line
         if {![dict exists $tiles $type]} {
             continue

@@ -358,6 +358,19 @@ test block_checks-load-no-rail "a cell with no rail segment under one of its rai
     ::block_checks::load_items [tables no_rail] $currents $ff_table
 } -returnCodes error -result {u_rx (RXAMP): no VSS Metal1 segment under its VSS upper rail}
 
+test block_checks-load-no-row "a cell whose master has no row in a table fails on that table's nets" -setup {
+    set folder [file join $tmp no_row]
+    file mkdir $folder
+    foreach {name source} [list tt.txt $currents ff.txt $ff_table] {
+        set lines [lsearch -all -inline -not [::block_checks::read_lines $source] {RXAMP *}]
+        set channel [open [file join $folder $name] w]
+        puts $channel [join $lines \n]
+        close $channel
+    }
+} -body {
+    failing [::block_checks::load_items [tables pass] [file join $folder tt.txt] [file join $folder ff.txt]]
+} -result {{VSS at tt: u_rx (RXAMP) has no row in tt.txt, so its current is not drawn} {VSS at ff: u_rx (RXAMP) has no row in ff.txt, so its current is not drawn} {VDD at ff: u_rx (RXAMP) has no row in ff.txt, so its current is not drawn}}
+
 test block_checks-load-table "the load items take the tt table for VSS and the ff table for both nets" -body {
     set items [::block_checks::load_items [tables pass] $currents $ff_table]
     lmap entry $items {regexp -inline {mA in [^ ,]+} [dict get $entry text]}

@@ -269,6 +269,21 @@ test sites-cut-count {cuts of tiled via areas agree with the hand count} -body {
         [::sites::rect_text [lindex [dict get $cuts via1] 1]]
 } -result {{2 7 9 0 2} {1.005 1.005 1.195 1.195}}
 
+# cuts_parent.mag places cuts.mag twice, once as drawn and once mirrored
+# into the right half, with no magscale line, as Magic writes a layout that
+# holds only subcells and 0.01 um paint. The via1 cut at 0.205 um comes back
+# at 9.60 - 0.395 um.
+test sites-cut-subcells {the cuts of subcells are counted in the parent's frame} -body {
+    set cuts [::sites::read_layout [case_path cuts_parent.mag] [::sites::units 9.60] [::sites::units 7.56]]
+    set via1 [lsort -real -index 0 [dict get $cuts via1]]
+    list [lmap type {polycont via1 via2 via3 via4} {llength [dict get $cuts $type]}] \
+        [::sites::rect_text [lindex $via1 end]]
+} -result {{4 14 18 0 4} {9.205 0.205 9.395 0.395}}
+
+test sites-cut-missing-subcell {a subcell with no layout cannot be read} -body {
+    ::sites::read_layout [case_path cuts_orphan.mag] [::sites::units 4.80] [::sites::units 7.56]
+} -returnCodes error -match glob -result {line 4: subcell missing: no such file}
+
 test sites-cut-not-rect {a via area that is not a rectangle cannot be read} -body {
     lassign [run_sites -mag [case_path mag_not_rect]] status output
     list $status [line_of $output SITECELL:layout] [line_of $output SITECELL:vdd_capacity]

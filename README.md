@@ -113,18 +113,26 @@ come in Release 2. No release is cut while the list holds a row.
 ihp-sg13g2 platform (`make block`, into `build/block`). A kit tie cell
 enables BIASMIR, whose NB drives the TAILB pins of every cell. TXDRV_X1 takes
 its CML inputs from block pins and drives TERM50 and RXAMP over the line nets
-`line_p` and `line_n`, RXAMP drives C2S, and a kit `sg13g2_dfrbp_1` captures
-C2S's output behind a kit clock buffer. The structural netlist skips
-synthesis (`SYNTH_NETLIST_FILES`), because the IBRIC cells have no Liberty
-yet.
+`line_p` and `line_n`. RXMSFF retimes RXAMP's output on the rising edge of
+CLK. RXLATCH is open while CLK is low, so it passes RXMSFF's output on half a
+period later, and C2S's output then changes half a period away from the edge
+at which a kit `sg13g2_dfrbp_1` captures it behind a kit clock buffer. No
+timing check covers that hand-over, because the CML cells have no Liberty. A
+kit buffer on CLK drives the CML cells' CLK pins and a kit inverter on CLK
+their CLK_N pins. The clock tree synthesis takes the capture flip-flop's
+clock net as its only root (`CTS_ARGS`), because from the CLK port it would
+rebuild the kept clock cells, and OpenROAD 26Q2 stopped on the inverter with
+signal 11. The structural netlist skips synthesis (`SYNTH_NETLIST_FILES`),
+because the IBRIC cells have no Liberty yet.
 
 The floorplan script places every IBRIC cell with `place_inst` on one R0
 row in R0 orientation and fixes it before the kit cells are placed, and
 `flow/report.tcl` fails the build when a cell lies on an MX row or in a flip
 other than R0 or MY. The cells stand in the order BIASMIR, TXDRV_X1, RXAMP,
-C2S and TERM50, with a gap of four sites before TXDRV_X1 and before C2S, whose
-inputs the router reaches at their left sides. TERM50 ends the line beyond
-the receiver's taps.
+TERM50, RXMSFF, RXLATCH and C2S. A gap of four sites stands before TXDRV_X1,
+RXMSFF, RXLATCH and C2S, whose inputs the router reaches at their left sides,
+and after RXAMP, whose outputs it reaches at its right side. TERM50 ends the
+line beyond the receiver's taps.
 
 The floorplan script draws each line net as special wiring, which the router
 leaves alone: a Metal5 wire 1.80 um wide from the driver's Metal4 line pin
@@ -156,12 +164,13 @@ grid takes the process's typical resistance, 0.110 ohm a square on Metal1,
 IR drop is judged at tt. `flow/block_checks.tcl` then solves each network
 itself. Every IBRIC cell draws its current along the Metal1 followpins under
 its own rails of the net, an equal share a rail and uniformly per um within
-its outline, on segments split at the 0.48 um CoreSite pitch. TXDRV_X1, RXAMP
-and TERM50 draw their VDD current under their VDD sites instead, because
-their loads' VDD heads and TERM50's VDD plate lie there. The analysis joins a
-site's Via1 array to the rail at one node at the column's edge, so each such
-via is spread over the rail nodes of its column with its conductance shared
-equally. The analysis holds every TopMetal1 and TopMetal2 node as a source, so
+its outline, on segments split at the 0.48 um CoreSite pitch. TXDRV_X1,
+RXAMP, RXLATCH, RXMSFF and TERM50 draw their VDD current under their VDD sites
+instead, because their loads' VDD heads and TERM50's VDD plate lie there. An
+IBRIC cell whose master has no row in a current table fails the load item of
+that table's nets. The analysis joins a site's Via1 array to the rail at one
+node at the column's edge, so each such via is spread over the rail nodes of
+its column with its conductance shared equally. The analysis holds every TopMetal1 and TopMetal2 node as a source, so
 the straps and the ring carry no drop in this model. Nodes of kind
 source are held at 0 V, nodes with one or two neighbours are eliminated
 exactly, and the rest is solved by conjugate gradient with a diagonal
