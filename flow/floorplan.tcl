@@ -21,10 +21,10 @@ namespace eval ::ibric_floorplan {
         bias          12     24.00   R0
         driver        12     51.84   R0
         receiver      12    232.32   R0
-        termination   12    280.32   R0
-        retimer       12    289.92   R0
-        latch         12    402.24   R0
-        converter     12    459.36   R0
+        retimer       12    280.32   R0
+        latch         12    420.48   R0
+        converter     12    491.52   R0
+        termination   12    508.32   R0
     }
 
     # A line wire is Metal5 1.80 um wide (3.6 mA against the 2.97 mA leg at

@@ -129,10 +129,9 @@ The floorplan script places every IBRIC cell with `place_inst` on one R0
 row in R0 orientation and fixes it before the kit cells are placed, and
 `flow/report.tcl` fails the build when a cell lies on an MX row or in a flip
 other than R0 or MY. The cells stand in the order BIASMIR, TXDRV_X1, RXAMP,
-TERM50, RXMSFF, RXLATCH and C2S. A gap of four sites stands before TXDRV_X1,
+RXMSFF, RXLATCH, C2S and TERM50. A gap of four sites stands before TXDRV_X1,
 RXMSFF, RXLATCH and C2S, whose inputs the router reaches at their left sides,
-and after RXAMP, whose outputs it reaches at its right side. TERM50 ends the
-line beyond the receiver's taps.
+and TERM50 abuts C2S at the row's end, beyond the receiver's taps.
 
 The floorplan script draws each line net as special wiring, which the router
 leaves alone: a Metal5 wire 1.80 um wide from the driver's Metal4 line pin
@@ -170,7 +169,8 @@ instead, because their loads' VDD heads and TERM50's VDD plate lie there. An
 IBRIC cell whose master has no row in a current table fails the load item of
 that table's nets. The analysis joins a site's Via1 array to the rail at one
 node at the column's edge, so each such via is spread over the rail nodes of
-its column with its conductance shared equally. The analysis holds every TopMetal1 and TopMetal2 node as a source, so
+its column with its conductance shared equally. The analysis holds every
+TopMetal1 and TopMetal2 node as a source, so
 the straps and the ring carry no drop in this model. Nodes of kind
 source are held at 0 V, nodes with one or two neighbours are eliminated
 exactly, and the rest is solved by conjugate gradient with a diagonal
