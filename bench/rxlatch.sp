@@ -16,10 +16,11 @@ RXLATCH bench
 .param bit=400p
 .param prbs7=1
 
-* The ideal clock rises a fifth of a bit into each input bit, so that CLK,
-* a clock inverter's delay later, holds the data edges inside its low phase. phase=1 holds CLK
-* high from the start for the operating points.
-.param clockat=0.2
+* The ideal clock rises at each input bit's start, so that CLK, a clock
+* inverter's delay later (about a quarter of a bit), puts each data edge in
+* the middle of its low phase, as far from both clock edges as it can be.
+* phase=1 holds CLK high from the start for the operating points.
+.param clockat=0.0
 .param edge=20p
 .param phase=0
 

@@ -17,10 +17,11 @@ RXMSFF bench
 .param bit=400p
 .param prbs7=1
 
-* CLK rises in the middle of each input bit, so the master closes on a
-* settled bit and opens as the next one begins. phase=1 holds CLK high from
-* the start for the operating points.
-.param clockat=0.5
+* The ideal clock rises a quarter of a bit into each input bit, so that CLK,
+* a clock inverter's delay later, rises near the middle of the bit and the
+* flip-flop samples a settled bit. phase=1 holds CLK high from the start for
+* the operating points.
+.param clockat=0.25
 .param edge=20p
 .param phase=0
 
