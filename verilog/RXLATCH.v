@@ -1,0 +1,32 @@
+// ==============================================================================
+// RXLATCH.v  Model of the CML D-latch with clocked tails
+// ==============================================================================
+
+`timescale 1ns / 1ps
+
+// Only complementary inputs are legal, so D_N and CLK_N are not read
+module RXLATCH (
+    input  D,
+    input  D_N,
+    input  CLK,
+    input  CLK_N,
+    output Q,
+    output Q_N,
+    inout  TAILB,
+    inout  SWREF
+`ifdef USE_POWER_PINS
+    ,
+    inout  VDD,
+    inout  VSS
+`endif
+);
+    reg stored;
+
+    // transparent while CLK is high
+    always @(CLK or D)
+        if (CLK)
+            stored <= D;
+
+    assign Q   = stored;
+    assign Q_N = ~stored;
+endmodule
