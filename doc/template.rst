@@ -171,6 +171,21 @@ TXDRV_X1   VSS lower  154.84
 TXDRV_X1   VSS upper  154.84
 TXDRV_X1   VSS lower  169.18
 TXDRV_X1   VSS upper  169.18
+RXLATCH    VSS lower  8.85
+RXLATCH    VSS upper  8.85
+RXLATCH    VDD        30.61
+RXLATCH    VSS lower  46.55
+RXLATCH    VSS upper  46.55
+RXMSFF     VSS lower  8.85
+RXMSFF     VSS upper  8.85
+RXMSFF     VDD        30.61
+RXMSFF     VSS lower  46.55
+RXMSFF     VSS upper  46.55
+RXMSFF     VSS lower  64.05
+RXMSFF     VSS upper  64.05
+RXMSFF     VDD        85.81
+RXMSFF     VSS lower  101.75
+RXMSFF     VSS upper  101.75
 =========  =========  ======
 
 6 Checks
@@ -184,7 +199,8 @@ file each fail (``tests/check_tracks.test``).
 ``scripts/check_sites.tcl`` finds the strap sites of every ``lef/*.lef`` and
 compares them with the strap-site table of this document. It counts the cuts
 of each site's stack and of each line pin in the cell's layout as Magic's GDS
-output makes them, and judges them against the ff and tt currents of
+output makes them. A subcell's cuts are made from its own layout and moved by
+its transform. The counts are judged against the ff and tt currents of
 ``flow/currents_ff.txt`` and ``flow/currents_tt.txt``. ``make site-check``
 runs it with ``signoff/pending``, and ``make test`` fails when it fails
 (``tests/check_sites.test``).

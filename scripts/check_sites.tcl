@@ -216,7 +216,7 @@ proc ::sites::shapes_of {table pin layer} {
 # Magic layout
 # ==============================================================================
 
-# Subcells and triangles on a cut layer would hide cuts from the paint reader.
+# Arrays and triangles on a cut layer would hide cuts from the paint reader.
 proc ::sites::check_mag_text {text} {
     set section ""
     set number 0
@@ -224,13 +224,41 @@ proc ::sites::check_mag_text {text} {
         incr number
         set line [string trim $line]
         regexp {^<< (\S+) >>$} $line -> section
-        if {[regexp {^use } $line]} {
-            error "line $number: subcell '$line', only paint can be read"
+        if {[regexp {^array } $line]} {
+            error "line $number: an arrayed subcell, only single subcells can be read"
         }
         if {[regexp {^tri } $line] && $section in [cut_types]} {
             error "line $number: a triangle on $section, only rectangles can be read"
         }
     }
+}
+
+# Subcells as {name line a b c d e f}, the transform in the file's units
+proc ::sites::mag_uses {text} {
+    set int {-?[0-9]+}
+    set uses {}
+    set current {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {[regexp {^use (\S+)} $line -> name]} {
+            if {[llength $current]} {
+                error "line [lindex $current 1]: subcell '[lindex $current 0]' has no transform"
+            }
+            set current [list $name $number]
+        } elseif {[regexp {^transform } $line] && [llength $current]} {
+            if {![regexp "^transform ($int) ($int) ($int) ($int) ($int) ($int)$" $line -> a b c d e f]} {
+                error "line $number: '$line' is not a transform"
+            }
+            lappend uses [concat $current [list $a $b $c $d $e $f]]
+            set current {}
+        }
+    }
+    if {[llength $current]} {
+        error "line [lindex $current 1]: subcell '[lindex $current 0]' has no transform"
+    }
+    return $uses
 }
 
 proc ::sites::cut_types {} {
@@ -320,26 +348,17 @@ proc ::sites::region_cuts {type box} {
     return $cuts
 }
 
-# type -> cut squares, in the placed frame of a cell WIDTH by HEIGHT units
-proc ::sites::read_layout {path width height} {
+# type -> cut squares of a layout and its subcells, in the layout's own
+# coordinates in units. Magic's GDS output makes the cuts of each cell from
+# that cell's own paint, so a subcell's areas are not merged with the parent's.
+proc ::sites::layout_cuts {path {depth 0}} {
+    if {$depth > 8} {
+        error "subcells nest deeper than 8 levels at $path"
+    }
     set text [::tracks::read_text $path]
     check_mag_text $text
     set layout [::tracks::mag_parse $text]
     set scale  [dict get $layout scale]
-
-    # outline
-    if {![dict exists $layout properties FIXED_BBOX]} {
-        error "no FIXED_BBOX property"
-    }
-    set box [dict get $layout properties FIXED_BBOX]
-    if {[llength $box] != 4 || ![regexp {^-?[0-9]+( -?[0-9]+){3}$} [join $box]]} {
-        error "FIXED_BBOX '$box' is not four integers"
-    }
-    lassign [::tracks::normalise {*}[lmap v $box {expr {2 * $v * $scale}}]] x0 y0 x1 y1
-    if {$x1 - $x0 != $width || $y1 - $y0 != $height} {
-        error "FIXED_BBOX is [um [expr {$x1 - $x0}]] by [um [expr {$y1 - $y0}]] um,\
-            the LEF SIZE [um $width] by [um $height] um"
-    }
 
     # tiles of each cut type
     set tiles [dict create]
@@ -351,10 +370,7 @@ proc ::sites::read_layout {path width height} {
         if {![dict exists $tiles $type]} {
             continue
         }
-        lassign $rect rx1 ry1 rx2 ry2
-        dict lappend tiles $type [list \
-            [list [expr {2 * $rx1 - $x0}] [expr {2 * $ry1 - $y0}] \
-                  [expr {2 * $rx2 - $x0}] [expr {2 * $ry2 - $y0}]] $line]
+        dict lappend tiles $type [list [lmap value $rect {expr {2 * $value}}] $line]
     }
 
     # regions and their cuts
@@ -377,6 +393,56 @@ proc ::sites::read_layout {path width height} {
             }
             dict lappend cuts $type {*}[region_cuts $type $bound]
         }
+    }
+
+    # subcells, read from the layout's own folder
+    foreach use [mag_uses $text] {
+        lassign $use name line a b c d e f
+        set child [file join [file dirname $path] $name.mag]
+        if {[catch {layout_cuts $child [expr {$depth + 1}]} found]} {
+            error "line $line: subcell $name: $found"
+        }
+        set dx [expr {2 * $c * $scale}]
+        set dy [expr {2 * $f * $scale}]
+        dict for {type squares} $found {
+            foreach square $squares {
+                lassign $square x1 y1 x2 y2
+                dict lappend cuts $type [::tracks::normalise \
+                    [expr {$a * $x1 + $b * $y1 + $dx}] [expr {$d * $x1 + $e * $y1 + $dy}] \
+                    [expr {$a * $x2 + $b * $y2 + $dx}] [expr {$d * $x2 + $e * $y2 + $dy}]]
+            }
+        }
+    }
+    return $cuts
+}
+
+# type -> cut squares, in the placed frame of a cell WIDTH by HEIGHT units
+proc ::sites::read_layout {path width height} {
+    set text [::tracks::read_text $path]
+    set layout [::tracks::mag_parse $text]
+    set scale  [dict get $layout scale]
+
+    # outline
+    if {![dict exists $layout properties FIXED_BBOX]} {
+        error "no FIXED_BBOX property"
+    }
+    set box [dict get $layout properties FIXED_BBOX]
+    if {[llength $box] != 4 || ![regexp {^-?[0-9]+( -?[0-9]+){3}$} [join $box]]} {
+        error "FIXED_BBOX '$box' is not four integers"
+    }
+    lassign [::tracks::normalise {*}[lmap v $box {expr {2 * $v * $scale}}]] x0 y0 x1 y1
+    if {$x1 - $x0 != $width || $y1 - $y0 != $height} {
+        error "FIXED_BBOX is [um [expr {$x1 - $x0}]] by [um [expr {$y1 - $y0}]] um,\
+            the LEF SIZE [um $width] by [um $height] um"
+    }
+
+    # cuts moved to the placed frame
+    set cuts [dict create]
+    dict for {type squares} [layout_cuts $path] {
+        dict set cuts $type [lmap square $squares {
+            lassign $square sx1 sy1 sx2 sy2
+            list [expr {$sx1 - $x0}] [expr {$sy1 - $y0}] [expr {$sx2 - $x0}] [expr {$sy2 - $y0}]
+        }]
     }
     return $cuts
 }

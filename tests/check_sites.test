@@ -276,6 +276,20 @@ test sites-cut-not-rect {a via area that is not a rectangle cannot be read} -bod
     area within 0.080 3.470 0.280 3.770 is not a rectangle, so its cuts cannot be counted}\
     {FAIL cannot run: the layout cannot be read}}
 
+# PAIR.mag holds CUTS.mag, a copy of cuts.mag, once in place and once mirrored
+# about x = 4.80 um, and a 0.50 by 0.25 um via2 area of its own, which gives
+# 1 cut. Each copy keeps the cuts of its own areas.
+test sites-cut-subcells {a layout's cuts are its own and those of each placed subcell} -body {
+    set cuts [::sites::read_layout [case_path hier/PAIR.mag] [::sites::units 9.60] [::sites::units 7.56]]
+    list [lmap type {polycont via1 via2 via3 via4} {llength [dict get $cuts $type]}] \
+        [::sites::rect_text [lindex [dict get $cuts via1] 8]] \
+        [::sites::rect_text [lindex [dict get $cuts via2] 0]]
+} -result {{4 14 19 0 4} {8.405 1.005 8.595 1.195} {5.155 3.030 5.345 3.220}}
+
+test sites-cut-array {an arrayed subcell cannot be read} -body {
+    ::sites::read_layout [case_path hier/ARRAY.mag] [::sites::units 9.60] [::sites::units 7.56]
+} -returnCodes error -result {line 6: an arrayed subcell, only single subcells can be read}
+
 test sites-key-x {site keys carry two to four decimals} -body {
     lmap microns {1.20 12.345 0.0025 100} {::sites::key_x [::sites::units $microns]}
 } -result {1.20 12.345 0.0025 100.00}
