@@ -19,7 +19,8 @@ namespace eval ::currents {
     }
 
     # cells in table order, each with its netlists, its input swing below VDD
-    # (none for BIASMIR) and the pins read with their currents in A
+    # (none for BIASMIR), whether a clock pair is held both ways too, and the
+    # pins read with their currents in A
     variable cells {
         TXDRV_X1 {netlists {TXDRV_X1 TERM50} low 0.24
                   pins {VDD {-i(vdd)} VSS {i(vss)} Y {i(vlp)} Y_N {i(vln)}}}
@@ -31,6 +32,16 @@ namespace eval ::currents {
                   pins {VDD {-i(vdd)} VSS {i(vss)}}}
         C2S      {netlists {C2S} low 0.24
                   pins {VDD {-i(vdd)} VSS {i(vss)}}}
+        RXLATCH  {netlists {RXLATCH} low 0.24 clocked 1
+                  pins {VDD {-i(vdd)} VSS {i(vss)}}}
+        RXMSFF   {netlists {RXMSFF} low 0.24 clocked 1
+                  pins {VDD {-i(vdd)} VSS {i(vss)}}}
+    }
+
+    # held inputs of each kind of cell, as source, node and printed name
+    variable inputs {
+        plain   {VA a A VAN a_n A_N}
+        clocked {VD d D VDN d_n D_N VCLK clk CLK VCLKN clk_n CLK_N}
     }
 
     # tail unit and the hand check of the driver's line current
@@ -71,14 +82,47 @@ proc ::currents::cell {name} {
     dict get $cells $name
 }
 
-# input states, one A and A_N pair each, or one empty state without inputs
+proc ::currents::clocked {name} {
+    set entry [cell $name]
+    expr {[dict exists $entry clocked] && [dict get $entry clocked]}
+}
+
+# source, node and pin name of each held input
+proc ::currents::inputs {name} {
+    variable inputs
+    dict get $inputs [expr {[clocked $name] ? "clocked" : "plain"}]
+}
+
+# input states, each the volts of every held input in order, or one empty
+# state without inputs; the data pair moves first, then the clock pair
 proc ::currents::states {name vdd} {
     set low [dict get [cell $name] low]
     if {$low eq ""} {
         return {{}}
     }
     set below [format %.4g [expr {$vdd - $low}]]
-    list [list $vdd $below] [list $below $vdd]
+    set data [list [list $vdd $below] [list $below $vdd]]
+    if {![clocked $name]} {
+        return $data
+    }
+    set states {}
+    foreach clock [list [list $vdd 0] [list 0 $vdd]] {
+        foreach pair $data {
+            lappend states [concat $pair $clock]
+        }
+    }
+    return $states
+}
+
+# the high pin of each pair in one state, such as "A" or "D_N and CLK"
+proc ::currents::state_name {name state} {
+    set high {}
+    foreach {source node pin} [inputs $name] value $state {
+        if {$value > 0 && $value >= [::tcl::mathfunc::max {*}$state]} {
+            lappend high $pin
+        }
+    }
+    join $high " and "
 }
 
 # printed name of a pin's figure in one state
@@ -153,6 +197,15 @@ proc ::currents::deck {name corner extracted} {
                           "VAN a_n 0 [lindex $first 1]" \
                           "XDUT a a_n y tailb swref vdd vss C2S"
         }
+        RXLATCH - RXMSFF {
+            lappend lines "* CML data, CMOS clock, outputs open" \
+                          "VDD vdd 0 $vdd" \
+                          "VSS vss 0 0"
+            foreach {source node pin} [inputs $name] value $first {
+                lappend lines "$source $node 0 $value"
+            }
+            lappend lines "XDUT d d_n clk clk_n q q_n tailb swref vdd vss $name"
+        }
     }
 
     # one operating point a state
@@ -161,7 +214,9 @@ proc ::currents::deck {name corner extracted} {
     foreach state [states $name $vdd] {
         incr index
         if {$index > 1} {
-            lappend lines "alter va dc=[lindex $state 0]" "alter van dc=[lindex $state 1]"
+            foreach {source node pin} [inputs $name] value $state {
+                lappend lines "alter [string tolower $source] dc=$value"
+            }
         }
         lappend lines "op"
         if {$index == 1} {
@@ -305,13 +360,20 @@ proc ::currents::rows {corner dir} {
     dict for {name entry} $cells {
         set path [file join $dir $corner $name run.out]
         lassign [read_cell $name $path] pins unit
-        set two [expr {[dict get $entry low] ne ""}]
+        set states [states $name 1.0]
         dict for {pin values} $pins {
             set value [pin_figure $values "$name $pin at $corner"]
-            if {$two} {
-                set source [format "op, larger of A high %.4f and A_N high %.4f" {*}$values]
-            } else {
+            if {[llength $states] == 1} {
                 set source "op, EN high"
+            } else {
+                set parts [lmap state $states figure $values {
+                    format "%s high %.4f" [state_name $name $state] $figure
+                }]
+                if {[llength $parts] == 2} {
+                    set source "op, larger of [join $parts { and }]"
+                } else {
+                    set source "op, largest of [llength $parts] states, [join $parts {, }]"
+                }
             }
             lappend rows [list $name $pin [format %.4f $value] $source]
         }
@@ -334,7 +396,8 @@ proc ::currents::table_text {corner rows run} {
         "# figure comes from. A supply pin (VSS, VDD) sets the grid load of every" \
         "# instance of the master, and a line pin the DC current of the net on it." \
         "# Where the inputs are held both ways, the larger figure is given, because" \
-        "# one leg carries the whole tail while the input is held." \
+        "# one leg carries the whole tail while the input is held. A latch's clock" \
+        "# pair is held both ways too, because it selects the tail that runs." \
         "" \
         [format "%-11s %-6s %-8s %s" "# master" pin mA source]]
     foreach row $rows {

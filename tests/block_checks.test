@@ -111,7 +111,8 @@ foreach corner {tt ff} {
         set table [::block_checks::read_currents [file join $root flow currents_$corner.txt]]
         set missing {}
         foreach {master pins} {TXDRV_X1 {VSS VDD Y Y_N} TERM50 {VSS VDD P N} RXAMP {VSS VDD}
-                               BIASMIR {VSS VDD} C2S {VSS VDD}} {
+                               BIASMIR {VSS VDD} C2S {VSS VDD} RXLATCH {VSS VDD}
+                               RXMSFF {VSS VDD}} {
             foreach pin $pins {
                 if {![dict exists $table $master $pin]} {
                     lappend missing $master/$pin

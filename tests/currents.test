@@ -48,7 +48,7 @@ proc run_tree {name {cell ""} {output ""}} {
 proc netlists {} {
     set folder [file join $::tmp netlists]
     file mkdir $folder
-    foreach cell {BIASMIR TXDRV_X1 TERM50 RXAMP C2S} {
+    foreach cell {BIASMIR TXDRV_X1 TERM50 RXAMP C2S RXLATCH RXMSFF} {
         close [open [file join $folder $cell.spice] w]
     }
     return $folder
@@ -109,6 +109,17 @@ test currents-deck-unit "the tail unit is five fingers with its drain at 0.45 V"
     set lines [split [::currents::deck C2S ff [netlists]] \n]
     list [lsearch -inline $lines {XUNIT *}] [lsearch -inline $lines {VUNIT *}]
 } -result {{XUNIT du tailb 0 0 sg13_lv_nmos w=0.8u l=0.5u ng=1 m=5} {VUNIT du 0 0.45}}
+
+test currents-deck-clocked "a latch deck holds its data and clock pairs, the clock both ways" -body {
+    set lines [split [::currents::deck RXMSFF ff [netlists]] \n]
+    list [lsearch -all -inline -regexp $lines {^V(D|DN|CLK|CLKN) }] [lsearch -inline $lines {XDUT *}] \
+         [llength [lsearch -all $lines op]] [lrange [lsearch -all -inline $lines {alter *}] 8 end]
+} -result {{{VD d 0 1.32} {VDN d_n 0 1.08} {VCLK clk 0 1.32} {VCLKN clk_n 0 0}} {XDUT d d_n clk clk_n q q_n tailb swref vdd vss RXMSFF} 4 {{alter vd dc=1.08} {alter vdn dc=1.32} {alter vclk dc=0} {alter vclkn dc=1.32}}}
+
+test currents-state-names "each state is named by the high pin of each pair" -body {
+    list [lmap state [::currents::states RXLATCH 1.2] {::currents::state_name RXLATCH $state}] \
+         [lmap state [::currents::states C2S 1.2] {::currents::state_name C2S $state}]
+} -result {{{D and CLK} {D_N and CLK} {D and CLK_N} {D_N and CLK_N}} {A A_N}}
 
 test currents-deck-corner "an unknown corner is an error" -body {
     ::currents::deck C2S ss [netlists]
@@ -174,7 +185,11 @@ test currents-no-figure "a pin without figures is an error" -body {
 
 test currents-rows "every cell gives its supply pins and the line pins" -body {
     lmap row [::currents::rows ff [run_tree rows]] {lrange $row 0 2}
-} -result {{TXDRV_X1 VDD 1.0803} {TXDRV_X1 VSS 4.2365} {TXDRV_X1 Y 3.1538} {TXDRV_X1 Y_N 3.1538} {TERM50 VDD 3.1562} {TERM50 VSS 0.0000} {TERM50 P 3.1538} {TERM50 N 3.1538} {RXAMP VDD 0.7905} {RXAMP VSS 0.7905} {BIASMIR VDD 0.1369} {BIASMIR VSS 0.1369} {C2S VDD 0.1978} {C2S VSS 0.1978}}
+} -result {{TXDRV_X1 VDD 1.0803} {TXDRV_X1 VSS 4.2365} {TXDRV_X1 Y 3.1538} {TXDRV_X1 Y_N 3.1538} {TERM50 VDD 3.1562} {TERM50 VSS 0.0000} {TERM50 P 3.1538} {TERM50 N 3.1538} {RXAMP VDD 0.7905} {RXAMP VSS 0.7905} {BIASMIR VDD 0.1369} {BIASMIR VSS 0.1369} {C2S VDD 0.1978} {C2S VSS 0.1978} {RXLATCH VDD 0.4096} {RXLATCH VSS 0.4096} {RXMSFF VDD 0.8076} {RXMSFF VSS 0.8076}}
+
+test currents-rows-clocked "a latch's row gives the largest of its four states" -body {
+    lsearch -inline -index 0 [::currents::rows ff [run_tree clocked]] RXMSFF
+} -result {RXMSFF VDD 0.8076 {op, largest of 4 states, D and CLK high 0.7973, D_N and CLK high 0.7973, D and CLK_N high 0.8076, D_N and CLK_N high 0.8076}}
 
 test currents-missing-cell "a cell without a run is an error" -body {
     ::currents::rows ff [run_tree no_cell C2S]
