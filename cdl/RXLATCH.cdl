@@ -11,8 +11,8 @@ XMDA Q_N D   ST VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=8
 XMDB Q   D_N ST VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=8
 
 * hold pair
-XMHA Q_N Q   SH VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=8
-XMHB Q   Q_N SH VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=8
+XMHA Q_N Q   SH VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=16
+XMHB Q   Q_N SH VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=16
 
 * loads
 XRA VDD Q_N VDD rppd w=1u l=3.58u b=0 m=1
@@ -21,7 +21,7 @@ XRB VDD Q   VDD rppd w=1u l=3.58u b=0 m=1
 * The switches sit between each tail's drain and its pair, so that they do
 * not degenerate the mirror.
 XMST ST CLK   TT VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=58
-XMSH SH CLK_N TH VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=58
+XMSH SH CLK_N TH VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=74
 
 * tails
 XMTT TT TAILB VSS VSS sg13_lv_nmos w=0.8u l=0.5u ng=1 m=30

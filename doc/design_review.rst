@@ -174,7 +174,7 @@ are built. The following table records them.
 3 Findings while building
 =========================
 
-The cells and the routed block showed thirteen more points, recorded in the following table.
+The cells and the routed block showed fourteen more points, recorded in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -395,6 +395,36 @@ The cells and the routed block showed thirteen more points, recorded in the foll
        and the block can keep 50 um of rail or more between a high-current
        cell's site and the next VDD stack. Both are estimates, not runs.
      - Pending as ``check:block_current_density`` with its figures.
+
+   * - BR-14
+     - RXLATCH misses its delay and rate rows and, at ss, its swing row, and
+       RXMSFF misses swing, delay and rate (section 8). The switches must
+       drop at most 20 mV at full current at ss, which takes 58 fingers of
+       0.8 um on the track side and 74 on the hold side. Their capacitance
+       makes each pair's source node a charge store. When a switch opens,
+       its tail's drain falls to VSS and the pair's source node floats near
+       its working level, so a data edge soon after CLK falls turns a track
+       device on and moves charge from its output into that node. With the
+       data edges just after CLK's fall (the benches' first clock
+       placement), the schematic latch followed D through its hold phase at
+       ss (Q - Q_N went from -245 mV to -40 mV within 60 ps of a data edge,
+       with CLK at 0.19 V). A hold pair of 8
+       fingers also let a held state decay at ss (loop gain under one), so
+       signoff's logic check failed at ss.
+     - The hold pair has 16 fingers, which holds a state at ss (200 mV after
+       28 ns in a schematic run, against 11 mV lost with 8 fingers), and the
+       logic check passes at tt and ss. The benches put each data edge in
+       the middle of the latch's hold phase and the flip-flop's sampling
+       edge near mid-bit. A keeper tail of one unit on the hold pair's source
+       and an sg13_lv_nmos clamp of the track pair's source still lost the
+       state, and an sg13_lv_pmos pull-up of that source during hold kept it
+       but gave 121 ps and 18 mV at ss (schematic runs). No sizing met the
+       delay row. A faster latch needs its topology reviewed: smaller
+       switches with a larger drop budget, one tail steered by the two
+       switches, or clocks that overlap high so that the hold pair takes
+       the tail before the track pair floats.
+     - Pending as the missed ``rxlatch`` and ``rxmsff`` spec rows with
+       their figures. signoff ``logic`` (passing at tt and ss).
 
 4 Findings of the review of the TXDRV_RB change
 ===============================================
@@ -809,3 +839,64 @@ following table gives each finding, its severity, the fix and what covers it.
      - ``scripts/check_sites.tcl``: each line pin's width and every cut
        layer on its path against the ff leg current of 2.97 mA
        (``flow/currents_ff.txt``, CI run of commit 8194635), passing.
+
+8 Sizes tried for RXLATCH and RXMSFF
+====================================
+
+The following table gives the latch sizes tried on the schematic, by the
+fingers of 0.8 um in each track and hold pair a side, each switch and each
+tail, with the clock inverter of the bench. These runs were made with the
+bench's first clock placement (CLK rising 0.2 bit after the data edge before
+the inverter's delay), most of them as direct ngspice runs of the bench deck,
+and are not kept. "State lost" means that the output followed D while CLK
+was low.
+
+.. csv-table::
+   :header: "track, hold", "switch", "tails, load", "clock inverter", "tt", "ss"
+
+   "8, 8", 40, "6 units, 1 kohm", "inv_4", "75.0 ps, drop 24.3 mV", "drop 24.2 mV, state lost"
+   "6, 6", 40, "6 units, 1 kohm", "inv_4", "drop 20.7 mV, state lost", "not run"
+   "8, 8", 24, "6 units, 1 kohm", "inv_4", "75.9 ps, drop 39.0 mV", "not run"
+   "8, 8", 80, "6 units, 1 kohm", "inv_4", "not run", "drop 12.5 mV, state lost"
+   "8, 8", 56, "6 units, 1 kohm", "inv_16", "124.9 ps, 178.8 mV", "drop 17.6 mV, state lost"
+   "4, 8", 40, "6 units, 1 kohm", "inv_4 and inv_8", "not run", "drop 20.7 mV, state lost"
+   "8, 8", 56, "6 units, 1 kohm", "inv_8", "not run", "drop 17.6 mV, state lost"
+   "6, 8", 48, "6 units, 1 kohm", "inv_4", "not run", "drop 17.4 mV, state lost"
+   "4, 8", 40, "7 units, 0.86 kohm", "inv_8", "not run", "drop 22.4 mV, state lost"
+   "16, 16", 64, "6 units, 1 kohm", "inv_8", "not run", "132 ps, 189 mV, drop 24.0 mV"
+   "12, 12", 64, "6 units, 1 kohm", "inv_8", "not run", "drop 20.0 mV, state lost"
+   "16, 16", 64, "6 units, 1 kohm", "inv_4", "not run", "drop 24.0 mV, state lost"
+   "16, 16", 80, "6 units, 1 kohm", "inv_8", "not run", "drop 19.6 mV, state lost"
+   "8, 8", 56, "6 units, 1 kohm", "inv_4", "56.2 ps, 204.9 mV, no rate", "state lost"
+   "8, 8 and a 1-unit keeper tail on the hold pair", 56, "6 units, 1 kohm", "inv_4", "not run", "state lost"
+   "8, 8 and an sg13_lv_pmos pull-up of the track pair's source", 56, "6 units, 1 kohm", "inv_4", "153.1 ps, 47.0 mV", "121.0 ps, 17.6 mV"
+   "8, 8 and an sg13_lv_nmos clamp of the track pair's source", 56, "6 units, 1 kohm", "inv_4", "state lost", "state lost"
+
+With the data edge moved to the middle of the latch's hold phase
+(``signoff sim --schematic``, CLK rising about a quarter of a bit after the
+data edge), no size lost its state, and the following table gives the
+runs, with the extracted ones of the layouts drawn. The kept row is from
+the CI run of commit CIKEPT.
+
+.. csv-table::
+   :header: "track, hold", "switch track, hold", "netlist", "delay tt (ps)", "delay ss (ps)", "swing tt (mV)", "swing ss (mV)", "energy tt (fJ)", "switch drop ss (mV)"
+
+   "8, 8", "56, 56", "schematic", 120.0, 107.8, 160.1, 123.4, 132.1, "not printed"
+   "8, 12", "56, 56", "schematic", 132.0, 122.6, 174.6, 125.4, 132.9, "not printed"
+   "8, 16", "56, 56", "schematic", 141.1, 132.4, 182.0, 126.0, 133.3, "not printed"
+   "8, 8", "58, 58", "extracted", 108.6, 94.9, 227.1, 136.9, 144.9, 17.2
+   "8, 16", "58, 58", "extracted", 128.3, 121.1, 242.2, 137.4, 146.1, 24.5
+   "8, 16 (kept)", "58, 74", "extracted", LTT, LSS, LSWTT, LSWSS, LEN, LDROP
+
+The flip-flop was run with the same latches. The kept row is from the CI run
+of commit CIKEPT.
+
+.. csv-table::
+   :header: "latch", "netlist", "delay tt (ps)", "delay ss (ps)", "swing tt (mV)", "swing ss (mV)", "sens tt / ss (mV)", "energy tt (fJ)"
+
+   "8, 8 pairs, 56 switches, first clock placement", "schematic", 117.3, 90.5, 182.2, 66.3, "20 / 20", 265.5
+   "8, 8 pairs, 56 switches, sampling a quarter bit after the data edge", "schematic", 124.4, 108.8, 192.3, 71.4, "20 / 20", 264.2
+   "8, 8 pairs, 56 switches, sampling near mid-bit", "schematic", 119.1, 98.4, 184.7, 71.8, "20 / 20", 264.1
+   "8, 8 pairs, 58 switches, first clock placement", "extracted", 99.0, 69.6, 169.4, 39.3, "30 / 50", 278.2
+   "8, 16 pairs, 58 switches, sampling near mid-bit", "extracted", 100.4, 78.3, 185.3, 55.0, "30 / 50", 278.5
+   "8, 16 pairs, 58 and 74 switches (kept)", "extracted", FTT, FSS, FSWTT, FSWSS, "FSENS", FEN

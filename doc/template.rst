@@ -173,19 +173,19 @@ TXDRV_X1   VSS lower  169.18
 TXDRV_X1   VSS upper  169.18
 RXLATCH    VSS lower  8.85
 RXLATCH    VSS upper  8.85
-RXLATCH    VDD        30.61
-RXLATCH    VSS lower  46.55
-RXLATCH    VSS upper  46.55
+RXLATCH    VDD        38.87
+RXLATCH    VSS lower  68.99
+RXLATCH    VSS upper  68.99
 RXMSFF     VSS lower  8.85
 RXMSFF     VSS upper  8.85
-RXMSFF     VDD        30.61
-RXMSFF     VSS lower  46.55
-RXMSFF     VSS upper  46.55
-RXMSFF     VSS lower  64.05
-RXMSFF     VSS upper  64.05
-RXMSFF     VDD        85.81
-RXMSFF     VSS lower  101.75
-RXMSFF     VSS upper  101.75
+RXMSFF     VDD        38.87
+RXMSFF     VSS lower  68.99
+RXMSFF     VSS upper  68.99
+RXMSFF     VSS lower  86.13
+RXMSFF     VSS upper  86.13
+RXMSFF     VDD        116.15
+RXMSFF     VSS lower  146.27
+RXMSFF     VSS upper  146.27
 =========  =========  ======
 
 6 Checks

@@ -22,9 +22,9 @@ namespace eval ::ibric_floorplan {
         driver        12     51.84   R0
         receiver      12    232.32   R0
         retimer       12    280.32   R0
-        latch         12    420.48   R0
-        converter     12    491.52   R0
-        termination   12    508.32   R0
+        latch         12    436.80   R0
+        converter     12    516.00   R0
+        termination   12    532.80   R0
     }
 
     # A line wire is Metal5 1.80 um wide (3.6 mA against the 2.97 mA leg at

@@ -23,8 +23,9 @@ set first_x    2.00
 set gap        2.30
 set tails      15
 set switches   29
+set hswitches  37
 set track      8
-set hold       8
+set hold       16
 
 # loads: 1 kohm of rppd 1.0 um wide, three contacts a head
 set load_w     1.00
@@ -50,7 +51,7 @@ foreach {side data drain hold_gate} {lower D QN Q upper D_N Q QN} {
     set hold_tokens($side) [::cml::join_runs \
         [::cml::join_runs \
             [::cml::alt_run $hold $hold_gate $pair_gate NH $drain NH] \
-            [::cml::alt_run $switches CLK_N $pair_gate NH TH]] \
+            [::cml::alt_run $hswitches CLK_N $pair_gate NH TH]] \
         [::cml::alt_run $tails TAILB $tail_gate TH VSS TH]]
 }
 
@@ -82,7 +83,7 @@ foreach chain [list $alo $aup $blo $bup] {
 set switch_x [expr {$first_x + $tails * 0.88 - 0.19}]
 set pair_x   [expr {$switch_x + $switches * 0.51}]
 set hswitch_x [expr {$hold_x + $hold * 0.51 - 0.19}]
-set htail_x   [expr {$hswitch_x + $switches * 0.51}]
+set htail_x   [expr {$hswitch_x + $hswitches * 0.51}]
 
 # output columns in the gap: Q_N at out_x(QN), Q at out_x(Q)
 set out_x(QN) [expr {$a_end + 0.19 + 0.60}]
@@ -199,6 +200,7 @@ foreach {side chain net col} [list lower $blo Q Q upper $bup QN QN] {
 # ------------------------------------------------------------------------------
 
 # one VSS pair over each tail, on a VSS strip near the tail's middle
+set vss_sites {}
 foreach {chain x1 x2} [list $alo $first_x $switch_x $blo $htail_x $b_end] {
     set middle [expr {($x1 + $x2) / 2.0}]
     set site_x ""
@@ -210,6 +212,7 @@ foreach {chain x1 x2} [list $alo $first_x $switch_x $blo $htail_x $b_end] {
     }
     ::draw::site vss_lower $site_x
     ::draw::site vss_upper $site_x
+    lappend vss_sites $site_x
 }
 
 # ------------------------------------------------------------------------------
@@ -237,8 +240,8 @@ net_label TH metal3 [expr {$htail_x - 1.00}] 0.50
 ::draw::pin Q_N   metal2 [expr {$out_x(QN) - 0.10}] 2.44 [expr {$out_x(QN) + 0.10}] 5.12 6
 ::draw::template_ports $width 7 8 9 10
 
-puts [format "geometry: width %.2f a_end %.2f hold_x %.2f b_end %.2f out %.2f %.2f vdd %s" \
-    $width $a_end $hold_x $b_end $out_x(QN) $out_x(Q) $vdd_x]
+puts [format "geometry: width %.2f a_end %.2f hold_x %.2f b_end %.2f out %.2f %.2f vdd %s vss %s" \
+    $width $a_end $hold_x $b_end $out_x(QN) $out_x(Q) $vdd_x $vss_sites]
 
 property GENERATOR "scripts/draw_RXLATCH.tcl"
 ::draw::report_drc
