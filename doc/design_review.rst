@@ -333,7 +333,7 @@ The cells and the routed block showed fourteen more points, recorded in the foll
        highest voltage on its rails and is judged against every rail node of
        its BIASMIR. Current density at ff rests on the same solve.
      - Own check ``check:block_ir_drop`` (``make block-checks``, figures in
-       the README's section 5). Its cases in ``tests/block_checks.test``
+       the README's section 6). Its cases in ``tests/block_checks.test``
        include a cell fed through one stack, which lies within 1% of its
        current times the stack's cut resistance, and rails held at one end,
        which rise by exactly a quarter of the cell's current times a rail's
@@ -875,8 +875,8 @@ was low.
 With the data edge moved to the middle of the latch's hold phase
 (``signoff sim --schematic``, CLK rising about a quarter of a bit after the
 data edge), no size lost its state, and the following table gives the
-runs, with the extracted ones of the layouts drawn. The kept row is from
-the CI run of commit CIKEPT.
+runs, with the extracted ones of the layouts drawn. The extracted rows are
+``signoff sim`` runs, the kept one on the netlist of commit ca7f856.
 
 .. csv-table::
    :header: "track, hold", "switch track, hold", "netlist", "delay tt (ps)", "delay ss (ps)", "swing tt (mV)", "swing ss (mV)", "energy tt (fJ)", "switch drop ss (mV)"
@@ -886,10 +886,10 @@ the CI run of commit CIKEPT.
    "8, 16", "56, 56", "schematic", 141.1, 132.4, 182.0, 126.0, 133.3, "not printed"
    "8, 8", "58, 58", "extracted", 108.6, 94.9, 227.1, 136.9, 144.9, 17.2
    "8, 16", "58, 58", "extracted", 128.3, 121.1, 242.2, 137.4, 146.1, 24.5
-   "8, 16 (kept)", "58, 74", "extracted", LTT, LSS, LSWTT, LSWSS, LEN, LDROP
+   "8, 16 (kept)", "58, 74", "extracted", 128.9, 118.1, 206.9, 118.6, 143.8, 19.5
 
-The flip-flop was run with the same latches. The kept row is from the CI run
-of commit CIKEPT.
+The flip-flop was run with the same latches. The extracted rows are
+``signoff sim`` runs, the kept one on the netlist of commit ca7f856.
 
 .. csv-table::
    :header: "latch", "netlist", "delay tt (ps)", "delay ss (ps)", "swing tt (mV)", "swing ss (mV)", "sens tt / ss (mV)", "energy tt (fJ)"
@@ -899,4 +899,4 @@ of commit CIKEPT.
    "8, 8 pairs, 56 switches, sampling near mid-bit", "schematic", 119.1, 98.4, 184.7, 71.8, "20 / 20", 264.1
    "8, 8 pairs, 58 switches, first clock placement", "extracted", 99.0, 69.6, 169.4, 39.3, "30 / 50", 278.2
    "8, 16 pairs, 58 switches, sampling near mid-bit", "extracted", 100.4, 78.3, 185.3, 55.0, "30 / 50", 278.5
-   "8, 16 pairs, 58 and 74 switches (kept)", "extracted", FTT, FSS, FSWTT, FSWSS, "FSENS", FEN
+   "8, 16 pairs, 58 and 74 switches (kept)", "extracted", 133.1, 121.3, 177.3, 44.9, "50 / 70", 274.6

@@ -68,7 +68,7 @@ them beside the kit's standard cells, and the datasheet `doc/datasheet.rst`.
 Every cell has at least one VDD strap site, and a cell that draws more than
 0.4 mA from a rail has sites over the points where it draws it
 (`doc/template.rst` section 5 lists them by x). The following table gives the
-state of each cell. Figures are from the CI run of commit 8194635 (section 6),
+state of each cell. Figures are from the CI run of commit 8194635 (section 7),
 on the netlists that `signoff extract` writes with wire resistance and
 capacitance (`parasitics = "rc"`).
 
@@ -107,7 +107,36 @@ density at ff of the routed block's VDD rails beside TERM50 (design review
 record BR-13), the tail unit's compliance, and Liberty with its arcs, which
 come in Release 2. No release is cut while the list holds a row.
 
-## 5 Routed block
+## 5 Release 2: RXLATCH and RXMSFF
+
+RXLATCH is a CML latch with clocked tails, open while CLK is high: a track
+pair on D and D_N and a cross-coupled hold pair, each fed by a 6-unit TAILB
+tail through an sg13_lv_nmos switch between the tail's drain and the pair,
+driven by the CMOS clock CLK or CLK_N, with 1 kohm rppd loads. RXMSFF is two
+RXLATCH instances, the master open while CLK is low, so that Q takes D at the
+rising edge of CLK. Its schematic places the latches by position, and its
+layout holds two RXLATCH instances. Both cells have Verilog models
+(`verilog/RXLATCH.v`, `verilog/RXMSFF.v`) and pass signoff's logic check at tt
+and ss. The fault `rxlatch_d_clk_swapped` exchanges D and CLK in the
+RXLATCH schematic's `.subckt` line and is caught by LVS. The following table
+gives the state of each cell, from `signoff sim` runs of both benches at tt
+and ss on the extracted netlists of commit ca7f856, whose layouts are those
+of this release.
+
+| cell | size (um) | strap sites | state |
+|---|---|---|---|
+| RXLATCH | 77.28 x 7.56 | one VDD, two VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. From a 240 mV CML input into a second RXLATCH, with the data edges in the middle of the hold phase: supply 294 uA and energy 144 fJ at tt, swing 206.9 mV at tt, switch drop 19.5 mV at ss. Delay 128.9 ps at tt and 118.1 ps at ss, the swing of 118.6 mV at ss, and the rate (PRBS5 at 4 Gb/s gives 136.7 mV at tt and 50.5 mV at ss) miss their rows |
+| RXMSFF | 154.56 x 7.56 | two VDD, four VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. From a 240 mV CML input into 10 fF a leg, sampling near mid-bit: supply 583 uA and energy 275 fJ at tt, sensitivity 50 mV at tt and 70 mV at ss. Swing (177.3 mV at tt and 44.9 mV at ss), delay (133.1 ps at tt and 121.3 ps at ss) and rate (PRBS5 at 4 Gb/s gives 47.0 mV at tt and 6.3 mV at ss) miss their rows |
+
+Both cells miss delay and rate, because the switches that the 20 mV drop
+needs (58 fingers on the track side and 74 on the hold side) make each pair's
+source node a charge store that slows every hand-over between the pairs
+(design review record BR-14, and section 8 of the record for the sizes
+tried). The rows that are missed stand in `signoff/pending` with their
+figures. Their Liberty comes with the next part of Release 2, and the liberty
+and arcs rows say so.
+
+## 6 Routed block
 
 `flow/` holds the block `ibric_r1`, which ORFS places and routes on the kit's
 ihp-sg13g2 platform (`make block`, into `build/block`). A kit tie cell
@@ -200,18 +229,19 @@ each of Via1, Via2, Via3, Via4 and TopVia1 within its column, between the
 midpoints of the rails on either side. A special-wire via of VDD or VSS over
 an IBRIC cell outside the cell's site columns of that net fails. The stack
 items stand under `check:block_current_density`. The following table gives
-the figures of the CI run of commit 8194635.
+the figures of `make block-checks` on commit ca7f856, whose block holds
+RXMSFF and RXLATCH.
 
 | check | figure | limit | state |
 |---|---|---|---|
-| IR drop at tt, tail VSS against BIASMIR's VSS | 0.29 (C2S), 0.39 (RXAMP) and 1.10 mV (TXDRV_X1) | 2 mV | passes |
+| IR drop at tt, tail VSS against BIASMIR's VSS | 0.32 (RXMSFF), 0.35 (RXAMP), 0.43 (RXLATCH), 0.60 (C2S) and 1.10 mV (TXDRV_X1) | 2 mV | passes |
 | line nets at ff, 1.80 um Metal5 wires | 1.65 mA per um | 2 mA per um | passes |
 | line nets at ff, Via4 arrays on the line pins | 0.19 mA a cut (16 cuts) | 0.4 mA a cut | passes |
-| strap sites with a stack on Via1 to Via4 and TopVia1 | 31 of 31, and no supply via elsewhere over an IBRIC cell | every site | passes |
+| strap sites with a stack on Via1 to Via4 and TopVia1 | 46 of 46, and no supply via elsewhere over an IBRIC cell | every site | passes |
 | VSS Metal1 rails at ff | 0.49 mA per um at most | 1 mA per um | passes |
-| grid vias at ff, Via1 to Via4 | 0.12 mA a cut at most | 0.4 mA a cut | passes |
-| grid vias at ff, TopVia1 | 1.20 mA a cut at most (TERM50's site) | 1.4 mA a cut | passes |
-| VDD Metal1 rails at ff | up to 2.16 mA per um, 41 of 150 items failing | 1 mA per um | fails, pending (BR-13) |
+| grid vias at ff, Via1 to Via4 | 0.14 mA a cut at most | 0.4 mA a cut | passes |
+| grid vias at ff, TopVia1 | 1.39 mA a cut at most (TERM50's site) | 1.4 mA a cut | passes |
+| VDD Metal1 rails at ff | up to 2.35 mA per um, 49 of 169 items failing | 1 mA per um | fails, pending (BR-13) |
 
 The VDD rails that fail lie beside TERM50. Its VDD current enters its own
 site's stack, but the rail is continuous through the abutting cells, so part
@@ -219,7 +249,7 @@ of it flows along the rail to the next VDD stacks in parallel (design review
 record BR-13). TXDRV_X1, which draws its pre-driver's current at two VDD
 sites over its load heads, no longer moves its rails over the limit.
 
-## 6 CI
+## 7 CI
 
 `.ci/run` calls `make test` with an empty HOME and prints `signoff/pending`.
 It fails when the views, the static currents, `signoff run`, the block
@@ -251,7 +281,7 @@ The CI runs of commit 8110222 (32.7 core-minutes) and of commit df60c9f
 (47.6 core-minutes) ran the same steps, and the spread between them was not
 traced.
 
-## 7 Layout of the repository
+## 8 Layout of the repository
 
 | folder | contents |
 |---|---|
