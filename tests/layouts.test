@@ -64,6 +64,14 @@ proc draw {cell} {
     file mkdir $folder
     set log [file join $folder draw.log]
 
+    # A layout built from other cells reads them from its output folder, so
+    # the committed layouts of the other cells are copied there first.
+    foreach other [glob -nocomplain -directory [file join $::root mag] *.mag] {
+        if {[file rootname [file tail $other]] ne $cell} {
+            file copy $other $folder
+        }
+    }
+
     # Magic runs in the scratch folder so that nothing it writes lands in the
     # work tree.
     set saved [expr {[info exists ::env(MAG_OUT)] ? [list $::env(MAG_OUT)] : {}}]
