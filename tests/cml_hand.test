@@ -63,6 +63,17 @@ foreach bench {txdrv_x1 rxamp c2s} {
     } -result {0 1}
 }
 
+foreach bench {rxlatch rxmsff} {
+    test cml_hand-idd-$bench "the supply current of $bench is the sum of its tails" -body {
+        flag [::cml_hand::check_idd $bench tt]
+    } -result 0
+}
+
+test cml_hand-latch-swing-tt "RXLATCH's settled swing is its tail current times a load" -body {
+    set one [::cml_hand::check_latch_swing tt]
+    list [flag $one] [dict get $one sense]
+} -result {0 right}
+
 test cml_hand-share-c2s "C2S's output share is near 100 % of VDD" -body {
     flag [::cml_hand::check_share c2s tt]
 } -result 0
