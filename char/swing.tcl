@@ -229,6 +229,19 @@ proc ::swing::cmos_rate_figures {dir tstart lead bits delay vdd} {
     return $figures
 }
 
+# position of a rate in a list of rates, or -1
+proc ::swing::rate_index {rate listed} {
+    set index -1
+    set position 0
+    foreach one $listed {
+        if {[::energy::is_number $rate] && $rate == $one} {
+            set index $position
+        }
+        incr position
+    }
+    return $index
+}
+
 # rates and their figures in list order, up to the highest given
 # The rates must be the start of the list without a gap, in any order.
 proc ::swing::order_rates {swings listed} {
@@ -237,14 +250,7 @@ proc ::swing::order_rates {swings listed} {
     }
     set found [lrepeat [llength $listed] ""]
     foreach {rate swing} $swings {
-        set index -1
-        set position 0
-        foreach one $listed {
-            if {[::energy::is_number $rate] && $rate == $one} {
-                set index $position
-            }
-            incr position
-        }
+        set index [rate_index $rate $listed]
         if {$index < 0} {
             error "swing: rate '$rate' is not listed ([join $listed {, }] Gb/s)"
         }
@@ -345,14 +351,7 @@ proc ::swing::least_rate {swings bench {limits ""}} {
 # listed rates from a row's limit up
 proc ::swing::rates_from {least} {
     variable rates
-    set index -1
-    set position 0
-    foreach rate $rates {
-        if {[::energy::is_number $least] && $rate == $least} {
-            set index $position
-        }
-        incr position
-    }
+    set index [rate_index $least $rates]
     if {$index < 0} {
         error "swing: rate limit '$least' is not a listed rate ([join $rates {, }] Gb/s)"
     }
