@@ -205,6 +205,16 @@ proc ::currents::deck {name corner extracted} {
                 lappend lines "$source $node 0 $value"
             }
             lappend lines "XDUT d d_n clk clk_n q q_n tailb swref vdd vss $name"
+
+            # A latch that holds has two solutions, and the operating point
+            # found depends on the order of the extracted netlist's nodes, so
+            # every latch starts from Q high.
+            set low [format %.3f [expr {$vdd - 0.3}]]
+            set held "v(q)=$vdd v(q_n)=$low"
+            if {$name eq "RXMSFF"} {
+                append held " v(xdut.m)=$vdd v(xdut.m_n)=$low"
+            }
+            lappend lines ".nodeset $held"
         }
     }
 

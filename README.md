@@ -229,12 +229,13 @@ each of Via1, Via2, Via3, Via4 and TopVia1 within its column, between the
 midpoints of the rails on either side. A special-wire via of VDD or VSS over
 an IBRIC cell outside the cell's site columns of that net fails. The stack
 items stand under `check:block_current_density`. The following table gives
-the figures of `make block-checks` on commit ca7f856, whose block holds
-RXMSFF and RXLATCH.
+the figures of `make block-checks` on the block of commit ca7f856, which
+holds RXMSFF and RXLATCH, with the static current tables committed in
+`flow/` here.
 
 | check | figure | limit | state |
 |---|---|---|---|
-| IR drop at tt, tail VSS against BIASMIR's VSS | 0.32 (RXMSFF), 0.35 (RXAMP), 0.43 (RXLATCH), 0.60 (C2S) and 1.10 mV (TXDRV_X1) | 2 mV | passes |
+| IR drop at tt, tail VSS against BIASMIR's VSS | 0.32 (RXMSFF), 0.35 (RXAMP), 0.42 (RXLATCH), 0.60 (C2S) and 1.10 mV (TXDRV_X1) | 2 mV | passes |
 | line nets at ff, 1.80 um Metal5 wires | 1.65 mA per um | 2 mA per um | passes |
 | line nets at ff, Via4 arrays on the line pins | 0.19 mA a cut (16 cuts) | 0.4 mA a cut | passes |
 | strap sites with a stack on Via1 to Via4 and TopVia1 | 46 of 46, and no supply via elsewhere over an IBRIC cell | every site | passes |
@@ -275,11 +276,37 @@ steps.
 
 The delay and rate repair of TXDRV_X1 and RXAMP adds no step. Its own code,
 `char/netcap.tcl`, runs only in its seven test cases, which take well under
-a second. The TXDRV_X1 bench takes most of the sign-off, because its
+a second. The CI runs of commit 8110222 (32.7 core-minutes) and of commit
+df60c9f (47.6 core-minutes) ran the same steps, and the spread between them
+was not traced.
+
+RXLATCH and RXMSFF add their benches, their logic and fault runs, two cells
+to the routed block and the static currents. The following table gives the
+run of `.ci/run` on a clean clone of commit 8716260, which holds them, on
+all 8 cores. It took 22.3 minutes and 79.5 core-minutes (78.7 of user and
+0.8 of system time), 33.3 core-minutes more than the run of commit 8194635,
+and ended in `SIGNOFF OPEN`, `BLOCK CHECKS OPEN`, `SITE CHECK PASS` and 528
+passed, 1 failed, with exit code 2. The failed case, `currents-stale-ff`,
+found that a latch held at an operating point settles on either of its two
+solutions, by the order of the extracted netlist's nodes. The static current
+runs now start every latch from Q high (`.nodeset`), and the tables of two
+extractions agree.
+
+| step | 8 cores |
+|---|---|
+| views | 110 s |
+| static currents | 19 s |
+| signoff run | 1155 s |
+| block checks | 19 s |
+| site check | 4 s |
+| own tests (529 cases) | 28 s |
+| whole `make test` | 1336 s |
+
+The rxmsff bench sets the sign-off's time. Its runs took 13.1 minutes at tt
+and 12.0 minutes at ss, each on one thread, because its six sensitivity runs
+come after the PRBS7 period and the rate list. The rxlatch bench took about
+6 minutes a corner, and the TXDRV_X1 bench about the same, because its
 extracted netlist holds more than 400 devices (design review record BR-6).
-The CI runs of commit 8110222 (32.7 core-minutes) and of commit df60c9f
-(47.6 core-minutes) ran the same steps, and the spread between them was not
-traced.
 
 ## 8 Layout of the repository
 
