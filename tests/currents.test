@@ -94,6 +94,11 @@ test currents-deck-tt "the tt deck names the tt models, temperature and supply" 
     }
 } -result {1 1 1 1 1 1}
 
+test currents-deck-latch-start "a latch's operating points start from Q high, the flip-flop's master too" -body {
+    list [lsearch -inline [split [::currents::deck RXLATCH ff [netlists]] \n] {.nodeset *}] \
+         [lsearch -inline [split [::currents::deck RXMSFF tt [netlists]] \n] {.nodeset *}]
+} -result {{.nodeset v(q)=1.32 v(q_n)=1.020} {.nodeset v(q)=1.20 v(q_n)=0.900 v(xdut.m)=1.20 v(xdut.m_n)=0.900}}
+
 test currents-deck-supplies "driver, termination and bias each have their own supplies" -body {
     set lines [split [::currents::deck TERM50 tt [netlists]] \n]
     list [lsearch -inline $lines {XBIAS *}] [lsearch -inline $lines {XDRV *}] [lsearch -inline $lines {XTERM *}] \
