@@ -122,7 +122,7 @@ for more TopVia1 rows.
 
 A site's capacity is its least cut count over Via1 to Via4 times 0.4 mA, and
 its resistance is the sum over Via1 to Via4 of 9 ohm over the layer's cut
-count (2.1 ohm for a VDD site, 4.8 ohm for a VSS site). A cell that draws more
+count (3.6 ohm for a VDD site, 4.8 ohm for a VSS site). A cell that draws more
 than 0.4 mA from a rail has sites over the points where it draws the current,
 enough for its ff current and, for VSS, for a stack drop of at most 2 mV at
 its tt current. Every cell has at least one VDD site. VSS sites come in pairs

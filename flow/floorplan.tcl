@@ -2,19 +2,15 @@
 # floorplan.tcl  Places the IBRIC cells and draws their line nets
 # ==============================================================================
 
-# Sourced by ORFS as POST_FLOORPLAN_TCL, after the rows exist and before the
-# power grid and global placement.
+# ORFS POST_FLOORPLAN_TCL hook
 
 namespace eval ::ibric_floorplan {
-    # OpenROAD's detailed placer puts a double-height cell on either row
-    # parity without looking at the rails, and one on an MX row shorts VDD to
-    # VSS. Every IBRIC cell is therefore placed here, on an even row counted
-    # from the bottom of the core (an R0 row, VSS at its lower edge), and
-    # fixed before the kit cells are placed around it. The cells stand in one
-    # row, so that a strap over a site meets only kit cells in the other rows,
-    # and TERM50 ends the line beyond the receiver's taps. A gap of four sites
-    # before each cell whose inputs the router reaches at its left side leaves
-    # room for the access, which the neighbour's abstract would otherwise block.
+    # OpenROAD's detailed placer ignores the rails and may put a double-height
+    # cell on an MX row, which shorts VDD to VSS, so every IBRIC cell is fixed
+    # here on an even (R0) row before the kit cells are placed. The cells share
+    # one row so that a site's strap crosses only kit cells, TERM50 stands
+    # beyond the receivers' taps, and a cell whose inputs are reached from its
+    # left keeps four free sites before it for the router.
 
     # instance      row    x (um)   orientation   (x from the core's left edge)
     variable placement {
@@ -27,10 +23,8 @@ namespace eval ::ibric_floorplan {
         termination   12    532.80   R0
     }
 
-    # A line wire is Metal5 1.80 um wide (3.6 mA against the 2.97 mA leg at
-    # ff), P below the VDD band and N above it, each landing on the Metal4
-    # line pins with a Via4_line array and on a receiver's Metal2 input with a
-    # one-cut tap (flow/line_vias.lef). y is from the row's lower edge.
+    # A line wire is 1.80 um of Metal5 (3.6 mA) for a leg of up to 3.3 mA at
+    # ff. Its y is from the row's lower edge, P below the VDD band, N above.
     variable line_width 1.80
     variable line_y     {Y 2.06 Y_N 5.50}
     variable pin_pairs  {Y {P A} Y_N {N A_N}}
@@ -57,6 +51,7 @@ proc ::ibric_floorplan::rows {block} {
     return $sorted
 }
 
+# row at an instance's lower edge
 proc ::ibric_floorplan::row_of {block inst} {
     set bbox [$inst getBBox]
     foreach row [$block getRows] {
@@ -72,6 +67,7 @@ proc ::ibric_floorplan::row_of {block inst} {
 # IBRIC cells
 # ------------------------------------------------------------------------------
 
+# placement table onto the rows
 proc ::ibric_floorplan::place_cells {} {
     variable placement
     set block [ord::get_db_block]
@@ -100,7 +96,7 @@ proc ::ibric_floorplan::place_cells {} {
     }
 }
 
-# every double-height cell of the netlist must be in the placement table
+# placement check of double-height cells
 proc ::ibric_floorplan::check_cells {} {
     variable placement
     set block  [ord::get_db_block]
@@ -136,7 +132,7 @@ proc ::ibric_floorplan::check_cells {} {
 # Line nets
 # ------------------------------------------------------------------------------
 
-# placed box of a master's pin shape on a layer, the largest if several
+# largest pin shape on a layer
 proc ::ibric_floorplan::pin_box {inst pin layer} {
     set iterm [$inst findITerm $pin]
     if {$iterm eq "NULL"} {
@@ -164,10 +160,8 @@ proc ::ibric_floorplan::pin_box {inst pin layer} {
     return $best
 }
 
-# Each net on a driver's Y or Y_N pin runs as one Metal5 special wire from the
-# driver's pin to its TERM50's, with a via array on each, and a tap stack onto
-# every receiver input on the net. The global router leaves a net with special
-# wires alone, so every pin of the net is drawn here.
+# The global router leaves a net with special wires alone, so every pin of a
+# line net is drawn here, the TERM50 pin and every receiver tap included.
 proc ::ibric_floorplan::draw_lines {} {
     variable line_width
     variable line_y
@@ -203,11 +197,11 @@ proc ::ibric_floorplan::draw_lines {} {
                     set tap [expr {[[$inst getBBox] yMin] + [ord::microns_to_dbu [dict get $tap_y $name]]}]
                     lappend taps [list [expr {($x1 + $x2) / 2}] $tap]
                 } elseif {$inst ne $driver} {
-                    utl::error FLW 9014 "ibric: line net [$net getName] reaches                        [$inst getName]/$name, which has no drawn landing"
+                    utl::error FLW 9014 "ibric: line net [$net getName] reaches [$inst getName]/$name, which has no drawn landing"
                 }
             }
             if {[llength $ends] != 2} {
-                utl::error FLW 9015 "ibric: line net [$net getName] has [expr {[llength $ends] - 1}]                    TERM50 pins, not one"
+                utl::error FLW 9015 "ibric: line net [$net getName] has [expr {[llength $ends] - 1}] TERM50 pins, not one"
             }
 
             # wire, landings and taps
@@ -236,8 +230,8 @@ proc ::ibric_floorplan::draw_lines {} {
     }
 }
 
-# A master box in the block's frame for an R0 or MY instance. The Tcl binding
-# of dbTransform does not take a Rect, so the mapping is done here.
+# The Tcl binding of dbTransform takes no Rect, so an R0 or MY instance's
+# master box is mapped to the block's frame here.
 proc ::ibric_floorplan::placed {inst x1 y1 x2 y2} {
     set bbox  [$inst getBBox]
     set width [[$inst getMaster] getWidth]

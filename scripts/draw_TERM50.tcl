@@ -4,8 +4,8 @@
 
 source [file join [file dirname [info script]] draw_lib.tcl]
 
-# A leg 4.15 um wide, rather than 4.0 um, makes up for the wiring from the pin
-# and the rail to the heads, so that the extracted leg is 50 ohm at tt.
+# Legs are 4.15 um wide instead of 4.0 um to make up for the wiring to their
+# heads, so that the extracted leg is 50 ohm at tt.
 set width  7.68
 set leg_x  2.80
 set leg_w  4.15
@@ -14,8 +14,9 @@ set leg_x2 [expr {$leg_x + $leg_w}]
 set p_body 0.815
 set n_body [expr {7.56 - $p_body - $leg_l}]
 
-# Both line pins sit at the left side and the VDD site right of them, so that a
-# line wire reaching either pin from the left never crosses the site.
+# Both line pins stand left of the VDD site and span y 1.16 to 6.40 as
+# TXDRV_X1's do, so that a line wire from the left lands on them without
+# crossing the site.
 set p_x1    0.24
 set p_x2    2.04
 set n_x1    2.28
@@ -32,37 +33,34 @@ erase *
 # Legs
 # ------------------------------------------------------------------------------
 
-# P leg between the VSS rail's spacing and the NWell edge, N leg its image
-# turned by 180 degrees
+# P leg and its turned image
 ::draw::rppd $leg_x $p_body $leg_w $leg_l
 ::draw::rppd $leg_x $n_body $leg_w $leg_l
 
 # ------------------------------------------------------------------------------
-# VDD plates from the inner heads to the rail, and the strap site
+# VDD plates and strap site
 # ------------------------------------------------------------------------------
 
+# inner heads to the VDD rail
 set plate_x1 [expr {$leg_x + 0.02}]
 set plate_x2 [expr {$leg_x2 - 0.02}]
 ::draw::rect metal1 $plate_x1 [expr {$p_body + $leg_l + 0.10}] $plate_x2 3.56
 ::draw::rect metal1 $plate_x1 4.00 $plate_x2 [expr {$n_body - 0.10}]
 
-# The leg current enters here at up to 3.3 mA (ff), so the site's Metal5 pad
-# spans the band between the inner SWREF tracks to hold three TopVia1 rows.
+# The site is sized for a 3.3 mA leg at ff, so its Metal5 pad spans the band
+# between the inner SWREF tracks to hold three TopVia1 rows.
 ::draw::site vdd $site_x 2.44
 
 # ------------------------------------------------------------------------------
-# Line pins, sized for the ff leg current
+# Line pins
 # ------------------------------------------------------------------------------
 
-# The outer head's Metal1 runs on over the body to the inner plate's spacing,
-# so that two Via1 rows reach the Metal2 plate and halve the via resistance.
+# The outer head's Metal1 runs on over the body, so that a second Via1 row
+# reaches the Metal2 plate and halves the via resistance.
 set cut_x1 [expr {$leg_x + 0.12}]
 set cut_x2 [expr {$leg_x2 - 0.12}]
 
-# Each Metal4 pin spans y 1.16 to 6.40, as TXDRV_X1's do, so that one Metal5
-# wire below the VDD band and one above it land on the driver's pins and these.
-
-# P: plate over the outer head, column up to the pin, pin on Metal2 to Metal4
+# P plate, column and pin
 ::draw::rect      metal1 $plate_x1 [expr {$p_body - 0.36}] $plate_x2 [expr {$p_body + $leg_l - 0.12}]
 ::draw::cut_row   via1   $cut_x1 $cut_x2 [expr {$p_body - 0.33}] 0.20 0.41
 ::draw::cut_row   via1   $cut_x1 $cut_x2 [expr {$p_body + 0.08}] 0.20 0.41
@@ -73,7 +71,7 @@ set cut_x2 [expr {$leg_x2 - 0.12}]
 ::draw::via_array via2   [expr {$p_x1 + 0.04}] 2.48 [expr {$p_x2 - 0.04}] 5.08 0.20 0.50 0.41
 ::draw::via_array via3   [expr {$p_x1 + 0.04}] 2.48 [expr {$p_x2 - 0.04}] 5.08 0.20 0.50 0.41
 
-# N: the same from the upper leg, its column coming down beside P's
+# N plate, column and pin
 ::draw::rect      metal1 $plate_x1 [expr {$n_body + 0.12}] $plate_x2 [expr {$n_body + $leg_l + 0.36}]
 ::draw::cut_row   via1   $cut_x1 $cut_x2 [expr {$n_body + $leg_l + 0.13}] 0.20 0.41
 ::draw::cut_row   via1   $cut_x1 $cut_x2 [expr {$n_body + $leg_l - 0.28}] 0.20 0.41
