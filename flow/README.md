@@ -12,3 +12,8 @@ block that places and routes every IBRIC row cell beside the kit's cells.
 `make block` builds it into `build/block`, and `make block-checks` runs the
 checks on it.
 The main README's section 5 describes the block and gives its figures.
+
+`tclsh flow/neighbour.tcl CELL NET` judges one cell's supply rail on its own,
+with the ff current drawn as the block checks draw it and an ideal stack of a
+neighbour at each of the cell's edges, from the cell's committed LEF and
+layout.
