@@ -18,24 +18,39 @@ namespace eval ::currents {
         ff {mos mos_ff res res_bcs vdd 1.32 temp -40}
     }
 
-    # cells in table order, each with its netlists, its input swing below VDD
-    # (none for BIASMIR), whether a clock pair is held both ways too, and the
-    # pins read with their currents in A
+    # cells in table order, each with its netlists, the kind of its data
+    # input (none for BIASMIR), whether a clock pair is held both ways too,
+    # the node pairs that a latch starts from high and low, and the pins
+    # read with their currents in A
     variable cells {
-        TXDRV_X1 {netlists {TXDRV_X1 TERM50} low 0.24
+        TXDRV_X1 {netlists {TXDRV_X1 TERM50} input cml
                   pins {VDD {-i(vdd)} VSS {i(vss)} Y {i(vlp)} Y_N {i(vln)}}}
-        TERM50   {netlists {TXDRV_X1 TERM50} low 0.24
+        TERM50   {netlists {TXDRV_X1 TERM50} input cml
                   pins {VDD {-i(vtdd)} VSS {i(vtss)} P {i(vlp)} N {i(vln)}}}
-        RXAMP    {netlists {RXAMP} low 0.07
+        RXAMP    {netlists {RXAMP} input line
                   pins {VDD {-i(vdd)} VSS {i(vss)}}}
-        BIASMIR  {netlists {} low {}
+        BIASMIR  {netlists {} input {}
                   pins {VDD {-i(vdd)} VSS {i(vss)}}}
-        C2S      {netlists {C2S} low 0.24
+        C2S      {netlists {C2S} input cml
                   pins {VDD {-i(vdd)} VSS {i(vss)}}}
-        RXLATCH  {netlists {RXLATCH} low 0.24 clocked 1
+        RXLATCH  {netlists {RXLATCH} input cml clocked 1 start {q q_n}
                   pins {VDD {-i(vdd)} VSS {i(vss)}}}
-        RXMSFF   {netlists {RXMSFF} low 0.24 clocked 1
+        RXMSFF   {netlists {RXMSFF} input cml clocked 1 start {q q_n xdut.m xdut.m_n}
                   pins {VDD {-i(vdd)} VSS {i(vss)}}}
+    }
+
+    # Every input is held at the largest level that it meets in the library,
+    # so that each pair steers its whole tail. The levels are the outputs of
+    # one run: a CML input meets the bench's CML stage (S2C's output stage),
+    # RXAMP's output and a transparent RXLATCH's output, and a line input the
+    # driver's line into TERM50.
+    variable level_netlists {BIASMIR TXDRV_X1 TERM50 RXAMP RXLATCH}
+    # kind  output  node pair
+    variable level_outputs {
+        cml   stage   {a a_n}
+        cml   rxamp   {ry ry_n}
+        cml   latch   {q q_n}
+        line  line    {y y_n}
     }
 
     # held inputs of each kind of cell, as source, node and printed name
@@ -93,20 +108,19 @@ proc ::currents::inputs {name} {
     dict get $inputs [expr {[clocked $name] ? "clocked" : "plain"}]
 }
 
-# input states, each the volts of every held input in order, or one empty
-# state without inputs; the data pair moves first, then the clock pair
-proc ::currents::states {name vdd} {
-    set low [dict get [cell $name] low]
-    if {$low eq ""} {
+# input states, each a word for every held input in order (high and low
+# for a data pin, vdd and vss for a clock pin), or one empty state without
+# inputs; the data pair moves first, then the clock pair
+proc ::currents::states {name} {
+    if {[dict get [cell $name] input] eq ""} {
         return {{}}
     }
-    set below [format %.4g [expr {$vdd - $low}]]
-    set data [list [list $vdd $below] [list $below $vdd]]
+    set data {{high low} {low high}}
     if {![clocked $name]} {
         return $data
     }
     set states {}
-    foreach clock [list [list $vdd 0] [list 0 $vdd]] {
+    foreach clock {{vdd vss} {vss vdd}} {
         foreach pair $data {
             lappend states [concat $pair $clock]
         }
@@ -114,15 +128,38 @@ proc ::currents::states {name vdd} {
     return $states
 }
 
+# volts of a state's inputs, the low data pin LOW volts below VDD
+proc ::currents::state_volts {state vdd low} {
+    if {![llength $state]} {
+        return {}
+    }
+    set below [format %.4f [expr {$vdd - $low}]]
+    lmap word $state {
+        dict get [dict create high $vdd low $below vdd $vdd vss 0] $word
+    }
+}
+
 # the high pin of each pair in one state, such as "A" or "D_N and CLK"
 proc ::currents::state_name {name state} {
     set high {}
-    foreach {source node pin} [inputs $name] value $state {
-        if {$value > 0 && $value >= [::tcl::mathfunc::max {*}$state]} {
+    foreach {source node pin} [inputs $name] word $state {
+        if {$word in {high vdd}} {
             lappend high $pin
         }
     }
     join $high " and "
+}
+
+# input level of a cell, in volts below VDD, from the levels of a run
+proc ::currents::input_level {name levels} {
+    set kind [dict get [cell $name] input]
+    if {$kind eq ""} {
+        return ""
+    }
+    if {![dict exists $levels $kind]} {
+        error "currents: no $kind input level for $name"
+    }
+    dict get $levels $kind
 }
 
 # printed name of a pin's figure in one state
@@ -134,11 +171,12 @@ proc ::currents::figure_name {pin state} {
 # Deck
 # ------------------------------------------------------------------------------
 
-proc ::currents::deck {name corner extracted} {
+proc ::currents::deck {name corner extracted levels} {
     variable unit_drain
     set info [corner $corner]
     set vdd  [dict get $info vdd]
     set entry [cell $name]
+    set low  [input_level $name $levels]
 
     set lines [list "$name static currents at $corner"]
     lappend lines ".lib cornerMOSlv.lib [dict get $info mos]" \
@@ -166,7 +204,7 @@ proc ::currents::deck {name corner extracted} {
                   "VUNIT du 0 $unit_drain" ""
 
     # measured cell with held inputs and its load
-    set first [lindex [states $name $vdd] 0]
+    set first [state_volts [lindex [states $name] 0] $vdd $low]
     switch -- $name {
         TXDRV_X1 - TERM50 {
             lappend lines "* driver into TERM50, each on its own supplies" \
@@ -209,22 +247,22 @@ proc ::currents::deck {name corner extracted} {
             # A latch that holds has two solutions, and the operating point
             # found depends on the order of the extracted netlist's nodes, so
             # every latch starts from Q high.
-            set low [format %.3f [expr {$vdd - 0.3}]]
-            set held "v(q)=$vdd v(q_n)=$low"
-            if {$name eq "RXMSFF"} {
-                append held " v(xdut.m)=$vdd v(xdut.m_n)=$low"
+            set below [format %.3f [expr {$vdd - 0.3}]]
+            set held {}
+            foreach {high other} [dict get $entry start] {
+                lappend held "v($high)=$vdd" "v($other)=$below"
             }
-            lappend lines ".nodeset $held"
+            lappend lines ".nodeset [join $held]"
         }
     }
 
     # one operating point a state
     lappend lines "" ".control" "set num_threads=1" "option noinit"
     set index 0
-    foreach state [states $name $vdd] {
+    foreach state [states $name] {
         incr index
         if {$index > 1} {
-            foreach {source node pin} [inputs $name] value $state {
+            foreach {source node pin} [inputs $name] value [state_volts $state $vdd $low] {
                 lappend lines "alter [string tolower $source] dc=$value"
             }
         }
@@ -245,15 +283,94 @@ proc ::currents::deck {name corner extracted} {
 }
 
 # ------------------------------------------------------------------------------
+# Input levels
+# ------------------------------------------------------------------------------
+
+# The CML stage is fully steered and drives the driver, whose line drives
+# RXAMP, and a transparent RXLATCH takes the stage's output as its data.
+proc ::currents::level_deck {corner extracted} {
+    variable level_netlists
+    variable level_outputs
+    set info [corner $corner]
+    set vdd  [dict get $info vdd]
+    set lines [list "IBRIC input levels at $corner"]
+    lappend lines ".lib cornerMOSlv.lib [dict get $info mos]" \
+                  ".lib cornerRES.lib [dict get $info res]" \
+                  ".temp [dict get $info temp]"
+    foreach netlist $level_netlists {
+        lappend lines ".include [file normalize [file join $extracted $netlist.spice]]"
+    }
+    lappend lines "" \
+        "VDD vdd 0 $vdd" \
+        "VSS vss 0 0" \
+        "XBIAS vdd tailb swref tailb vdd vss BIASMIR" \
+        "" \
+        "* CML stage as S2C's output stage, 6 tail units into 1 kohm rppd loads" \
+        "VDI di 0 $vdd" \
+        "VDN dn 0 0" \
+        "XSA a_n di ts 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 m=8" \
+        "XSB a   dn ts 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 m=8" \
+        "XSRA vdd a_n vdd rppd w=0.5u l=1.69u b=0 m=1" \
+        "XSRB vdd a   vdd rppd w=0.5u l=1.69u b=0 m=1" \
+        "XST ts tailb 0 0 sg13_lv_nmos w=0.8u l=0.5u ng=1 m=30" \
+        "" \
+        "* driver into TERM50, RXAMP on the line, a transparent latch" \
+        "XDRV a a_n y y_n tailb swref vdd vss TXDRV_X1" \
+        "XTERM y y_n tailb swref vdd vss TERM50" \
+        "XRX y y_n ry ry_n tailb swref vdd vss RXAMP" \
+        "VCLK clk 0 $vdd" \
+        "VCLKN clk_n 0 0" \
+        "XLAT a a_n clk clk_n q q_n tailb swref vdd vss RXLATCH" \
+        "" ".control" "set num_threads=1" "option noinit" "op"
+    set names {}
+    foreach {kind output pair} $level_outputs {
+        lappend lines "let ${output}_mv = abs(v([lindex $pair 0]) - v([lindex $pair 1])) * 1e3"
+        lappend names ${output}_mv
+    }
+    lappend lines "print [join $names]" ".endc" ".end"
+    join $lines \n
+}
+
+# kind -> largest level in volts, and kind -> output -> mV of a levels run
+proc ::currents::read_levels {path} {
+    variable level_outputs
+    set values [read_output $path [lmap {kind output pair} $level_outputs {string cat $output _mv}]]
+    set levels [dict create]
+    set outputs [dict create]
+    foreach {kind output pair} $level_outputs {
+        set mv [dict get $values ${output}_mv]
+        if {$mv <= 0} {
+            error "currents: $path gives the $output level as $mv mV"
+        }
+        dict set outputs $kind $output $mv
+        if {![dict exists $levels $kind] || $mv / 1e3 > [dict get $levels $kind]} {
+            dict set levels $kind [expr {$mv / 1e3}]
+        }
+    }
+    list $levels $outputs
+}
+
+proc ::currents::run_levels {corner folder extracted} {
+    variable level_netlists
+    run_deck levels $corner $folder $extracted $level_netlists [list level_deck $corner $extracted]
+}
+
+# ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
 
 # deck, .spiceinit and ngspice output in the cell's own folder
-proc ::currents::run_cell {name corner folder extracted} {
+proc ::currents::run_cell {name corner folder extracted levels} {
+    run_deck $name $corner $folder $extracted [concat BIASMIR [dict get [cell $name] netlists]] \
+        [list deck $name $corner $extracted $levels]
+}
+
+# one deck written by COMMAND and run in its own folder
+proc ::currents::run_deck {name corner folder extracted netlists command} {
     variable ngspice
     variable pdk_root
     variable pdk
-    foreach netlist [concat BIASMIR [dict get [cell $name] netlists]] {
+    foreach netlist $netlists {
         set path [file join $extracted $netlist.spice]
         if {![file isfile $path]} {
             error "currents: there is no extracted netlist $path"
@@ -263,7 +380,7 @@ proc ::currents::run_cell {name corner folder extracted} {
     file mkdir $folder
     file copy [file join $pdk_root $pdk libs.tech ngspice .spiceinit] $folder
     set channel [open [file join $folder deck.sp] w]
-    puts $channel [deck $name $corner $extracted]
+    puts $channel [{*}$command]
     close $channel
 
     # The kit's .spiceinit finds the models through PDK_ROOT and PDK.
@@ -323,7 +440,7 @@ proc ::currents::read_output {path wanted} {
 
 # pin -> list of its figures in mA, one a state, and the unit current in uA
 proc ::currents::read_cell {name path} {
-    set count [llength [states $name 1.0]]
+    set count [llength [states $name]]
     set wanted unit_ua
     foreach {pin expression} [dict get [cell $name] pins] {
         for {set state 1} {$state <= $count} {incr state} {
@@ -370,7 +487,7 @@ proc ::currents::rows {corner dir} {
     dict for {name entry} $cells {
         set path [file join $dir $corner $name run.out]
         lassign [read_cell $name $path] pins unit
-        set states [states $name 1.0]
+        set states [states $name]
         dict for {pin values} $pins {
             set value [pin_figure $values "$name $pin at $corner"]
             if {[llength $states] == 1} {
@@ -391,7 +508,7 @@ proc ::currents::rows {corner dir} {
     return $rows
 }
 
-proc ::currents::table_text {corner rows run} {
+proc ::currents::table_text {corner rows run {outputs {}}} {
     set info [corner $corner]
     set lines [list \
         "# ==============================================================================" \
@@ -408,12 +525,28 @@ proc ::currents::table_text {corner rows run} {
         "# Where the inputs are held both ways, the larger figure is given, because" \
         "# one leg carries the whole tail while the input is held. A latch's clock" \
         "# pair is held both ways too, because it selects the tail that runs." \
+        {*}[level_lines $outputs] \
         "" \
         [format "%-11s %-6s %-8s %s" "# master" pin mA source]]
     foreach row $rows {
         lappend lines [format "%-11s %-6s %-8s %s" {*}$row]
     }
     join $lines \n
+}
+
+# header lines that give the input levels of the run
+proc ::currents::level_lines {outputs} {
+    if {![dict size $outputs]} {
+        return {}
+    }
+    set lines [list "# Each data pair is held at the largest level of its kind that the library's" \
+                    "# outputs give in the same run, in mV between the legs:"]
+    dict for {kind figures} $outputs {
+        set largest [tcl::mathfunc::max {*}[dict values $figures]]
+        set parts [lmap {output mv} $figures {format "%s %.1f" $output $mv}]
+        lappend lines [format "#   %-4s %.1f (%s)" $kind $largest [join $parts {, }]]
+    }
+    return $lines
 }
 
 # master -> pin -> mA of a written table
@@ -558,15 +691,19 @@ proc ::currents::main {argv} {
         set run [run_name]
     }
 
+    lassign [read_levels [run_levels $corner [file join $out $corner levels] $extracted]] levels outputs
     foreach name [dict keys $cells] {
-        run_cell $name $corner [file join $out $corner $name] $extracted
+        run_cell $name $corner [file join $out $corner $name] $extracted $levels
     }
     set rows [rows $corner $out]
     file mkdir [file dirname $table]
     set channel [open $table w]
-    puts $channel [table_text $corner $rows $run]
+    puts $channel [table_text $corner $rows $run $outputs]
     close $channel
 
+    dict for {kind volts} $levels {
+        puts [format "%-3s %-4s input level %.1f mV" $corner $kind [expr {1e3 * $volts}]]
+    }
     foreach row $rows {
         puts [format "%-3s %-9s %-4s %8s mA" $corner {*}[lrange $row 0 2]]
     }

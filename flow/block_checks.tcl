@@ -134,18 +134,22 @@ proc ::block_checks::read_pins {dir} {
     return $table
 }
 
-# {shapes {net -> list of {layer x0 y0 x1 y1}} vias {list of {net layer cuts x0 y0 x1 y1}}}
+# {shapes {net -> list of {layer x0 y0 x1 y1}} vias {list of {net layer cuts x0 y0 x1 y1}}
+#  pins {net -> list of {layer x0 y0 x1 y1}} cuts {net -> list of {layer x0 y0 x1 y1}}}
 proc ::block_checks::read_grid {dir} {
-    set shapes [dict create]
-    set vias {}
-    foreach row [read_kinds [file join $dir grid.txt] {shape 7 via 8}] {
+    set shape [dict create]
+    set pin   [dict create]
+    set cut   [dict create]
+    set vias  {}
+    foreach row [read_kinds [file join $dir grid.txt] {shape 7 via 8 pin 7 cut 7}] {
         set where "grid.txt line [lindex $row 0]"
-        if {[lindex $row 1] eq "shape"} {
+        set kind  [lindex $row 1]
+        if {$kind in {shape pin cut}} {
             lassign $row number kind net layer x0 y0 x1 y1
             foreach value [list $x0 $y0 $x1 $y1] {
                 number $value $where
             }
-            dict lappend shapes $net [list $layer $x0 $y0 $x1 $y1]
+            dict lappend $kind $net [list $layer $x0 $y0 $x1 $y1]
         } else {
             lassign $row number kind net layer cuts x0 y0 x1 y1
             foreach value [list $cuts $x0 $y0 $x1 $y1] {
@@ -157,7 +161,7 @@ proc ::block_checks::read_grid {dir} {
             lappend vias [list $net $layer [expr {int($cuts)}] $x0 $y0 $x1 $y1]
         }
     }
-    dict create shapes $shapes vias $vias
+    dict create shapes $shape pins $pin cuts $cut vias $vias
 }
 
 # layer -> value, from the summary of the dump

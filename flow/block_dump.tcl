@@ -26,6 +26,11 @@ namespace eval ::block_dump {
         TopMetal2  0.011
     }
     variable resistance_source "typical values of the SG13G2 process specification"
+
+    # cut layer that per_cut splits, with its lower and upper metal, and the
+    # layers of the cells' drawn supply pads
+    variable cut_layer  {TopVia1 Metal5 TopMetal1}
+    variable pad_layers {Metal2 Metal3 Metal4 Metal5}
 }
 source [file join $::block_dump::root flow block_checks.tcl]
 
@@ -274,6 +279,12 @@ proc ::block_dump::grid_rows {net} {
                 error "block_dump: a via of $name at [um $x] [um $y] has no cut"
             }
             lassign [lindex $cuts 0] cutLayer x0 y0 x1 y1
+            if {$cutLayer eq "TopVia1"} {
+                foreach cut $cuts {
+                    lappend rows [concat [list cut $name] [lindex $cut 0] \
+                                      [lmap value [lrange $cut 1 4] {um $value}]]
+                }
+            }
             foreach cut $cuts {
                 lassign $cut layer cx0 cy0 cx1 cy1
                 set x0 [expr {min($x0, $cx0)}]
@@ -292,6 +303,7 @@ proc ::block_dump::grid_rows {net} {
                 set layer [$shape getTechLayer]
                 if {$layer ne "NULL" && [$layer getName] in $::block_checks::stack} {
                     lappend rows [concat [list shape $name [$layer getName]] [box $shape]]
+                    lappend rows [concat [list pin $name [$layer getName]] [box $shape]]
                 }
             }
         }
@@ -305,6 +317,7 @@ proc ::block_dump::grid_rows {net} {
         }
         set origin [$inst getOrigin]
         set orient [$inst getOrient]
+        lappend rows {*}[pad_rows $name $iterm $orient $origin]
         foreach mpin [[$iterm getMTerm] getMPins] {
             foreach shape [$mpin getGeometry] {
                 set layer [$shape getTechLayer]
@@ -319,15 +332,41 @@ proc ::block_dump::grid_rows {net} {
     return $rows
 }
 
+# The router's abstracts keep an IBRIC cell's supply pads above Metal1 as
+# obstruction, so the pads that join a site's TopVia1 cuts are taken from
+# the cell's committed LEF.
+proc ::block_dump::pad_rows {name iterm orient origin} {
+    variable pad_layers
+    set master [[$iterm getInst] getMaster]
+    set path [file join $::block_dump::root lef [$master getName].lef]
+    if {![file isfile $path]} {
+        return {}
+    }
+    ::block_checks::load_sites
+    set shapes [::sites::pin_shapes [::block_checks::master_cell $path [$master getName]]]
+    set scale [expr {double([$::block_dump::block getDbUnitsPerMicron]) / $::sites::unitsPerMicron}]
+    set rows {}
+    foreach layer $pad_layers {
+        foreach rect [::sites::shapes_of $shapes [[$iterm getMTerm] getName] $layer] {
+            set placed [place $orient $origin {*}[lmap value $rect {expr {round($value * $scale)}}]]
+            lappend rows [concat [list shape $name $layer] [lmap value $placed {um $value}]]
+        }
+    }
+    return $rows
+}
+
 # ------------------------------------------------------------------------------
 # Grid analysis
 # ------------------------------------------------------------------------------
 
-# Grid and source nodes of the solver's debug dump (psm_nodes.txt in the
-# current folder). The block checks solve the network themselves, so the
-# instance and pin nodes are left out.
-proc ::block_dump::node_rows {folder} {
+# Grid nodes of the solver's debug dump (psm_nodes.txt in the folder). The
+# solver holds every node of its top layers as a source, so a node is held
+# here only where it lies on one of the block's supply pins of its layer.
+# The instance and pin nodes are left out, because the block checks draw
+# the cells' currents themselves.
+proc ::block_dump::node_rows {folder pins} {
     set rows {}
+    set held 0
     foreach line [::block_checks::read_lines [file join $folder psm_nodes.txt]] {
         if {$line eq ""} {
             continue
@@ -336,17 +375,29 @@ proc ::block_dump::node_rows {folder} {
                   $line -> index kind x y layer name]} {
             error "block_dump: cannot parse psm_nodes.txt line '$line'"
         }
-        switch -- [string trim $kind] {
-            ""            { lappend rows [list grid $layer $x $y] }
-            Source        { lappend rows [list source $layer $x $y] }
-            ITerm - BPin  { }
-            default       { error "block_dump: unknown node kind in '$line'" }
+        if {[string trim $kind] ni {"" Source ITerm BPin}} {
+            error "block_dump: unknown node kind in '$line'"
         }
+        if {[string trim $kind] in {ITerm BPin}} {
+            continue
+        }
+        set kind grid
+        foreach pin $pins {
+            if {[lindex $pin 0] eq $layer && [::block_checks::inside $x $y [lrange $pin 1 4] 1e-4]} {
+                set kind source
+                incr held
+                break
+            }
+        }
+        lappend rows [list $kind $layer $x $y]
     }
     if {![llength $rows]} {
         error "block_dump: psm_nodes.txt holds no grid node"
     }
-    return $rows
+    if {!$held} {
+        error "block_dump: no node of psm_nodes.txt lies on a supply pin of the block"
+    }
+    return [lsort -unique $rows]
 }
 
 # conductance of every connection between two grid nodes
@@ -368,9 +419,189 @@ proc ::block_dump::conductance_rows {folder} {
     return $rows
 }
 
+# ------------------------------------------------------------------------------
+# TopVia1 cuts
+# ------------------------------------------------------------------------------
+
+# The solver joins a site's TopVia1 cuts at one TopMetal1 node and lands only
+# one of them on the Metal5 pad's mesh, so that one cut carries the whole
+# site. Its TopVia1 branches are replaced by one branch a cut, each landing
+# at the cut's own place on Metal5 and on TopMetal1. A place on a wire's
+# centre line splits the wire there, and any other place is joined to the
+# nearest node of its layer within one shape by that shape's sheet
+# resistance. A cut beside a wire's centre line lands on it, so cuts side by
+# side across a strap share their node on it.
+proc ::block_dump::per_cut {nodes conductances cuts shapes resistance} {
+    variable cut_layer
+    lassign $cut_layer layer lower upper
+    set ohms [dict get $resistance $layer]
+
+    set kept {}
+    set joined 0.0
+    foreach row $conductances {
+        lassign $row layer0 x0 y0 layer1 x1 y1 siemens
+        if {[lsort [list $layer0 $layer1]] eq [lsort [list $lower $upper]]} {
+            set joined [expr {$joined + $siemens}]
+        } else {
+            lappend kept $row
+        }
+    }
+    set expected [expr {[llength $cuts] / $ohms}]
+    if {abs($joined - $expected) > 0.01 * max($expected, 1e-9)} {
+        error [format "block_dump: the analysis joins %s at %.4f S, while the grid's %d cuts give %.4f S" \
+                   $layer $joined [llength $cuts] $expected]
+    }
+
+    # The solver's own landings of the cuts that it did not join to the pad
+    # have no branch left, so only nodes with a branch are landed on.
+    set linked [dict create]
+    foreach row $kept {
+        dict set linked [lrange $row 0 2] 1
+        dict set linked [lrange $row 3 5] 1
+    }
+    set layered [dict create $lower {} $upper {}]
+    foreach shape $shapes {
+        if {[dict exists $layered [lindex $shape 0]]} {
+            dict lappend layered [lindex $shape 0] $shape
+        }
+    }
+    set state [dict create nodes $nodes branches $kept linked $linked shapes $layered resistance $resistance]
+    foreach cut $cuts {
+        lassign $cut name cx0 cy0 cx1 cy1
+        set x [format %.4f [expr {($cx0 + $cx1) / 2.0}]]
+        set y [format %.4f [expr {($cy0 + $cy1) / 2.0}]]
+        set a [land state $lower $x $y]
+        set b [land state $upper $x $y]
+        dict lappend state branches [list {*}$a {*}$b [expr {1.0 / $ohms}]]
+        dict set state linked $a 1
+        dict set state linked $b 1
+    }
+
+    # nodes that lost every branch
+    set used [dict create]
+    foreach row [dict get $state branches] {
+        dict set used [lrange $row 0 2] 1
+        dict set used [lrange $row 3 5] 1
+    }
+    set nodes {}
+    foreach row [dict get $state nodes] {
+        if {[dict exists $used [lrange $row 1 3]]} {
+            lappend nodes $row
+        }
+    }
+    list $nodes [dict get $state branches]
+}
+
+# node {layer x y} on which a cut at x y lands, made where there is none
+proc ::block_dump::land {stateName layer x y} {
+    upvar 1 $stateName state
+    set epsilon 1e-4
+    set key [list $layer $x $y]
+    if {[dict exists $state linked $key]} {
+        return $key
+    }
+
+    # on a wire's centre line
+    set number 0
+    foreach row [dict get $state branches] {
+        lassign $row layer0 x0 y0 layer1 x1 y1 siemens
+        if {$layer0 eq $layer && $layer1 eq $layer} {
+            if {$y0 == $y1 && $x0 != $x1} {
+                set along [list $x [expr {min($x0, $x1)}] [expr {max($x0, $x1)}]]
+                set point [list $x $y0]
+                set offset [expr {abs($y - $y0)}]
+            } elseif {$x0 == $x1 && $y0 != $y1} {
+                set along [list $y [expr {min($y0, $y1)}] [expr {max($y0, $y1)}]]
+                set point [list $x0 $y]
+                set offset [expr {abs($x - $x0)}]
+            } else {
+                set along {}
+            }
+            if {[llength $along]} {
+                lassign $along t low high
+                set half [half_width $state $layer $x0 $y0 $x1 $y1]
+                if {$t >= $low - $epsilon && $t <= $high + $epsilon && $offset <= $half + $epsilon} {
+                    set middle [list $layer {*}[lmap value $point {format %.4f $value}]]
+                    foreach end [list [lrange $row 0 2] [lrange $row 3 5]] {
+                        if {abs([lindex $end 1] - [lindex $middle 1]) <= $epsilon
+                            && abs([lindex $end 2] - [lindex $middle 2]) <= $epsilon} {
+                            return $end
+                        }
+                    }
+                    set length [expr {abs($x1 - $x0) + abs($y1 - $y0)}]
+                    set first  [expr {abs([lindex $point 0] - $x0) + abs([lindex $point 1] - $y0)}]
+                    set pieces [list \
+                        [list {*}[lrange $row 0 2] {*}$middle [expr {$siemens * $length / $first}]] \
+                        [list {*}$middle {*}[lrange $row 3 5] [expr {$siemens * $length / ($length - $first)}]]]
+                    dict set state branches [lreplace [dict get $state branches] $number $number {*}$pieces]
+                    dict lappend state nodes [list grid {*}$middle]
+                    dict set state linked $middle 1
+                    return $middle
+                }
+            }
+        }
+        incr number
+    }
+
+    # nearest node within one shape, joined across the shape's narrower side
+    set holding {}
+    foreach shape [dict get $state shapes $layer] {
+        lassign $shape shapeLayer sx0 sy0 sx1 sy1
+        if {[::block_checks::inside $x $y [list $sx0 $sy0 $sx1 $sy1] $epsilon]} {
+            lappend holding [list $sx0 $sy0 $sx1 $sy1]
+        }
+    }
+    set candidates {}
+    foreach near [dict keys [dict get $state linked]] {
+        lassign $near nodeLayer nx ny
+        if {$nodeLayer eq $layer} {
+            lappend candidates [list [expr {hypot($nx - $x, $ny - $y)}] $near]
+        }
+    }
+    set best {}
+    foreach candidate [lsort -real -index 0 $candidates] {
+        lassign $candidate distance near
+        foreach box $holding {
+            if {[::block_checks::inside [lindex $near 1] [lindex $near 2] $box $epsilon]} {
+                lassign $box sx0 sy0 sx1 sy1
+                set best [list $distance $near [expr {min($sx1 - $sx0, $sy1 - $sy0)}]]
+                break
+            }
+        }
+        if {$best ne {}} {
+            break
+        }
+    }
+    if {$best eq {}} {
+        error "block_dump: no $layer metal holds both a node and the cut at ([format %.3f $x], [format %.3f $y])"
+    }
+    lassign $best distance near across
+    set sheet [dict get $state resistance $layer]
+    dict lappend state nodes [list grid {*}$key]
+    dict lappend state branches [list {*}$near {*}$key [expr {$across / ($sheet * $distance)}]]
+    dict set state linked $key 1
+    return $key
+}
+
+# half the width of the widest shape that holds both ends of a wire
+proc ::block_dump::half_width {state layer x0 y0 x1 y1} {
+    set half 0.0
+    foreach shape [dict get $state shapes $layer] {
+        lassign $shape shapeLayer sx0 sy0 sx1 sy1
+        set box [list $sx0 $sy0 $sx1 $sy1]
+        if {$shapeLayer eq $layer && [::block_checks::inside $x0 $y0 $box 1e-4]
+            && [::block_checks::inside $x1 $y1 $box 1e-4]} {
+            set across [expr {$y0 == $y1 ? $sy1 - $sy0 : $sx1 - $sx0}]
+            set half [expr {max($half, $across / 2.0)}]
+        }
+    }
+    return $half
+}
+
 # Nodes and conductances of one net. No instance draws current here, because
 # the block checks draw each cell's current along its own rails.
-proc ::block_dump::analyse {net out} {
+proc ::block_dump::analyse {net out grid} {
+    variable resistance
     set name [$net getName]
     set folder [file join $out psm_$name]
     file delete -force $folder
@@ -385,10 +616,25 @@ proc ::block_dump::analyse {net out} {
         error "block_dump: analyze_power_grid -net $name failed: $message"
     }
 
-    write_file [file join $out ${name}_nodes.txt] [concat \
-        [list "# kind layer x y"] [node_rows $folder]]
+    set pins   {}
+    set cuts   {}
+    set shapes {}
+    foreach row $grid {
+        lassign $row kind net
+        if {$net ne $name} {
+            continue
+        }
+        switch -- $kind {
+            pin   { lappend pins   [lrange $row 2 6] }
+            cut   { lappend cuts   [lrange $row 2 6] }
+            shape { lappend shapes [lrange $row 2 6] }
+        }
+    }
+    lassign [per_cut [node_rows $folder $pins] [conductance_rows $folder] $cuts $shapes $resistance] \
+        nodes conductances
+    write_file [file join $out ${name}_nodes.txt] [concat [list "# kind layer x y"] $nodes]
     write_file [file join $out ${name}_conductance.txt] [concat \
-        [list "# layer0 x0 y0 layer1 x1 y1 siemens"] [conductance_rows $folder]]
+        [list "# layer0 x0 y0 layer1 x1 y1 siemens"] $conductances]
     file delete -force $folder
 }
 
@@ -461,7 +707,7 @@ proc ::block_dump::main {} {
     write_file [file join $out wires.txt] $wires
 
     # supply grid and its network
-    set grid [list "# shape net layer x0 y0 x1 y1 | via net cutlayer cuts x0 y0 x1 y1"]
+    set grid [list "# shape net layer x0 y0 x1 y1 | via net cutlayer cuts x0 y0 x1 y1 | pin net layer x0 y0 x1 y1 | cut net cutlayer x0 y0 x1 y1"]
     foreach name $::block_checks::supply_nets {
         set net [$block findNet $name]
         if {$net eq "NULL"} {
@@ -472,7 +718,7 @@ proc ::block_dump::main {} {
     set_pdnsim_net_voltage -net VDD -voltage $vdd
     set_pdnsim_net_voltage -net VSS -voltage 0
     foreach name $::block_checks::supply_nets {
-        analyse [$block findNet $name] $out
+        analyse [$block findNet $name] $out $grid
     }
     write_file [file join $out grid.txt]    $grid
     write_file [file join $out summary.txt] $summary

@@ -599,13 +599,100 @@ test block_checks-stack-committed "every site of the committed LEF is an item" -
 # Dump parsers
 # ------------------------------------------------------------------------------
 
-test block_checks-dump-nodes "the solver's grid and source nodes are kept" -body {
-    ::block_dump::node_rows [file join $cases psm]
+test block_checks-dump-nodes "the solver's grid nodes are kept, held where they lie on a supply pin" -body {
+    ::block_dump::node_rows [file join $cases psm] {{TopMetal1 9.0 -1.0 11.0 1.0}}
 } -result {{grid Metal1 10.0000 0.0000} {grid Metal1 20.0000 0.0000} {grid Metal2 10.0000 0.0000} {source TopMetal1 10.0000 0.0000}}
 
+test block_checks-dump-pins "a node is held by the block's pins of its layer, not by the solver" -body {
+    ::block_dump::node_rows [file join $cases psm] {{Metal2 9.0 -1.0 11.0 1.0} {Metal1 15.0 -1.0 25.0 1.0}}
+} -result {{grid Metal1 10.0000 0.0000} {grid TopMetal1 10.0000 0.0000} {source Metal1 20.0000 0.0000} {source Metal2 10.0000 0.0000}}
+
+test block_checks-dump-no-pin "a net with no node on a supply pin is an error" -body {
+    ::block_dump::node_rows [file join $cases psm] {{TopMetal1 30.0 -1.0 40.0 1.0}}
+} -returnCodes error -result {block_dump: no node of psm_nodes.txt lies on a supply pin of the block}
+
 test block_checks-dump-garbled "a garbled line of the solver's dump is an error" -body {
-    ::block_dump::node_rows [file join $cases psm_garbled]
+    ::block_dump::node_rows [file join $cases psm_garbled] {{TopMetal1 9.0 -1.0 11.0 1.0}}
 } -returnCodes error -result {block_dump: cannot parse psm_nodes.txt line '2: Node: (10.0000 0.0000) on Metal2'}
+
+# ------------------------------------------------------------------------------
+# TopVia1 cuts and the strap path
+# ------------------------------------------------------------------------------
+
+# per_cut on the strap case, as {nodes branches}
+proc strap_case {{cuts {}}} {
+    set folder [file join $::cases psm_cuts]
+    set grid   [::block_checks::read_grid $folder]
+    if {$cuts eq {}} {
+        set cuts [dict get $grid cuts VSS]
+    }
+    ::block_dump::per_cut \
+        [::block_dump::node_rows $folder [dict get $grid pins VSS]] \
+        [::block_dump::conductance_rows $folder] $cuts \
+        [dict get $grid shapes VSS] $::block_dump::resistance
+}
+
+# the strap case's network solved with CURRENT amperes drawn at the Via4 landing
+proc strap_network {current} {
+    lassign [strap_case] nodes branches
+    set folder [file join $::tmp strap]
+    file mkdir $folder
+    ::block_dump::write_file [file join $folder VSS_nodes.txt] [concat {{# kind layer x y}} $nodes]
+    ::block_dump::write_file [file join $folder VSS_conductance.txt] \
+        [concat {{# layer0 x0 y0 layer1 x1 y1 siemens}} $branches]
+    set network [::block_checks::read_network $folder VSS]
+    set node [dict get $network index [::block_checks::node_key Metal4 10.0 0.0]]
+    dict set network current [lreplace [dict get $network current] $node $node $current]
+    ::block_checks::solve network
+    return $network
+}
+
+test block_checks-cut-branches "every TopVia1 cut is a branch from its own Metal5 place to its strap" -body {
+    lassign [strap_case] nodes branches
+    lmap row $branches {
+        if {[lindex $row 0] ne "Metal5" || [lindex $row 3] ne "TopMetal1"} continue
+        list {*}[lrange $row 0 5] [format %.4f [lindex $row 6]]
+    }
+} -result {{Metal5 9.5800 0.0000 TopMetal1 10.0000 0.0000 0.4545} {Metal5 10.4200 0.0000 TopMetal1 10.0000 0.0000 0.4545}}
+
+test block_checks-cut-split "a cut on a strap splits the strap's branch by length" -body {
+    lassign [strap_case] nodes branches
+    lmap row $branches {
+        if {[lindex $row 0] ne "TopMetal1" || [lindex $row 3] ne "TopMetal1"} continue
+        list {*}[lrange $row 0 5] [format %.4f [lindex $row 6]]
+    }
+} -result {{TopMetal1 10.0000 -10.0000 TopMetal1 10.0000 0.0000 9.1111} {TopMetal1 10.0000 0.0000 TopMetal1 10.0000 30.0000 3.0370}}
+
+test block_checks-cut-count "a grid whose cuts do not match the solver's TopVia1 conductance is an error" -body {
+    strap_case {{TopVia1 9.37 -0.21 9.79 0.21} {TopVia1 10.21 -0.21 10.63 0.21} {TopVia1 11.05 -0.21 11.47 0.21}}
+} -returnCodes error -result {block_dump: the analysis joins TopVia1 at 0.9091 S, while the grid's 3 cuts give 1.3636 S}
+
+test block_checks-cut-no-metal "a cut outside every shape of its net is an error" -body {
+    strap_case {{TopVia1 20.0 -0.21 20.42 0.21} {TopVia1 10.21 -0.21 10.63 0.21}}
+} -returnCodes error -result {block_dump: no Metal5 metal holds both a node and the cut at (20.210, 0.000)}
+
+# 2 mA from the Via4 landing: 10 Via4 cuts at 9 ohm, two TopVia1 cuts at
+# 2.2 ohm each behind 0.42 um of the 0.84 um Metal5 pad, 30 um of the 1.64 um
+# strap at 0.018 ohm a square, and one TopVia2 cut at 1.1 ohm to the pin.
+test block_checks-strap-hand "a site's path to its TopMetal2 crossing agrees with the hand sum" -body {
+    set network [strap_network 2e-3]
+    set hand [expr {2e-3 * (9.0 / 10 + (2.2 + 0.088 * 0.42 / 0.84) / 2 + 0.018 * 30 / 1.64 + 1.1)}]
+    set node [dict get $network index [::block_checks::node_key Metal4 10.0 0.0]]
+    set volts [lindex [dict get $network volts] $node]
+    list [format %.4f [expr {1e3 * $hand}]] [format %.4f [expr {1e3 * $volts}]] \
+         [expr {abs($volts - $hand) / $hand < 0.01}]
+} -result {6.9025 6.9025 1}
+
+test block_checks-strap-cuts "the two cuts of the strap case carry half the current each" -body {
+    set network [strap_network 2e-3]
+    set volts [dict get $network volts]
+    set index [dict get $network index]
+    lmap x {9.58 10.42} {
+        set a [dict get $index [::block_checks::node_key Metal5 $x 0.0]]
+        set b [dict get $index [::block_checks::node_key TopMetal1 10.0 0.0]]
+        format %.4f [expr {1e3 * ([lindex $volts $a] - [lindex $volts $b]) / 2.2}]
+    }
+} -result {1.0000 1.0000}
 
 test block_checks-dump-conductance "only connections between grid nodes are kept" -body {
     ::block_dump::conductance_rows [file join $cases psm]

@@ -74,61 +74,131 @@ proc run_main {args} {
 
 file mkdir $tmp
 
+# input levels of the deck cases, in volts between the legs
+set levels {cml 0.37 line 0.12}
+
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
 
 test currents-deck-ff "the ff deck names the ff models, temperature and supply" -body {
-    set lines [split [::currents::deck TXDRV_X1 ff [netlists]] \n]
+    set lines [split [::currents::deck TXDRV_X1 ff [netlists] $levels] \n]
     lmap line {".lib cornerMOSlv.lib mos_ff" ".lib cornerRES.lib res_bcs" ".temp -40" "VDD vdd 0 1.32"
-               "VA a 0 1.32" "VAN a_n 0 1.08" "alter va dc=1.08" "alter van dc=1.32" "set num_threads=1"} {
+               "VA a 0 1.32" "VAN a_n 0 0.9500" "alter va dc=0.9500" "alter van dc=1.32" "set num_threads=1"} {
         expr {$line in $lines}
     }
 } -result {1 1 1 1 1 1 1 1 1}
 
 test currents-deck-tt "the tt deck names the tt models, temperature and supply" -body {
-    set lines [split [::currents::deck RXAMP tt [netlists]] \n]
+    set lines [split [::currents::deck RXAMP tt [netlists] $levels] \n]
     lmap line {".lib cornerMOSlv.lib mos_tt" ".lib cornerRES.lib res_typ" ".temp 25" "VDD vdd 0 1.20"
-               "VAN a_n 0 1.13" "alter va dc=1.13"} {
+               "VAN a_n 0 1.0800" "alter va dc=1.0800"} {
         expr {$line in $lines}
     }
 } -result {1 1 1 1 1 1}
 
 test currents-deck-latch-start "a latch's operating points start from Q high, the flip-flop's master too" -body {
-    list [lsearch -inline [split [::currents::deck RXLATCH ff [netlists]] \n] {.nodeset *}] \
-         [lsearch -inline [split [::currents::deck RXMSFF tt [netlists]] \n] {.nodeset *}]
+    list [lsearch -inline [split [::currents::deck RXLATCH ff [netlists] $levels] \n] {.nodeset *}] \
+         [lsearch -inline [split [::currents::deck RXMSFF tt [netlists] $levels] \n] {.nodeset *}]
 } -result {{.nodeset v(q)=1.32 v(q_n)=1.020} {.nodeset v(q)=1.20 v(q_n)=0.900 v(xdut.m)=1.20 v(xdut.m_n)=0.900}}
 
 test currents-deck-supplies "driver, termination and bias each have their own supplies" -body {
-    set lines [split [::currents::deck TERM50 tt [netlists]] \n]
+    set lines [split [::currents::deck TERM50 tt [netlists] $levels] \n]
     list [lsearch -inline $lines {XBIAS *}] [lsearch -inline $lines {XDRV *}] [lsearch -inline $lines {XTERM *}] \
          [lsearch -all -inline $lines {let p_ma_*}]
 } -result {{XBIAS bdd tailb swref tailb bdd bss BIASMIR} {XDRV a a_n y y_n tailb swref vdd vss TXDRV_X1} {XTERM p n tailb swref tdd tss TERM50} {{let p_ma_1 = i(vlp) * 1e3} {let p_ma_2 = i(vlp) * 1e3}}}
 
 test currents-deck-biasmir "BIASMIR is run once, enabled, with NB on its own TAILB" -body {
-    set lines [split [::currents::deck BIASMIR ff [netlists]] \n]
+    set lines [split [::currents::deck BIASMIR ff [netlists] $levels] \n]
     list [lsearch -inline $lines {XDUT *}] [llength [lsearch -all $lines op]] [lsearch -all -inline $lines {alter *}]
 } -result {{XDUT vdd tailb swref tailb vdd vss BIASMIR} 1 {}}
 
 test currents-deck-unit "the tail unit is five fingers with its drain at 0.45 V" -body {
-    set lines [split [::currents::deck C2S ff [netlists]] \n]
+    set lines [split [::currents::deck C2S ff [netlists] $levels] \n]
     list [lsearch -inline $lines {XUNIT *}] [lsearch -inline $lines {VUNIT *}]
 } -result {{XUNIT du tailb 0 0 sg13_lv_nmos w=0.8u l=0.5u ng=1 m=5} {VUNIT du 0 0.45}}
 
 test currents-deck-clocked "a latch deck holds its data and clock pairs, the clock both ways" -body {
-    set lines [split [::currents::deck RXMSFF ff [netlists]] \n]
+    set lines [split [::currents::deck RXMSFF ff [netlists] $levels] \n]
     list [lsearch -all -inline -regexp $lines {^V(D|DN|CLK|CLKN) }] [lsearch -inline $lines {XDUT *}] \
          [llength [lsearch -all $lines op]] [lrange [lsearch -all -inline $lines {alter *}] 8 end]
-} -result {{{VD d 0 1.32} {VDN d_n 0 1.08} {VCLK clk 0 1.32} {VCLKN clk_n 0 0}} {XDUT d d_n clk clk_n q q_n tailb swref vdd vss RXMSFF} 4 {{alter vd dc=1.08} {alter vdn dc=1.32} {alter vclk dc=0} {alter vclkn dc=1.32}}}
+} -result {{{VD d 0 1.32} {VDN d_n 0 0.9500} {VCLK clk 0 1.32} {VCLKN clk_n 0 0}} {XDUT d d_n clk clk_n q q_n tailb swref vdd vss RXMSFF} 4 {{alter vd dc=0.9500} {alter vdn dc=1.32} {alter vclk dc=0} {alter vclkn dc=1.32}}}
 
 test currents-state-names "each state is named by the high pin of each pair" -body {
-    list [lmap state [::currents::states RXLATCH 1.2] {::currents::state_name RXLATCH $state}] \
-         [lmap state [::currents::states C2S 1.2] {::currents::state_name C2S $state}]
+    list [lmap state [::currents::states RXLATCH] {::currents::state_name RXLATCH $state}] \
+         [lmap state [::currents::states C2S] {::currents::state_name C2S $state}]
 } -result {{{D and CLK} {D_N and CLK} {D and CLK_N} {D_N and CLK_N}} {A A_N}}
 
 test currents-deck-corner "an unknown corner is an error" -body {
-    ::currents::deck C2S ss [netlists]
+    ::currents::deck C2S ss [netlists] $levels
 } -returnCodes error -result {currents: unknown corner 'ss' (not tt or ff)}
+
+# ------------------------------------------------------------------------------
+# Input levels
+# ------------------------------------------------------------------------------
+
+# a levels output with the given figures in mV
+proc level_output {name stage rxamp latch line} {
+    write_file [file join $::tmp levels $name.out] \
+        [format "stage_mv = %s\nrxamp_mv = %s\nlatch_mv = %s\nline_mv = %s" $stage $rxamp $latch $line]
+}
+
+test currents-level-deck "the levels deck steers the CML stage, drives the line into RXAMP and holds the latch open" -body {
+    set lines [split [::currents::level_deck ff [netlists]] \n]
+    lmap line {"VDI di 0 1.32" "VDN dn 0 0" "XST ts tailb 0 0 sg13_lv_nmos w=0.8u l=0.5u ng=1 m=30"
+               "XDRV a a_n y y_n tailb swref vdd vss TXDRV_X1" "XRX y y_n ry ry_n tailb swref vdd vss RXAMP"
+               "VCLK clk 0 1.32" "XLAT a a_n clk clk_n q q_n tailb swref vdd vss RXLATCH"
+               "let line_mv = abs(v(y) - v(y_n)) * 1e3" "set num_threads=1" ".temp -40"} {
+        expr {$line in $lines}
+    }
+} -result {1 1 1 1 1 1 1 1 1 1}
+
+# tests/cases/currents/levels/ff.out is the output of the levels deck of an
+# ff run of char/currents.tcl on the extracted netlists of commit e57f1f1.
+test currents-levels-read "each kind takes the largest level of its outputs" -body {
+    lassign [::currents::read_levels [case levels/ff.out]] levels outputs
+    list [dict map {kind volts} $levels {format %.4f $volts}] [dict keys [dict get $outputs cml]]
+} -result {{cml 0.4695 line 0.1466} {stage rxamp latch}}
+
+test currents-levels-first "the largest CML level is taken when the first output gives it" -body {
+    dict get [lindex [::currents::read_levels [level_output first 480.0 470.0 300.0 150.0]] 0] cml
+} -result 0.48
+
+test currents-levels-last "the largest CML level is taken when the last output gives it" -body {
+    dict get [lindex [::currents::read_levels [level_output last 300.0 470.0 480.0 150.0]] 0] cml
+} -result 0.48
+
+test currents-levels-zero "an output that gives no level is an error" -body {
+    ::currents::read_levels [level_output zero 378.0 0.0 365.0 146.0]
+} -returnCodes error -match glob -result {currents: *zero.out gives the rxamp level as 0.0 mV}
+
+test currents-levels-garbled "a garbled level is an error" -body {
+    ::currents::read_levels [level_output garbled 378.0 4.69e+0x 365.0 146.0]
+} -returnCodes error -match glob -result {currents: *garbled.out line 2 rxamp_mv = '4.69e+0x', not a number}
+
+test currents-levels-missing "a levels output without one of its figures is an error" -body {
+    ::currents::read_levels [write_file [file join $tmp levels missing.out] "stage_mv = 378.0\nrxamp_mv = 469.0"]
+} -returnCodes error -match glob -result {currents: *missing.out has no line 'latch_mv = number'}
+
+test currents-level-kind "a cell whose input kind has no level is an error" -body {
+    ::currents::deck RXAMP ff [netlists] {cml 0.37}
+} -returnCodes error -result {currents: no line input level for RXAMP}
+
+test currents-table-levels "the table's header gives the levels that its inputs were held at" -body {
+    lassign [::currents::read_levels [case levels/ff.out]] levels outputs
+    set text [::currents::table_text ff [::currents::rows ff [run_tree levels]] "a test run" $outputs]
+    lsearch -all -inline [split $text \n] {#   *}
+} -result {{#   cml  469.5 (stage 378.0, rxamp 469.5, latch 365.4)} {#   line 146.6 (line 146.6)}}
+
+# The line level is the leg current into TERM50's 50 ohm at tt, whose rppd
+# lies within a few per cent of 50 ohm there. Half or twice the level fails.
+test currents-levels-hand "the tt line level agrees with the line current times 50 ohm within 10 %" -body {
+    lassign [::currents::read_levels [file join $built tt levels run.out]] levels
+    lassign [::currents::read_cell TXDRV_X1 [file join $built tt TXDRV_X1 run.out]] pins
+    set hand [expr {50.0 * [tcl::mathfunc::max {*}[dict get $pins Y]] * 1e-3}]
+    set diff [expr {abs([dict get $levels line] - $hand) / $hand}]
+    list [expr {$diff < 0.10}] [format %.1f [expr {1e3 * $hand}]]
+} -match glob -result {1 *}
 
 # ------------------------------------------------------------------------------
 # Output
@@ -227,7 +297,7 @@ test currents-ngspice-fails "a run whose ngspice exits non-zero is an error" -se
     set saved $::currents::ngspice
     set ::currents::ngspice [list sh [case ngspice_fails.sh]]
 } -body {
-    ::currents::run_cell RXAMP ff [file join $tmp fails RXAMP] [netlists]
+    ::currents::run_cell RXAMP ff [file join $tmp fails RXAMP] [netlists] $levels
 } -cleanup {
     set ::currents::ngspice $saved
 } -returnCodes error -match glob -result {currents: ngspice exited with 3 on RXAMP at ff, see *fails/RXAMP/run.out}
@@ -237,7 +307,7 @@ test currents-ngspice-runs "a run leaves its deck, the kit's .spiceinit and the 
     set ::currents::ngspice [list sh [case ngspice_writes.sh] [case run/ff/RXAMP/run.out]]
 } -body {
     set folder [file join $tmp runs RXAMP]
-    set path [::currents::run_cell RXAMP ff $folder [netlists]]
+    set path [::currents::run_cell RXAMP ff $folder [netlists] $levels]
     list [file tail $path] [lsort [glob -tails -directory $folder -types f * .*]] \
          [dict get [lindex [::currents::read_cell RXAMP $path] 0] VDD]
 } -cleanup {
@@ -245,7 +315,7 @@ test currents-ngspice-runs "a run leaves its deck, the kit's .spiceinit and the 
 } -result {run.out {.spiceinit deck.sp run.out} {0.7904683 0.7904699}}
 
 test currents-no-netlist "a run without its extracted netlist is an error" -body {
-    ::currents::run_cell C2S ff [file join $tmp nonet C2S] [file join $tmp no_netlists]
+    ::currents::run_cell C2S ff [file join $tmp nonet C2S] [file join $tmp no_netlists] $levels
 } -returnCodes error -match glob -result {currents: there is no extracted netlist *no_netlists/BIASMIR.spice}
 
 test currents-cli-usage "the command line without a known corner exits 1" -body {
