@@ -40,6 +40,32 @@ namespace eval ::sites {
     variable railLimit   0.4
     variable dropLimit   2.0
 
+    # TopVia1 rows that the block draws on a pad under a 1.64 um strap: one
+    # 0.42 um cut a row on a 0.84 um pitch, 0.10 um inside the pad
+    variable topCut      0.42
+    variable topPitch    0.84
+    variable topInset    0.10
+    variable topAmps     1.4
+
+    # The block joins a strap to TopMetal2 through a 1.90 um patch only where
+    # no other strap's centre lies nearer than this, so the straps of one
+    # cell stand at least this far apart.
+    variable strapReach  3.41
+
+    # --------------------------------------------------------------------------
+    # Supply pieces
+    # --------------------------------------------------------------------------
+
+    # A piece is a power or ground pin other than the rails with a Metal5
+    # pad. It is a column of its own, tied to the rail's net in the block,
+    # and reaches TopMetal1 on its own stack, never the Metal1 rail.
+    # use      rail pin
+    variable pieceRails {
+        POWER    VDD
+        GROUND   VSS
+    }
+    variable pieceCuts   {via2 via3 via4}
+
     # --------------------------------------------------------------------------
     # Cuts and lines
     # --------------------------------------------------------------------------
@@ -186,10 +212,53 @@ proc ::sites::placed_macro {macro} {
         pins [dict get $macro pins] shapes $shapes
 }
 
+# MACRO -> PIN -> USE, from the tokens of a LEF
+proc ::sites::pin_uses {tokens} {
+    set uses  [dict create]
+    set macro ""
+    set pin   ""
+    set count [llength $tokens]
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set token [lindex $tokens $i 0]
+        set next  [lindex $tokens [expr {$i + 1}] 0]
+        switch -- $token {
+            MACRO {
+                set macro $next
+            }
+            PIN {
+                if {$macro ne "" && $pin eq ""} {
+                    set pin $next
+                    dict set uses $macro $pin ""
+                }
+            }
+            USE {
+                if {$pin ne ""} {
+                    dict set uses $macro $pin $next
+                }
+            }
+            END {
+                if {$pin ne "" && $next eq $pin} {
+                    set pin ""
+                } elseif {$macro ne "" && $next eq $macro} {
+                    set macro ""
+                }
+            }
+        }
+    }
+    return $uses
+}
+
 proc ::sites::read_lef {path} {
     set text [::tracks::read_text $path]
-    check_lef_tokens [::tracks::lef_tokens $text]
-    lmap macro [::tracks::lef_parse $text] {placed_macro $macro}
+    set tokens [::tracks::lef_tokens $text]
+    check_lef_tokens $tokens
+    set uses [pin_uses $tokens]
+    lmap macro [::tracks::lef_parse $text] {
+        set cell [placed_macro $macro]
+        set name [dict get $cell name]
+        dict set cell uses [expr {[dict exists $uses $name] ? [dict get $uses $name] : {}}]
+        set cell
+    }
 }
 
 # {pin layer} -> rects
@@ -647,6 +716,130 @@ proc ::sites::find_sites {cell} {
     }}} $sites
 }
 
+# Supply pieces of a cell, each a dict, in order of x. A piece's pad is its
+# pin's largest Metal5 RECT, its column the pad's x extent and its rows the
+# pad's y extent.
+proc ::sites::find_pieces {cell} {
+    variable supplyPins
+    variable siteLayer
+    variable pieceRails
+    set pieces {}
+    dict for {pin use} [dict get $cell uses] {
+        if {$pin in $supplyPins || ![dict exists $pieceRails $use]} {
+            continue
+        }
+        set pad  ""
+        set area -1
+        foreach shape [dict get $cell shapes] {
+            lassign $shape owner layer rect line
+            if {$owner ne "PIN $pin" || $layer ne $siteLayer} {
+                continue
+            }
+            lassign $rect x1 y1 x2 y2
+            set size [expr {($x2 - $x1) * ($y2 - $y1)}]
+            if {$size > $area} {
+                set pad  [list $rect $line]
+                set area $size
+            }
+        }
+        if {$pad eq ""} {
+            continue
+        }
+        lassign $pad rect line
+        lassign $rect x1 y1 x2 y2
+        lappend pieces [dict create pin $pin rail [dict get $pieceRails $use] \
+            x [expr {($x1 + $x2) / 2}] column [list $x1 $x2] rows [list $y1 $y2] \
+            rect $rect line $line]
+    }
+    lsort -command {apply {{a b} {expr {[dict get $a x] - [dict get $b x]}}}} $pieces
+}
+
+# centres of the rows of cuts that fit in a span, centred in it, in um
+proc ::sites::rows {low high cut pitch inset} {
+    set room [expr {$high - $low - 2 * $inset - $cut}]
+    if {$room < -1e-9} {
+        return {}
+    }
+    set count [expr {int(floor($room / $pitch + 1e-9)) + 1}]
+    set first [expr {($low + $high) / 2.0 - ($count - 1) * $pitch / 2.0}]
+    set centres {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend centres [expr {$first + $k * $pitch}]
+    }
+    return $centres
+}
+
+# centres of the TopVia1 rows on a pad from y LOW to HIGH, in um
+proc ::sites::top_rows {low high} {
+    variable topCut
+    variable topPitch
+    variable topInset
+    rows $low $high $topCut $topPitch $topInset
+}
+
+# other nets' Metal2 to Metal5 over a piece's column and rows
+proc ::sites::piece_intruders {cell piece} {
+    variable padLayers
+    lassign [dict get $piece column] c1 c2
+    lassign [dict get $piece rows] r1 r2
+    set box [list $c1 $r1 $c2 $r2]
+    set found {}
+    foreach shape [dict get $cell shapes] {
+        lassign $shape owner layer rect line
+        if {$layer in $padLayers && $owner ne "PIN [dict get $piece pin]"
+            && [::tracks::overlaps $rect $box]} {
+            lappend found "$owner $layer RECT [rect_text $rect] (line $line)"
+        }
+    }
+    return $found
+}
+
+# Via1 cuts within a piece's column, over the cell's height, on the Metal1
+# of its rail's pin
+proc ::sites::piece_rail_cuts {cell cuts piece} {
+    lassign [dict get $piece column] c1 c2
+    set region [list $c1 0 $c2 [dict get $cell height]]
+    set rail [shapes_of [pin_shapes $cell] [dict get $piece rail] Metal1]
+    set found {}
+    foreach cut [dict get $cuts via1] {
+        if {[::tracks::inside $cut $region] && [covered $rail $cut]} {
+            lappend found $cut
+        }
+    }
+    return $found
+}
+
+# cut counts of Via2 to Via4 in a piece's column and rows
+proc ::sites::piece_counts {cell cuts piece} {
+    variable pieceCuts
+    lassign [dict get $piece column] c1 c2
+    lassign [dict get $piece rows] r1 r2
+    set region [list $c1 $r1 $c2 $r2]
+    set shapes [pin_shapes $cell]
+    set pin    [dict get $piece pin]
+    set counts {}
+    foreach type $pieceCuts {
+        set rule  [cut_rule $type]
+        set lower [shapes_of $shapes $pin [dict get $rule lower]]
+        set upper [shapes_of $shapes $pin [dict get $rule upper]]
+        set count 0
+        foreach cut [dict get $cuts $type] {
+            if {[::tracks::inside $cut $region] && [covered $lower $cut] && [covered $upper $cut]} {
+                incr count
+            }
+        }
+        lappend counts $count
+    }
+    return $counts
+}
+
+# number of TopVia1 cuts that the block draws on a piece's pad
+proc ::sites::piece_top_count {piece} {
+    lassign [dict get $piece rows] r1 r2
+    llength [top_rows [expr {double($r1) / $::sites::unitsPerMicron}] \
+                      [expr {double($r2) / $::sites::unitsPerMicron}]]
+}
+
 # other nets' shapes over a site's column and band
 proc ::sites::intruders {cell site} {
     variable padLayers
@@ -775,6 +968,124 @@ proc ::sites::vdd_site_item {name sites} {
     lassign [rail_row vdd] pin b1 b2
     item $name vdd_site fail "no VDD site: no Metal5 RECT of PIN VDD at least\
         [format %.2f $siteWidth] um wide over y [um $b1] to [um $b2]"
+}
+
+# Items of one cell's supply pieces: the column, the rail, the cuts of the
+# stack and the TopVia1 rows at the piece's ff current
+proc ::sites::piece_items {name cell pieces sites cuts cutsError ff ffError} {
+    variable siteWidth
+    variable strapReach
+    variable pieceCuts
+    variable topAmps
+    set items {}
+    foreach piece $pieces {
+        set pin   [dict get $piece pin]
+        set label "piece_$pin"
+        lassign [dict get $piece column] c1 c2
+        lassign [dict get $piece rows] r1 r2
+        set where [format "piece %s (Metal5 RECT %s, line %d), column %s to %s over y %s to %s" \
+                       $pin [rect_text [dict get $piece rect]] [dict get $piece line] \
+                       [um $c1] [um $c2] [um $r1] [um $r2]]
+
+        # column
+        set problems {}
+        if {$c2 - $c1 < [units $siteWidth]} {
+            lappend problems [format "narrower than %.2f um" $siteWidth]
+        }
+        set others [piece_intruders $cell $piece]
+        if {[llength $others]} {
+            lappend problems "other nets over the column: [join $others {, }]"
+        }
+        set nearest ""
+        set straps {}
+        foreach site $sites {
+            lappend straps [list [dict get $site x] "[rail_label [dict get $site rail]] site x\
+                [um [dict get $site x]]"]
+        }
+        foreach other $pieces {
+            if {[dict get $other pin] ne $pin} {
+                lappend straps [list [dict get $other x] "piece [dict get $other pin]"]
+            }
+        }
+        foreach strap $straps {
+            lassign $strap x text
+            set distance [expr {abs($x - [dict get $piece x])}]
+            if {$distance < [units $strapReach]} {
+                lappend problems [format "%s um from the strap of the %s, under the %.2f um\
+                    between two straps" [um $distance] $text $strapReach]
+            }
+            if {$nearest eq "" || $distance < [lindex $nearest 0]} {
+                set nearest [list $distance $text]
+            }
+        }
+        set text $where
+        if {[llength $problems]} {
+            append text ": [join $problems {, }]"
+        } else {
+            append text ", clear of other nets"
+            if {$nearest ne ""} {
+                append text ", [um [lindex $nearest 0]] um from the strap of the [lindex $nearest 1]"
+            }
+        }
+        lappend items [item $name $label [verdict [expr {![llength $problems]}]] $text]
+
+        # rail
+        set rail [dict get $piece rail]
+        if {$cutsError ne ""} {
+            lappend items [broken $name ${label}_via1 "the layout cannot be read"]
+        } else {
+            set onRail [piece_rail_cuts $cell $cuts $piece]
+            if {[llength $onRail]} {
+                lappend items [item $name ${label}_via1 fail [format \
+                    "%d Via1 cuts within the column onto PIN %s Metal1, the first at %s" \
+                    [llength $onRail] $rail [rect_text [lindex $onRail 0]]]]
+            } else {
+                lappend items [item $name ${label}_via1 pass \
+                    "no Via1 cut within the column onto PIN $rail Metal1"]
+            }
+        }
+
+        # current
+        set amps ""
+        if {$ffError ne ""} {
+            set reason "the ff current table cannot be read"
+        } else {
+            set amps [current $ff $name $pin]
+            set reason "no row of $name $pin in the ff current table"
+        }
+        if {$amps eq ""} {
+            lappend items [broken $name ${label}_cuts $reason]
+            lappend items [broken $name ${label}_topvia1 $reason]
+            continue
+        }
+
+        # Via2 to Via4
+        if {$cutsError ne ""} {
+            lappend items [broken $name ${label}_cuts "the layout cannot be read"]
+        } else {
+            set counts [piece_counts $cell $cuts $piece]
+            set capacity ""
+            foreach type $pieceCuts n $counts {
+                set carried [expr {$n * [dict get [cut_rule $type] amps]}]
+                if {$capacity eq "" || $carried < $capacity} {
+                    set capacity $carried
+                }
+            }
+            lappend items [item $name ${label}_cuts \
+                [verdict [::block_checks::within $amps $capacity]] [format \
+                "%s %.3f mA at ff, capacity %.3f mA at 0.4 mA a cut (cuts %s (Via2 to Via4),\
+                 least %d)" $pin $amps $capacity [join $counts { }] \
+                [tcl::mathfunc::min {*}$counts]]]
+        }
+
+        # TopVia1
+        set rows [piece_top_count $piece]
+        set capacity [expr {$rows * $topAmps}]
+        lappend items [item $name ${label}_topvia1 [verdict [::block_checks::within $amps $capacity]] \
+            [format "%s %.3f mA at ff, capacity %.3f mA at %.1f mA a cut (%d TopVia1 rows on the\
+                pad, y %s to %s)" $pin $amps $capacity $topAmps $rows [um $r1] [um $r2]]]
+    }
+    return $items
 }
 
 # capacity and drop of one supply pin's sites
@@ -987,8 +1298,9 @@ proc ::sites::pin_items {name cell cuts cutsError ff pins} {
     return $items
 }
 
-# line pins of a cell: the ff table's other pins and the known ones
-proc ::sites::line_pins {name ff} {
+# line pins of a cell: the ff table's other pins and the known ones, less
+# the cell's supply pieces
+proc ::sites::line_pins {name ff {pieces {}}} {
     variable linePins
     variable supplyPins
     set pins {}
@@ -997,7 +1309,7 @@ proc ::sites::line_pins {name ff} {
     }
     if {$ff ne "" && [dict exists $ff $name]} {
         foreach pin [dict keys [dict get $ff $name]] {
-            if {$pin ni $supplyPins && $pin ni $pins} {
+            if {$pin ni $supplyPins && $pin ni $pieces && $pin ni $pins} {
                 lappend pins $pin
             }
         }
@@ -1093,12 +1405,15 @@ proc ::sites::collect {lefPaths options} {
         lappend items [vdd_site_item $name $sites]
         lappend items {*}[supply_items $name $cell $sites $cuts $cutsError \
                               $ff $tt $ffError $ttError]
+        set pieces [find_pieces $cell]
+        lappend items {*}[piece_items $name $cell $pieces $sites $cuts $cutsError $ff $ffError]
+        set own [lmap piece $pieces {dict get $piece pin}]
         if {$ffError ne ""} {
-            foreach pin [line_pins $name ""] {
+            foreach pin [line_pins $name "" $own] {
                 lappend items [broken $name pin_$pin "the ff current table cannot be read"]
             }
         } else {
-            lappend items {*}[pin_items $name $cell $cuts $cutsError $ff [line_pins $name $ff]]
+            lappend items {*}[pin_items $name $cell $cuts $cutsError $ff [line_pins $name $ff $own]]
         }
     }
     lappend items {*}[row_items $cells $docRows $used]

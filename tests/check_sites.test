@@ -251,6 +251,102 @@ test sites-line-rows {a known line pin with no current row and a row with no pin
     cannot be read)}}
 
 # ==============================================================================
+# Supply pieces
+# ==============================================================================
+
+# PIECECELL holds a VDD site at x 1.20 and a piece VDDT at x 6.00 whose
+# Metal5 pad from y 2.44 to 5.12 takes 3 TopVia1 rows (4.2 mA), over 10 cuts
+# a layer of Via2 to Via4 (4.0 mA) and a Via1 array onto its own Metal1.
+proc run_piece {args} {
+    set folder [case_path piece]
+    run_sites -lef [list [file join $folder PIECECELL.lef]] -mag [file join $folder mag] \
+        -ff [file join $folder currents_ff.txt] -tt [file join $folder currents_tt.txt] \
+        -doc [file join $folder template.rst] {*}$args
+}
+
+proc piece_path {name} {
+    file join $::cases piece $name
+}
+
+test sites-piece-pass {a cell with a VDD site and a piece passes, and the piece is no line pin} -body {
+    lassign [run_piece] status output
+    list $status [closing $output] [line_of $output PIECECELL:piece_VDDT] \
+        [line_of $output PIECECELL:piece_VDDT_cuts] [line_of $output PIECECELL:piece_VDDT_topvia1] \
+        [line_of $output PIECECELL:pin_VDDT]
+} -result {0 {SITE CHECK PASS (13 items, 13 pass, 0 open, 0 fail)}\
+    {pass piece VDDT (Metal5 RECT 4.800 2.440 7.200 5.120, line 25), column 4.800 to 7.200\
+    over y 2.440 to 5.120, clear of other nets, 4.800 um from the strap of the VDD site x\
+    1.200}\
+    {pass VDDT 3.990 mA at ff, capacity 4.000 mA at 0.4 mA a cut (cuts 10 10 10 (Via2 to\
+    Via4), least 10)}\
+    {pass VDDT 3.990 mA at ff, capacity 4.200 mA at 1.4 mA a cut (3 TopVia1 rows on the pad,\
+    y 2.440 to 5.120)}\
+    {no line for PIECECELL:pin_VDDT}}
+
+test sites-piece-not-site {a piece is not counted as the cell's VDD site} -body {
+    lassign [run_piece -lef [list [piece_path no_site.lef]]] status output
+    list $status [line_of $output PIECECELL:vdd_site] \
+        [words_of $output {PIECECELL:piece_VDDT PIECECELL:piece_VDDT_cuts}]
+} -result {1 {FAIL no VDD site: no Metal5 RECT of PIN VDD at least 2.40 um wide over y\
+    3.360 to 4.200} {pass pass}}
+
+test sites-piece-via1 {a Via1 within the piece's column onto the rail fails} -body {
+    lassign [run_piece] passStatus passOutput
+    lassign [run_piece -mag [piece_path mag_via1_rail]] status output
+    list [line_of $passOutput PIECECELL:piece_VDDT_via1] $status \
+        [line_of $output PIECECELL:piece_VDDT_via1]
+} -result {{pass no Via1 cut within the column onto PIN VDD Metal1} 1 {FAIL 2 Via1 cuts\
+    within the column onto PIN VDD Metal1, the first at 5.005 3.665 5.195 3.855}}
+
+test sites-piece-no-row {a piece without a row in the ff table fails} -body {
+    lassign [run_piece -ff [piece_path currents_no_row_ff.txt]] status output
+    list $status [line_of $output PIECECELL:piece_VDDT_cuts] \
+        [line_of $output PIECECELL:piece_VDDT_topvia1] [lindex [line_of $output PIECECELL:piece_VDDT] 0]
+} -result {1 {FAIL cannot run: no row of PIECECELL VDDT in the ff current table}\
+    {FAIL cannot run: no row of PIECECELL VDDT in the ff current table} pass}
+
+test sites-piece-cuts-over {a piece current 0.01 mA over its Via2 to Via4 cuts fails} -body {
+    lassign [run_piece -ff [piece_path currents_over_ff.txt]] status output
+    list $status [line_of $output PIECECELL:piece_VDDT_cuts] \
+        [lindex [line_of $output PIECECELL:piece_VDDT_topvia1] 0]
+} -result {1 {FAIL VDDT 4.010 mA at ff, capacity 4.000 mA at 0.4 mA a cut (cuts 10 10 10\
+    (Via2 to Via4), least 10)} pass}
+
+# A pad from y 2.44 to 4.70 leaves 2.26 - 0.20 - 0.42 = 1.64 um for the
+# pitch, so it takes 2 rows of TopVia1 (2.8 mA).
+test sites-piece-topvia1 {a piece current just under its TopVia1 rows passes, just over fails} -body {
+    lassign [run_piece -lef [list [piece_path short_pad.lef]] \
+                 -ff [piece_path currents_short_under_ff.txt]] underStatus underOutput
+    lassign [run_piece -lef [list [piece_path short_pad.lef]] \
+                 -ff [piece_path currents_short_over_ff.txt]] status output
+    list $underStatus [line_of $underOutput PIECECELL:piece_VDDT_topvia1] $status \
+        [line_of $output PIECECELL:piece_VDDT_topvia1] [lindex [line_of $output PIECECELL:piece_VDDT_cuts] 0]
+} -result {0 {pass VDDT 2.790 mA at ff, capacity 2.800 mA at 1.4 mA a cut (2 TopVia1 rows on\
+    the pad, y 2.440 to 4.700)} 1 {FAIL VDDT 2.810 mA at ff, capacity 2.800 mA at 1.4 mA a\
+    cut (2 TopVia1 rows on the pad, y 2.440 to 4.700)} pass}
+
+test sites-piece-other-net {another net's Metal4 over the piece's column and rows fails} -body {
+    lassign [run_piece -lef [list [piece_path obs_over.lef]]] status output
+    list $status [line_of $output PIECECELL:piece_VDDT]
+} -result {1 {FAIL piece VDDT (Metal5 RECT 4.800 2.440 7.200 5.120, line 25), column 4.800 to\
+    7.200 over y 2.440 to 5.120: other nets over the column: OBS Metal4 RECT 7.100 4.800\
+    9.600 5.000 (line 61)}}
+
+test sites-piece-near-site {a piece whose strap stands nearer than 3.41 um to a site's fails} -body {
+    lassign [run_piece -lef [list [piece_path near_site.lef]]] status output
+    list $status [line_of $output PIECECELL:piece_VDDT]
+} -result {1 {FAIL piece VDDT (Metal5 RECT 3.000 2.440 5.400 5.120, line 25), column 3.000 to\
+    5.400 over y 2.440 to 5.120: 3.000 um from the strap of the VDD site x 1.200, under the\
+    3.41 um between two straps}}
+
+test sites-piece-uses {a pin's USE is read per MACRO and PIN} -body {
+    set cell [lindex [::sites::read_lef [piece_path PIECECELL.lef]] 0]
+    list [dict get $cell uses] [lmap piece [::sites::find_pieces $cell] {
+        list [dict get $piece pin] [dict get $piece rail] [::sites::um [dict get $piece x]]
+    }]
+} -result {{VDDT POWER VDD POWER VSS GROUND} {{VDDT VDD 6.000}}}
+
+# ==============================================================================
 # Cut counting
 # ==============================================================================
 
