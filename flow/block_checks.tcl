@@ -68,9 +68,14 @@ namespace eval ::block_checks {
     variable cg_limit     10000
     variable cg_tolerance 1e-10
 
-    # strap stacks
+    # strap stacks, and those of the supply pieces, which never reach the rail
     variable stack_cuts   {Via1 Via2 Via3 Via4 TopVia1}
+    variable piece_cuts   {Via2 Via3 Via4 TopVia1}
     variable orients      {R0 MY}
+
+    # layers on which a piece's current is drawn, the lowest that its column
+    # holds a node on
+    variable piece_layers {Metal2 Metal3 Metal4 Metal5}
 
     # checks of each pending row; the grid loads stand under both
     variable groups {
@@ -293,6 +298,11 @@ proc ::block_checks::line_nets {currents instances pins} {
             set net [dict get $pins $instance $pin]
             if {$net eq "-"} {
                 error "pin $pin of $instance ($master) is not connected"
+            }
+
+            # a supply piece loads its supply net, not a line
+            if {$net in $supply_nets} {
+                continue
             }
             dict lappend found $net [list [lindex $entry 0] $instance/$pin]
         }
@@ -533,6 +543,34 @@ proc ::block_checks::master_sites {master} {
     ::sites::find_sites [master_cell [file join $lef_dir $master.lef] $master]
 }
 
+# supply pieces of a master's committed LEF
+proc ::block_checks::master_pieces {master} {
+    variable lef_dir
+    ::sites::find_pieces [master_cell [file join $lef_dir $master.lef] $master]
+}
+
+# An instance's supply pieces, each {piece net amps} with the net that its
+# pin is tied to ("-" for none) and its current in a table ("" where the
+# table has no row). A master with no LEF has none.
+proc ::block_checks::instance_pieces {name master pins currents} {
+    variable lef_dir
+    load_sites
+    if {![file isfile [file join $lef_dir $master.lef]]} {
+        return {}
+    }
+    set found {}
+    foreach piece [master_pieces $master] {
+        set pin [dict get $piece pin]
+        set net [expr {[dict exists $pins $name $pin] ? [dict get $pins $name $pin] : "-"}]
+        set amps ""
+        if {[dict exists $currents $master $pin]} {
+            set amps [lindex [dict get $currents $master $pin] 0]
+        }
+        lappend found [list $piece $net $amps]
+    }
+    return $found
+}
+
 # a master's MACRO in a LEF file, as the site check reads it
 proc ::block_checks::master_cell {path master} {
     foreach macro [::sites::read_lef $path] {
@@ -689,6 +727,62 @@ proc ::block_checks::draw_rails {networkName instances currents} {
     }
     dict set network current $current
     dict set network rail_nodes [dict map {name members} $nodes {dict keys $members}]
+    dict set network drawn $drawn
+}
+
+# A supply piece's current enters at the piece, never along the rails: each
+# piece of an instance tied to the net draws its row of the table at its
+# column's nodes of the lowest of piece_layers that has any within its rows,
+# shared equally. Adds the nodes of every instance's pieces and the current
+# drawn there.
+proc ::block_checks::draw_pieces {networkName instances currents pins} {
+    upvar 1 $networkName network
+    variable piece_layers
+    variable epsilon
+    set net     [dict get $network net]
+    set layers  [dict get $network layers]
+    set xs      [dict get $network xs]
+    set ys      [dict get $network ys]
+    set current [dict get $network current]
+    set drawn   [expr {[dict exists $network drawn] ? [dict get $network drawn] : {}}]
+    set nodes   [dict create]
+    dict for {name info} $instances {
+        set master [lindex $info 0]
+        foreach entry [instance_pieces $name $master $pins $currents] {
+            lassign $entry piece pieceNet amps
+            if {$pieceNet ne $net || $amps eq ""} {
+                continue
+            }
+            lassign [piece_box $piece $info] c1 c2 r1 r2
+            set feet {}
+            foreach layer $piece_layers {
+                set index 0
+                foreach nodeLayer $layers x $xs y $ys {
+                    if {$nodeLayer eq $layer && $x >= $c1 - $epsilon && $x <= $c2 + $epsilon
+                        && $y >= $r1 - $epsilon && $y <= $r2 + $epsilon} {
+                        lappend feet $index
+                    }
+                    incr index
+                }
+                if {[llength $feet]} {
+                    break
+                }
+            }
+            if {![llength $feet]} {
+                error [format "%s (%s): no %s node of its piece %s in the column %.3f to %.3f\
+                    over y %.3f to %.3f to draw %.4f mA at" $name $master $net \
+                    [dict get $piece pin] $c1 $c2 $r1 $r2 $amps]
+            }
+            set share [expr {$amps * 1e-3 / [llength $feet]}]
+            foreach foot $feet {
+                lset current $foot [expr {[lindex $current $foot] + $share}]
+            }
+            dict lappend nodes $name {*}$feet
+            dict set drawn $name [expr {$amps * 1e-3 + ([dict exists $drawn $name] ? [dict get $drawn $name] : 0.0)}]
+        }
+    }
+    dict set network current $current
+    dict set network piece_nodes $nodes
     dict set network drawn $drawn
 }
 
@@ -1005,7 +1099,9 @@ proc ::block_checks::model {dir net currentsFile} {
     }
     set network [read_network $dir $net]
     set instances [read_instances $dir]
-    draw_rails network $instances [read_currents $currentsFile]
+    set currents [read_currents $currentsFile]
+    draw_rails network $instances $currents
+    draw_pieces network $instances $currents [read_pins $dir]
     spread_stacks network $instances
     solve network
     if {$caching} {
@@ -1025,6 +1121,7 @@ proc ::block_checks::load_items {dir currentsFile ffFile} {
     variable ir_net
     variable load_pct
     set instances [read_instances $dir]
+    set pins      [read_pins $dir]
     set solves [list $ir_net tt $currentsFile]
     foreach net $supply_nets {
         lappend solves $net ff $ffFile
@@ -1033,7 +1130,10 @@ proc ::block_checks::load_items {dir currentsFile ffFile} {
     foreach {net corner path} $solves {
         set table   [read_currents $path]
 
-        # cells the table gives no current
+        # cells and pieces the table gives no current
+        set set_total 0.0
+        set cells 0
+        set pieces 0
         dict for {name info} $instances {
             set master [lindex $info 0]
             if {![dict exists $table $master $net]} {
@@ -1041,29 +1141,45 @@ proc ::block_checks::load_items {dir currentsFile ffFile} {
                     [format "%s at %s: %s (%s) has no row in %s, so its current is not drawn" \
                          $net $corner $name $master [file tail $path]] \
                     net $net corner $corner instance $name]
+            } else {
+                set set_total [expr {$set_total + [lindex [dict get $table $master $net] 0]}]
+                incr cells
+            }
+            foreach entry [instance_pieces $name $master $pins $table] {
+                lassign $entry piece pieceNet amps
+                if {$pieceNet ne $net} {
+                    continue
+                }
+                if {$amps eq ""} {
+                    lappend items [item load 0 \
+                        [format "%s at %s: %s (%s) has no row of its piece %s in %s, so its current\
+                            is not drawn" $net $corner $name $master [dict get $piece pin] \
+                             [file tail $path]] \
+                        net $net corner $corner instance $name]
+                } else {
+                    set set_total [expr {$set_total + $amps}]
+                    incr pieces
+                }
             }
         }
 
         set network [model $dir $net $path]
-        set set_total 0.0
-        set cells 0
-        dict for {name info} $instances {
-            set master [lindex $info 0]
-            if {[dict exists $table $master $net]} {
-                set set_total [expr {$set_total + [lindex [dict get $table $master $net] 0]}]
-                incr cells
-            }
-        }
         set drawn_total 0.0
         dict for {name amps} [dict get $network drawn] {
             set drawn_total [expr {$drawn_total + 1e3 * $amps}]
         }
         set nodes [llength [lsort -unique [concat {*}[dict values [dict get $network rail_nodes]]]]]
+        set where "$nodes rail nodes"
+        if {$pieces} {
+            set feet [llength [lsort -unique [concat {*}[dict values [dict get $network piece_nodes]]]]]
+            set where [format "%d rail nodes and %d node%s of %d piece%s" $nodes $feet \
+                           [expr {$feet == 1 ? "" : "s"}] $pieces [expr {$pieces == 1 ? "" : "s"}]]
+        }
         set stats [dict get $network stats]
         set pass [expr {abs($drawn_total - $set_total) <= $load_pct / 100.0 * $set_total + 1e-6}]
         lappend items [item load $pass \
-            [format "%s at %s: %d cells, %.3f mA in %s, %.3f mA drawn at %d rail nodes; %d nodes, %d eliminated, %d solved by conjugate gradient in %d iterations (relative residual %.1e), %d without a path to a source" \
-                 $net $corner $cells $set_total [file tail $path] $drawn_total $nodes \
+            [format "%s at %s: %d cells, %.3f mA in %s, %.3f mA drawn at %s; %d nodes, %d eliminated, %d solved by conjugate gradient in %d iterations (relative residual %.1e), %d without a path to a source" \
+                 $net $corner $cells $set_total [file tail $path] $drawn_total $where \
                  [dict get $stats nodes] [dict get $stats eliminated] [dict get $stats solved] \
                  [dict get $stats iterations] [dict get $stats residual] [dict get $stats cut_off]] \
             net $net corner $corner value $drawn_total limit $set_total]
@@ -1359,12 +1475,29 @@ proc ::block_checks::site_box {site info} {
         [expr {$y0 + double($s2) / $::sites::unitsPerMicron}]
 }
 
+# A piece's column and rows, in block um, for an instance placed by its
+# outline and orientation: {x0 x1 y0 y1}.
+proc ::block_checks::piece_box {piece info} {
+    lassign $info master x0 y0 x1 y1 orient
+    lassign [dict get $piece column] c1 c2
+    lassign [dict get $piece rows] r1 r2
+    set scale [expr {double($::sites::unitsPerMicron)}]
+    if {$orient eq "MY"} {
+        lassign [list [expr {$x1 - $c2 / $scale}] [expr {$x1 - $c1 / $scale}]] c1 c2
+    } else {
+        lassign [list [expr {$x0 + $c1 / $scale}] [expr {$x0 + $c2 / $scale}]] c1 c2
+    }
+    list $c1 $c2 [expr {$y0 + $r1 / $scale}] [expr {$y0 + $r2 / $scale}]
+}
+
 # Every strap site of every IBRIC instance must have special-wire cuts of its
 # net on each stack layer inside its column, between the midpoints of the
-# rails on either side, as the site check counts the cell's own cuts. No via
-# of a supply net may lie over an IBRIC instance outside its site columns.
+# rails on either side, as the site check counts the cell's own cuts, and
+# every supply piece on each of its own. No via of a supply net may lie over
+# an IBRIC instance outside its site and piece columns.
 proc ::block_checks::stack_items {dir lefDir} {
     variable stack_cuts
+    variable piece_cuts
     variable orients
     variable supply_nets
     variable epsilon
@@ -1441,7 +1574,62 @@ proc ::block_checks::stack_items {dir lefDir} {
                                instance $name rail [dict get $site rail] counts $counts]
         }
 
-        # supply vias over the cell outside its site columns
+        # Each supply piece is a column of its own, over the cell's height,
+        # with cuts on Via2 to TopVia1 and none on Via1, which would join it
+        # to the rail.
+        foreach piece [::sites::find_pieces $cell] {
+            set pin [dict get $piece pin]
+            if {![dict exists $pins $name $pin]} {
+                error "pins.txt has no pin $pin of $name"
+            }
+            set net [dict get $pins $name $pin]
+            lassign [piece_box $piece $info] c1 c2
+            set where [format "%s (%s) piece %s x %s at block x %.3f, column %.3f to %.3f over y %.3f to %.3f" \
+                           $name $master $pin [::sites::um [dict get $piece x]] \
+                           [expr {($c1 + $c2) / 2.0}] $c1 $c2 $y0 $y1]
+            if {$net eq "-"} {
+                lappend items [item stack 0 "$where: tied to no net" instance $name rail piece_$pin]
+                continue
+            }
+            lappend columns [list $net $c1 $c2]
+            set counts [dict create Via1 0]
+            foreach layer $piece_cuts {
+                dict set counts $layer 0
+            }
+            set number 0
+            foreach via $vias {
+                lassign $via vnet layer cuts vx0 vy0 vx1 vy1
+                if {$vnet eq $net && [dict exists $counts $layer]
+                    && $vx0 >= $c1 - $epsilon && $vx1 <= $c2 + $epsilon && $vy0 < $y1 && $vy1 > $y0} {
+                    dict incr counts $layer $cuts
+                    dict set used $number 1
+                }
+                incr number
+            }
+            set missing {}
+            foreach layer $piece_cuts {
+                if {![dict get $counts $layer]} {
+                    lappend missing $layer
+                }
+            }
+            set text "$where, $net: [join [lmap layer [concat Via1 $piece_cuts] {
+                format "%s %d" $layer [dict get $counts $layer]
+            }] {, }] cuts"
+            set problems {}
+            if {[llength $missing]} {
+                lappend problems "none on [join $missing {, }]"
+            }
+            if {[dict get $counts Via1]} {
+                lappend problems "Via1 onto the rail, where a piece has none"
+            }
+            if {[llength $problems]} {
+                append text ", [join $problems {, }]"
+            }
+            lappend items [item stack [expr {![llength $problems]}] $text \
+                               instance $name rail piece_$pin counts $counts]
+        }
+
+        # supply vias over the cell outside its site and piece columns
         set number 0
         foreach via $vias {
             lassign $via vnet layer cuts vx0 vy0 vx1 vy1
@@ -1456,7 +1644,7 @@ proc ::block_checks::stack_items {dir lefDir} {
                 }
                 if {!$clear} {
                     lappend items [item stack 0 \
-                        [format "%s %s via of %d cuts within %s-%s over %s (%s) outside its %s site columns" \
+                        [format "%s %s via of %d cuts within %s-%s over %s (%s) outside its %s site and piece columns" \
                              $vnet $layer $cuts [point $vx0 $vy0] [point $vx1 $vy1] $name $master $vnet] \
                         instance $name]
                 }

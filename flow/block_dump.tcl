@@ -679,7 +679,7 @@ proc ::block_dump::main {} {
     write_file [file join $out instances.txt] [concat [list "# instance master x0 y0 x1 y1 orient"] $instances]
     write_file [file join $out pins.txt]      [concat [list "# instance pin net"] $pins]
 
-    # line nets
+    # line nets, less the supply pieces tied to a supply net
     set nets {}
     set pinNets [dict create]
     foreach row $pins {
@@ -695,7 +695,7 @@ proc ::block_dump::main {} {
                 continue
             }
             set net [dict get $pinNets $instance $pin]
-            if {$net ne "-" && $net ni $nets} {
+            if {$net ne "-" && $net ni $nets && $net ni $::block_checks::supply_nets} {
                 lappend nets $net
             }
         }

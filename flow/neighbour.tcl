@@ -17,7 +17,6 @@ namespace eval ::neighbour {
 
     # cells read in this run, by their LEF and layout paths
     variable cells [dict create]
-    variable drawing ""
 }
 
 source [file join $::neighbour::root flow block_dump.tcl]
@@ -38,49 +37,10 @@ proc ::neighbour::ohms {layer} {
     dict get $::block_dump::resistance $layer
 }
 
-# The TopVia1 rows are counted by the flow's own proc and constants. The file
-# runs inside OpenROAD, so only its namespace and its row proc are read, into
-# a child interpreter.
-proc ::neighbour::drawing {} {
-    variable root
-    variable drawing
-    if {$drawing ne ""} {
-        return $drawing
-    }
-    set path [file join $root flow sites.tcl]
-    if {[catch {::tracks::read_text $path} text]} {
-        error "$path: $text"
-    }
-    set child [interp create]
-    set found {}
-    set command ""
-    foreach line [split $text \n] {
-        append command $line \n
-        if {![info complete $command]} {
-            continue
-        }
-        if {[regexp {^\s*(namespace eval ::ibric_sites|proc ::ibric_sites::rows)\s} $command -> head]} {
-            $child eval $command
-            lappend found $head
-        }
-        set command ""
-    }
-    foreach head {{namespace eval ::ibric_sites} {proc ::ibric_sites::rows}} {
-        if {$head ni $found} {
-            interp delete $child
-            error "$path has no '$head'"
-        }
-    }
-    set drawing $child
-}
-
-# number of TopVia1 cuts on a Metal5 pad from y LOW to HIGH um
+# number of TopVia1 cuts that the block draws on a Metal5 pad from y LOW to
+# HIGH um
 proc ::neighbour::top_cuts {low high} {
-    set child [drawing]
-    set constants [$child eval {
-        list $::ibric_sites::top_cut $::ibric_sites::top_pitch $::ibric_sites::top_inset
-    }]
-    llength [$child eval [list ::ibric_sites::rows $low $high {*}$constants]]
+    llength [::sites::top_rows $low $high]
 }
 
 # MACRO NAME of a LEF and the cuts of its layout, read once a run

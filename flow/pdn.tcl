@@ -149,8 +149,9 @@ proc ::ibric_pdn::build {} {
     variable ring_offset
     variable straps
 
-    # Supplies
+    # Supplies, TERM50's supply piece on VDD
     add_global_connection -net VDD -pin_pattern {^VDD$} -power
+    add_global_connection -net VDD -pin_pattern {^VDDT$} -power
     add_global_connection -net VSS -pin_pattern {^VSS$} -ground
     global_connect
     set_voltage_domain -name CORE -power VDD -ground VSS
