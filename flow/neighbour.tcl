@@ -3,7 +3,7 @@
 # neighbour.tcl  Cell rail current beside an ideal neighbour stack
 # ==============================================================================
 
-# usage: tclsh flow/neighbour.tcl CELL NET ?--lef FILE? ?--mag FILE? ?--currents FILE?
+# usage: tclsh flow/neighbour.tcl CELL NET|PIECE ?--lef FILE? ?--mag FILE? ?--currents FILE?
 
 namespace eval ::neighbour {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -504,6 +504,89 @@ proc ::neighbour::analyse {name net {options {}}} {
 }
 
 # ==============================================================================
+# Supply pieces
+# ==============================================================================
+
+# Every figure of one cell's supply piece. The piece has no Via1 onto the
+# rail, so its stack from Via2 to TopVia1 carries its whole current and the
+# rail none of it. OPTIONS may give lef, mag and currents paths.
+proc ::neighbour::analyse_piece {name pin {options {}}} {
+    variable root
+    variable cut_layers
+    set paths [dict create \
+        lef      [file join $root lef $name.lef] \
+        mag      [file join $root mag $name.mag] \
+        currents [file join $root flow currents_ff.txt]]
+    set paths [dict merge $paths $options]
+
+    lassign [read_cell $name [dict get $paths lef] [dict get $paths mag]] cell cuts
+    set piece ""
+    foreach candidate [::sites::find_pieces $cell] {
+        if {[dict get $candidate pin] eq $pin} {
+            set piece $candidate
+        }
+    }
+    if {$piece eq ""} {
+        error "[dict get $paths lef]: MACRO $name has no supply piece $pin"
+    }
+    set amps [read_amps [dict get $paths currents] $name $pin]
+
+    # stack from Via2 up, the Via1 place held at no cut
+    set counts [list 0 {*}[::sites::piece_counts $cell $cuts $piece] [::sites::piece_top_count $piece]]
+    set ohms   [stack_ohms $counts 1]
+    set onRail [llength [::sites::piece_rail_cuts $cell $cuts $piece]]
+    set label  [format "piece %s x %.3f" $pin [um [dict get $piece x]]]
+    set cutsList {}
+    foreach layer [lrange $cut_layers 1 end] count [lrange $counts 1 end] {
+        set limit [::block_checks::cut_limit $layer]
+        if {$count < 1} {
+            lappend cutsList [dict create site $label layer $layer count 0 value $amps limit 0.0]
+        } else {
+            lappend cutsList [dict create site $label layer $layer count $count \
+                value [expr {double($amps) / $count}] limit $limit]
+        }
+    }
+    set overCuts [llength [lmap entry $cutsList {expr {[within $entry] ? [continue] : 1}}]]
+    lassign [dict get $piece column] c1 c2
+    dict create kind piece cell $name net $pin rail [dict get $piece rail] amps $amps \
+        paths $paths x [um [dict get $piece x]] c1 [um $c1] c2 [um $c2] counts $counts \
+        ohms $ohms drop [expr {$ohms eq "" ? "" : $amps * $ohms}] rail_cuts $onRail \
+        cuts $cutsList worst_cut [worst $cutsList] over_cuts $overCuts \
+        cut_count [llength $cutsList] pass [expr {$overCuts == 0 && $onRail == 0}]
+}
+
+proc ::neighbour::report_piece {result} {
+    set paths [dict get $result paths]
+    set lines {}
+    lappend lines [format "%s %s at ff: %.4f mA from %s, drawn at its piece; LEF %s, layout %s" \
+        [dict get $result cell] [dict get $result net] [dict get $result amps] \
+        [dict get $paths currents] [dict get $paths lef] [dict get $paths mag]]
+    lappend lines [format "piece x %.3f, column %.3f to %.3f um, tied to %s, cuts\
+        Via2/Via3/Via4/TopVia1 at %.1f/%.1f/%.1f/%.1f ohm" \
+        [dict get $result x] [dict get $result c1] [dict get $result c2] [dict get $result rail] \
+        {*}[lmap layer [lrange $::neighbour::cut_layers 1 end] {ohms $layer}]]
+    set ohms [dict get $result ohms]
+    if {$ohms eq ""} {
+        set stack "open"
+    } else {
+        set stack [format "%.3f ohm, %.3f mV at ff" $ohms [dict get $result drop]]
+    }
+    lappend lines [format "  stack %-14s %s" [join [lrange [dict get $result counts] 1 end] /] $stack]
+    lappend lines [format "  Via1 cuts onto the %s rail within the column: %d" \
+        [dict get $result rail] [dict get $result rail_cuts]]
+    foreach entry [dict get $result cuts] {
+        if {[dict get $entry count] < 1} {
+            lappend lines [format "  %-7s no cut, %.3f mA  FAIL" [dict get $entry layer] [dict get $entry value]]
+            continue
+        }
+        lappend lines [format "  %-7s %.3f mA a cut against %s mA  %s" [dict get $entry layer] \
+            [dict get $entry value] [dict get $entry limit] [verdict [within $entry]]]
+    }
+    lappend lines [summary $result]
+    join $lines \n
+}
+
+# ==============================================================================
 # Report
 # ==============================================================================
 
@@ -526,6 +609,14 @@ proc ::neighbour::cut_text {entry} {
 
 proc ::neighbour::summary {result} {
     set word [expr {[dict get $result pass] ? "PASS" : "FAIL"}]
+    if {[dict exists $result kind] && [dict get $result kind] eq "piece"} {
+        set text [format "NEIGHBOUR %s %s %s (%d of %d cuts over the limit" [dict get $result cell] \
+                      [dict get $result net] $word [dict get $result over_cuts] [dict get $result cut_count]]
+        if {[dict get $result rail_cuts]} {
+            append text [format ", %d Via1 cuts onto the rail" [dict get $result rail_cuts]]
+        }
+        return "$text)"
+    }
     format "NEIGHBOUR %s %s %s (%d of %d segments over the limit, %d of %d cuts over the limit)" \
         [dict get $result cell] [dict get $result net] $word \
         [dict get $result over_segments] [dict get $result segment_count] \
@@ -588,7 +679,7 @@ proc ::neighbour::report {result} {
 # ==============================================================================
 
 proc ::neighbour::main {arguments} {
-    set usage "usage: neighbour.tcl CELL NET ?--lef FILE? ?--mag FILE? ?--currents FILE?"
+    set usage "usage: neighbour.tcl CELL NET|PIECE ?--lef FILE? ?--mag FILE? ?--currents FILE?"
     set options [dict create]
     set words {}
     while {[llength $arguments]} {
@@ -612,11 +703,12 @@ proc ::neighbour::main {arguments} {
         return 2
     }
     lassign $words name net
-    if {[catch {analyse $name $net $options} result]} {
+    set kind [expr {$net in {VDD VSS} ? "" : "_piece"}]
+    if {[catch {analyse$kind $name $net $options} result]} {
         puts "NEIGHBOUR $name $net FAIL (cannot run: [lindex [split $result \n] 0])"
         return 1
     }
-    puts [report $result]
+    puts [report$kind $result]
     expr {![dict get $result pass]}
 }
 

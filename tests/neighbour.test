@@ -146,6 +146,131 @@ test neighbour-shares {the shares of each selected cell's current by its edges a
 } -result 1.000000
 
 # ==============================================================================
+# Supply pieces
+# ==============================================================================
+
+# Every supply piece of a committed LEF must have a row in the ff table, and
+# each row of a piece pin gets a case of its stack. A piece's current never
+# loads the rail, so its cell's rail cases above take only the rail rows.
+set pieces {}
+foreach path [lsort [glob -nocomplain [file join $root lef *.lef]]] {
+    foreach cell [::sites::read_lef $path] {
+        foreach piece [::sites::find_pieces $cell] {
+            lappend pieces [list [dict get $cell name] [dict get $piece pin]]
+        }
+    }
+}
+
+test neighbour-piece-rows {every supply piece of the committed LEF has a row in the ff table} -body {
+    lmap pair $pieces {
+        lassign $pair master pin
+        expr {[dict exists $table $master $pin] ? [continue] : "$master $pin"}
+    }
+} -result {}
+
+proc run_piece_cell {master pin} {
+    set result [::neighbour::analyse_piece $master $pin]
+    puts [::neighbour::report_piece $result]
+    ::neighbour::summary $result
+}
+
+foreach pair $pieces {
+    lassign $pair master pin
+    test neighbour-$master-$pin "$master's piece $pin at ff within its cut limits" \
+        -body [list run_piece_cell $master $pin] -match glob -result "NEIGHBOUR $master $pin PASS *"
+}
+
+# PIECECELL of the site check's cases: a VDD site at x 1.20 and a piece VDDT
+# at x 6.00 with 10 cuts a layer of Via2 to Via4 and 3 TopVia1 rows
+proc piece_case {name} {
+    file join $::root tests cases sites piece $name
+}
+
+proc piece_cell {pin args} {
+    set options [dict create \
+        lef      [piece_case PIECECELL.lef] \
+        mag      [piece_case mag/PIECECELL.mag] \
+        currents [piece_case currents_ff.txt]]
+    foreach {key value} $args {
+        dict set options $key $value
+    }
+    if {$pin in {VDD VSS}} {
+        return [::neighbour::analyse PIECECELL $pin $options]
+    }
+    ::neighbour::analyse_piece PIECECELL $pin $options
+}
+
+proc piece_cuts {result} {
+    lmap entry [dict get $result cuts] {
+        format "%s %.4f %s" [dict get $entry layer] [dict get $entry value] \
+            [::neighbour::verdict [::neighbour::within $entry]]
+    }
+}
+
+# 10 cuts of 9 ohm on each of Via2 to Via4 and 3 TopVia1 cuts of 2.2 ohm
+test neighbour-piece-hand {a piece's stack against a hand sum of its cuts} -body {
+    set result [piece_cell VDDT]
+    set hand [expr {9.0 / 10 * 3 + 2.2 / 3}]
+    list [dict get $result counts] [format %.4f $hand] \
+        [expr {abs([dict get $result ohms] - $hand) < 1e-12}] \
+        [format %.4f [dict get $result drop]] [format %.4f [expr {3.99 * $hand}]]
+} -result {{0 10 10 10 3} 3.4333 1 13.6990 13.6990}
+
+test neighbour-piece-under {a piece's current just under its Via2 to Via4 cuts passes} -body {
+    set result [piece_cell VDDT]
+    list [piece_cuts $result] [::neighbour::summary $result]
+} -result {{{Via2 0.3990 pass} {Via3 0.3990 pass} {Via4 0.3990 pass} {TopVia1 1.3300 pass}}\
+    {NEIGHBOUR PIECECELL VDDT PASS (0 of 4 cuts over the limit)}}
+
+test neighbour-piece-over {a piece's current just over its Via2 to Via4 cuts fails} -body {
+    set result [piece_cell VDDT currents [piece_case currents_over_ff.txt]]
+    list [piece_cuts $result] [::neighbour::summary $result]
+} -result {{{Via2 0.4010 FAIL} {Via3 0.4010 FAIL} {Via4 0.4010 FAIL} {TopVia1 1.3367 pass}}\
+    {NEIGHBOUR PIECECELL VDDT FAIL (3 of 4 cuts over the limit)}}
+
+# A pad from y 2.44 to 4.70 um takes 2 TopVia1 rows.
+test neighbour-piece-topvia1 {a piece's current just under its TopVia1 cuts passes, just over fails} -body {
+    set under [piece_cell VDDT lef [piece_case short_pad.lef] currents [piece_case currents_short_under_ff.txt]]
+    set over  [piece_cell VDDT lef [piece_case short_pad.lef] currents [piece_case currents_short_over_ff.txt]]
+    list [lindex [piece_cuts $under] end] [dict get $under pass] \
+        [lindex [piece_cuts $over] end] [dict get $over pass]
+} -result {{TopVia1 1.3950 pass} 1 {TopVia1 1.4050 FAIL} 0}
+
+test neighbour-piece-via1 {a piece with a Via1 onto its rail fails} -body {
+    set result [piece_cell VDDT mag [piece_case mag_via1_rail/PIECECELL.mag]]
+    list [dict get $result rail_cuts] [::neighbour::summary $result]
+} -result {2 {NEIGHBOUR PIECECELL VDDT FAIL (0 of 4 cuts over the limit, 2 Via1 cuts onto the rail)}}
+
+test neighbour-piece-rail {a piece's row does not load its cell's rail} -body {
+    set result [piece_cell VDD]
+    set total 0.0
+    foreach rail [dict get $result rails] {
+        set total [expr {$total + [dict get $rail left] + [dict get $rail right]}]
+        foreach entry [dict get $rail stacks] {
+            set total [expr {$total + [dict get $entry amps]}]
+        }
+    }
+    list [dict get $result amps] [format %.6f $total]
+} -result {0.02 0.020000}
+
+test neighbour-piece-no-row {a piece without a row in the current table cannot be judged} -body {
+    catch {piece_cell VDDT currents [piece_case currents_no_row_ff.txt]} message
+    set message
+} -result "[file join $root tests cases sites piece currents_no_row_ff.txt] has no row of PIECECELL VDDT"
+
+test neighbour-piece-none {a pin that is no supply piece of the cell cannot be judged} -body {
+    catch {piece_cell TAILB} message
+    set message
+} -result "[file join $root tests cases sites piece PIECECELL.lef]: MACRO PIECECELL has no supply piece TAILB"
+
+test neighbour-piece-cli {the command line judges a piece pin, with its verdict as the exit status} -body {
+    set options [list --lef [piece_case PIECECELL.lef] --mag [piece_case mag/PIECECELL.mag]]
+    list [run_model PIECECELL VDDT {*}$options --currents [piece_case currents_ff.txt]] \
+        [run_model PIECECELL VDDT {*}$options --currents [piece_case currents_over_ff.txt]]
+} -result {{0 {NEIGHBOUR PIECECELL VDDT PASS (0 of 4 cuts over the limit)}}\
+    {1 {NEIGHBOUR PIECECELL VDDT FAIL (3 of 4 cuts over the limit)}}}
+
+# ==============================================================================
 # Stack resistance
 # ==============================================================================
 
