@@ -358,6 +358,16 @@ The cells and the routed block showed fourteen more points, recorded in the foll
      - No own check judges currents inside a cell other than at its strap
        sites and line pins, so these figures are by reading the drawn
        widths and contact counts against the tables of ``char/currents.tcl``.
+       A second reading of the layouts of commit 92ae598 against an ff
+       operating point of their extracted netlists, with TXDRV_X1's inputs
+       378 mV apart and RXAMP's at the 146.6 mV line level, found no Metal1
+       over its limit. The 0.26 um pre-driver drain buses of the earlier
+       layout are gone, the largest narrow figure is 0.194 mA on a
+       TXDRV_X1 output drain strip against 0.36 mA, and the 1.2 um junction
+       column carries 1.046 mA against 1.20 mA. At the 469.5 mV level of the
+       current tables it carries at most the pre-driver's whole 1.146 mA.
+       RXAMP's 0.60 um drain and stub buses carry at most 0.427 mA against
+       0.60 mA.
    * - BR-12
      - The power-grid generator drops its own via stack wherever a strap
        crosses a rail of its net. Over a strap site its cuts fall beside the
@@ -377,24 +387,26 @@ The cells and the routed block showed fourteen more points, recorded in the foll
    * - BR-13
      - The VDD rail runs on through abutting cells, so a cell's VDD current
        divides between its own site's stack and the rail to the next VDD
-       stacks in proportion to their resistance. TERM50 draws 3.16 mA at ff
-       through one site of 10 cuts a layer and 3 TopVia1 cuts (about 4.3 ohm
-       at the typical resistance), and C2S's site lies 15.6 um along the rail
-       and the generator's VDD strap 13.4 um. In the CI run of commit 8110222
-       the rail from TERM50 carries up to 2.36 mA per um, and the rail from
-       TXDRV_X1's site to BIASMIR's up to 1.06 mA per um, against 1 mA per
-       um. Since TXDRV_X1 has a VDD site over each of its load heads (BR-11)
-       its rails pass, and in the CI run of commit 8194635 only the rails
-       beside TERM50 fail, at up to 2.16 mA per um (41 of 150 items, TERM50
-       drawing 2.97 mA at ff).
-     - Not fixed yet. Each side's rail carries at most 0.44 mA only when the
-       cell's own stack has a small fraction of the resistance of the paths
-       beside it. TERM50's column has room for Metal2 to Metal5 pads over
-       most of the cell's height, which would take about 35 Via1, 25 Via2 and
-       Via3, 40 Via4 and 8 TopVia1 cuts (about 1.5 ohm by the same count),
-       and the block can keep 50 um of rail or more between a high-current
-       cell's site and the next VDD stack. Both are estimates, not runs.
-     - Pending as ``check:block_current_density`` with its figures.
+       stacks in proportion to their resistance. TERM50 draws 3.14 mA at ff
+       (inputs held at the largest CML level, 469.5 mV) through one site of
+       10 cuts a layer and 3 TopVia1 cuts (4.33 ohm at the typical
+       resistance), and C2S's site lies 15.6 um along the rail. With
+       TopMetal1 and TopMetal2 solved as resistive layers, only the block's
+       supply pins held and every TopVia1 cut a branch of its own, the rail
+       from TERM50 carries up to 2.16 mA per um (49 of 171 items over the
+       limit, CI run of commit bbe8c79). TERM50's three TopVia1 cuts carry
+       0.56 mA each, and the rest of its current reaches C2S's site along the
+       rail, whose cut takes 0.87 mA. Beside ideal neighbour stacks
+       (``flow/neighbour.tcl``) TERM50's rail carries 4.85 mA per um, 68% of
+       its current leaving by the edge 0.96 um from its site, and every
+       other cell over 0.4 mA passes (TXDRV_X1's VSS at 76% of the limit).
+     - A stack of cuts cannot hold the rail under its limit beside an ideal
+       neighbour, so TERM50's legs get a supply piece (VDDT) of their own
+       column, strap and TopVia1 cuts, with no Via1 onto the rail
+       (section 9, DR-21 to DR-25). Not drawn yet.
+     - Pending as ``check:block_current_density`` and
+       ``check:supply_pieces`` with their figures. The worst-neighbour case
+       of TERM50 is the listed miss ``neighbour-TERM50-VDD``.
 
    * - BR-14
      - RXLATCH misses its delay and rate rows and, at ss, its swing row, and
@@ -900,3 +912,81 @@ The flip-flop was run with the same latches. The extracted rows are
    "8, 8 pairs, 58 switches, first clock placement", "extracted", 99.0, 69.6, 169.4, 39.3, "30 / 50", 278.2
    "8, 16 pairs, 58 switches, sampling near mid-bit", "extracted", 100.4, 78.3, 185.3, 55.0, "30 / 50", 278.5
    "8, 16 pairs, 58 and 74 switches (kept)", "extracted", 133.1, 121.3, 177.3, 44.9, "50 / 70", 274.6
+
+9 Findings of the review of the rail-current change
+===================================================
+
+The Design review of the IBRIC plan records a fourth review, of the change
+that feeds a high-current load from a supply piece and judges the rails
+beside the worst neighbours (findings DR-21 to DR-25). The following table
+gives each finding, its severity, the fix and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-21
+     - ``flow/sites.tcl`` draws a site column's cuts of one layer as one via
+       with Metal2 to Metal5 over their bounding box, and every site holds
+       a Via1 stack onto the rail, so a piece in a site column would be
+       joined to the rail at Metal2.
+     - high
+     - A piece is a column of its own under a strap, with no Via1 onto the
+       rail, which the site drawing, the site check and the stack check
+       treat as its own column.
+     - Not built yet. Pending as ``check:supply_pieces``, and the
+       worst-neighbour case ``neighbour-TERM50-VDD`` is a listed miss.
+   * - DR-22
+     - Judged beside the library's own 4.3 ohm stacks, a 1.0 ohm stack of
+       TERM50's would pass, but beside a stronger neighbour the rail still
+       takes more than 0.44 mA a side.
+     - high
+     - The worst neighbour is an ideal stack at each shared edge.
+       ``flow/neighbour.tcl`` draws each cell's ff current as the block
+       checks draw it, with its sites' stacks from its LEF and layout, and
+       ``tests/neighbour.test`` judges every cell over 0.4 mA a rail.
+     - ``tests/neighbour.test``: eight cases pass, TERM50's VDD fails at
+       4.85 mA per um and is a listed miss until its piece is drawn. A
+       stack's resistance is compared with the hand sum of its cut counts
+       (TERM50's 4.333 ohm).
+   * - DR-23
+     - The grid solve held every TopMetal1 and TopMetal2 node at 0 V, which
+       left out a strap's run to its TopMetal2 crossing and its TopVia2
+       cuts, about 0.6 ohm.
+     - high
+     - ``flow/block_dump.tcl`` holds a node only where it lies on one of the
+       block's supply pins of its layer, so the site straps and their
+       TopVia2 cuts are solved as resistive.
+     - ``check:block_ir_drop`` (1.11 mV at most, TXDRV_X1, CI run of commit
+       bbe8c79). ``tests/block_checks.test`` compares a site's path from its
+       Via4 landing through two TopVia1 cuts, 30 um of strap and one TopVia2
+       cut with the hand sum (6.9025 mV at 2 mA), and holds a node by the
+       pins, not by the solver.
+   * - DR-24
+     - The solver lands a site's TopVia1 cuts on one TopMetal1 node and joins
+       only one of them to the Metal5 pad's mesh, so one cut reported the
+       whole site's current (1.39 mA at TERM50's site).
+     - high
+     - Each TopVia1 cut of the grid table is a branch of its own from its
+       place on the cell's Metal5 pad (taken from the committed LEF,
+       because the router's abstracts keep it as obstruction) to its place
+       on the strap. A dump whose cuts do not match the solver's TopVia1
+       conductance fails.
+     - The block checks' TopVia1 items (TERM50's three cuts at 0.56 mA each,
+       CI run of commit bbe8c79) and the cases ``block_checks-cut-*`` and
+       ``block_checks-strap-cuts``.
+   * - DR-25
+     - signoff takes a row cell's supply ports as joined and names every
+       labelled piece VDD in the extracted netlist, so a TERM50 whose piece
+       floats would pass cell LVS and the benches, and a user's block with
+       only the generator's grid would leave the termination open.
+     - high
+     - The piece is a power port of its own name (VDDT in TERM50), which the
+       block ties to VDD by its global connection and its strap.
+     - Not built yet, with DR-21. Pending as ``check:supply_pieces``.
+

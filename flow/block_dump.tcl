@@ -359,11 +359,9 @@ proc ::block_dump::pad_rows {name iterm orient origin} {
 # Grid analysis
 # ------------------------------------------------------------------------------
 
-# Grid nodes of the solver's debug dump (psm_nodes.txt in the folder). The
-# solver holds every node of its top layers as a source, so a node is held
-# here only where it lies on one of the block's supply pins of its layer.
-# The instance and pin nodes are left out, because the block checks draw
-# the cells' currents themselves.
+# Grid nodes of the solver's debug dump, without its instance and pin nodes.
+# The solver holds every node of its top layers, so a node is held here only
+# where it lies on a supply pin of the block on its layer.
 proc ::block_dump::node_rows {folder pins} {
     set rows {}
     set held 0
@@ -424,13 +422,8 @@ proc ::block_dump::conductance_rows {folder} {
 # ------------------------------------------------------------------------------
 
 # The solver joins a site's TopVia1 cuts at one TopMetal1 node and lands only
-# one of them on the Metal5 pad's mesh, so that one cut carries the whole
-# site. Its TopVia1 branches are replaced by one branch a cut, each landing
-# at the cut's own place on Metal5 and on TopMetal1. A place on a wire's
-# centre line splits the wire there, and any other place is joined to the
-# nearest node of its layer within one shape by that shape's sheet
-# resistance. A cut beside a wire's centre line lands on it, so cuts side by
-# side across a strap share their node on it.
+# one of them on the pad, so one cut carried the whole site. Each cut is
+# replaced by a branch of its own between its places on Metal5 and TopMetal1.
 proc ::block_dump::per_cut {nodes conductances cuts shapes resistance} {
     variable cut_layer
     lassign $cut_layer layer lower upper
@@ -492,7 +485,9 @@ proc ::block_dump::per_cut {nodes conductances cuts shapes resistance} {
     list $nodes [dict get $state branches]
 }
 
-# node {layer x y} on which a cut at x y lands, made where there is none
+# Node {layer x y} on which a cut at x y lands. A cut beside a wire's centre
+# line splits the wire there, and elsewhere it joins the nearest node within
+# one shape by that shape's sheet resistance.
 proc ::block_dump::land {stateName layer x y} {
     upvar 1 $stateName state
     set epsilon 1e-4

@@ -83,29 +83,49 @@ capacitance (`parasitics = "rc"`).
 The static currents of every cell at tt and at ff (mos_ff, res_bcs, 1.32 V,
 -40 C) are taken by `char/currents.tcl` from ngspice operating points on the
 extracted netlists and committed as `flow/currents_tt.txt` and
-`flow/currents_ff.txt`, which name the run that made them. A TXDRV_X1 leg
-carries 2.97 mA at ff, 7.9% under 48 units of the same run's 67.1 uA unit
-current, because the 32-finger output pair's gate voltage puts the tail node
-where a unit loses part of its current (design review record BR-4). `scripts/check_sites.tcl` (`make site-check`) judges every cell's
+`flow/currents_ff.txt`, which name the run that made them. Every data pair
+is held at the largest level of its kind that the library's outputs give in
+the same run, so that each pair steers its whole tail. A CML input takes the
+largest of the bench's CML stage (S2C's output stage), RXAMP's output and a
+transparent RXLATCH's output (469.5 mV at ff and 316.6 mV at tt, both
+RXAMP's), and RXAMP's input takes the line level that TXDRV_X1 gives into
+TERM50 (146.6 mV at ff). A TXDRV_X1 leg then carries 3.14 mA at ff, 2.5%
+under 48 units of the same run's 67.1 uA unit current, because the 32-finger
+output pair's gate voltage puts the tail node where a unit loses part of its
+current (design review record BR-4). `scripts/check_sites.tcl` (`make site-check`) judges every cell's
 sites and line pins against these tables and passes on every cell. Its
 figures for the cells that draw more than 0.4 mA from a rail are given in the
 following table.
 
 | cell | rail or pin | ff current | capacity | stack drop at tt |
 |---|---|---|---|---|
-| TERM50 | VDD | 2.97 mA | 4.0 mA | not judged (the 2 mV budget is on VSS) |
-| TERM50 | P, N | 2.97 mA | 3.6 mA (1.80 um Metal4), 24 Via2 and 24 Via3 cuts, 20 Via1 cuts, 12 contacts | |
-| TXDRV_X1 | VDD | 1.18 mA | 8.0 mA | not judged |
-| TXDRV_X1 | VSS | 4.15 mA | 48 mA | 0.72 mV at 3.01 mA |
-| TXDRV_X1 | Y, Y_N | 2.97 mA | 5.2 mA (2.60 um Metal4), 10 Via3 cuts | |
+| TERM50 | VDD | 3.14 mA | 4.0 mA | not judged (the 2 mV budget is on VSS) |
+| TERM50 | P, N | 3.14 mA | 3.6 mA (1.80 um Metal4), 24 Via2 and 24 Via3 cuts, 20 Via1 cuts, 12 contacts | |
+| TXDRV_X1 | VDD | 1.15 mA | 8.0 mA | not judged |
+| TXDRV_X1 | VSS | 4.28 mA | 48 mA | 0.73 mV at 3.05 mA |
+| TXDRV_X1 | Y, Y_N | 3.14 mA | 5.2 mA (2.60 um Metal4), 10 Via3 cuts | |
 | RXAMP | VDD | 0.92 mA | 8.0 mA | not judged |
-| RXAMP | VSS | 0.92 mA | 9.6 mA | 0.79 mV at 0.66 mA |
+| RXAMP | VSS | 0.92 mA | 9.6 mA | 0.80 mV at 0.66 mA |
+
+TERM50's P-side Metal2 plate, 1.65 um wide between its pin column and its
+Via1 rows (`scripts/draw_TERM50.tcl`), carries the 3.14 mA leg at 95% of its
+3.3 mA. No own check judges that plate, so this figure is by reading the
+drawn width against the ff table.
+
+`flow/neighbour.tcl` judges each cell that draws more than 0.4 mA from a rail
+at ff beside its worst neighbours, an ideal stack at each shared edge. It
+draws the cell's ff current as the block checks draw it and takes its sites'
+stacks from its LEF and layout. Every such cell passes
+(`tests/neighbour.test`, TXDRV_X1's VSS rail at 76% of the limit) except
+TERM50, whose VDD rail carries 4.85 mA per um because 68% of its current
+leaves by the edge 0.96 um from its site. That case is a listed miss until
+TERM50's supply piece is drawn.
 
 Everything that is not built or not met yet is a row of `signoff/pending`
 with its reason, and CI prints that list. For Release 1 these are the current
 density at ff of the routed block's VDD rails beside TERM50 (design review
-record BR-13), the tail unit's compliance, and Liberty with its arcs, which
-come in Release 2. No release is cut while the list holds a row.
+record BR-13) and TERM50's supply piece, the tail unit's compliance, and
+Liberty with its arcs, which come in Release 2. No release is cut while the list holds a row.
 
 ## 5 Release 2: RXLATCH and RXMSFF
 
@@ -198,9 +218,17 @@ instead, because their loads' VDD heads and TERM50's VDD plate lie there. An
 IBRIC cell whose master has no row in a current table fails the load item of
 that table's nets. The analysis joins a site's Via1 array to the rail at one
 node at the column's edge, so each such via is spread over the rail nodes of
-its column with its conductance shared equally. The analysis holds every
-TopMetal1 and TopMetal2 node as a source, so
-the straps and the ring carry no drop in this model. Nodes of kind
+its column with its conductance shared equally. The analysis also lands a
+site's TopVia1 cuts on one TopMetal1 node and joins only one of them to the
+Metal5 pad, so the dump replaces its TopVia1 branches by one branch a cut,
+from the cut's place on the cell's Metal5 pad to its place on the strap. The
+pads come from the cells' committed LEF, because the router's abstracts keep
+them as obstruction, and a dump whose cuts do not match the analysis's
+TopVia1 conductance fails. The analysis holds every node of its top layers,
+so the dump holds a node only where it lies on one of the block's supply pins
+of its layer (the ring and the generator's straps, which `flow/pdn.tcl` makes
+pins). The site straps drawn by `flow/sites.tcl` and their TopVia1 and
+TopVia2 cuts are thus solved as resistive. Nodes of kind
 source are held at 0 V, nodes with one or two neighbours are eliminated
 exactly, and the rest is solved by conjugate gradient with a diagonal
 preconditioner to a relative residual of 1e-10 within 10000 iterations. A
@@ -229,26 +257,28 @@ each of Via1, Via2, Via3, Via4 and TopVia1 within its column, between the
 midpoints of the rails on either side. A special-wire via of VDD or VSS over
 an IBRIC cell outside the cell's site columns of that net fails. The stack
 items stand under `check:block_current_density`. The following table gives
-the figures of `make block-checks` on the block of commit ca7f856, which
-holds RXMSFF and RXLATCH, with the static current tables committed in
-`flow/` here.
+the figures of `make block-checks` in the run of `.ci/run` on a clean clone of
+commit bbe8c79, with the static current tables committed in `flow/` there.
 
 | check | figure | limit | state |
 |---|---|---|---|
-| IR drop at tt, tail VSS against BIASMIR's VSS | 0.32 (RXMSFF), 0.35 (RXAMP), 0.42 (RXLATCH), 0.60 (C2S) and 1.10 mV (TXDRV_X1) | 2 mV | passes |
-| line nets at ff, 1.80 um Metal5 wires | 1.65 mA per um | 2 mA per um | passes |
-| line nets at ff, Via4 arrays on the line pins | 0.19 mA a cut (16 cuts) | 0.4 mA a cut | passes |
+| IR drop at tt, tail VSS against BIASMIR's VSS | 0.33 (RXMSFF), 0.35 (RXAMP), 0.44 (RXLATCH), 0.62 (C2S) and 1.11 mV (TXDRV_X1) | 2 mV | passes |
+| line nets at ff, 1.80 um Metal5 wires | 1.74 mA per um | 2 mA per um | passes |
+| line nets at ff, Via4 arrays on the line pins | 0.20 mA a cut (16 cuts) | 0.4 mA a cut | passes |
 | strap sites with a stack on Via1 to Via4 and TopVia1 | 46 of 46, and no supply via elsewhere over an IBRIC cell | every site | passes |
-| VSS Metal1 rails at ff | 0.49 mA per um at most | 1 mA per um | passes |
-| grid vias at ff, Via1 to Via4 | 0.14 mA a cut at most | 0.4 mA a cut | passes |
-| grid vias at ff, TopVia1 | 1.39 mA a cut at most (TERM50's site) | 1.4 mA a cut | passes |
-| VDD Metal1 rails at ff | up to 2.35 mA per um, 49 of 169 items failing | 1 mA per um | fails, pending (BR-13) |
+| VSS Metal1 rails at ff | 0.51 mA per um at most | 1 mA per um | passes |
+| grid vias at ff, Via1 to Via4 | 0.17 mA a cut at most (TERM50's site) | 0.4 mA a cut | passes |
+| grid vias at ff, TopVia1, each cut | 0.87 mA at most (C2S's site), 0.56 mA on each of TERM50's three | 1.4 mA a cut | passes |
+| TopMetal1 straps at ff | 0.68 mA per um at most | 15 mA per um | passes |
+| VDD Metal1 rails at ff | up to 2.16 mA per um, 49 of 171 items failing | 1 mA per um | fails, pending (BR-13) |
 
 The VDD rails that fail lie beside TERM50. Its VDD current enters its own
-site's stack, but the rail is continuous through the abutting cells, so part
-of it flows along the rail to the next VDD stacks in parallel (design review
-record BR-13). TXDRV_X1, which draws its pre-driver's current at two VDD
-sites over its load heads, no longer moves its rails over the limit.
+site's stack, but the rail is continuous through the abutting cells, so most
+of it flows along the rail to C2S's site and the next VDD stacks (design
+review record BR-13). TXDRV_X1, which draws its pre-driver's current at two
+VDD sites over its load heads, keeps its rails under the limit. With the site
+straps resistive, BIASMIR's rail nodes lie 0.65 to 1.24 mV above the pins at
+tt, and TXDRV_X1's tails 1.11 mV above BIASMIR's lowest node.
 
 ## 7 CI
 
@@ -307,6 +337,28 @@ and 12.0 minutes at ss, each on one thread, because its six sensitivity runs
 come after the PRBS7 period and the rate list. The rxlatch bench took about
 6 minutes a corner, and the TXDRV_X1 bench about the same, because its
 extracted netlist holds more than 400 devices (design review record BR-6).
+
+The supply-model repair solves the site straps and their cuts in the block
+checks, runs one more operating point a corner for the input levels and adds
+the worst-neighbour cases. The run of `.ci/run` on a clean clone of commit
+bbe8c79 took 28.1 minutes and 100.9 core-minutes (99.9 of user and 1.0 of
+system time), while other runs shared the cores, and ended in
+`SIGNOFF OPEN` (faults 5 of 5), `BLOCK CHECKS OPEN` (49 of 171 items, the VDD
+rails beside TERM50), `SITE CHECK PASS` (106 items) and 582 passed, 0 failed,
+4 listed misses, with exit code 0. Against the run of commit 92ae598 (100.1
+core-minutes) the block checks took 64 s instead of 31 s, the static
+currents 28 s instead of 21 s and the own tests 43 s instead of 38 s, about
+0.8 core-minutes more in all.
+
+| step | 8 cores |
+|---|---|
+| views | 78 s |
+| static currents | 28 s |
+| signoff run | 1469 s |
+| block checks | 64 s |
+| site check | 4 s |
+| own tests (586 cases) | 43 s |
+| whole `make test` | 1688 s |
 
 ## 8 Layout of the repository
 
