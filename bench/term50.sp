@@ -11,9 +11,12 @@ TERM50 bench
 .param vdd=1.2
 .param iline=2.4m
 
-* supply and device
+* Supply and device. VDDT is tied to VDD as the block ties it. Both legs draw
+* through the piece's shared via stack at once, so each leg's figure holds the
+* stack's drop twice (about 1.6 ohm at tt), which the line's differential
+* swing does not see.
 VDD vdd 0 {vdd}
-XDUT p n tailb swref vdd 0 TERM50
+XDUT p n vdd tailb swref vdd 0 TERM50
 
 * The bias lines pass through TERM50 and are held so that no node floats.
 VTB tailb 0 {0.75*vdd}

@@ -59,7 +59,7 @@ XST  ts tailb 0 0 sg13_lv_nmos w=0.8u l=0.5u ng=1 m=30
 * ------------------------------------------------------------------------------
 
 XDUT  a a_n y y_n tailb swref vdd 0 TXDRV_X1
-XTERM y y_n tailb swref vline 0 TERM50
+XTERM y y_n vline tailb swref vline 0 TERM50
 CY    y   0 200f
 CYN   y_n 0 200f
 

@@ -26,7 +26,7 @@ namespace eval ::currents {
         TXDRV_X1 {netlists {TXDRV_X1 TERM50} input cml
                   pins {VDD {-i(vdd)} VSS {i(vss)} Y {i(vlp)} Y_N {i(vln)}}}
         TERM50   {netlists {TXDRV_X1 TERM50} input cml
-                  pins {VDD {-i(vtdd)} VSS {i(vtss)} P {i(vlp)} N {i(vln)}}}
+                  pins {VDD {-i(vtdd)} VDDT {-i(vtdt)} VSS {i(vtss)} P {i(vlp)} N {i(vln)}}}
         RXAMP    {netlists {RXAMP} input line
                   pins {VDD {-i(vdd)} VSS {i(vss)}}}
         BIASMIR  {netlists {} input {}
@@ -216,8 +216,9 @@ proc ::currents::deck {name corner extracted levels} {
                           "VLP p y 0" \
                           "VLN n y_n 0" \
                           "VTDD tdd 0 $vdd" \
+                          "VTDT tdt 0 $vdd" \
                           "VTSS tss 0 0" \
-                          "XTERM p n tailb swref tdd tss TERM50"
+                          "XTERM p n tdt tailb swref tdd tss TERM50"
         }
         RXAMP {
             lappend lines "* line input, outputs open" \
@@ -316,7 +317,7 @@ proc ::currents::level_deck {corner extracted} {
         "" \
         "* driver into TERM50, RXAMP on the line, a transparent latch" \
         "XDRV a a_n y y_n tailb swref vdd vss TXDRV_X1" \
-        "XTERM y y_n tailb swref vdd vss TERM50" \
+        "XTERM y y_n vdd tailb swref vdd vss TERM50" \
         "XRX y y_n ry ry_n tailb swref vdd vss RXAMP" \
         "VCLK clk 0 $vdd" \
         "VCLKN clk_n 0 0" \

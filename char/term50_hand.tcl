@@ -244,9 +244,9 @@ proc ::term50_hand::cdl_legs {{path ""}} {
         }
         set ends [lsort [string toupper [lrange $nodes 0 1]]]
         foreach pin {P N} {
-            if {$ends eq [lsort [list $pin VDD]]} {
+            if {$ends eq [lsort [list $pin VDDT]]} {
                 if {[dict exists $legs $pin]} {
-                    error "term50_hand: $path: more than one rppd from $pin to VDD"
+                    error "term50_hand: $path: more than one rppd from $pin to VDDT"
                 }
                 dict set legs $pin [dict create w $w l $l m $m device [lindex $words 0]]
             }
@@ -254,7 +254,7 @@ proc ::term50_hand::cdl_legs {{path ""}} {
     }
     foreach pin {P N} {
         if {![dict exists $legs $pin]} {
-            error "term50_hand: $path: TERM50 has no rppd from $pin to VDD"
+            error "term50_hand: $path: TERM50 has no rppd from $pin to VDDT"
         }
     }
     return $legs
@@ -435,7 +435,7 @@ proc ::term50_hand::check {name {output ""}} {
 # Wiring share of the extracted legs
 # ------------------------------------------------------------------------------
 
-# The extracted leg holds the wiring from the pin and the rail to the heads,
+# The extracted leg holds the wiring from the pin and the piece to the heads,
 # less the contact share that the model drops under postsim. What is left
 # must be positive, or the netlist carries no wire resistance, and at most
 # share_pct of the schematic leg.

@@ -120,6 +120,11 @@ row, so that no cut has more than one neighbour within 0.311 um and the
 0.22 um cut spacing holds. A cell may stretch a site's Metal5 pad to make room
 for more TopVia1 rows.
 
+A cell with a supply piece (a column of its own that holds a power port of its
+own name on Metal2 to Metal5 and has no Via1 onto the rail, such as TERM50's
+VDDT) needs a TopMetal1 strap over the piece, because the block ties the piece
+to VDD only through that strap.
+
 A site's capacity is its least cut count over Via1 to Via4 times 0.4 mA, and
 its resistance is the sum over Via1 to Via4 of 9 ohm over the layer's cut
 count (3.6 ohm for a VDD site, 4.8 ohm for a VSS site). A cell that draws more
@@ -135,12 +140,14 @@ enters a column.
 ---------------
 
 The following table lists every site of every cell by the x of its centre.
-``scripts/check_sites.tcl`` reads it and compares it with the LEF.
+``scripts/check_sites.tcl`` reads it and compares it with the LEF. TERM50 is
+10.56 um wide, and its piece VDDT, which the table does not list, is centred
+on x 5.52.
 
 =========  =========  ======
 cell       rail       x (um)
 =========  =========  ======
-TERM50     VDD        5.52
+TERM50     VDD        9.12
 BIASMIR    VDD        4.56
 C2S        VDD        6.72
 RXAMP      VDD        10.20

@@ -1,11 +1,11 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797823060
+timestamp 1797858011
 << nwell >>
-rect -48 350 1584 1162
+rect -48 350 2160 1162
 << psubdiff >>
-rect 0 1528 1536 1542
+rect 0 1528 2112 1542
 rect 0 1496 32 1528
 rect 64 1496 128 1528
 rect 160 1496 224 1528
@@ -22,9 +22,15 @@ rect 1120 1496 1184 1528
 rect 1216 1496 1280 1528
 rect 1312 1496 1376 1528
 rect 1408 1496 1472 1528
-rect 1504 1496 1536 1528
-rect 0 1482 1536 1496
-rect 0 16 1536 30
+rect 1504 1496 1568 1528
+rect 1600 1496 1664 1528
+rect 1696 1496 1760 1528
+rect 1792 1496 1856 1528
+rect 1888 1496 1952 1528
+rect 1984 1496 2048 1528
+rect 2080 1496 2112 1528
+rect 0 1482 2112 1496
+rect 0 16 2112 30
 rect 0 -16 32 16
 rect 64 -16 128 16
 rect 160 -16 224 16
@@ -41,10 +47,16 @@ rect 1120 -16 1184 16
 rect 1216 -16 1280 16
 rect 1312 -16 1376 16
 rect 1408 -16 1472 16
-rect 1504 -16 1536 16
-rect 0 -30 1536 -16
+rect 1504 -16 1568 16
+rect 1600 -16 1664 16
+rect 1696 -16 1760 16
+rect 1792 -16 1856 16
+rect 1888 -16 1952 16
+rect 1984 -16 2048 16
+rect 2080 -16 2112 16
+rect 0 -30 2112 -16
 << nsubdiff >>
-rect 0 772 1536 786
+rect 0 772 2112 786
 rect 0 740 32 772
 rect 64 740 128 772
 rect 160 740 224 772
@@ -61,8 +73,14 @@ rect 1120 740 1184 772
 rect 1216 740 1280 772
 rect 1312 740 1376 772
 rect 1408 740 1472 772
-rect 1504 740 1536 772
-rect 0 726 1536 740
+rect 1504 740 1568 772
+rect 1600 740 1664 772
+rect 1696 740 1760 772
+rect 1792 740 1856 772
+rect 1888 740 1952 772
+rect 1984 740 2048 772
+rect 2080 740 2112 772
+rect 0 726 2112 740
 << psubdiffcont >>
 rect 32 1496 64 1528
 rect 128 1496 160 1528
@@ -80,6 +98,12 @@ rect 1184 1496 1216 1528
 rect 1280 1496 1312 1528
 rect 1376 1496 1408 1528
 rect 1472 1496 1504 1528
+rect 1568 1496 1600 1528
+rect 1664 1496 1696 1528
+rect 1760 1496 1792 1528
+rect 1856 1496 1888 1528
+rect 1952 1496 1984 1528
+rect 2048 1496 2080 1528
 rect 32 -16 64 16
 rect 128 -16 160 16
 rect 224 -16 256 16
@@ -96,6 +120,12 @@ rect 1184 -16 1216 16
 rect 1280 -16 1312 16
 rect 1376 -16 1408 16
 rect 1472 -16 1504 16
+rect 1568 -16 1600 16
+rect 1664 -16 1696 16
+rect 1760 -16 1792 16
+rect 1856 -16 1888 16
+rect 1952 -16 1984 16
+rect 2048 -16 2080 16
 << nsubdiffcont >>
 rect 32 740 64 772
 rect 128 740 160 772
@@ -113,33 +143,39 @@ rect 1184 740 1216 772
 rect 1280 740 1312 772
 rect 1376 740 1408 772
 rect 1472 740 1504 772
+rect 1568 740 1600 772
+rect 1664 740 1696 772
+rect 1760 740 1792 772
+rect 1856 740 1888 772
+rect 1952 740 1984 772
+rect 2048 740 2080 772
 << poly >>
-rect 560 1421 1390 1435
+rect 560 1421 1400 1435
 rect 560 1389 574 1421
-rect 1376 1389 1390 1421
-rect 560 1349 1390 1389
-rect 560 1209 1390 1249
+rect 1386 1389 1400 1421
+rect 560 1349 1400 1389
+rect 560 1209 1400 1249
 rect 560 1177 574 1209
-rect 1376 1177 1390 1209
-rect 560 1163 1390 1177
-rect 560 335 1390 349
+rect 1386 1177 1400 1209
+rect 560 1163 1400 1177
+rect 560 335 1400 349
 rect 560 303 574 335
-rect 1376 303 1390 335
-rect 560 263 1390 303
-rect 560 123 1390 163
+rect 1386 303 1400 335
+rect 560 263 1400 303
+rect 560 123 1400 163
 rect 560 91 574 123
-rect 1376 91 1390 123
-rect 560 77 1390 91
+rect 1386 91 1400 123
+rect 560 77 1400 91
 << polycont >>
-rect 574 1389 1376 1421
-rect 574 1177 1376 1209
-rect 574 303 1376 335
-rect 574 91 1376 123
+rect 574 1389 1386 1421
+rect 574 1177 1386 1209
+rect 574 303 1386 335
+rect 574 91 1386 123
 << ppolyres >>
-rect 560 1249 1390 1349
-rect 560 163 1390 263
+rect 560 1249 1400 1349
+rect 560 163 1400 263
 << metal1 >>
-rect 0 1528 1536 1556
+rect 0 1528 2112 1556
 rect 0 1496 32 1528
 rect 64 1496 128 1528
 rect 160 1496 224 1528
@@ -156,47 +192,82 @@ rect 1120 1496 1184 1528
 rect 1216 1496 1280 1528
 rect 1312 1496 1376 1528
 rect 1408 1496 1472 1528
-rect 1504 1496 1536 1528
-rect 0 1468 1536 1496
+rect 1504 1496 1568 1528
+rect 1600 1496 1664 1528
+rect 1696 1496 1760 1528
+rect 1792 1496 1856 1528
+rect 1888 1496 1952 1528
+rect 1984 1496 2048 1528
+rect 2080 1496 2112 1528
+rect 0 1468 2112 1496
 rect 564 1389 574 1421
-rect 1376 1389 1386 1421
-rect 564 1375 586 1389
-rect 626 1375 668 1389
-rect 708 1375 750 1389
-rect 790 1375 832 1389
-rect 872 1375 914 1389
-rect 954 1375 996 1389
-rect 1036 1375 1078 1389
-rect 1118 1375 1160 1389
-rect 1200 1375 1242 1389
-rect 1282 1375 1324 1389
-rect 1364 1375 1386 1389
-rect 564 1333 1386 1375
-rect 564 1293 586 1333
-rect 626 1293 668 1333
-rect 708 1293 750 1333
-rect 790 1293 832 1333
-rect 872 1293 914 1333
-rect 954 1293 996 1333
-rect 1036 1293 1078 1333
-rect 1118 1293 1160 1333
-rect 1200 1293 1242 1333
-rect 1282 1293 1324 1333
-rect 1364 1293 1386 1333
-rect 564 1273 1386 1293
-rect 564 1209 1386 1229
+rect 1386 1389 1396 1421
+rect 564 1375 591 1389
+rect 631 1375 673 1389
+rect 713 1375 755 1389
+rect 795 1375 837 1389
+rect 877 1375 919 1389
+rect 959 1375 1001 1389
+rect 1041 1375 1083 1389
+rect 1123 1375 1165 1389
+rect 1205 1375 1247 1389
+rect 1287 1375 1329 1389
+rect 1369 1375 1396 1389
+rect 564 1333 1396 1375
+rect 564 1293 591 1333
+rect 631 1293 673 1333
+rect 713 1293 755 1333
+rect 795 1293 837 1333
+rect 877 1293 919 1333
+rect 959 1293 1001 1333
+rect 1041 1293 1083 1333
+rect 1123 1293 1165 1333
+rect 1205 1293 1247 1333
+rect 1287 1293 1329 1333
+rect 1369 1293 1396 1333
+rect 564 1273 1396 1293
+rect 564 1209 1396 1229
 rect 564 1177 574 1209
-rect 1376 1177 1386 1209
-rect 564 816 1386 1177
-rect 564 800 880 816
-rect 0 776 880 800
-rect 920 776 982 816
-rect 1022 776 1084 816
-rect 1124 776 1186 816
-rect 1226 776 1288 816
-rect 1328 800 1386 816
-rect 1328 776 1536 800
-rect 0 772 1536 776
+rect 1386 1177 1396 1209
+rect 564 1147 1396 1177
+rect 564 1107 884 1147
+rect 924 1107 984 1147
+rect 1024 1107 1084 1147
+rect 1124 1107 1184 1147
+rect 1224 1107 1284 1147
+rect 1324 1107 1396 1147
+rect 564 1065 1396 1107
+rect 564 1025 884 1065
+rect 924 1025 984 1065
+rect 1024 1025 1084 1065
+rect 1124 1025 1184 1065
+rect 1224 1025 1284 1065
+rect 1324 1025 1396 1065
+rect 564 983 1396 1025
+rect 564 943 884 983
+rect 924 943 984 983
+rect 1024 943 1084 983
+rect 1124 943 1184 983
+rect 1224 943 1284 983
+rect 1324 943 1396 983
+rect 564 901 1396 943
+rect 564 861 884 901
+rect 924 861 984 901
+rect 1024 861 1084 901
+rect 1124 861 1184 901
+rect 1224 861 1284 901
+rect 1324 861 1396 901
+rect 564 844 1396 861
+rect 1584 816 2064 820
+rect 1584 800 1600 816
+rect 0 776 1600 800
+rect 1640 776 1702 816
+rect 1742 776 1804 816
+rect 1844 776 1906 816
+rect 1946 776 2008 816
+rect 2048 800 2064 816
+rect 2048 776 2112 800
+rect 0 772 2112 776
 rect 0 740 32 772
 rect 64 740 128 772
 rect 160 740 224 772
@@ -213,47 +284,82 @@ rect 1120 740 1184 772
 rect 1216 740 1280 772
 rect 1312 740 1376 772
 rect 1408 740 1472 772
-rect 1504 740 1536 772
-rect 0 734 1536 740
-rect 0 712 880 734
-rect 564 694 880 712
-rect 920 694 982 734
-rect 1022 694 1084 734
-rect 1124 694 1186 734
-rect 1226 694 1288 734
-rect 1328 712 1536 734
-rect 1328 694 1386 712
-rect 564 335 1386 694
+rect 1504 740 1568 772
+rect 1600 740 1664 772
+rect 1696 740 1760 772
+rect 1792 740 1856 772
+rect 1888 740 1952 772
+rect 1984 740 2048 772
+rect 2080 740 2112 772
+rect 0 734 2112 740
+rect 0 712 1600 734
+rect 1584 694 1600 712
+rect 1640 694 1702 734
+rect 1742 694 1804 734
+rect 1844 694 1906 734
+rect 1946 694 2008 734
+rect 2048 712 2112 734
+rect 2048 694 2064 712
+rect 1584 692 2064 694
+rect 564 651 1396 668
+rect 564 611 884 651
+rect 924 611 984 651
+rect 1024 611 1084 651
+rect 1124 611 1184 651
+rect 1224 611 1284 651
+rect 1324 611 1396 651
+rect 564 569 1396 611
+rect 564 529 884 569
+rect 924 529 984 569
+rect 1024 529 1084 569
+rect 1124 529 1184 569
+rect 1224 529 1284 569
+rect 1324 529 1396 569
+rect 564 487 1396 529
+rect 564 447 884 487
+rect 924 447 984 487
+rect 1024 447 1084 487
+rect 1124 447 1184 487
+rect 1224 447 1284 487
+rect 1324 447 1396 487
+rect 564 405 1396 447
+rect 564 365 884 405
+rect 924 365 984 405
+rect 1024 365 1084 405
+rect 1124 365 1184 405
+rect 1224 365 1284 405
+rect 1324 365 1396 405
+rect 564 335 1396 365
 rect 564 303 574 335
-rect 1376 303 1386 335
-rect 564 283 1386 303
-rect 564 219 1386 239
-rect 564 179 586 219
-rect 626 179 668 219
-rect 708 179 750 219
-rect 790 179 832 219
-rect 872 179 914 219
-rect 954 179 996 219
-rect 1036 179 1078 219
-rect 1118 179 1160 219
-rect 1200 179 1242 219
-rect 1282 179 1324 219
-rect 1364 179 1386 219
-rect 564 137 1386 179
-rect 564 123 586 137
-rect 626 123 668 137
-rect 708 123 750 137
-rect 790 123 832 137
-rect 872 123 914 137
-rect 954 123 996 137
-rect 1036 123 1078 137
-rect 1118 123 1160 137
-rect 1200 123 1242 137
-rect 1282 123 1324 137
-rect 1364 123 1386 137
+rect 1386 303 1396 335
+rect 564 283 1396 303
+rect 564 219 1396 239
+rect 564 179 591 219
+rect 631 179 673 219
+rect 713 179 755 219
+rect 795 179 837 219
+rect 877 179 919 219
+rect 959 179 1001 219
+rect 1041 179 1083 219
+rect 1123 179 1165 219
+rect 1205 179 1247 219
+rect 1287 179 1329 219
+rect 1369 179 1396 219
+rect 564 137 1396 179
+rect 564 123 591 137
+rect 631 123 673 137
+rect 713 123 755 137
+rect 795 123 837 137
+rect 877 123 919 137
+rect 959 123 1001 137
+rect 1041 123 1083 137
+rect 1123 123 1165 137
+rect 1205 123 1247 137
+rect 1287 123 1329 137
+rect 1369 123 1396 137
 rect 564 91 574 123
-rect 1376 91 1386 123
-rect 0 16 1536 44
+rect 1386 91 1396 123
+rect 0 16 2112 44
 rect 0 -16 32 16
 rect 64 -16 128 16
 rect 160 -16 224 16
@@ -270,105 +376,151 @@ rect 1120 -16 1184 16
 rect 1216 -16 1280 16
 rect 1312 -16 1376 16
 rect 1408 -16 1472 16
-rect 1504 -16 1536 16
-rect 0 -44 1536 -16
+rect 1504 -16 1568 16
+rect 1600 -16 1664 16
+rect 1696 -16 1760 16
+rect 1792 -16 1856 16
+rect 1888 -16 1952 16
+rect 1984 -16 2048 16
+rect 2080 -16 2112 16
+rect 0 -44 2112 -16
 << via1 >>
-rect 586 1389 626 1415
-rect 668 1389 708 1415
-rect 750 1389 790 1415
-rect 832 1389 872 1415
-rect 914 1389 954 1415
-rect 996 1389 1036 1415
-rect 1078 1389 1118 1415
-rect 1160 1389 1200 1415
-rect 1242 1389 1282 1415
-rect 1324 1389 1364 1415
-rect 586 1375 626 1389
-rect 668 1375 708 1389
-rect 750 1375 790 1389
-rect 832 1375 872 1389
-rect 914 1375 954 1389
-rect 996 1375 1036 1389
-rect 1078 1375 1118 1389
-rect 1160 1375 1200 1389
-rect 1242 1375 1282 1389
-rect 1324 1375 1364 1389
-rect 586 1293 626 1333
-rect 668 1293 708 1333
-rect 750 1293 790 1333
-rect 832 1293 872 1333
-rect 914 1293 954 1333
-rect 996 1293 1036 1333
-rect 1078 1293 1118 1333
-rect 1160 1293 1200 1333
-rect 1242 1293 1282 1333
-rect 1324 1293 1364 1333
-rect 880 776 920 816
-rect 982 776 1022 816
-rect 1084 776 1124 816
-rect 1186 776 1226 816
-rect 1288 776 1328 816
-rect 880 694 920 734
-rect 982 694 1022 734
-rect 1084 694 1124 734
-rect 1186 694 1226 734
-rect 1288 694 1328 734
-rect 586 179 626 219
-rect 668 179 708 219
-rect 750 179 790 219
-rect 832 179 872 219
-rect 914 179 954 219
-rect 996 179 1036 219
-rect 1078 179 1118 219
-rect 1160 179 1200 219
-rect 1242 179 1282 219
-rect 1324 179 1364 219
-rect 586 123 626 137
-rect 668 123 708 137
-rect 750 123 790 137
-rect 832 123 872 137
-rect 914 123 954 137
-rect 996 123 1036 137
-rect 1078 123 1118 137
-rect 1160 123 1200 137
-rect 1242 123 1282 137
-rect 1324 123 1364 137
-rect 586 97 626 123
-rect 668 97 708 123
-rect 750 97 790 123
-rect 832 97 872 123
-rect 914 97 954 123
-rect 996 97 1036 123
-rect 1078 97 1118 123
-rect 1160 97 1200 123
-rect 1242 97 1282 123
-rect 1324 97 1364 123
+rect 591 1389 631 1415
+rect 673 1389 713 1415
+rect 755 1389 795 1415
+rect 837 1389 877 1415
+rect 919 1389 959 1415
+rect 1001 1389 1041 1415
+rect 1083 1389 1123 1415
+rect 1165 1389 1205 1415
+rect 1247 1389 1287 1415
+rect 1329 1389 1369 1415
+rect 591 1375 631 1389
+rect 673 1375 713 1389
+rect 755 1375 795 1389
+rect 837 1375 877 1389
+rect 919 1375 959 1389
+rect 1001 1375 1041 1389
+rect 1083 1375 1123 1389
+rect 1165 1375 1205 1389
+rect 1247 1375 1287 1389
+rect 1329 1375 1369 1389
+rect 591 1293 631 1333
+rect 673 1293 713 1333
+rect 755 1293 795 1333
+rect 837 1293 877 1333
+rect 919 1293 959 1333
+rect 1001 1293 1041 1333
+rect 1083 1293 1123 1333
+rect 1165 1293 1205 1333
+rect 1247 1293 1287 1333
+rect 1329 1293 1369 1333
+rect 884 1107 924 1147
+rect 984 1107 1024 1147
+rect 1084 1107 1124 1147
+rect 1184 1107 1224 1147
+rect 1284 1107 1324 1147
+rect 884 1025 924 1065
+rect 984 1025 1024 1065
+rect 1084 1025 1124 1065
+rect 1184 1025 1224 1065
+rect 1284 1025 1324 1065
+rect 884 943 924 983
+rect 984 943 1024 983
+rect 1084 943 1124 983
+rect 1184 943 1224 983
+rect 1284 943 1324 983
+rect 884 861 924 901
+rect 984 861 1024 901
+rect 1084 861 1124 901
+rect 1184 861 1224 901
+rect 1284 861 1324 901
+rect 1600 776 1640 816
+rect 1702 776 1742 816
+rect 1804 776 1844 816
+rect 1906 776 1946 816
+rect 2008 776 2048 816
+rect 1600 694 1640 734
+rect 1702 694 1742 734
+rect 1804 694 1844 734
+rect 1906 694 1946 734
+rect 2008 694 2048 734
+rect 884 611 924 651
+rect 984 611 1024 651
+rect 1084 611 1124 651
+rect 1184 611 1224 651
+rect 1284 611 1324 651
+rect 884 529 924 569
+rect 984 529 1024 569
+rect 1084 529 1124 569
+rect 1184 529 1224 569
+rect 1284 529 1324 569
+rect 884 447 924 487
+rect 984 447 1024 487
+rect 1084 447 1124 487
+rect 1184 447 1224 487
+rect 1284 447 1324 487
+rect 884 365 924 405
+rect 984 365 1024 405
+rect 1084 365 1124 405
+rect 1184 365 1224 405
+rect 1284 365 1324 405
+rect 591 179 631 219
+rect 673 179 713 219
+rect 755 179 795 219
+rect 837 179 877 219
+rect 919 179 959 219
+rect 1001 179 1041 219
+rect 1083 179 1123 219
+rect 1165 179 1205 219
+rect 1247 179 1287 219
+rect 1329 179 1369 219
+rect 591 123 631 137
+rect 673 123 713 137
+rect 755 123 795 137
+rect 837 123 877 137
+rect 919 123 959 137
+rect 1001 123 1041 137
+rect 1083 123 1123 137
+rect 1165 123 1205 137
+rect 1247 123 1287 137
+rect 1329 123 1369 137
+rect 591 97 631 123
+rect 673 97 713 123
+rect 755 97 795 123
+rect 837 97 877 123
+rect 919 97 959 123
+rect 1001 97 1041 123
+rect 1083 97 1123 123
+rect 1165 97 1205 123
+rect 1247 97 1287 123
+rect 1329 97 1369 123
 << metal2 >>
-rect 456 1415 1386 1472
-rect 456 1375 586 1415
-rect 626 1375 668 1415
-rect 708 1375 750 1415
-rect 790 1375 832 1415
-rect 872 1375 914 1415
-rect 954 1375 996 1415
-rect 1036 1375 1078 1415
-rect 1118 1375 1160 1415
-rect 1200 1375 1242 1415
-rect 1282 1375 1324 1415
-rect 1364 1375 1386 1415
-rect 456 1333 1386 1375
-rect 456 1293 586 1333
-rect 626 1293 668 1333
-rect 708 1293 750 1333
-rect 790 1293 832 1333
-rect 872 1293 914 1333
-rect 954 1293 996 1333
-rect 1036 1293 1078 1333
-rect 1118 1293 1160 1333
-rect 1200 1293 1242 1333
-rect 1282 1293 1324 1333
-rect 1364 1293 1386 1333
-rect 456 1142 1386 1293
+rect 456 1415 1396 1472
+rect 456 1375 591 1415
+rect 631 1375 673 1415
+rect 713 1375 755 1415
+rect 795 1375 837 1415
+rect 877 1375 919 1415
+rect 959 1375 1001 1415
+rect 1041 1375 1083 1415
+rect 1123 1375 1165 1415
+rect 1205 1375 1247 1415
+rect 1287 1375 1329 1415
+rect 1369 1375 1396 1415
+rect 456 1333 1396 1375
+rect 456 1293 591 1333
+rect 631 1293 673 1333
+rect 713 1293 755 1333
+rect 795 1293 837 1333
+rect 877 1293 919 1333
+rect 959 1293 1001 1333
+rect 1041 1293 1083 1333
+rect 1123 1293 1165 1333
+rect 1205 1293 1247 1333
+rect 1287 1293 1329 1333
+rect 1369 1293 1396 1333
+rect 456 1212 1396 1293
 rect 48 981 408 1028
 rect 48 941 58 981
 rect 98 941 158 981
@@ -406,7 +558,7 @@ rect 198 531 258 571
 rect 298 531 358 571
 rect 398 531 408 571
 rect 48 370 408 531
-rect 456 981 816 1142
+rect 456 981 816 1212
 rect 456 941 466 981
 rect 506 941 566 981
 rect 606 941 666 981
@@ -431,21 +583,6 @@ rect 606 695 666 735
 rect 706 695 766 735
 rect 806 695 816 735
 rect 456 653 816 695
-rect 864 816 1344 840
-rect 864 776 880 816
-rect 920 776 982 816
-rect 1022 776 1084 816
-rect 1124 776 1186 816
-rect 1226 776 1288 816
-rect 1328 776 1344 816
-rect 864 734 1344 776
-rect 864 694 880 734
-rect 920 694 982 734
-rect 1022 694 1084 734
-rect 1124 694 1186 734
-rect 1226 694 1288 734
-rect 1328 694 1344 734
-rect 864 672 1344 694
 rect 456 613 466 653
 rect 506 613 566 653
 rect 606 613 666 653
@@ -458,31 +595,118 @@ rect 606 531 666 571
 rect 706 531 766 571
 rect 806 531 816 571
 rect 456 484 816 531
-rect 48 219 1386 370
-rect 48 179 586 219
-rect 626 179 668 219
-rect 708 179 750 219
-rect 790 179 832 219
-rect 872 179 914 219
-rect 954 179 996 219
-rect 1036 179 1078 219
-rect 1118 179 1160 219
-rect 1200 179 1242 219
-rect 1282 179 1324 219
-rect 1364 179 1386 219
-rect 48 137 1386 179
-rect 48 97 586 137
-rect 626 97 668 137
-rect 708 97 750 137
-rect 790 97 832 137
-rect 872 97 914 137
-rect 954 97 996 137
-rect 1036 97 1078 137
-rect 1118 97 1160 137
-rect 1200 97 1242 137
-rect 1282 97 1324 137
-rect 1364 97 1386 137
-rect 48 40 1386 97
+rect 864 1147 1344 1164
+rect 864 1107 884 1147
+rect 924 1107 984 1147
+rect 1024 1107 1084 1147
+rect 1124 1107 1184 1147
+rect 1224 1107 1284 1147
+rect 1324 1107 1344 1147
+rect 864 1065 1344 1107
+rect 864 1025 884 1065
+rect 924 1025 984 1065
+rect 1024 1025 1084 1065
+rect 1124 1025 1184 1065
+rect 1224 1025 1284 1065
+rect 1324 1025 1344 1065
+rect 864 983 1344 1025
+rect 864 941 884 983
+rect 924 941 984 983
+rect 1024 941 1084 983
+rect 1124 941 1184 983
+rect 1224 941 1284 983
+rect 1324 941 1344 983
+rect 864 901 1344 941
+rect 864 859 884 901
+rect 924 859 984 901
+rect 1024 859 1084 901
+rect 1124 859 1184 901
+rect 1224 859 1284 901
+rect 1324 859 1344 901
+rect 864 817 1344 859
+rect 864 777 884 817
+rect 924 777 984 817
+rect 1024 777 1084 817
+rect 1124 777 1184 817
+rect 1224 777 1284 817
+rect 1324 777 1344 817
+rect 864 735 1344 777
+rect 864 695 884 735
+rect 924 695 984 735
+rect 1024 695 1084 735
+rect 1124 695 1184 735
+rect 1224 695 1284 735
+rect 1324 695 1344 735
+rect 864 653 1344 695
+rect 1584 816 2064 840
+rect 1584 776 1600 816
+rect 1640 776 1702 816
+rect 1742 776 1804 816
+rect 1844 776 1906 816
+rect 1946 776 2008 816
+rect 2048 776 2064 816
+rect 1584 734 2064 776
+rect 1584 694 1600 734
+rect 1640 694 1702 734
+rect 1742 694 1804 734
+rect 1844 694 1906 734
+rect 1946 694 2008 734
+rect 2048 694 2064 734
+rect 1584 672 2064 694
+rect 864 611 884 653
+rect 924 611 984 653
+rect 1024 611 1084 653
+rect 1124 611 1184 653
+rect 1224 611 1284 653
+rect 1324 611 1344 653
+rect 864 571 1344 611
+rect 864 529 884 571
+rect 924 529 984 571
+rect 1024 529 1084 571
+rect 1124 529 1184 571
+rect 1224 529 1284 571
+rect 1324 529 1344 571
+rect 864 487 1344 529
+rect 864 447 884 487
+rect 924 447 984 487
+rect 1024 447 1084 487
+rect 1124 447 1184 487
+rect 1224 447 1284 487
+rect 1324 447 1344 487
+rect 864 405 1344 447
+rect 48 300 816 370
+rect 864 365 884 405
+rect 924 365 984 405
+rect 1024 365 1084 405
+rect 1124 365 1184 405
+rect 1224 365 1284 405
+rect 1324 365 1344 405
+rect 864 348 1344 365
+rect 48 219 1396 300
+rect 48 179 591 219
+rect 631 179 673 219
+rect 713 179 755 219
+rect 795 179 837 219
+rect 877 179 919 219
+rect 959 179 1001 219
+rect 1041 179 1083 219
+rect 1123 179 1165 219
+rect 1205 179 1247 219
+rect 1287 179 1329 219
+rect 1369 179 1396 219
+rect 48 137 1396 179
+rect 48 97 591 137
+rect 631 97 673 137
+rect 713 97 755 137
+rect 795 97 837 137
+rect 877 97 919 137
+rect 959 97 1001 137
+rect 1041 97 1083 137
+rect 1123 97 1165 137
+rect 1205 97 1247 137
+rect 1287 97 1329 137
+rect 1369 97 1396 137
+rect 48 40 1396 97
 << via2 >>
 rect 58 941 98 981
 rect 158 941 198 981
@@ -524,16 +748,6 @@ rect 466 695 506 735
 rect 566 695 606 735
 rect 666 695 706 735
 rect 766 695 806 735
-rect 880 776 920 816
-rect 982 776 1022 816
-rect 1084 776 1124 816
-rect 1186 776 1226 816
-rect 1288 776 1328 816
-rect 880 694 920 734
-rect 982 694 1022 734
-rect 1084 694 1124 734
-rect 1186 694 1226 734
-rect 1288 694 1328 734
 rect 466 613 506 653
 rect 566 613 606 653
 rect 666 613 706 653
@@ -542,11 +756,71 @@ rect 466 531 506 571
 rect 566 531 606 571
 rect 666 531 706 571
 rect 766 531 806 571
+rect 884 943 924 981
+rect 884 941 924 943
+rect 984 943 1024 981
+rect 984 941 1024 943
+rect 1084 943 1124 981
+rect 1084 941 1124 943
+rect 1184 943 1224 981
+rect 1184 941 1224 943
+rect 1284 943 1324 981
+rect 1284 941 1324 943
+rect 884 861 924 899
+rect 884 859 924 861
+rect 984 861 1024 899
+rect 984 859 1024 861
+rect 1084 861 1124 899
+rect 1084 859 1124 861
+rect 1184 861 1224 899
+rect 1184 859 1224 861
+rect 1284 861 1324 899
+rect 1284 859 1324 861
+rect 884 777 924 817
+rect 984 777 1024 817
+rect 1084 777 1124 817
+rect 1184 777 1224 817
+rect 1284 777 1324 817
+rect 884 695 924 735
+rect 984 695 1024 735
+rect 1084 695 1124 735
+rect 1184 695 1224 735
+rect 1284 695 1324 735
+rect 1600 776 1640 816
+rect 1702 776 1742 816
+rect 1804 776 1844 816
+rect 1906 776 1946 816
+rect 2008 776 2048 816
+rect 1600 694 1640 734
+rect 1702 694 1742 734
+rect 1804 694 1844 734
+rect 1906 694 1946 734
+rect 2008 694 2048 734
+rect 884 651 924 653
+rect 884 613 924 651
+rect 984 651 1024 653
+rect 984 613 1024 651
+rect 1084 651 1124 653
+rect 1084 613 1124 651
+rect 1184 651 1224 653
+rect 1184 613 1224 651
+rect 1284 651 1324 653
+rect 1284 613 1324 651
+rect 884 569 924 571
+rect 884 531 924 569
+rect 984 569 1024 571
+rect 984 531 1024 569
+rect 1084 569 1124 571
+rect 1084 531 1124 569
+rect 1184 569 1224 571
+rect 1184 531 1224 569
+rect 1284 569 1324 571
+rect 1284 531 1324 569
 << metal3 >>
 rect 0 1240 1392 1280
-rect 1432 1240 1536 1280
+rect 1432 1240 2112 1280
 rect 0 1072 1474 1112
-rect 1514 1072 1536 1112
+rect 1514 1072 2112 1112
 rect 48 981 408 1024
 rect 48 941 58 981
 rect 98 941 158 981
@@ -609,21 +883,6 @@ rect 606 695 666 735
 rect 706 695 766 735
 rect 806 695 816 735
 rect 456 653 816 695
-rect 864 816 1344 840
-rect 864 776 880 816
-rect 920 776 982 816
-rect 1022 776 1084 816
-rect 1124 776 1186 816
-rect 1226 776 1288 816
-rect 1328 776 1344 816
-rect 864 734 1344 776
-rect 864 694 880 734
-rect 920 694 982 734
-rect 1022 694 1084 734
-rect 1124 694 1186 734
-rect 1226 694 1288 734
-rect 1328 694 1344 734
-rect 864 672 1344 694
 rect 456 613 466 653
 rect 506 613 566 653
 rect 606 613 666 653
@@ -636,10 +895,68 @@ rect 606 531 666 571
 rect 706 531 766 571
 rect 806 531 816 571
 rect 456 488 816 531
+rect 864 981 1344 1024
+rect 864 941 884 981
+rect 924 941 984 981
+rect 1024 941 1084 981
+rect 1124 941 1184 981
+rect 1224 941 1284 981
+rect 1324 941 1344 981
+rect 864 899 1344 941
+rect 864 859 884 899
+rect 924 859 984 899
+rect 1024 859 1084 899
+rect 1124 859 1184 899
+rect 1224 859 1284 899
+rect 1324 859 1344 899
+rect 864 817 1344 859
+rect 864 777 884 817
+rect 924 777 984 817
+rect 1024 777 1084 817
+rect 1124 777 1184 817
+rect 1224 777 1284 817
+rect 1324 777 1344 817
+rect 864 735 1344 777
+rect 864 695 884 735
+rect 924 695 984 735
+rect 1024 695 1084 735
+rect 1124 695 1184 735
+rect 1224 695 1284 735
+rect 1324 695 1344 735
+rect 864 653 1344 695
+rect 1584 816 2064 840
+rect 1584 776 1600 816
+rect 1640 776 1702 816
+rect 1742 776 1804 816
+rect 1844 776 1906 816
+rect 1946 776 2008 816
+rect 2048 776 2064 816
+rect 1584 734 2064 776
+rect 1584 694 1600 734
+rect 1640 694 1702 734
+rect 1742 694 1804 734
+rect 1844 694 1906 734
+rect 1946 694 2008 734
+rect 2048 694 2064 734
+rect 1584 672 2064 694
+rect 864 613 884 653
+rect 924 613 984 653
+rect 1024 613 1084 653
+rect 1124 613 1184 653
+rect 1224 613 1284 653
+rect 1324 613 1344 653
+rect 864 571 1344 613
+rect 864 531 884 571
+rect 924 531 984 571
+rect 1024 531 1084 571
+rect 1124 531 1184 571
+rect 1224 531 1284 571
+rect 1324 531 1344 571
+rect 864 488 1344 531
 rect 0 400 1474 440
-rect 1514 400 1536 440
+rect 1514 400 2112 440
 rect 0 232 1392 272
-rect 1432 232 1536 272
+rect 1432 232 2112 272
 << via3 >>
 rect 1392 1240 1432 1280
 rect 1474 1072 1514 1112
@@ -683,16 +1000,6 @@ rect 466 695 506 735
 rect 566 695 606 735
 rect 666 695 706 735
 rect 766 695 806 735
-rect 880 776 920 816
-rect 982 776 1022 816
-rect 1084 776 1124 816
-rect 1186 776 1226 816
-rect 1288 776 1328 816
-rect 880 694 920 734
-rect 982 694 1022 734
-rect 1084 694 1124 734
-rect 1186 694 1226 734
-rect 1288 694 1328 734
 rect 466 613 506 653
 rect 566 613 606 653
 rect 666 613 706 653
@@ -701,6 +1008,46 @@ rect 466 531 506 571
 rect 566 531 606 571
 rect 666 531 706 571
 rect 766 531 806 571
+rect 884 941 924 981
+rect 984 941 1024 981
+rect 1084 941 1124 981
+rect 1184 941 1224 981
+rect 1284 941 1324 981
+rect 884 859 924 899
+rect 984 859 1024 899
+rect 1084 859 1124 899
+rect 1184 859 1224 899
+rect 1284 859 1324 899
+rect 884 777 924 817
+rect 984 777 1024 817
+rect 1084 777 1124 817
+rect 1184 777 1224 817
+rect 1284 777 1324 817
+rect 884 695 924 735
+rect 984 695 1024 735
+rect 1084 695 1124 735
+rect 1184 695 1224 735
+rect 1284 695 1324 735
+rect 1600 776 1640 816
+rect 1702 776 1742 816
+rect 1804 776 1844 816
+rect 1906 776 1946 816
+rect 2008 776 2048 816
+rect 1600 694 1640 734
+rect 1702 694 1742 734
+rect 1804 694 1844 734
+rect 1906 694 1946 734
+rect 2008 694 2048 734
+rect 884 613 924 653
+rect 984 613 1024 653
+rect 1084 613 1124 653
+rect 1184 613 1224 653
+rect 1284 613 1324 653
+rect 884 531 924 571
+rect 984 531 1024 571
+rect 1084 531 1124 571
+rect 1184 531 1224 571
+rect 1284 531 1324 571
 rect 1474 400 1514 440
 rect 1392 232 1432 272
 << metal4 >>
@@ -767,21 +1114,6 @@ rect 606 695 666 735
 rect 706 695 766 735
 rect 806 695 816 735
 rect 456 653 816 695
-rect 864 816 1344 840
-rect 864 776 880 816
-rect 920 776 982 816
-rect 1022 776 1084 816
-rect 1124 776 1186 816
-rect 1226 776 1288 816
-rect 1328 776 1344 816
-rect 864 734 1344 776
-rect 864 694 880 734
-rect 920 694 982 734
-rect 1022 694 1084 734
-rect 1124 694 1186 734
-rect 1226 694 1288 734
-rect 1328 694 1344 734
-rect 864 672 1344 694
 rect 456 613 466 653
 rect 506 613 566 653
 rect 606 613 666 653
@@ -794,55 +1126,264 @@ rect 606 531 666 571
 rect 706 531 766 571
 rect 806 531 816 571
 rect 456 232 816 531
+rect 864 1145 1344 1164
+rect 864 1105 884 1145
+rect 924 1105 984 1145
+rect 1024 1105 1084 1145
+rect 1124 1105 1184 1145
+rect 1224 1105 1284 1145
+rect 1324 1105 1344 1145
+rect 864 1063 1344 1105
+rect 864 1023 884 1063
+rect 924 1023 984 1063
+rect 1024 1023 1084 1063
+rect 1124 1023 1184 1063
+rect 1224 1023 1284 1063
+rect 1324 1023 1344 1063
+rect 864 981 1344 1023
+rect 864 941 884 981
+rect 924 941 984 981
+rect 1024 941 1084 981
+rect 1124 941 1184 981
+rect 1224 941 1284 981
+rect 1324 941 1344 981
+rect 864 899 1344 941
+rect 864 859 884 899
+rect 924 859 984 899
+rect 1024 859 1084 899
+rect 1124 859 1184 899
+rect 1224 859 1284 899
+rect 1324 859 1344 899
+rect 864 817 1344 859
+rect 864 777 884 817
+rect 924 777 984 817
+rect 1024 777 1084 817
+rect 1124 777 1184 817
+rect 1224 777 1284 817
+rect 1324 777 1344 817
+rect 864 735 1344 777
+rect 864 695 884 735
+rect 924 695 984 735
+rect 1024 695 1084 735
+rect 1124 695 1184 735
+rect 1224 695 1284 735
+rect 1324 695 1344 735
+rect 864 653 1344 695
+rect 864 613 884 653
+rect 924 613 984 653
+rect 1024 613 1084 653
+rect 1124 613 1184 653
+rect 1224 613 1284 653
+rect 1324 613 1344 653
+rect 864 571 1344 613
+rect 864 531 884 571
+rect 924 531 984 571
+rect 1024 531 1084 571
+rect 1124 531 1184 571
+rect 1224 531 1284 571
+rect 1324 531 1344 571
+rect 864 489 1344 531
+rect 864 449 884 489
+rect 924 449 984 489
+rect 1024 449 1084 489
+rect 1124 449 1184 489
+rect 1224 449 1284 489
+rect 1324 449 1344 489
+rect 864 407 1344 449
+rect 864 367 884 407
+rect 924 367 984 407
+rect 1024 367 1084 407
+rect 1124 367 1184 407
+rect 1224 367 1284 407
+rect 1324 367 1344 407
+rect 864 348 1344 367
 rect 1392 272 1432 1240
 rect 1474 1112 1514 1122
 rect 1474 440 1514 1072
+rect 1584 816 2064 840
+rect 1584 776 1600 816
+rect 1640 776 1702 816
+rect 1742 776 1804 816
+rect 1844 776 1906 816
+rect 1946 776 2008 816
+rect 2048 776 2064 816
+rect 1584 734 2064 776
+rect 1584 694 1600 734
+rect 1640 694 1702 734
+rect 1742 694 1804 734
+rect 1844 694 1906 734
+rect 1946 694 2008 734
+rect 2048 694 2064 734
+rect 1584 672 2064 694
 rect 1474 390 1514 400
 rect 1392 222 1432 232
 << via4 >>
-rect 880 776 920 816
-rect 982 776 1022 816
-rect 1084 776 1124 816
-rect 1186 776 1226 816
-rect 1288 776 1328 816
-rect 880 694 920 734
-rect 982 694 1022 734
-rect 1084 694 1124 734
-rect 1186 694 1226 734
-rect 1288 694 1328 734
+rect 884 1105 924 1145
+rect 984 1105 1024 1145
+rect 1084 1105 1124 1145
+rect 1184 1105 1224 1145
+rect 1284 1105 1324 1145
+rect 884 1023 924 1063
+rect 984 1023 1024 1063
+rect 1084 1023 1124 1063
+rect 1184 1023 1224 1063
+rect 1284 1023 1324 1063
+rect 884 941 924 981
+rect 984 941 1024 981
+rect 1084 941 1124 981
+rect 1184 941 1224 981
+rect 1284 941 1324 981
+rect 884 859 924 899
+rect 984 859 1024 899
+rect 1084 859 1124 899
+rect 1184 859 1224 899
+rect 1284 859 1324 899
+rect 884 777 924 817
+rect 984 777 1024 817
+rect 1084 777 1124 817
+rect 1184 777 1224 817
+rect 1284 777 1324 817
+rect 884 695 924 735
+rect 984 695 1024 735
+rect 1084 695 1124 735
+rect 1184 695 1224 735
+rect 1284 695 1324 735
+rect 884 613 924 653
+rect 984 613 1024 653
+rect 1084 613 1124 653
+rect 1184 613 1224 653
+rect 1284 613 1324 653
+rect 884 531 924 571
+rect 984 531 1024 571
+rect 1084 531 1124 571
+rect 1184 531 1224 571
+rect 1284 531 1324 571
+rect 884 449 924 489
+rect 984 449 1024 489
+rect 1084 449 1124 489
+rect 1184 449 1224 489
+rect 1284 449 1324 489
+rect 884 367 924 407
+rect 984 367 1024 407
+rect 1084 367 1124 407
+rect 1184 367 1224 407
+rect 1284 367 1324 407
+rect 1600 776 1640 816
+rect 1702 776 1742 816
+rect 1804 776 1844 816
+rect 1906 776 1946 816
+rect 2008 776 2048 816
+rect 1600 694 1640 734
+rect 1702 694 1742 734
+rect 1804 694 1844 734
+rect 1906 694 1946 734
+rect 2008 694 2048 734
 << metal5 >>
-rect 864 816 1344 1024
-rect 864 776 880 816
-rect 920 776 982 816
-rect 1022 776 1084 816
-rect 1124 776 1186 816
-rect 1226 776 1288 816
-rect 1328 776 1344 816
-rect 864 734 1344 776
-rect 864 694 880 734
-rect 920 694 982 734
-rect 1022 694 1084 734
-rect 1124 694 1186 734
-rect 1226 694 1288 734
-rect 1328 694 1344 734
-rect 864 488 1344 694
+rect 864 1145 1344 1164
+rect 864 1105 884 1145
+rect 924 1105 984 1145
+rect 1024 1105 1084 1145
+rect 1124 1105 1184 1145
+rect 1224 1105 1284 1145
+rect 1324 1105 1344 1145
+rect 864 1063 1344 1105
+rect 864 1023 884 1063
+rect 924 1023 984 1063
+rect 1024 1023 1084 1063
+rect 1124 1023 1184 1063
+rect 1224 1023 1284 1063
+rect 1324 1023 1344 1063
+rect 864 981 1344 1023
+rect 864 941 884 981
+rect 924 941 984 981
+rect 1024 941 1084 981
+rect 1124 941 1184 981
+rect 1224 941 1284 981
+rect 1324 941 1344 981
+rect 864 899 1344 941
+rect 864 859 884 899
+rect 924 859 984 899
+rect 1024 859 1084 899
+rect 1124 859 1184 899
+rect 1224 859 1284 899
+rect 1324 859 1344 899
+rect 864 817 1344 859
+rect 864 777 884 817
+rect 924 777 984 817
+rect 1024 777 1084 817
+rect 1124 777 1184 817
+rect 1224 777 1284 817
+rect 1324 777 1344 817
+rect 864 735 1344 777
+rect 864 695 884 735
+rect 924 695 984 735
+rect 1024 695 1084 735
+rect 1124 695 1184 735
+rect 1224 695 1284 735
+rect 1324 695 1344 735
+rect 864 653 1344 695
+rect 1584 816 2064 840
+rect 1584 776 1600 816
+rect 1640 776 1702 816
+rect 1742 776 1804 816
+rect 1844 776 1906 816
+rect 1946 776 2008 816
+rect 2048 776 2064 816
+rect 1584 734 2064 776
+rect 1584 694 1600 734
+rect 1640 694 1702 734
+rect 1742 694 1804 734
+rect 1844 694 1906 734
+rect 1946 694 2008 734
+rect 2048 694 2064 734
+rect 1584 672 2064 694
+rect 864 613 884 653
+rect 924 613 984 653
+rect 1024 613 1084 653
+rect 1124 613 1184 653
+rect 1224 613 1284 653
+rect 1324 613 1344 653
+rect 864 571 1344 613
+rect 864 531 884 571
+rect 924 531 984 571
+rect 1024 531 1084 571
+rect 1124 531 1184 571
+rect 1224 531 1284 571
+rect 1324 531 1344 571
+rect 864 489 1344 531
+rect 864 449 884 489
+rect 924 449 984 489
+rect 1024 449 1084 489
+rect 1124 449 1184 489
+rect 1224 449 1284 489
+rect 1324 449 1344 489
+rect 864 407 1344 449
+rect 864 367 884 407
+rect 924 367 984 407
+rect 1024 367 1084 407
+rect 1124 367 1184 407
+rect 1224 367 1284 407
+rect 1324 367 1344 407
+rect 864 348 1344 367
 << labels >>
 flabel metal4 48 232 408 1280 0 FreeSans 320 0 0 0 P
 port 1 nsew signal bidirectional
 flabel metal4 456 232 816 1280 0 FreeSans 320 0 0 0 N
 port 2 nsew signal bidirectional
-flabel metal3 0 232 1536 272 0 FreeSans 320 0 0 0 TAILB
-port 3 nsew signal bidirectional
-flabel metal3 0 400 1536 440 0 FreeSans 320 0 0 0 SWREF
+flabel metal5 864 348 1344 1164 0 FreeSans 320 0 0 0 VDDT
+port 3 nsew power bidirectional
+flabel metal3 0 232 2112 272 0 FreeSans 320 0 0 0 TAILB
 port 4 nsew signal bidirectional
-flabel metal1 0 712 1536 800 0 FreeSans 320 0 0 0 VDD
-port 5 nsew power bidirectional
-flabel metal1 0 -44 1536 44 0 FreeSans 320 0 0 0 VSS
-port 6 nsew ground bidirectional
-flabel metal1 0 1468 1536 1556 0 FreeSans 320 0 0 0 VSS
-port 6 nsew ground bidirectional
+flabel metal3 0 400 2112 440 0 FreeSans 320 0 0 0 SWREF
+port 5 nsew signal bidirectional
+flabel metal1 0 712 2112 800 0 FreeSans 320 0 0 0 VDD
+port 6 nsew power bidirectional
+flabel metal1 0 -44 2112 44 0 FreeSans 320 0 0 0 VSS
+port 7 nsew ground bidirectional
+flabel metal1 0 1468 2112 1556 0 FreeSans 320 0 0 0 VSS
+port 7 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 1536 1512
+string FIXED_BBOX 0 0 2112 1512
 string GENERATOR scripts/draw_TERM50.tcl
 string LEFclass CORE
 string LEFsite CoreSite

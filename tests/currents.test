@@ -14,7 +14,8 @@ source [file join $root char currents.tcl]
 source [file join $root flow tables.tcl]
 
 # The run outputs in tests/cases/currents/run/ff are those of an ff run of
-# char/currents.tcl on the extracted netlists. The other inputs are:
+# char/currents.tcl on the extracted netlists. TERM50's comes from a later ff
+# run, the first with its VDDT pin. The other inputs are:
 #   garbled.out         TXDRV_X1's output with y_n_ma_1 written as 3.153753e+0x
 #   missing_figure.out  TXDRV_X1's output without y_n_ma_2
 #   twice.out           TXDRV_X1's output with y_ma_1 printed again
@@ -106,7 +107,7 @@ test currents-deck-supplies "driver, termination and bias each have their own su
     set lines [split [::currents::deck TERM50 tt [netlists] $levels] \n]
     list [lsearch -inline $lines {XBIAS *}] [lsearch -inline $lines {XDRV *}] [lsearch -inline $lines {XTERM *}] \
          [lsearch -all -inline $lines {let p_ma_*}]
-} -result {{XBIAS bdd tailb swref tailb bdd bss BIASMIR} {XDRV a a_n y y_n tailb swref vdd vss TXDRV_X1} {XTERM p n tailb swref tdd tss TERM50} {{let p_ma_1 = i(vlp) * 1e3} {let p_ma_2 = i(vlp) * 1e3}}}
+} -result {{XBIAS bdd tailb swref tailb bdd bss BIASMIR} {XDRV a a_n y y_n tailb swref vdd vss TXDRV_X1} {XTERM p n tdt tailb swref tdd tss TERM50} {{let p_ma_1 = i(vlp) * 1e3} {let p_ma_2 = i(vlp) * 1e3}}}
 
 test currents-deck-biasmir "BIASMIR is run once, enabled, with NB on its own TAILB" -body {
     set lines [split [::currents::deck BIASMIR ff [netlists] $levels] \n]
@@ -260,7 +261,7 @@ test currents-no-figure "a pin without figures is an error" -body {
 
 test currents-rows "every cell gives its supply pins and the line pins" -body {
     lmap row [::currents::rows ff [run_tree rows]] {lrange $row 0 2}
-} -result {{TXDRV_X1 VDD 1.0803} {TXDRV_X1 VSS 4.2365} {TXDRV_X1 Y 3.1538} {TXDRV_X1 Y_N 3.1538} {TERM50 VDD 3.1562} {TERM50 VSS 0.0000} {TERM50 P 3.1538} {TERM50 N 3.1538} {RXAMP VDD 0.7905} {RXAMP VSS 0.7905} {BIASMIR VDD 0.1369} {BIASMIR VSS 0.1369} {C2S VDD 0.1978} {C2S VSS 0.1978} {RXLATCH VDD 0.4096} {RXLATCH VSS 0.4096} {RXMSFF VDD 0.8076} {RXMSFF VSS 0.8076}}
+} -result {{TXDRV_X1 VDD 1.0803} {TXDRV_X1 VSS 4.2365} {TXDRV_X1 Y 3.1538} {TXDRV_X1 Y_N 3.1538} {TERM50 VDD 0.0000} {TERM50 VDDT 3.1382} {TERM50 VSS 0.0000} {TERM50 P 3.1381} {TERM50 N 3.1382} {RXAMP VDD 0.7905} {RXAMP VSS 0.7905} {BIASMIR VDD 0.1369} {BIASMIR VSS 0.1369} {C2S VDD 0.1978} {C2S VSS 0.1978} {RXLATCH VDD 0.4096} {RXLATCH VSS 0.4096} {RXMSFF VDD 0.8076} {RXMSFF VSS 0.8076}}
 
 test currents-rows-clocked "a latch's row gives the largest of its four states" -body {
     lsearch -inline -index 0 [::currents::rows ff [run_tree clocked]] RXMSFF
@@ -278,9 +279,9 @@ test currents-table-readback "the written table reads back through the block che
     set rows [::currents::rows ff [run_tree readback]]
     set path [write_file [file join $tmp readback.txt] [::currents::table_text ff $rows "a test run"]]
     set table [::block_checks::read_currents $path]
-    list [lindex [dict get $table TXDRV_X1 Y] 0] [lindex [dict get $table TERM50 VDD] 0] \
+    list [lindex [dict get $table TXDRV_X1 Y] 0] [lindex [dict get $table TERM50 VDDT] 0] \
          [lindex [dict get $table BIASMIR VSS] 1]
-} -result {3.1538 3.1562 {op, EN high}}
+} -result {3.1538 3.1382 {op, EN high}}
 
 test currents-table-header "the table's header names its generator, its corner and its run" -body {
     set text [::currents::table_text ff [::currents::rows ff [run_tree header]] "commit 0123abc, 2026-01-01"]

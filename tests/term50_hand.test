@@ -84,16 +84,16 @@ test term50_hand-tolerance "the tolerance is 1 %" -body {
     set ::term50_hand::tol_pct
 } -result 1.0
 
-test term50_hand-values "hand values of the 4.15 um schematic legs at tt and ss" -body {
+test term50_hand-values "hand values of the 4.20 um schematic legs at tt and ss" -body {
     set tt [::term50_hand::hand [::term50_hand::corner tt]]
     set ss [::term50_hand::hand [::term50_hand::corner ss]]
     list [format %.1f [dict get $tt P]] [format %.1f [dict get $tt N]] \
          [format %.1f [dict get $ss P]] [format %.1f [dict get $ss N]]
-} -result {48.1 48.1 50.4 50.4}
+} -result {47.6 47.6 49.8 49.8}
 
 test term50_hand-cli "the command line passes both corners" -body {
     run_check
-} -match glob -result {0 {tt  leg P: hand 48.1* ohm*tt  leg N: extracted *wiring share*ss  leg N: hand 50.3*}}
+} -match glob -result {0 {tt  leg P: hand 47.5* ohm*tt  leg N: extracted *wiring share*ss  leg N: hand 49.7*}}
 
 # ------------------------------------------------------------------------------
 # Values past the tolerance
@@ -162,25 +162,33 @@ test term50_hand-legs "the CDL's legs" -body {
     lmap key {w l} {
         list [format %.3g [dict get $legs P $key]] [format %.3g [dict get $legs N $key]]
     }
-} -result {{4.15e-06 4.15e-06} {5e-07 5e-07}}
+} -result {{4.2e-06 4.2e-06} {5e-07 5e-07}}
 
 # ------------------------------------------------------------------------------
 # Wiring share of the extracted legs
 # ------------------------------------------------------------------------------
 
-# The share is also summed by hand from the extracted netlist: the wire
-# resistors on the path from the pin and from VDD to each leg's heads, less the
-# contact share (rqrc per head) that the rppd model drops under postsim.
-proc netlist_share {pin} {
+# The share is also summed by hand from the extracted netlist: the drop of
+# the wire resistors from the pin and from VDDT to each leg's heads, less the
+# contact share (rqrc per head) that the rppd model drops under postsim. The
+# legs share the piece's stack, so the drop is solved on the wire network with
+# the other leg drawing the same current (SIGN 1, as in the bench) or the
+# opposite one (SIGN -1, the line's differential mode).
+proc netlist_share {pin {sign 1}} {
     set text [::term50_hand::read_text $::term50_hand::extracted "extracted netlist"]
     set wires {}
-    set device {}
+    set devices {}
     foreach line [::term50_hand::spice_lines $text] {
         set words [regexp -all -inline {\S+} $line]
         if {[string match -nocase rw* [lindex $words 0]]} {
             lappend wires [lrange $words 1 3]
-        } elseif {[lindex $words 4] eq "rppd"
-                  && [lsearch -glob [lrange $words 1 2] "${pin}__*"] >= 0} {
+        } elseif {[lindex $words 4] eq "rppd"} {
+            lappend devices $words
+        }
+    }
+    set device ""
+    foreach words $devices {
+        if {[lsearch -glob [lrange $words 1 2] "${pin}__*"] >= 0} {
             set device $words
         }
     }
@@ -191,7 +199,15 @@ proc netlist_share {pin} {
     set sum 0.0
     foreach node [lrange $device 1 2] {
         set port [lindex [split $node _] 0]
-        set sum [expr {$sum + [path_ohms $wires $port $node]}]
+        set loads [dict create]
+        foreach other $devices {
+            foreach end [lrange $other 1 2] {
+                if {[lindex [split $end _] 0] eq $port} {
+                    dict set loads $end [expr {$other eq $device ? 1.0 : double($sign)}]
+                }
+            }
+        }
+        set sum [expr {$sum + [dict get [network_drops $wires $port $loads] $node]}]
     }
     set rqrc [::term50_hand::param_in \
                   [::term50_hand::spice_lines [::term50_hand::read_text \
@@ -200,29 +216,92 @@ proc netlist_share {pin} {
     expr {$sum - 2.0 * $rqrc / ($width_um * 1e-6)}
 }
 
-# series resistance of the one wire path from a port to a node
-proc path_ohms {wires from to} {
-    set reached [dict create $from 0.0]
-    set frontier [list $from]
+# Drops from a port held at 0 V to every node of its wire network while each
+# node of LOADS draws its current, by nodal analysis
+proc network_drops {wires port loads} {
+
+    # nodes joined to the port
+    set reached [dict create $port 1]
+    set frontier [list $port]
     while {[llength $frontier]} {
         set next {}
-        foreach node $frontier {
-            foreach wire $wires {
-                lassign $wire a b value
-                foreach {here there} [list $a $b $b $a] {
-                    if {$here eq $node && ![dict exists $reached $there]} {
-                        dict set reached $there [expr {[dict get $reached $node] + $value}]
-                        lappend next $there
-                    }
+        foreach wire $wires {
+            lassign $wire a b
+            foreach {here there} [list $a $b $b $a] {
+                if {$here in $frontier && ![dict exists $reached $there]} {
+                    dict set reached $there 1
+                    lappend next $there
                 }
             }
         }
         set frontier $next
     }
-    if {![dict exists $reached $to]} {
-        error "no wire path from $from to $to"
+    set nodes [lrange [dict keys $reached] 1 end]
+    dict for {node current} $loads {
+        if {$node ni $nodes} {
+            error "no wire path from $port to $node"
+        }
     }
-    dict get $reached $to
+
+    # conductance matrix with the loads as its last column
+    set count [llength $nodes]
+    set rows {}
+    foreach node $nodes {
+        set row [lrepeat [expr {$count + 1}] 0.0]
+        if {[dict exists $loads $node]} {
+            lset row $count [dict get $loads $node]
+        }
+        lappend rows $row
+    }
+    foreach wire $wires {
+        lassign $wire a b ohms
+        set i [lsearch -exact $nodes $a]
+        set j [lsearch -exact $nodes $b]
+        if {($i < 0 && $a ne $port) || ($j < 0 && $b ne $port)} {
+            continue
+        }
+        set g [expr {1.0 / $ohms}]
+        foreach {k l} [list $i $j $j $i] {
+            if {$k >= 0} {
+                lset rows $k $k [expr {[lindex $rows $k $k] + $g}]
+                if {$l >= 0} {
+                    lset rows $k $l [expr {[lindex $rows $k $l] - $g}]
+                }
+            }
+        }
+    }
+
+    # Gaussian elimination with partial pivoting, then back substitution
+    for {set k 0} {$k < $count} {incr k} {
+        set pivot $k
+        for {set i [expr {$k + 1}]} {$i < $count} {incr i} {
+            if {abs([lindex $rows $i $k]) > abs([lindex $rows $pivot $k])} {
+                set pivot $i
+            }
+        }
+        set swap [lindex $rows $k]
+        lset rows $k [lindex $rows $pivot]
+        lset rows $pivot $swap
+        for {set i [expr {$k + 1}]} {$i < $count} {incr i} {
+            set factor [expr {[lindex $rows $i $k] / [lindex $rows $k $k]}]
+            for {set j $k} {$j <= $count} {incr j} {
+                lset rows $i $j [expr {[lindex $rows $i $j] - $factor * [lindex $rows $k $j]}]
+            }
+        }
+    }
+    set drops [lrepeat $count 0.0]
+    for {set i [expr {$count - 1}]} {$i >= 0} {incr i -1} {
+        set value [lindex $rows $i $count]
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            set value [expr {$value - [lindex $rows $i $j] * [lindex $drops $j]}]
+        }
+        lset drops $i [expr {$value / [lindex $rows $i $i]}]
+    }
+    set result [dict create $port 0.0]
+    foreach node $nodes drop $drops {
+        dict set result $node $drop
+    }
+    return $result
 }
 
 proc share_flags {result} {
@@ -240,9 +319,10 @@ test term50_hand-share-tt "wiring share at tt from the extracted netlist" -body 
         set ohm [dict get $result $pin ohm]
         set pct [dict get $result $pin pct]
         set hand [netlist_share $pin]
+        set shared [expr {$hand - [netlist_share $pin -1]}]
         lappend out [expr {$ohm > 0 && $pct <= 10.0}] \
                     [expr {abs($ohm - $hand) <= 0.02 * $hand}] \
-                    [expr {abs([dict get $result $pin extracted] - 50.0) <= 0.5}]
+                    [expr {abs([dict get $result $pin extracted] - $shared - 50.0) <= 0.5}]
     }
     list [share_flags $result] $out
 } -result {{0 0} {1 1 1 1 1 1}}
@@ -332,7 +412,7 @@ test term50_hand-pdk-root "no PDK_ROOT is an error" -setup {
 
 test term50_hand-cdl-one-leg "a CDL with one leg is an error" -body {
     ::term50_hand::cdl_legs [case term50_one_leg.cdl]
-} -returnCodes error -match glob -result {*no rppd from N to VDD}
+} -returnCodes error -match glob -result {*no rppd from N to VDDT}
 
 test term50_hand-cdl-bad-width "a width that is not a number is an error" -body {
     ::term50_hand::cdl_legs [case term50_bad_width.cdl]
@@ -340,7 +420,7 @@ test term50_hand-cdl-bad-width "a width that is not a number is an error" -body 
 
 test term50_hand-cdl-two-legs "two devices on one leg are an error" -body {
     ::term50_hand::cdl_legs [case term50_two_p_legs.cdl]
-} -returnCodes error -match glob -result {*more than one rppd from P to VDD}
+} -returnCodes error -match glob -result {*more than one rppd from P to VDDT}
 
 test term50_hand-log-missing "a missing bench log is an error" -body {
     ::term50_hand::read_text [case log_not_there.out] "bench log"

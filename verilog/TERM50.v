@@ -13,6 +13,7 @@ module TERM50 (
     inout SWREF
 `ifdef USE_POWER_PINS
     ,
+    inout VDDT,
     inout VDD,
     inout VSS
 `endif

@@ -1,4 +1,4 @@
 * Hand-written test input: TERM50 with its N leg left out.
-.subckt TERM50 P N TAILB SWREF VDD VSS
-XRP P VDD VSS rppd w=4u l=0.5u b=0 m=1
+.subckt TERM50 P N VDDT TAILB SWREF VDD VSS
+XRP P VDDT VSS rppd w=4u l=0.5u b=0 m=1
 .ends TERM50
