@@ -26,6 +26,9 @@ namespace eval ::ibric_abstract {
     variable layers  {Metal1 Metal2 Metal3 Metal4 Metal5}
     variable covered {Metal1 Metal2 Metal3}
     variable access  {Metal2 Metal3 Metal4}
+
+    # supply pins on the rails; any other supply pin is a piece
+    variable rail_pins {VDD VSS}
 }
 
 # ------------------------------------------------------------------------------
@@ -246,6 +249,7 @@ proc ::ibric_abstract::access_shape {shapes} {
 
 proc ::ibric_abstract::make {path out_dir} {
     variable layers
+    variable rail_pins
     variable covered
     variable clearance
     variable gap
@@ -268,8 +272,13 @@ proc ::ibric_abstract::make {path out_dir} {
     dict for {pin info} [dict get $cell pins] {
         set shapes [dict get $info shapes]
         if {[dict get $info use] in {POWER GROUND}} {
+
+            # A supply piece keeps only its Metal5 pad, where the strap's
+            # TopVia1 cuts land, because its Metal1 meets nothing of the grid
+            # and the grid analysis would find the pin open.
+            set kept_layer [expr {$pin in $rail_pins ? "Metal1" : "Metal5"}]
             set kept [lmap shape $shapes {
-                expr {[lindex $shape 0] eq "Metal1" ? $shape : [continue]}
+                expr {[lindex $shape 0] eq $kept_layer ? $shape : [continue]}
             }]
             dict set pins $pin $kept
 

@@ -20,6 +20,7 @@ proc ::ibric_protect::run {} {
 
     # Supplies
     add_global_connection -net VDD -pin_pattern {^VDD$} -power
+    add_global_connection -net VDD -pin_pattern {^VDDT$} -power
     add_global_connection -net VSS -pin_pattern {^VSS$} -ground
     global_connect
 

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797858011
+timestamp 1797859518
 << nwell >>
 rect -48 350 2160 1162
 << psubdiff >>
@@ -1126,77 +1126,98 @@ rect 606 531 666 571
 rect 706 531 766 571
 rect 806 531 816 571
 rect 456 232 816 531
-rect 864 1145 1344 1164
-rect 864 1105 884 1145
-rect 924 1105 984 1145
-rect 1024 1105 1084 1145
-rect 1124 1105 1184 1145
-rect 1224 1105 1284 1145
-rect 1324 1105 1344 1145
-rect 864 1063 1344 1105
-rect 864 1023 884 1063
-rect 924 1023 984 1063
-rect 1024 1023 1084 1063
-rect 1124 1023 1184 1063
-rect 1224 1023 1284 1063
-rect 1324 1023 1344 1063
-rect 864 981 1344 1023
+rect 864 1022 1344 1164
+rect 864 982 884 1022
+rect 924 982 984 1022
+rect 1024 982 1084 1022
+rect 1124 982 1184 1022
+rect 1224 982 1284 1022
+rect 1324 982 1344 1022
+rect 864 981 1344 982
 rect 864 941 884 981
 rect 924 941 984 981
 rect 1024 941 1084 981
 rect 1124 941 1184 981
 rect 1224 941 1284 981
 rect 1324 941 1344 981
-rect 864 899 1344 941
+rect 864 940 1344 941
+rect 864 900 884 940
+rect 924 900 984 940
+rect 1024 900 1084 940
+rect 1124 900 1184 940
+rect 1224 900 1284 940
+rect 1324 900 1344 940
+rect 864 899 1344 900
 rect 864 859 884 899
 rect 924 859 984 899
 rect 1024 859 1084 899
 rect 1124 859 1184 899
 rect 1224 859 1284 899
 rect 1324 859 1344 899
-rect 864 817 1344 859
+rect 864 858 1344 859
+rect 864 818 884 858
+rect 924 818 984 858
+rect 1024 818 1084 858
+rect 1124 818 1184 858
+rect 1224 818 1284 858
+rect 1324 818 1344 858
+rect 864 817 1344 818
 rect 864 777 884 817
 rect 924 777 984 817
 rect 1024 777 1084 817
 rect 1124 777 1184 817
 rect 1224 777 1284 817
 rect 1324 777 1344 817
-rect 864 735 1344 777
+rect 864 776 1344 777
+rect 864 736 884 776
+rect 924 736 984 776
+rect 1024 736 1084 776
+rect 1124 736 1184 776
+rect 1224 736 1284 776
+rect 1324 736 1344 776
+rect 864 735 1344 736
 rect 864 695 884 735
 rect 924 695 984 735
 rect 1024 695 1084 735
 rect 1124 695 1184 735
 rect 1224 695 1284 735
 rect 1324 695 1344 735
-rect 864 653 1344 695
+rect 864 694 1344 695
+rect 864 654 884 694
+rect 924 654 984 694
+rect 1024 654 1084 694
+rect 1124 654 1184 694
+rect 1224 654 1284 694
+rect 1324 654 1344 694
+rect 864 653 1344 654
 rect 864 613 884 653
 rect 924 613 984 653
 rect 1024 613 1084 653
 rect 1124 613 1184 653
 rect 1224 613 1284 653
 rect 1324 613 1344 653
-rect 864 571 1344 613
+rect 864 612 1344 613
+rect 864 572 884 612
+rect 924 572 984 612
+rect 1024 572 1084 612
+rect 1124 572 1184 612
+rect 1224 572 1284 612
+rect 1324 572 1344 612
+rect 864 571 1344 572
 rect 864 531 884 571
 rect 924 531 984 571
 rect 1024 531 1084 571
 rect 1124 531 1184 571
 rect 1224 531 1284 571
 rect 1324 531 1344 571
-rect 864 489 1344 531
-rect 864 449 884 489
-rect 924 449 984 489
-rect 1024 449 1084 489
-rect 1124 449 1184 489
-rect 1224 449 1284 489
-rect 1324 449 1344 489
-rect 864 407 1344 449
-rect 864 367 884 407
-rect 924 367 984 407
-rect 1024 367 1084 407
-rect 1124 367 1184 407
-rect 1224 367 1284 407
-rect 1324 367 1344 407
-rect 864 348 1344 367
+rect 864 530 1344 531
+rect 864 490 884 530
+rect 924 490 984 530
+rect 1024 490 1084 530
+rect 1124 490 1184 530
+rect 1224 490 1284 530
+rect 1324 490 1344 530
+rect 864 348 1344 490
 rect 1392 272 1432 1240
 rect 1474 1112 1514 1122
 rect 1474 440 1514 1072
@@ -1218,56 +1239,41 @@ rect 1584 672 2064 694
 rect 1474 390 1514 400
 rect 1392 222 1432 232
 << via4 >>
-rect 884 1105 924 1145
-rect 984 1105 1024 1145
-rect 1084 1105 1124 1145
-rect 1184 1105 1224 1145
-rect 1284 1105 1324 1145
-rect 884 1023 924 1063
-rect 984 1023 1024 1063
-rect 1084 1023 1124 1063
-rect 1184 1023 1224 1063
-rect 1284 1023 1324 1063
-rect 884 941 924 981
-rect 984 941 1024 981
-rect 1084 941 1124 981
-rect 1184 941 1224 981
-rect 1284 941 1324 981
-rect 884 859 924 899
-rect 984 859 1024 899
-rect 1084 859 1124 899
-rect 1184 859 1224 899
-rect 1284 859 1324 899
-rect 884 777 924 817
-rect 984 777 1024 817
-rect 1084 777 1124 817
-rect 1184 777 1224 817
-rect 1284 777 1324 817
-rect 884 695 924 735
-rect 984 695 1024 735
-rect 1084 695 1124 735
-rect 1184 695 1224 735
-rect 1284 695 1324 735
-rect 884 613 924 653
-rect 984 613 1024 653
-rect 1084 613 1124 653
-rect 1184 613 1224 653
-rect 1284 613 1324 653
-rect 884 531 924 571
-rect 984 531 1024 571
-rect 1084 531 1124 571
-rect 1184 531 1224 571
-rect 1284 531 1324 571
-rect 884 449 924 489
-rect 984 449 1024 489
-rect 1084 449 1124 489
-rect 1184 449 1224 489
-rect 1284 449 1324 489
-rect 884 367 924 407
-rect 984 367 1024 407
-rect 1084 367 1124 407
-rect 1184 367 1224 407
-rect 1284 367 1324 407
+rect 884 982 924 1022
+rect 984 982 1024 1022
+rect 1084 982 1124 1022
+rect 1184 982 1224 1022
+rect 1284 982 1324 1022
+rect 884 900 924 940
+rect 984 900 1024 940
+rect 1084 900 1124 940
+rect 1184 900 1224 940
+rect 1284 900 1324 940
+rect 884 818 924 858
+rect 984 818 1024 858
+rect 1084 818 1124 858
+rect 1184 818 1224 858
+rect 1284 818 1324 858
+rect 884 736 924 776
+rect 984 736 1024 776
+rect 1084 736 1124 776
+rect 1184 736 1224 776
+rect 1284 736 1324 776
+rect 884 654 924 694
+rect 984 654 1024 694
+rect 1084 654 1124 694
+rect 1184 654 1224 694
+rect 1284 654 1324 694
+rect 884 572 924 612
+rect 984 572 1024 612
+rect 1084 572 1124 612
+rect 1184 572 1224 612
+rect 1284 572 1324 612
+rect 884 490 924 530
+rect 984 490 1024 530
+rect 1084 490 1124 530
+rect 1184 490 1224 530
+rect 1284 490 1324 530
 rect 1600 776 1640 816
 rect 1702 776 1742 816
 rect 1804 776 1844 816
@@ -1279,49 +1285,41 @@ rect 1804 694 1844 734
 rect 1906 694 1946 734
 rect 2008 694 2048 734
 << metal5 >>
-rect 864 1145 1344 1164
-rect 864 1105 884 1145
-rect 924 1105 984 1145
-rect 1024 1105 1084 1145
-rect 1124 1105 1184 1145
-rect 1224 1105 1284 1145
-rect 1324 1105 1344 1145
-rect 864 1063 1344 1105
-rect 864 1023 884 1063
-rect 924 1023 984 1063
-rect 1024 1023 1084 1063
-rect 1124 1023 1184 1063
-rect 1224 1023 1284 1063
-rect 1324 1023 1344 1063
-rect 864 981 1344 1023
-rect 864 941 884 981
-rect 924 941 984 981
-rect 1024 941 1084 981
-rect 1124 941 1184 981
-rect 1224 941 1284 981
-rect 1324 941 1344 981
-rect 864 899 1344 941
-rect 864 859 884 899
-rect 924 859 984 899
-rect 1024 859 1084 899
-rect 1124 859 1184 899
-rect 1224 859 1284 899
-rect 1324 859 1344 899
-rect 864 817 1344 859
-rect 864 777 884 817
-rect 924 777 984 817
-rect 1024 777 1084 817
-rect 1124 777 1184 817
-rect 1224 777 1284 817
-rect 1324 777 1344 817
-rect 864 735 1344 777
-rect 864 695 884 735
-rect 924 695 984 735
-rect 1024 695 1084 735
-rect 1124 695 1184 735
-rect 1224 695 1284 735
-rect 1324 695 1344 735
-rect 864 653 1344 695
+rect 864 1022 1344 1070
+rect 864 982 884 1022
+rect 924 982 984 1022
+rect 1024 982 1084 1022
+rect 1124 982 1184 1022
+rect 1224 982 1284 1022
+rect 1324 982 1344 1022
+rect 864 940 1344 982
+rect 864 900 884 940
+rect 924 900 984 940
+rect 1024 900 1084 940
+rect 1124 900 1184 940
+rect 1224 900 1284 940
+rect 1324 900 1344 940
+rect 864 858 1344 900
+rect 864 818 884 858
+rect 924 818 984 858
+rect 1024 818 1084 858
+rect 1124 818 1184 858
+rect 1224 818 1284 858
+rect 1324 818 1344 858
+rect 864 776 1344 818
+rect 864 736 884 776
+rect 924 736 984 776
+rect 1024 736 1084 776
+rect 1124 736 1184 776
+rect 1224 736 1284 776
+rect 1324 736 1344 776
+rect 864 694 1344 736
+rect 864 654 884 694
+rect 924 654 984 694
+rect 1024 654 1084 694
+rect 1124 654 1184 694
+rect 1224 654 1284 694
+rect 1324 654 1344 694
 rect 1584 816 2064 840
 rect 1584 776 1600 816
 rect 1640 776 1702 816
@@ -1337,40 +1335,27 @@ rect 1844 694 1906 734
 rect 1946 694 2008 734
 rect 2048 694 2064 734
 rect 1584 672 2064 694
-rect 864 613 884 653
-rect 924 613 984 653
-rect 1024 613 1084 653
-rect 1124 613 1184 653
-rect 1224 613 1284 653
-rect 1324 613 1344 653
-rect 864 571 1344 613
-rect 864 531 884 571
-rect 924 531 984 571
-rect 1024 531 1084 571
-rect 1124 531 1184 571
-rect 1224 531 1284 571
-rect 1324 531 1344 571
-rect 864 489 1344 531
-rect 864 449 884 489
-rect 924 449 984 489
-rect 1024 449 1084 489
-rect 1124 449 1184 489
-rect 1224 449 1284 489
-rect 1324 449 1344 489
-rect 864 407 1344 449
-rect 864 367 884 407
-rect 924 367 984 407
-rect 1024 367 1084 407
-rect 1124 367 1184 407
-rect 1224 367 1284 407
-rect 1324 367 1344 407
-rect 864 348 1344 367
+rect 864 612 1344 654
+rect 864 572 884 612
+rect 924 572 984 612
+rect 1024 572 1084 612
+rect 1124 572 1184 612
+rect 1224 572 1284 612
+rect 1324 572 1344 612
+rect 864 530 1344 572
+rect 864 490 884 530
+rect 924 490 984 530
+rect 1024 490 1084 530
+rect 1124 490 1184 530
+rect 1224 490 1284 530
+rect 1324 490 1344 530
+rect 864 442 1344 490
 << labels >>
 flabel metal4 48 232 408 1280 0 FreeSans 320 0 0 0 P
 port 1 nsew signal bidirectional
 flabel metal4 456 232 816 1280 0 FreeSans 320 0 0 0 N
 port 2 nsew signal bidirectional
-flabel metal5 864 348 1344 1164 0 FreeSans 320 0 0 0 VDDT
+flabel metal5 864 442 1344 1070 0 FreeSans 320 0 0 0 VDDT
 port 3 nsew power bidirectional
 flabel metal3 0 232 2112 272 0 FreeSans 320 0 0 0 TAILB
 port 4 nsew signal bidirectional

@@ -49,12 +49,16 @@ erase *
 # Supply piece VDDT
 # ------------------------------------------------------------------------------
 
-# The pads span y 1.74 to 5.82, 0.24 um clear of the stepped line plates, so
-# that the Metal5 pad holds five TopVia1 rows (7.0 mA at 1.4 mA a cut).
+# The lower pads span y 1.74 to 5.82, 0.24 um clear of the stepped line
+# plates. The Metal5 pad stands between the inner SWREF tracks, so that no
+# other net crosses the piece's column over its rows, and holds four TopVia1
+# rows (5.6 mA at 1.4 mA a cut).
 set piece_x1 [expr {$piece_x - $::draw::site_width / 2.0}]
 set piece_x2 [expr {$piece_x + $::draw::site_width / 2.0}]
 set piece_y1 1.74
 set piece_y2 [expr {7.56 - $piece_y1}]
+set pad_y1   2.21
+set pad_y2   [expr {7.56 - $pad_y1}]
 
 # inner heads, stopped short of the VDD rail
 set plate_x1 [expr {$leg_x + 0.02}]
@@ -72,13 +76,13 @@ set plate_x2 [expr {$leg_x2 - 0.02}]
 # stack to the Metal5 pad, Metal3 between the inner SWREF tracks
 ::draw::rect metal3 $piece_x1 2.44 $piece_x2 5.12
 ::draw::rect metal4 $piece_x1 $piece_y1 $piece_x2 $piece_y2
-::draw::rect metal5 $piece_x1 $piece_y1 $piece_x2 $piece_y2
+::draw::rect metal5 $piece_x1 $pad_y1 $piece_x2 $pad_y2
 foreach via {via2 via3} {
     ::draw::via_array $via [expr {$piece_x1 + 0.04}] 2.48 [expr {$piece_x2 - 0.04}] 5.08 \
         0.20 0.50 0.41
 }
-::draw::via_array via4 [expr {$piece_x1 + 0.04}] [expr {$piece_y1 + 0.04}] \
-                       [expr {$piece_x2 - 0.04}] [expr {$piece_y2 - 0.04}] 0.20 0.50 0.41
+::draw::via_array via4 [expr {$piece_x1 + 0.04}] [expr {$pad_y1 + 0.04}] \
+                       [expr {$piece_x2 - 0.04}] [expr {$pad_y2 - 0.04}] 0.20 0.50 0.41
 
 # ------------------------------------------------------------------------------
 # VDD strap site
@@ -129,7 +133,7 @@ set step_y 1.50
 
 ::draw::pin P    metal4 $p_x1 1.16 $p_x2 6.40 1
 ::draw::pin N    metal4 $n_x1 1.16 $n_x2 6.40 2
-::draw::pin VDDT metal5 $piece_x1 $piece_y1 $piece_x2 $piece_y2 3 power
+::draw::pin VDDT metal5 $piece_x1 $pad_y1 $piece_x2 $pad_y2 3 power
 ::draw::template_ports $width 4 5 6 7
 
 property GENERATOR "scripts/draw_TERM50.tcl"

@@ -279,10 +279,10 @@ test neighbour-stack-hand {TERM50's VDD stack against a hand sum of its cuts} -b
     set entry  [lindex [dict get [lindex [dict get $result rails] 0] stacks] 0]
     set counts [dict get $entry site counts]
 
-    # 10 cuts a layer of Via1 to Via4 at 9 ohm, 3 TopVia1 cuts at 2.2 ohm
-    set hand [expr {9.0 / 10 + 9.0 / 10 + 9.0 / 10 + 9.0 / 10 + 2.2 / 3}]
+    # 10 cuts a layer of Via1 to Via4 at 9 ohm, one TopVia1 cut at 2.2 ohm
+    set hand [expr {9.0 / 10 + 9.0 / 10 + 9.0 / 10 + 9.0 / 10 + 2.2 / 1}]
     list $counts [format %.4f $hand] [expr {abs([dict get $entry ohms] - $hand) < 1e-12}]
-} -result {{10 10 10 10 3} 4.3333 1}
+} -result {{10 10 10 10 1} 5.8000 1}
 
 test neighbour-stack-open {a stack without a cut on a layer carries nothing and names no cut of that layer} -body {
     set site [dict create rail vdd x 48.0 c1 46.8 c2 49.2 counts {1 0 10 10 3}]

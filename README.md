@@ -99,7 +99,7 @@ following table.
 
 | cell | rail or pin | ff current | capacity | stack drop at tt |
 |---|---|---|---|---|
-| TERM50 | VDD | 3.14 mA | 4.0 mA | not judged (the 2 mV budget is on VSS) |
+| TERM50 | VDDT (supply piece) | 3.14 mA | 12.0 mA (30 Via2, 30 Via3 and 35 Via4 cuts), 5.6 mA on four TopVia1 cuts | not judged (the 2 mV budget is on VSS) |
 | TERM50 | P, N | 3.14 mA | 3.6 mA (1.80 um Metal4), 24 Via2 and 24 Via3 cuts, 20 Via1 cuts, 12 contacts | |
 | TXDRV_X1 | VDD | 1.15 mA | 8.0 mA | not judged |
 | TXDRV_X1 | VSS | 4.28 mA | 48 mA | 0.73 mV at 3.05 mA |
@@ -107,25 +107,24 @@ following table.
 | RXAMP | VDD | 0.92 mA | 8.0 mA | not judged |
 | RXAMP | VSS | 0.92 mA | 9.6 mA | 0.80 mV at 0.66 mA |
 
-TERM50's P-side Metal2 plate, 1.65 um wide between its pin column and its
-Via1 rows (`scripts/draw_TERM50.tcl`), carries the 3.14 mA leg at 95% of its
-3.3 mA. No own check judges that plate, so this figure is by reading the
-drawn width against the ff table.
+TERM50's P-side Metal2 plate is 1.65 um wide between its pin column and the
+piece, and 1.30 um under the piece, where it carries at most 71% of the leg
+current (`scripts/draw_TERM50.tcl`). At 3.14 mA it runs at 95% of its 3.3 mA
+and 86% of its 2.6 mA there. No own check judges that plate, so these figures
+are by reading the drawn widths against the ff table.
 
 `flow/neighbour.tcl` judges each cell that draws more than 0.4 mA from a rail
 at ff beside its worst neighbours, an ideal stack at each shared edge. It
 draws the cell's ff current as the block checks draw it and takes its sites'
 stacks from its LEF and layout. Every such cell passes
-(`tests/neighbour.test`, TXDRV_X1's VSS rail at 76% of the limit) except
-TERM50, whose VDD rail carries 4.85 mA per um because 68% of its current
-leaves by the edge 0.96 um from its site. That case is a listed miss until
-TERM50's supply piece is drawn.
+(`tests/neighbour.test`, TXDRV_X1's VSS rail at 76% of the limit). TERM50's
+legs draw from its supply piece VDDT, a column of its own under a strap with
+no Via1 onto the rail, so its VDD rail carries no current of its own, and a
+case of its own judges the piece's stack at its ff row.
 
 Everything that is not built or not met yet is a row of `signoff/pending`
-with its reason, and CI prints that list. For Release 1 these are the current
-density at ff of the routed block's VDD rails beside TERM50 (design review
-record BR-13) and TERM50's supply piece, the tail unit's compliance, and
-Liberty with its arcs, which come in Release 2. No release is cut while the list holds a row.
+with its reason, and CI prints that list. For Release 1 these are the tail
+unit's compliance, and Liberty with its arcs, which come in Release 2. No release is cut while the list holds a row.
 
 ## 5 Release 2: RXLATCH and RXMSFF
 
@@ -196,10 +195,13 @@ crosses a rail of its net. `flow/sites.tcl` then draws, as special wiring, a
 ring, widened to 1.90 um where it crosses a TopMetal2 segment of its net to
 take TopVia2 cuts, TopVia1 cuts onto the site's Metal5 pad, and the cell's own
 Via1 to Via4 cuts repeated at the same places, so that the grid analysis sees
-the stack. The generator runs with a failed-via report, and the build fails
-when the report holds a line (`flow/pdn.tcl`). The router works on abstracts
-of the cells (`flow/abstract.tcl`, design review record BR-9), which keep the
-sites' pads as obstructions, and the block's GDS holds the drawn cells.
+the stack. A supply piece (TERM50's VDDT) gets its own strap in the same way,
+with its own Via2 to Via4 cuts and metal repeated and no Via1, and the global
+connection ties its pin to VDD. The generator runs with a failed-via report,
+and the build fails when the report holds a line (`flow/pdn.tcl`). The router
+works on abstracts of the cells (`flow/abstract.tcl`, design review record
+BR-9), which keep the sites' pads as obstructions and a piece's Metal5 pad as
+its pin, and the block's GDS holds the drawn cells.
 
 signoff's `routed` check passes on this block (the kit's DRC and netgen LVS
 of its GDS). The project's own checks run in two steps. `flow/block_dump.tcl`
@@ -213,8 +215,10 @@ IR drop is judged at tt. `flow/block_checks.tcl` then solves each network
 itself. Every IBRIC cell draws its current along the Metal1 followpins under
 its own rails of the net, an equal share a rail and uniformly per um within
 its outline, on segments split at the 0.48 um CoreSite pitch. TXDRV_X1,
-RXAMP, RXLATCH, RXMSFF and TERM50 draw their VDD current under their VDD sites
-instead, because their loads' VDD heads and TERM50's VDD plate lie there. An
+RXAMP, RXLATCH and RXMSFF draw their VDD current under their VDD sites
+instead, because their loads' VDD heads lie there. A supply piece's row of a
+table (TERM50's VDDT) is drawn at the piece's lowest node, and the block ties
+the piece to VDD by its global connection and its strap only. An
 IBRIC cell whose master has no row in a current table fails the load item of
 that table's nets. The analysis joins a site's Via1 array to the rail at one
 node at the column's edge, so each such via is spread over the rail nodes of
