@@ -387,26 +387,32 @@ The cells and the routed block showed fourteen more points, recorded in the foll
    * - BR-13
      - The VDD rail runs on through abutting cells, so a cell's VDD current
        divides between its own site's stack and the rail to the next VDD
-       stacks in proportion to their resistance. TERM50 draws 3.14 mA at ff
+       stacks in proportion to their resistance. TERM50 drew 3.14 mA at ff
        (inputs held at the largest CML level, 469.5 mV) through one site of
        10 cuts a layer and 3 TopVia1 cuts (4.33 ohm at the typical
        resistance), and C2S's site lies 15.6 um along the rail. With
        TopMetal1 and TopMetal2 solved as resistive layers, only the block's
        supply pins held and every TopVia1 cut a branch of its own, the rail
-       from TERM50 carries up to 2.16 mA per um (49 of 171 items over the
-       limit, CI run of commit bbe8c79). TERM50's three TopVia1 cuts carry
-       0.56 mA each, and the rest of its current reaches C2S's site along the
-       rail, whose cut takes 0.87 mA. Beside ideal neighbour stacks
-       (``flow/neighbour.tcl``) TERM50's rail carries 4.85 mA per um, 68% of
-       its current leaving by the edge 0.96 um from its site, and every
-       other cell over 0.4 mA passes (TXDRV_X1's VSS at 76% of the limit).
-     - A stack of cuts cannot hold the rail under its limit beside an ideal
-       neighbour, so TERM50's legs get a supply piece (VDDT) of their own
-       column, strap and TopVia1 cuts, with no Via1 onto the rail
-       (section 9, DR-21 to DR-25). Not drawn yet.
-     - Pending as ``check:block_current_density`` and
-       ``check:supply_pieces`` with their figures. The worst-neighbour case
-       of TERM50 is the listed miss ``neighbour-TERM50-VDD``.
+       from TERM50 carried up to 2.16 mA per um (49 of 171 items over the
+       limit, CI run of commit bbe8c79), and beside ideal neighbour stacks
+       (``flow/neighbour.tcl``) 4.85 mA per um, 68% of its current leaving
+       by the edge 0.96 um from its site.
+     - TERM50's legs draw from a supply piece VDDT (section 9, DR-21 to
+       DR-25): the legs' inner heads stop 0.22 um short of the rail and
+       climb by two 20-cut Via1 arrays to a Metal2 piece that crosses the
+       VDD band with no Via1 onto the rail, then by 30 Via2, 30 Via3 and 35
+       Via4 cuts to a Metal5 pad between the inner SWREF tracks with four
+       TopVia1 rows (5.6 mA). The cell grows to 10.56 um and keeps a VDD
+       site of its own at x 9.12, 3.60 um from the piece's strap. The block
+       ties VDDT to VDD by its global connection and the piece's strap
+       only. The legs are 4.20 um wide, so that each is 50 ohm at tt in
+       the line's differential mode. The term50 bench loads both legs at
+       once through the shared 0.785 ohm stack and reads about 51.5 ohm.
+     - Closed. Every item of the block checks passes at ff in the CI run of
+       commit 7bbdc5d (``check:block_current_density`` left the pending
+       list), TERM50's four piece cuts carry at most 0.82 mA each, and the
+       VDD rail beside it 0.33 mA per um (README section 6). Every worst-neighbour case
+       of ``tests/neighbour.test`` passes, TERM50's piece stack among them.
 
    * - BR-14
      - RXLATCH misses its delay and rate rows and, at ss, its swing row, and
@@ -939,8 +945,12 @@ gives each finding, its severity, the fix and what covers it.
      - A piece is a column of its own under a strap, with no Via1 onto the
        rail, which the site drawing, the site check and the stack check
        treat as its own column.
-     - Not built yet. Pending as ``check:supply_pieces``, and the
-       worst-neighbour case ``neighbour-TERM50-VDD`` is a listed miss.
+     - ``flow/sites.tcl`` draws a piece's own strap, metal and Via2 to Via4
+       cuts and no Via1. ``scripts/check_sites.tcl`` fails a piece with a
+       Via1 onto its rail, with another net in its column over its pad or
+       with too few cuts for its ff row, and the block checks' stack items
+       fail a piece without its stack (cases ``sites-piece-*`` and
+       ``block_checks-piece-*``).
    * - DR-22
      - Judged beside the library's own 4.3 ohm stacks, a 1.0 ohm stack of
        TERM50's would pass, but beside a stronger neighbour the rail still
@@ -950,10 +960,10 @@ gives each finding, its severity, the fix and what covers it.
        ``flow/neighbour.tcl`` draws each cell's ff current as the block
        checks draw it, with its sites' stacks from its LEF and layout, and
        ``tests/neighbour.test`` judges every cell over 0.4 mA a rail.
-     - ``tests/neighbour.test``: eight cases pass, TERM50's VDD fails at
-       4.85 mA per um and is a listed miss until its piece is drawn. A
-       stack's resistance is compared with the hand sum of its cut counts
-       (TERM50's 4.333 ohm).
+     - ``tests/neighbour.test``: every rail case passes, and TERM50's piece
+       stack passes its own case at its ff row. A stack's resistance is
+       compared with the hand sum of its cut counts (TERM50's VDD site,
+       5.8 ohm).
    * - DR-23
      - The grid solve held every TopMetal1 and TopMetal2 node at 0 V, which
        left out a strap's run to its TopMetal2 crossing and its TopVia2
@@ -977,8 +987,8 @@ gives each finding, its severity, the fix and what covers it.
        because the router's abstracts keep it as obstruction) to its place
        on the strap. A dump whose cuts do not match the solver's TopVia1
        conductance fails.
-     - The block checks' TopVia1 items (TERM50's three cuts at 0.56 mA each,
-       CI run of commit bbe8c79) and the cases ``block_checks-cut-*`` and
+     - The block checks' TopVia1 items (TERM50's piece, four cuts at
+       0.82 mA at most, CI run of commit 7bbdc5d) and the cases ``block_checks-cut-*`` and
        ``block_checks-strap-cuts``.
    * - DR-25
      - signoff takes a row cell's supply ports as joined and names every
@@ -988,5 +998,7 @@ gives each finding, its severity, the fix and what covers it.
      - high
      - The piece is a power port of its own name (VDDT in TERM50), which the
        block ties to VDD by its global connection and its strap.
-     - Not built yet, with DR-21. Pending as ``check:supply_pieces``.
+     - signoff ``lvs`` and ``lef`` on TERM50 with its port VDDT, and
+       ``routed`` on the block, whose grid analysis fails a VDDT pin that no
+       strap reaches (the ORFS final report's connectivity check).
 

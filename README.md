@@ -69,14 +69,14 @@ Every cell has at least one VDD strap site, and a cell that draws more than
 0.4 mA from a rail has sites over the points where it draws it
 (`doc/template.rst` section 5 lists them by x). The following table gives the
 state of each cell. Figures are from the CI run of commit 8194635 (section 7),
-on the netlists that `signoff extract` writes with wire resistance and
+TERM50's and TXDRV_X1's from that of commit 7bbdc5d, on the netlists that `signoff extract` writes with wire resistance and
 capacitance (`parasitics = "rc"`).
 
 | cell | size (um) | strap sites | state |
 |---|---|---|---|
-| TERM50 | 7.68 x 7.56 | one VDD | DRC, LVS, LEF, abutment and original pass. Legs 50.06 and 49.95 ohm at tt and 52.50 and 52.39 ohm at ss, 0.22% apart. Line pins on Metal4, 1.80 um wide |
+| TERM50 | 10.56 x 7.56 | one VDD, the supply piece VDDT | DRC, LVS, LEF, abutment and original pass. Legs 51.70 and 51.60 ohm at tt and 54.12 and 54.02 ohm at ss as the bench reads them, both legs drawing through the piece's shared 0.785 ohm stack, 0.19% apart. Line pins on Metal4, 1.80 um wide |
 | BIASMIR | 25.92 x 7.56 | one VDD | DRC, LVS, LEF, abutment and original pass. Unit current 49.7 uA at tt and 36.5 uA at ss, supply 107 uA at tt |
-| TXDRV_X1 | 172.32 x 7.56 | two VDD, ten VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. Into one TERM50 and 200 fF a leg: swing 110.6 mV at tt and 73.5 mV at ss, delay 51.5 ps at tt and 59.4 ps at ss, rate 6.4 Gb/s at tt and 3.2 Gb/s at ss, supply 3043 uA and energy 1453 fJ at tt. Line pins on Metal4, 2.60 um wide. Every row is met |
+| TXDRV_X1 | 172.32 x 7.56 | two VDD, ten VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. Into one TERM50 and 200 fF a leg: swing 110.5 mV at tt and 73.3 mV at ss, delay 51.5 ps at tt and 59.0 ps at ss, rate 6.4 Gb/s at tt and 3.2 Gb/s at ss, supply 3043 uA and energy 1452 fJ at tt. Line pins on Metal4, 2.60 um wide. Every row is met |
 | RXAMP | 46.08 x 7.56 | two VDD, two VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. From a 70 mV line input into 20 fF a leg: swing 224.2 mV at tt and 146.6 mV at ss, delay 68.9 ps at tt and 75.9 ps at ss, rate 8 Gb/s at tt and 6.4 Gb/s at ss, supply 661 uA and energy 317 fJ at tt, input offset -16.2 to 14.6 mV (three sigma of 30 samples about the mean). Every row is met |
 | C2S | 16.80 x 7.56 | one VDD | DRC, LVS, LEF, abutment, original and logic pass. From a 240 mV CML input into a kit `sg13g2_inv_1`: output share of VDD 99.98% at tt and 99.96% at ss, delay 138.2 ps at tt and 192.7 ps at ss, rate 8 Gb/s at tt and 6.4 Gb/s at ss, supply 132.7 uA and energy 69.2 fJ at tt. Every row is met |
 
@@ -260,29 +260,30 @@ orientation (R0 or MY). Every site must have special-wire cuts of its net on
 each of Via1, Via2, Via3, Via4 and TopVia1 within its column, between the
 midpoints of the rails on either side. A special-wire via of VDD or VSS over
 an IBRIC cell outside the cell's site columns of that net fails. The stack
-items stand under `check:block_current_density`. The following table gives
-the figures of `make block-checks` in the run of `.ci/run` on a clean clone of
-commit bbe8c79, with the static current tables committed in `flow/` there.
+items stand under `check:block_current_density`, and a supply piece must have
+special-wire cuts on Via2, Via3, Via4 and TopVia1 within its column and none
+on Via1. The following table gives the figures of `make block-checks` in the
+run of `.ci/run` on a clean clone of commit 7bbdc5d, with the static current
+tables committed in `flow/` there.
 
 | check | figure | limit | state |
 |---|---|---|---|
-| IR drop at tt, tail VSS against BIASMIR's VSS | 0.33 (RXMSFF), 0.35 (RXAMP), 0.44 (RXLATCH), 0.62 (C2S) and 1.11 mV (TXDRV_X1) | 2 mV | passes |
+| IR drop at tt, tail VSS against BIASMIR's VSS | 0.33 (RXMSFF), 0.35 (RXAMP), 0.39 (RXLATCH), 0.48 (C2S) and 1.11 mV (TXDRV_X1) | 2 mV | passes |
 | line nets at ff, 1.80 um Metal5 wires | 1.74 mA per um | 2 mA per um | passes |
 | line nets at ff, Via4 arrays on the line pins | 0.20 mA a cut (16 cuts) | 0.4 mA a cut | passes |
-| strap sites with a stack on Via1 to Via4 and TopVia1 | 46 of 46, and no supply via elsewhere over an IBRIC cell | every site | passes |
+| strap sites and the piece with their stacks | 46 sites and TERM50's piece, and no supply via elsewhere over an IBRIC cell | every site and piece | passes |
 | VSS Metal1 rails at ff | 0.51 mA per um at most | 1 mA per um | passes |
-| grid vias at ff, Via1 to Via4 | 0.17 mA a cut at most (TERM50's site) | 0.4 mA a cut | passes |
-| grid vias at ff, TopVia1, each cut | 0.87 mA at most (C2S's site), 0.56 mA on each of TERM50's three | 1.4 mA a cut | passes |
-| TopMetal1 straps at ff | 0.68 mA per um at most | 15 mA per um | passes |
-| VDD Metal1 rails at ff | up to 2.16 mA per um, 49 of 171 items failing | 1 mA per um | fails, pending (BR-13) |
+| VDD Metal1 rails at ff | 0.51 mA per um at most, 0.33 beside TERM50 | 1 mA per um | passes |
+| grid vias at ff, Via1 to Via4 | 0.11 mA a cut at most (TERM50's piece) | 0.4 mA a cut | passes |
+| grid vias at ff, TopVia1, each cut | 0.82 mA at most (TERM50's piece, four cuts) | 1.4 mA a cut | passes |
+| TopMetal1 straps at ff | 0.81 mA per um at most | 15 mA per um | passes |
 
-The VDD rails that fail lie beside TERM50. Its VDD current enters its own
-site's stack, but the rail is continuous through the abutting cells, so most
-of it flows along the rail to C2S's site and the next VDD stacks (design
-review record BR-13). TXDRV_X1, which draws its pre-driver's current at two
-VDD sites over its load heads, keeps its rails under the limit. With the site
-straps resistive, BIASMIR's rail nodes lie 0.65 to 1.24 mV above the pins at
-tt, and TXDRV_X1's tails 1.11 mV above BIASMIR's lowest node.
+TERM50's legs draw 3.14 mA at ff from its piece, which reaches the TopMetal1
+strap over its own stack, so its VDD rail carries no current of its own.
+With TopVia1 solved a cut at a time, the piece's four cuts share its current
+unevenly (0.82 mA on the worst, against 0.78 mA for an even share). With the
+site straps resistive, BIASMIR's rail nodes lie 0.65 to 1.24 mV above the
+pins at tt, and TXDRV_X1's tails 1.11 mV above BIASMIR's lowest node.
 
 ## 7 CI
 
@@ -363,6 +364,13 @@ currents 28 s instead of 21 s and the own tests 43 s instead of 38 s, about
 | site check | 4 s |
 | own tests (586 cases) | 43 s |
 | whole `make test` | 1688 s |
+
+TERM50's supply piece adds no step. The run of `.ci/run` on a clean clone of
+commit 7bbdc5d, which holds it, took 32.6 minutes and 103.3 core-minutes
+(102.2 of user and 1.1 of system time), while other runs shared the cores,
+and ended in `SIGNOFF OPEN` (faults 5 of 5), `BLOCK CHECKS PASS` (123
+items), `SITE CHECK PASS` (110 items) and 612 passed, 0 failed, 3 listed
+misses, with exit code 0.
 
 ## 8 Layout of the repository
 
