@@ -105,6 +105,33 @@ meas tran e_period integ ptot from=$&t0 to=$&t1
 let energy_fj = e_period / $bits7 * 1e15
 print energy_fj
 
+* The samples of the pattern runs fall a delay of this run's own crossings
+* after each bit's centre.
+let tfall = t0 + 6.5 * tb
+let trise = t0 + 12.5 * tb
+let vmid = vout - v(vdd) / 2
+meas tran prbs_in_fall when vin=0 fall=1 td=$&tfall
+meas tran prbs_out_fall when vmid=0 cross=1 td=$&tfall
+meas tran prbs_in_rise when vin=0 rise=1 td=$&trise
+meas tran prbs_out_rise when vmid=0 cross=1 td=$&trise
+let sample_delay_ps = max(prbs_out_fall - prbs_in_fall, prbs_out_rise - prbs_in_rise) * 1e12
+print sample_delay_ps
+
+* ------------------------------------------------------------------------------
+* Delay
+* ------------------------------------------------------------------------------
+
+* The delay comes from a run of the pattern's first 15 bits with the step held
+* to 10 ps. At the long run's step of a tenth of a bit, a crossing moved with
+* the order of the extracted netlist's nodes and a delay read up to 9 ps long.
+save v(a) v(a_n) v(y) v(vdd) i(vdd)
+let tstop = $tstart + ($lead7 + 15) * $bit7
+tran 10p $&tstop 0 10p
+let tb = $bit7
+let t0 = $tstart + $lead7 * tb
+let vin = v(a) - v(a_n)
+let vout = v(y)
+
 * Delay from the input's crossing to the output's crossing of VDD/2, on the
 * fall after the run of seven ones (bit 7) and the rise after the run of six
 * zeros (bit 13), both settled. The output's first crossing in either
@@ -120,6 +147,18 @@ let fall_ps = (out_fall - in_fall) * 1e12
 let rise_ps = (out_rise - in_rise) * 1e12
 let delay_ps = max(fall_ps, rise_ps)
 print fall_ps rise_ps delay_ps
+
+* energy and swing of the same run, for the comparison of two extractions
+let ptot = -v(vdd) * i(vdd)
+let tend = t0 + 14 * tb
+meas tran e_edges integ ptot from=$&t0 to=$&tend
+let edges_energy_fj = e_edges / 14 * 1e15
+let tone = t0 + 3.5 * tb + delay_ps * 1e-12
+let tzero = t0 + 10.5 * tb + delay_ps * 1e-12
+meas tran v_one find vout at=$&tone
+meas tran v_zero find vout at=$&tzero
+let edges_swing_mv = (v_one - v_zero) * 1e3
+print edges_energy_fj edges_swing_mv
 
 * values that char/cml_post.tcl reads
 let tstart_ns = $tstart * 1e9

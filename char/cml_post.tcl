@@ -11,6 +11,10 @@ namespace eval ::cml_post {
                       prbs5_lead_bits prbs5_bits bit_ps delay_ps}
     variable figures {swing_mv swing_pct sense_errors energy_trap_fj energy_agree_pct rate_gbps sens_mv}
 
+    # A bench that takes its delay from a finer run than the pattern runs
+    # gives the pattern run's own crossing delay, at which the samples fall.
+    variable optional {sample_delay_ps}
+
     # benches whose output is one CMOS pin, judged against VDD/2
     variable cmos    {c2s}
 
@@ -33,6 +37,7 @@ source [file join $::cml_post::root char swing.tcl]
 # a name printed twice must give the same number both times.
 proc ::cml_post::read_log {path {wanted ""}} {
     variable names
+    variable optional
     set needed [expr {$wanted eq "" ? $names : $wanted}]
     if {![file isfile $path]} {
         error "cml_post: run log $path does not exist"
@@ -46,7 +51,7 @@ proc ::cml_post::read_log {path {wanted ""}} {
     foreach line $lines {
         incr number
         if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$} $line -> name rest]
-            || $name ni $needed} {
+            || ($name ni $needed && $name ni $optional)} {
             continue
         }
         if {![regexp {^\s*(\S+)((?:\s+[a-z]+\s*=\s*\S+)*)\s*$} $rest -> value trailer]} {
@@ -100,11 +105,17 @@ proc ::cml_post::check_log {values path} {
     return $values
 }
 
+# delay of the pattern runs' crossings, in seconds
+proc ::cml_post::crossing {log} {
+    set name [expr {[dict exists $log sample_delay_ps] ? "sample_delay_ps" : "delay_ps"}]
+    expr {[dict get $log $name] * 1e-12}
+}
+
 # Output sample after an input bit's centre, in seconds. A clocked output
 # changes a delay after CLK's rise, which lies clock_edge_bits into the bit,
 # and the middle of its bit is half a bit after that change.
 proc ::cml_post::sample_delay {log tb} {
-    set delay [expr {[dict get $log delay_ps] * 1e-12}]
+    set delay [crossing $log]
     if {[dict exists $log clock_edge_bits]} {
         set delay [expr {$delay + [dict get $log clock_edge_bits] * $tb}]
     }
@@ -127,7 +138,7 @@ proc ::cml_post::swing_part {dir log bench} {
     lassign [prbs7_window $log] t0 tb bits
     set table  [::swing::read_run [file join $dir prbs7.txt]]
     if {$bench in $cmos} {
-        set samples [::swing::mid_bit_samples $table $t0 $tb $bits [expr {[dict get $log delay_ps] * 1e-12}]]
+        set samples [::swing::mid_bit_samples $table $t0 $tb $bits [crossing $log]]
         set vdd [dict get $log vdd_v]
         return [list swing_pct [::swing::swing_pct $samples $vdd] \
                     sense_errors [::swing::cmos_sense_errors $samples $vdd]]
@@ -154,18 +165,18 @@ proc ::cml_post::rate_part {dir log bench limits} {
     if {$bench in $clocked} {
         set swings [::swing::rate_swings $dir [expr {[dict get $log tstart_ns] * 1e-9}] \
                         [dict get $log prbs5_lead_bits] [dict get $log prbs5_bits] \
-                        [expr {[dict get $log delay_ps] * 1e-12}] [dict get $log clock_edge_bits]]
+                        [crossing $log] [dict get $log clock_edge_bits]]
         return [list rate_gbps [::swing::least_rate_from_limit $swings $bench $limits]]
     }
     if {$bench in $cmos} {
         set figures [::swing::cmos_rate_figures $dir [expr {[dict get $log tstart_ns] * 1e-9}] \
                          [dict get $log prbs5_lead_bits] [dict get $log prbs5_bits] \
-                         [expr {[dict get $log delay_ps] * 1e-12}] [dict get $log vdd_v]]
+                         [crossing $log] [dict get $log vdd_v]]
         return [list rate_gbps [::swing::least_cmos_rate $figures $bench $limits]]
     }
     set swings [::swing::rate_swings $dir [expr {[dict get $log tstart_ns] * 1e-9}] \
                     [dict get $log prbs5_lead_bits] [dict get $log prbs5_bits] \
-                    [expr {[dict get $log delay_ps] * 1e-12}]]
+                    [crossing $log]]
     list rate_gbps [::swing::least_rate $swings $bench $limits]
 }
 

@@ -10,6 +10,13 @@ namespace eval ::datasheet {
     variable config  [file join $root signoff ibric.toml]
     variable release {TERM50 BIASMIR TXDRV_X1 RXAMP C2S}
     variable columns {row where value unit netlist}
+    # precision of each kind of figure, by the end of its figure's name
+    # figure end  kind      amount  unit  words
+    variable precision {
+        delay_ps    absolute  0.5     ps    "delays"
+        swing_mv    relative  0.2     %     "swings"
+        energy_fj   relative  0.2     %     "energies"
+    }
     variable usage   "usage: datasheet.tcl --run LABEL ?--values PATH? ?--out PATH?\
                       ?--limits PATH? ?--config PATH?"
 }
@@ -372,6 +379,45 @@ proc ::datasheet::limit_text {entry} {
 # Rows
 # ------------------------------------------------------------------------------
 
+# {kind amount unit words} of a row's figure, or {} where none is stated
+proc ::datasheet::precision_of {entry} {
+    variable precision
+    set figure [getdef $entry figure ""]
+    foreach {end kind amount unit words} $precision {
+        if {[string match *.$end $figure]} {
+            return [list $kind $amount $unit $words]
+        }
+    }
+    return {}
+}
+
+# Distance of a met value from its nearer limit, in the unit of its
+# precision, or "" where the row has no precision or the value misses.
+proc ::datasheet::margin {entry value} {
+    set stated [precision_of $entry]
+    if {![llength $stated] || ![within $entry $value]} {
+        return ""
+    }
+    lassign $stated kind amount unit
+    set distances {}
+    foreach key {min max} {
+        if {[dict exists $entry $key]} {
+            lappend distances [expr {abs($value - [dict get $entry $key])}]
+        }
+    }
+    if {![llength $distances]} {
+        return ""
+    }
+    set distance [tcl::mathfunc::min {*}$distances]
+    if {$kind eq "relative"} {
+        if {$value == 0} {
+            return ""
+        }
+        set distance [expr {100.0 * $distance / abs($value)}]
+    }
+    return $distance
+}
+
 # display, verdict and misses of one row at the limits file's corners
 proc ::datasheet::judge {name entry samples corners} {
     set cells     {}
@@ -418,6 +464,15 @@ proc ::datasheet::judge {name entry samples corners} {
         foreach sample $here {
             if {![within $entry [dict get $sample value]]} {
                 lappend misses [list [format_value $entry $sample] $corner]
+            }
+            set distance [margin $entry [dict get $sample value]]
+            if {$distance ne ""} {
+                lassign [precision_of $entry] kind amount unit words
+                if {$distance < $amount} {
+                    lappend notes [format "At %s, ``%s`` lies %s %s from its limit, less than the\
+                        %s %s to which %s are given." $corner $name [format_number $distance 2] \
+                        $unit [format %g $amount] $unit $words]
+                }
             }
             if {[dict get $sample netlist] eq "schematic"} {
                 set schematic 1
@@ -601,6 +656,21 @@ proc ::datasheet::render {run limits values parasitics} {
     }
     append text [list_table "10 18 18 18 12 14" \
                      {Corner "MOS models" Resistors Capacitors VDD Temperature} $table] \n
+    variable precision
+    append text [fill "Delays come from a run of the pattern's first 15 bits held to a 10 ps\
+                       step, and swings and energies from the PRBS7 run at a step of a tenth of\
+                       a bit. The following table gives the precision to which each kind of\
+                       figure is given. Two extractions of one layout moved the delay of the\
+                       15-bit run by at most 0.02 ps and its swing and energy by at most\
+                       0.001% at tt, and a 2 ps step moved its delay by at most 0.44 ps\
+                       (design review record BR-15). Other figures were not compared between\
+                       extractions or steps."] \n
+    set table {}
+    foreach {end kind amount unit words} $precision {
+        lappend table [list [string totitle $words] \
+                           [expr {$kind eq "absolute" ? "$amount $unit" : "$amount$unit of the figure"}]]
+    }
+    append text [list_table "30 70" {Figure Precision} $table] \n
     append text [fill "A limit applies at every corner unless a note under its table says\
                        otherwise. A figure that misses its limit is marked miss, and a figure\
                        that the run did not produce is marked not measured. Where a corner\

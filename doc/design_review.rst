@@ -443,6 +443,33 @@ The cells and the routed block showed fourteen more points, recorded in the foll
        the tail before the track pair floats.
      - Pending as the missed ``rxlatch`` and ``rxmsff`` spec rows with
        their figures. signoff ``logic`` (passing at tt and ss).
+   * - BR-15
+     - Two ``signoff extract`` runs of one TXDRV_X1 GDS write netlists with
+       the same devices and resistor and capacitor values but another
+       circuit: at two source or drain nodes of 0.13 um pair devices the
+       resistor groups and the lumped capacitance land on the other node.
+       RXAMP's and C2S's two extractions are the same text. On 15 bits of
+       the TXDRV_X1 bench at ss, the two netlists gave a delay of
+       58.98 and 59.40 ps at the benches' step of a tenth of a bit (40 ps),
+       and 58.47, 58.66 and 58.72 ps on both at 10, 5 and 1 ps. The spread
+       is therefore the step's, which lets the order of the nodes move the
+       crossing, and not the circuit's. The same step also lengthens a
+       delay: RXAMP's reads 68.86 ps at 40 ps, 60.01 ps at 10 ps and
+       59.57 ps at 2 ps at tt, and C2S's 145.87 ps at 40 ps against
+       137.68 ps at 10 ps (direct ngspice runs of the benches' decks).
+     - The TXDRV_X1, RXAMP and C2S benches take their delay from a run of
+       the pattern's first 15 bits held to a 10 ps step, which also prints
+       that run's energy and swing. ``char/repro.tcl`` extracts the three
+       cells twice, says whether the netlists are the same text, the same
+       circuit under other names or another circuit, runs each bench's delay
+       run on both at tt, and fails when the delay moves by more than 0.5 ps
+       or the energy or swing by more than 0.2%, and prints the delay's move
+       at the 40 ps step beside it. The RXLATCH and RXMSFF benches keep their
+       long-run delay, which misses its row by more than 40 ps.
+     - ``tests/repro.test`` (cases on made-up netlists and outputs, and one
+       case on two extractions of the three cells). The datasheet gives the
+       precision of delays (0.5 ps), swings and energies (0.2%) and notes a
+       row that lies closer to its limit than that.
 
 4 Findings of the review of the TXDRV_RB change
 ===============================================

@@ -232,6 +232,30 @@ test cml_post-log-meas "a meas line with from= and to= is read" -setup {
     dict get [::cml_post::read_log $path] delay_ps
 } -result 35.0
 
+test cml_post-log-sample-delay "the pattern runs are sampled at sample_delay_ps where the log gives it, else at delay_ps" -setup {
+    set path [file join $tmp sample.log]
+    set channel [open $path w]
+    puts $channel [read_file [case run_no_delay.out]]
+    puts $channel "delay_ps = 3.500000e+01"
+    puts $channel "sample_delay_ps = 4.200000e+01"
+    close $channel
+} -body {
+    set log [::cml_post::read_log $path]
+    list [format %.1f [expr {1e12 * [::cml_post::crossing $log]}]] \
+         [format %.1f [expr {1e12 * [::cml_post::crossing [dict remove $log sample_delay_ps]]}]]
+} -result {42.0 35.0}
+
+test cml_post-log-sample-garbled "a garbled sample_delay_ps is an error" -setup {
+    set path [file join $tmp sample_garbled.log]
+    set channel [open $path w]
+    puts $channel [read_file [case run_no_delay.out]]
+    puts $channel "delay_ps = 3.500000e+01"
+    puts $channel "sample_delay_ps = 4.2000x0e+01"
+    close $channel
+} -body {
+    ::cml_post::read_log $path
+} -returnCodes error -match glob -result {cml_post: *sample_garbled.log line * sample_delay_ps = '4.2000x0e+01', not a number}
+
 test cml_post-log-no-name "a run log without delay_ps exits 1 and prints no figure" -setup {
     set folder [run_copy no_delay]
     file copy -force [case run_no_delay.out] [file join $folder run.log]

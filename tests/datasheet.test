@@ -154,6 +154,27 @@ test datasheet-max-missed "a max row just past its limit is a miss, listed with 
          [says $text "``txdrv_x1_delay`` (larger of rise and fall delay) is 60.01 ps at ss, against at most 60 ps."]
 } -result {59.99 60.01 miss 1}
 
+# tests/cases/datasheet/precision.csv puts rxamp_delay 0.55 ps (tt) and
+# 0.45 ps (ss) under its limit, and txdrv_x1_swing 0.214% (tt) and 0.185%
+# (ss) of itself over its limit.
+test datasheet-precision-delay "a delay within 0.5 ps of its limit says so, one just beyond does not" -body {
+    set text [sheet precision precision.csv]
+    list [says $text "At tt, ``rxamp_delay`` lies"] \
+         [says $text "At ss, ``rxamp_delay`` lies 0.45 ps from its limit, less than the 0.5 ps to which delays are given."]
+} -result {0 1}
+
+test datasheet-precision-swing "a swing within 0.2% of itself from its limit says so, one just beyond does not" -body {
+    set text [sheet precision precision.csv]
+    list [says $text "At tt, ``txdrv_x1_swing`` lies"] \
+         [says $text "At ss, ``txdrv_x1_swing`` lies 0.19 % from its limit, less than the 0.2 % to which swings are given."] \
+         [says $text "``rxamp_swing`` lies"]
+} -result {0 1 0}
+
+test datasheet-precision-table "the conditions give the precision of delays, swings and energies" -body {
+    set rows [table_rows [sheet precision_table precision.csv]]
+    lmap name {Delays Swings Energies} {dict get $rows $name}
+} -result {{Delays {0.5 ps}} {Swings {0.2% of the figure}} {Energies {0.2% of the figure}}}
+
 test datasheet-miss-near-limit "a miss that rounds to its limit is given with more figures" -body {
     set text [sheet near_limit limits_edges.csv]
     list [cell_of $text txdrv_x1_idd tt] [cell_of $text txdrv_x1_idd ss] [cell_of $text txdrv_x1_idd Verdict] \
