@@ -151,6 +151,7 @@ let fall_ps = (out_fall - in_fall) * 1e12
 let rise_ps = (out_rise - in_rise) * 1e12
 let delay_ps = max(fall_ps, rise_ps)
 print fall_ps rise_ps delay_ps
+wrdata delay.txt vin vout
 
 * energy and swing of the same run, for the comparison of two extractions
 let ptot = -(v(vdd) * i(vdd) + v(vline) * i(vline))

@@ -186,7 +186,7 @@ proc ::cml_hand::check_delay {bench corner} {
     set tb  [expr {[dict get $run bit_ps] * 1e-12}]
     set t0  [expr {[dict get $run tstart_ns] * 1e-9 + [dict get $run prbs7_lead_bits] * $tb}]
     set level [expr {[dict exists $run vdd_v] ? [dict get $run vdd_v] / 2.0 : 0.0}]
-    set table [::energy::read_wrdata [file join $spec $bench $corner prbs7.txt]]
+    set table [::energy::read_wrdata [file join $spec $bench $corner delay.txt]]
     delay [dict create fall [dict get $run fall_ps] rise [dict get $run rise_ps]] \
         [delays $table $t0 $tb $level]
 }

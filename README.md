@@ -80,6 +80,16 @@ capacitance (`parasitics = "rc"`).
 | RXAMP | 46.08 x 7.56 | two VDD, two VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. From a 70 mV line input into 20 fF a leg: swing 224.2 mV at tt and 146.6 mV at ss, delay 68.9 ps at tt and 75.9 ps at ss, rate 8 Gb/s at tt and 6.4 Gb/s at ss, supply 661 uA and energy 317 fJ at tt, input offset -16.2 to 14.6 mV (three sigma of 30 samples about the mean). Every row is met |
 | C2S | 16.80 x 7.56 | one VDD | DRC, LVS, LEF, abutment, original and logic pass. From a 240 mV CML input into a kit `sg13g2_inv_1`: output share of VDD 99.98% at tt and 99.96% at ss, delay 138.2 ps at tt and 192.7 ps at ss, rate 8 Gb/s at tt and 6.4 Gb/s at ss, supply 132.7 uA and energy 69.2 fJ at tt. Every row is met |
 
+The delays of TXDRV_X1, RXAMP and C2S come from a separate run of the PRBS7
+pattern's first 15 bits held to a 10 ps step, while swing, energy and rate
+come from the pattern runs at a step of a tenth of a bit. At that coarser
+step RXAMP's delay read 68.9 ps at tt against 60.0 ps at 10 ps and 59.6 ps
+at 2 ps, and two extractions of one TXDRV_X1 layout, which place two resistor
+groups and a capacitance on other nodes, moved its delay at ss by 0.4 ps
+(design review record BR-15). `char/repro.tcl` extracts the three cells
+twice and compares their delay runs at tt (`tests/repro.test`), and the
+datasheet gives the precision of delays, swings and energies.
+
 The static currents of every cell at tt and at ff (mos_ff, res_bcs, 1.32 V,
 -40 C) are taken by `char/currents.tcl` from ngspice operating points on the
 extracted netlists and committed as `flow/currents_tt.txt` and
