@@ -661,10 +661,10 @@ proc ::datasheet::render {run limits values parasitics} {
                        step, and swings and energies from the PRBS7 run at a step of a tenth of\
                        a bit. The following table gives the precision to which each kind of\
                        figure is given. Two extractions of one layout moved the delay of the\
-                       15-bit run by at most 0.02 ps and its swing and energy by at most\
+                       15-bit run by less than 0.01 ps and its swing and energy by at most\
                        0.001% at tt, and a 2 ps step moved its delay by at most 0.44 ps\
-                       (design review record BR-15). Other figures were not compared between\
-                       extractions or steps."] \n
+                       (design review record BR-15). Other figures, rates among them, were\
+                       not compared between extractions or steps."] \n
     set table {}
     foreach {end kind amount unit words} $precision {
         lappend table [list [string totitle $words] \

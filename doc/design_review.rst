@@ -464,10 +464,20 @@ The cells and the routed block showed fourteen more points, recorded in the foll
        circuit under other names or another circuit, runs each bench's delay
        run on both at tt, and fails when the delay moves by more than 0.5 ps
        or the energy or swing by more than 0.2%, and prints the delay's move
-       at the 40 ps step beside it. The RXLATCH and RXMSFF benches keep their
-       long-run delay, which misses its row by more than 40 ps.
+       at the 40 ps step beside it. The pattern runs are sampled at their
+       own crossing delay (``sample_delay_ps``), so swing and rate keep
+       their sampling. The RXLATCH and RXMSFF benches keep their long-run
+       delay, which misses its row by more than 40 ps. Rates were not
+       compared between extractions. TXDRV_X1's rate at tt read 6.4 Gb/s in
+       the CI run of commit 7bbdc5d and 8 Gb/s in that of commit 5282b6e,
+       where the pattern run's own crossing delay read 51.46 and 51.70 ps,
+       so a rate whose PRBS5 swing lies near its level can move by a step
+       of the list between runs. TXDRV_X1's rate row at ss is met at
+       3.2 Gb/s with about 1 mV of swing to spare.
      - ``tests/repro.test`` (cases on made-up netlists and outputs, and one
-       case on two extractions of the three cells). The datasheet gives the
+       case on two extractions of the three cells, which on the clean clone
+       of commit 5282b6e gave delay moves of 0.00 ps and energy moves of at
+       most 0.0005% at tt, and 0.01 ps at the 40 ps step). The datasheet gives the
        precision of delays (0.5 ps), swings and energies (0.2%) and notes a
        row that lies closer to its limit than that.
 

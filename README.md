@@ -69,16 +69,17 @@ Every cell has at least one VDD strap site, and a cell that draws more than
 0.4 mA from a rail has sites over the points where it draws it
 (`doc/template.rst` section 5 lists them by x). The following table gives the
 state of each cell. Figures are from the CI run of commit 8194635 (section 7),
-TERM50's and TXDRV_X1's from that of commit 7bbdc5d, on the netlists that `signoff extract` writes with wire resistance and
+TERM50's from that of commit 7bbdc5d and TXDRV_X1's, RXAMP's and C2S's from
+that of commit 5282b6e, on the netlists that `signoff extract` writes with wire resistance and
 capacitance (`parasitics = "rc"`).
 
 | cell | size (um) | strap sites | state |
 |---|---|---|---|
 | TERM50 | 10.56 x 7.56 | one VDD, the supply piece VDDT | DRC, LVS, LEF, abutment and original pass. Legs 51.70 and 51.60 ohm at tt and 54.12 and 54.02 ohm at ss as the bench reads them, both legs drawing through the piece's shared 0.785 ohm stack, 0.19% apart. Line pins on Metal4, 1.80 um wide |
 | BIASMIR | 25.92 x 7.56 | one VDD | DRC, LVS, LEF, abutment and original pass. Unit current 49.7 uA at tt and 36.5 uA at ss, supply 107 uA at tt |
-| TXDRV_X1 | 172.32 x 7.56 | two VDD, ten VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. Into one TERM50 and 200 fF a leg: swing 110.5 mV at tt and 73.3 mV at ss, delay 51.5 ps at tt and 59.0 ps at ss, rate 6.4 Gb/s at tt and 3.2 Gb/s at ss, supply 3043 uA and energy 1452 fJ at tt. Line pins on Metal4, 2.60 um wide. Every row is met |
-| RXAMP | 46.08 x 7.56 | two VDD, two VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. From a 70 mV line input into 20 fF a leg: swing 224.2 mV at tt and 146.6 mV at ss, delay 68.9 ps at tt and 75.9 ps at ss, rate 8 Gb/s at tt and 6.4 Gb/s at ss, supply 661 uA and energy 317 fJ at tt, input offset -16.2 to 14.6 mV (three sigma of 30 samples about the mean). Every row is met |
-| C2S | 16.80 x 7.56 | one VDD | DRC, LVS, LEF, abutment, original and logic pass. From a 240 mV CML input into a kit `sg13g2_inv_1`: output share of VDD 99.98% at tt and 99.96% at ss, delay 138.2 ps at tt and 192.7 ps at ss, rate 8 Gb/s at tt and 6.4 Gb/s at ss, supply 132.7 uA and energy 69.2 fJ at tt. Every row is met |
+| TXDRV_X1 | 172.32 x 7.56 | two VDD, ten VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. Into one TERM50 and 200 fF a leg: swing 110.5 mV at tt and 73.4 mV at ss, delay 51.1 ps at tt and 58.5 ps at ss, rate 8 Gb/s at tt and 3.2 Gb/s at ss, supply 3043 uA and energy 1452 fJ at tt. Line pins on Metal4, 2.60 um wide. Every row is met |
+| RXAMP | 46.08 x 7.56 | two VDD, two VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. From a 70 mV line input into 20 fF a leg: swing 224.2 mV at tt and 146.6 mV at ss, delay 60.0 ps at tt and 67.6 ps at ss, rate 8 Gb/s at tt and 6.4 Gb/s at ss, supply 661 uA and energy 317 fJ at tt, input offset -16.2 to 14.6 mV (three sigma of 30 samples about the mean). Every row is met |
+| C2S | 16.80 x 7.56 | one VDD | DRC, LVS, LEF, abutment, original and logic pass. From a 240 mV CML input into a kit `sg13g2_inv_1`: output share of VDD 99.98% at tt and 99.96% at ss, delay 137.7 ps at tt and 190.9 ps at ss, rate 8 Gb/s at tt and 6.4 Gb/s at ss, supply 132.7 uA and energy 69.2 fJ at tt. Every row is met |
 
 The delays of TXDRV_X1, RXAMP and C2S come from a separate run of the PRBS7
 pattern's first 15 bits held to a 10 ps step, while swing, energy and rate
@@ -381,6 +382,30 @@ commit 7bbdc5d, which holds it, took 32.6 minutes and 103.3 core-minutes
 and ended in `SIGNOFF OPEN` (faults 5 of 5), `BLOCK CHECKS PASS` (123
 items), `SITE CHECK PASS` (110 items) and 612 passed, 0 failed, 3 listed
 misses, with exit code 0.
+
+The delay runs, the sampling of the pattern runs at their own crossing delay
+and `tests/repro.test` were added next. The run of `.ci/run` on a clean clone
+of commit 5282b6e took 27.9 minutes and 101.7 core-minutes (100.6 of user and
+1.2 of system time) and ended in `SIGNOFF OPEN` (faults 5 of 5), `BLOCK
+CHECKS PASS` (123 items), `SITE CHECK PASS` (110 items) and 635 passed, 0
+failed, 3 listed misses, with exit code 0. Its own tests took 181 s against
+70 s in the run of commit 7bbdc5d, most of the difference being
+`repro-extractions-tt`, which took 142 s of user time when run alone. The
+three delay runs take about 35 s (TXDRV_X1) and under 10 s each (RXAMP, C2S)
+a corner on one thread, about 1.5 core-minutes at tt and ss, so the change
+adds about 3.9 core-minutes, against the 4 it was given. The spread between
+CI runs of the same steps (91.9 to 103.3 core-minutes in this session) is
+larger than that.
+
+| step | 8 cores |
+|---|---|
+| views | 116 s |
+| static currents | 32 s |
+| signoff run | 1284 s |
+| block checks | 58 s |
+| site check | 5 s |
+| own tests (635 cases) | 181 s |
+| whole `make test` | 1677 s |
 
 ## 8 Layout of the repository
 
