@@ -394,8 +394,8 @@ failed, 3 listed misses, with exit code 0. Its own tests took 181 s against
 three delay runs take about 35 s (TXDRV_X1) and under 10 s each (RXAMP, C2S)
 a corner on one thread, about 1.5 core-minutes at tt and ss, so the change
 adds about 3.9 core-minutes, against the 4 it was given. The spread between
-CI runs of the same steps (91.9 to 103.3 core-minutes in this session) is
-larger than that.
+CI runs of the same steps (91.9 to 103.3 core-minutes in the runs of commits
+bbe8c79 to 5282b6e) is larger than that.
 
 | step | 8 cores |
 |---|---|
