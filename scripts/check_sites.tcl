@@ -814,11 +814,14 @@ proc ::sites::piece_counts {cell cuts piece} {
     variable pieceCuts
     lassign [dict get $piece column] c1 c2
     lassign [dict get $piece rows] r1 r2
-    set region [list $c1 $r1 $c2 $r2]
+    region_counts $cell $cuts [dict get $piece pin] [list $c1 $r1 $c2 $r2] $pieceCuts
+}
+
+# cuts of each type within a region that both metals of a pin cover
+proc ::sites::region_counts {cell cuts pin region types} {
     set shapes [pin_shapes $cell]
-    set pin    [dict get $piece pin]
     set counts {}
-    foreach type $pieceCuts {
+    foreach type $types {
         set rule  [cut_rule $type]
         set lower [shapes_of $shapes $pin [dict get $rule lower]]
         set upper [shapes_of $shapes $pin [dict get $rule upper]]
@@ -861,22 +864,7 @@ proc ::sites::site_counts {cell cuts site} {
     variable stackCuts
     lassign [rail_row [dict get $site rail]] pin b1 b2 s1 s2
     lassign [dict get $site column] c1 c2
-    set region [list $c1 $s1 $c2 $s2]
-    set shapes [pin_shapes $cell]
-    set counts {}
-    foreach type $stackCuts {
-        set rule  [cut_rule $type]
-        set lower [shapes_of $shapes $pin [dict get $rule lower]]
-        set upper [shapes_of $shapes $pin [dict get $rule upper]]
-        set count 0
-        foreach cut [dict get $cuts $type] {
-            if {[::tracks::inside $cut $region] && [covered $lower $cut] && [covered $upper $cut]} {
-                incr count
-            }
-        }
-        lappend counts $count
-    }
-    return $counts
+    region_counts $cell $cuts $pin [list $c1 $s1 $c2 $s2] $stackCuts
 }
 
 proc ::sites::site_text {site} {
