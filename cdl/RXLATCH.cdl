@@ -23,6 +23,12 @@ XRB VDD Q   VDD rppd w=1u l=3.58u b=0 m=1
 XMST ST CLK   TT VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=58
 XMSH SH CLK_N TH VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=74
 
+* charge-cancelling devices
+* Each device, driven by the opposite clock, cancels the overlap and channel
+* charge that its switch puts on the floating pair source node at a clock edge.
+XMXT ST CLK_N ST VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=22
+XMXH SH CLK   SH VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=28
+
 * tails
 XMTT TT TAILB VSS VSS sg13_lv_nmos w=0.8u l=0.5u ng=1 m=30
 XMTH TH TAILB VSS VSS sg13_lv_nmos w=0.8u l=0.5u ng=1 m=30

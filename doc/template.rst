@@ -180,19 +180,19 @@ TXDRV_X1   VSS lower  169.18
 TXDRV_X1   VSS upper  169.18
 RXLATCH    VSS lower  8.85
 RXLATCH    VSS upper  8.85
-RXLATCH    VDD        38.87
-RXLATCH    VSS lower  68.99
-RXLATCH    VSS upper  68.99
+RXLATCH    VDD        45.37
+RXLATCH    VSS lower  82.25
+RXLATCH    VSS upper  82.25
 RXMSFF     VSS lower  8.85
 RXMSFF     VSS upper  8.85
-RXMSFF     VDD        38.87
-RXMSFF     VSS lower  68.99
-RXMSFF     VSS upper  68.99
-RXMSFF     VSS lower  86.13
-RXMSFF     VSS upper  86.13
-RXMSFF     VDD        116.15
-RXMSFF     VSS lower  146.27
-RXMSFF     VSS upper  146.27
+RXMSFF     VDD        45.37
+RXMSFF     VSS lower  82.25
+RXMSFF     VSS upper  82.25
+RXMSFF     VSS lower  99.57
+RXMSFF     VSS upper  99.57
+RXMSFF     VDD        136.09
+RXMSFF     VSS lower  172.97
+RXMSFF     VSS upper  172.97
 =========  =========  ======
 
 6 Checks

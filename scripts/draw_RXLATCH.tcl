@@ -13,19 +13,32 @@ erase *
 # ------------------------------------------------------------------------------
 
 # Each half of the cell holds one side of both pairs in two diffusion rows:
-# the track tails, the track switch and the track pair on the left, a gap
-# column for the outputs, then the hold pair, the hold switch and the hold
-# tails. The lower half takes the devices that pull Q_N, the upper half those
-# that pull Q. Each tail and each switch is split evenly between the halves.
+# the track tails, the track switch, the track pair and the track side's
+# charge-cancelling devices on the left, a gap column for the outputs and the
+# clocks, then the hold side's charge-cancelling devices, the hold pair, the
+# hold switch and the hold tails. The lower half takes the devices that pull
+# Q_N, the upper half those that pull Q. Each tail, switch and
+# charge-cancelling group is split evenly between the halves.
 set clk_x      0.50
 set data_x     1.00
 set first_x    2.00
-set gap        2.30
 set tails      15
 set switches   29
 set hswitches  37
 set track      8
 set hold       16
+set cancel     11
+set hcancel    14
+
+# gap column, as offsets from the track chain's end: the clock columns, the
+# bias straps and the output columns
+set column(CLK)   0.67
+set column(CLK_N) 1.20
+set tailb_offset  1.66
+set swref_offset  2.07
+set output(QN)    1.68
+set output(Q)     2.18
+set gap           2.81
 
 # loads: 1 kohm of rppd 1.0 um wide, three contacts a head
 set load_w     1.00
@@ -45,12 +58,16 @@ set pair_gate  0.13
 foreach {side data drain hold_gate} {lower D QN Q upper D_N Q QN} {
     set track_tokens($side) [::cml::join_runs \
         [::cml::join_runs \
-            [::cml::alt_run $tails    TAILB $tail_gate VSS TT TT] \
-            [::cml::alt_run $switches CLK   $pair_gate TT  NT]] \
-        [::cml::alt_run $track $data $pair_gate NT $drain NT]]
+            [::cml::join_runs \
+                [::cml::alt_run $tails    TAILB $tail_gate VSS TT TT] \
+                [::cml::alt_run $switches CLK   $pair_gate TT  NT]] \
+            [::cml::alt_run $track $data $pair_gate NT $drain NT]] \
+        [::cml::alt_run $cancel CLK_N $pair_gate NT NT]]
     set hold_tokens($side) [::cml::join_runs \
         [::cml::join_runs \
-            [::cml::alt_run $hold $hold_gate $pair_gate NH $drain NH] \
+            [::cml::join_runs \
+                [::cml::alt_run $hcancel CLK $pair_gate NH NH] \
+                [::cml::alt_run $hold $hold_gate $pair_gate NH $drain NH]] \
             [::cml::alt_run $hswitches CLK_N $pair_gate NH TH]] \
         [::cml::alt_run $tails TAILB $tail_gate TH VSS TH]]
 }
@@ -71,8 +88,8 @@ set clkn_x [expr {$b_end + 0.85}]
 set width  [expr {0.48 * ceil(($clkn_x + 0.50) / 0.48)}]
 set clkn_x [expr {$width - 0.50}]
 
-# the bias straps stand in the gap column's lower and upper corners
-::draw::template $width [expr {$a_end + 0.62}] [expr {$hold_x - 0.62}]
+# the bias straps stand in the gap column, right of the clock columns
+::draw::template $width [expr {$a_end + $tailb_offset}] [expr {$a_end + $swref_offset}]
 
 foreach chain [list $alo $aup $blo $bup] {
     ::cml::wire_vss   $chain
@@ -82,12 +99,12 @@ foreach chain [list $alo $aup $blo $bup] {
 # x of a run's boundary strips
 set switch_x [expr {$first_x + $tails * 0.88 - 0.19}]
 set pair_x   [expr {$switch_x + $switches * 0.51}]
-set hswitch_x [expr {$hold_x + $hold * 0.51 - 0.19}]
+set hswitch_x [expr {$hold_x + ($hcancel + $hold) * 0.51 - 0.19}]
 set htail_x   [expr {$hswitch_x + $hswitches * 0.51}]
 
 # output columns in the gap: Q_N at out_x(QN), Q at out_x(Q)
-set out_x(QN) [expr {$a_end + 0.19 + 0.60}]
-set out_x(Q)  [expr {$out_x(QN) + 0.50}]
+set out_x(QN) [expr {$a_end + $output(QN)}]
+set out_x(Q)  [expr {$a_end + $output(Q)}]
 
 # ------------------------------------------------------------------------------
 # Tail nodes and switch nodes
@@ -96,7 +113,8 @@ set out_x(Q)  [expr {$out_x(QN) + 0.50}]
 # Over the tails each tail node rises onto a Metal2 sheet from y 1.94 to
 # 5.62. Across a switch the tail node goes down to a Metal3 band along the
 # cell's edge and the pair's source node rises onto a sheet that reaches
-# down to y 1.10 over the switch and the pair, from both halves.
+# down to y 1.10 over the switch, the pair and the charge-cancelling
+# devices, from both halves.
 foreach {chain} [list $alo $aup] {
     ::cml::risers $chain TT 0.70 1.94 -1e9 [expr {$switch_x + 0.01}]
     ::cml::drains_down $chain TT "" [expr {$switch_x - 0.01}] [expr {$pair_x + 0.01}]
@@ -213,6 +231,80 @@ foreach {chain x1 x2} [list $alo $first_x $switch_x $blo $htail_x $b_end] {
     ::draw::site vss_lower $site_x
     ::draw::site vss_upper $site_x
     lappend vss_sites $site_x
+}
+
+# ------------------------------------------------------------------------------
+# Clocks of the charge-cancelling devices
+# ------------------------------------------------------------------------------
+
+# Each clock leaves its pin column through a via2 at y 4.10, the one height
+# that RXMSFF's Metal3 wires leave free on both pin columns. It runs on
+# Metal4 along both edges of the cell, where no pair source sheet lies
+# below, so that it adds little capacitance to ST and SH on its way.
+set edge_y {0.40 0.70}
+set lane_y {1.42 1.68}
+
+# via2 and via3 on a pin column, Metal4 over to x and a Metal4 column there
+# from edge to edge
+proc pin_tap {pin_x x} {
+    global edge_y
+    ::draw::via2_at $pin_x 4.10
+    ::draw::rect metal3 [expr {$pin_x - 0.26}] 3.96 [expr {$pin_x + 0.26}] 4.24
+    ::draw::rect via3   [expr {$pin_x - 0.10}] 4.00 [expr {$pin_x + 0.10}] 4.20
+    ::draw::rect metal4 [expr {min($pin_x, $x) - 0.15}] 3.95 [expr {max($pin_x, $x) + 0.15}] 4.25
+    ::cml::rect lower metal4 [expr {$x - 0.15}] [lindex $edge_y 0] [expr {$x + 0.15}] 3.78
+    ::cml::rect upper metal4 [expr {$x - 0.15}] [lindex $edge_y 0] [expr {$x + 0.15}] 3.78
+}
+
+# Metal4 column from the edge up to a via3 and a via2 between the TAILB and
+# SWREF tracks. The Metal3 pad between the tracks runs 0.69 um towards the
+# side given by dir (-1 left, 1 right) to reach Metal3's minimum area, and
+# the Metal2 pad that takes the via2 spans y1 to y2 and w either side of x.
+proc gap_column {side x dir y1 y2 w} {
+    global edge_y
+    set far [expr {$x + $dir * 0.54}]
+    set near [expr {$x - $dir * 0.15}]
+    ::cml::rect $side metal4 [expr {$x - 0.15}] [lindex $edge_y 0] [expr {$x + 0.15}] 1.83
+    ::cml::rect $side via3   [expr {$x - 0.10}] 1.58 [expr {$x + 0.10}] 1.78
+    ::cml::rect $side metal3 [expr {min($near, $far)}] 1.575 [expr {max($near, $far)}] 1.785
+    ::cml::via2 $side $x 1.68
+    ::cml::rect $side metal2 [expr {$x - $w}] $y1 [expr {$x + $w}] $y2
+}
+
+# columns down to the edges, just clear of the tails' VSS sites
+set site_clear [expr {$::draw::site_width / 2.0 + 0.21 + 0.15}]
+set drop(CLK)   [expr {[lindex $vss_sites 0] + $site_clear}]
+set drop(CLK_N) [expr {[lindex $vss_sites 1] - $site_clear}]
+pin_tap $clk_x  $drop(CLK)
+pin_tap $clkn_x $drop(CLK_N)
+
+foreach {side track_chain hold_chain} [list lower $alo $blo upper $aup $bup] {
+    set clk_col  [expr {$a_end + $column(CLK)}]
+    set clkn_col [expr {$a_end + $column(CLK_N)}]
+    foreach {x1 x2} [list $drop(CLK) $clk_col $clkn_col $drop(CLK_N)] {
+        ::cml::rect $side metal4 [expr {$x1 - 0.15}] [lindex $edge_y 0] \
+            [expr {$x2 + 0.15}] [lindex $edge_y 1]
+    }
+
+    # CLK onto the hold side's gate bar
+    gap_column $side $clk_col -1 1.40 1.83 0.17
+    ::cml::via1 $side $clk_col 1.55
+    set bar_x {}
+    foreach group [dict get $hold_chain groups] {
+        lassign $group net bx1 bx2 cx
+        if {$net eq "CLK"} {
+            lappend bar_x $cx
+        }
+    }
+    ::cml::rect $side metal1 [expr {$clk_col - 0.15}] [lindex $lane_y 0] \
+        [expr {[lindex $bar_x end] + 0.30}] [lindex $lane_y 1]
+
+    # CLK_N onto the track side's gate bus
+    gap_column $side $clkn_col 1 1.53 2.14 0.15
+    ::cml::via1 $side $clkn_col 1.99
+    set xs [::cml::wire_gates $track_chain CLK_N]
+    ::cml::rect $side metal1 [expr {[lindex $xs 0] - 0.30}] [lindex $gate_y 0] \
+        [expr {$clkn_col + 0.15}] [lindex $gate_y 1]
 }
 
 # ------------------------------------------------------------------------------
