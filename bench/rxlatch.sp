@@ -16,11 +16,12 @@ RXLATCH bench
 .param bit=400p
 .param prbs7=1
 
-* The ideal clock rises at each input bit's start, so that CLK, a clock
-* inverter's delay later (about a quarter of a bit), puts each data edge in
-* the middle of its low phase, as far from both clock edges as it can be.
-* phase=1 holds CLK high from the start for the operating points.
-.param clockat=0.0
+* The ideal clock falls 0.16 of a bit into each input bit, so that CLK, a
+* clock inverter's delay later, rises about a quarter of a bit in and each
+* data edge lies in the middle of its low phase, as far from both clock edges
+* as it can be. phase=1 holds CLK high from the start for the operating
+* points.
+.param clockat=0.16
 .param edge=20p
 .param phase=0
 
@@ -65,11 +66,16 @@ RSA vref d_n 1k
 RSB vref d   1k
 IST ts 0 {cml / 1k}
 
-* Ideal pulses through kit inverters, as the CLKRX outputs will be
+* Each clock pin has its own kit inverter, driven by ideal pulses, and the
+* 0 V sources read the charge that each pin takes.
 VCKA cka 0 pulse({vdd * (1 - phase)} {vdd * phase} {tstart + clockat * bit} {edge} {edge} {bit / 2 - edge} {bit})
 VCKB ckb 0 pulse({vdd * phase} {vdd * (1 - phase)} {tstart + clockat * bit} {edge} {edge} {bit / 2 - edge} {bit})
-XCKA clk   cka vclk 0 sg13g2_inv_4
-XCKB clk_n ckb vclk 0 sg13g2_inv_4
+XCKA clk_drive   cka vclk 0 sg13g2_inv_16
+XCKB clk_n_drive ckb vclk 0 sg13g2_inv_16
+VICK clk_drive   clk   0
+VICN clk_n_drive clk_n 0
+XCKC load_clk   ckb vclk 0 sg13g2_inv_16
+XCKD load_clk_n cka vclk 0 sg13g2_inv_16
 
 * ------------------------------------------------------------------------------
 * Latch and load
@@ -78,7 +84,7 @@ XCKB clk_n ckb vclk 0 sg13g2_inv_4
 * The load is a second RXLATCH clocked in the opposite phase, as the slave
 * of RXMSFF.
 XDUT  d d_n clk clk_n q q_n tailb swref vdd 0 RXLATCH
-XLOAD q q_n clk_n clk r r_n tailb swref vload 0 RXLATCH
+XLOAD q q_n load_clk load_clk_n r r_n tailb swref vload 0 RXLATCH
 
 .control
 set num_threads=1
@@ -124,7 +130,7 @@ print hold_drop_mv switch_drop_mv
 
 * The run goes two bits past the period, so that the last output sample,
 * taken a clock phase and a delay after the bit's centre, lies inside it.
-save v(d) v(d_n) v(q) v(q_n) v(clk) v(vdd) i(vdd)
+save v(d) v(d_n) v(q) v(q_n) v(clk) v(clk_n) v(vdd) i(vdd) i(vick) i(vicn)
 let tstop = $tstart + ($lead7 + $bits7 + 2) * $bit7
 let tmax = $bit7 / 10
 tran $&tmax $&tstop 0 $&tmax
@@ -161,6 +167,35 @@ let fall_ps = (out_fall - clk_fall) * 1e12
 let rise_ps = (out_rise - clk_rise) * 1e12
 let delay_ps = max(fall_ps, rise_ps)
 print fall_ps rise_ps delay_ps
+
+* Clock pins: the slower of the 10 % to 90 % rise and fall of CLK and
+* CLK_N, and the charge of a rise over its swing
+let vlow = 0.1 * v(vdd)[0]
+let vhigh = 0.9 * v(vdd)[0]
+meas tran ck_r10 when v(clk)=$&vlow rise=1 td=$&t0
+meas tran ck_r90 when v(clk)=$&vhigh rise=1 td=$&t0
+meas tran ck_f90 when v(clk)=$&vhigh fall=1 td=$&t0
+meas tran ck_f10 when v(clk)=$&vlow fall=1 td=$&t0
+meas tran cn_r10 when v(clk_n)=$&vlow rise=1 td=$&t0
+meas tran cn_r90 when v(clk_n)=$&vhigh rise=1 td=$&t0
+meas tran cn_f90 when v(clk_n)=$&vhigh fall=1 td=$&t0
+meas tran cn_f10 when v(clk_n)=$&vlow fall=1 td=$&t0
+let clock_edge_ps = max(max(ck_r90 - ck_r10, ck_f10 - ck_f90), max(cn_r90 - cn_r10, cn_f10 - cn_f90)) * 1e12
+let ck_from = ck_r10 - tb / 10
+let ck_to = ck_r10 + 0.35 * tb
+let cn_from = cn_r10 - tb / 10
+let cn_to = cn_r10 + 0.35 * tb
+meas tran ck_charge integ i(vick) from=$&ck_from to=$&ck_to
+meas tran ck_v0 find v(clk) at=$&ck_from
+meas tran ck_v1 find v(clk) at=$&ck_to
+meas tran cn_charge integ i(vicn) from=$&cn_from to=$&cn_to
+meas tran cn_v0 find v(clk_n) at=$&cn_from
+meas tran cn_v1 find v(clk_n) at=$&cn_to
+let clk_pin_ff = ck_charge / (ck_v1 - ck_v0) * 1e15
+let clk_n_pin_ff = cn_charge / (cn_v1 - cn_v0) * 1e15
+meas tran clock_low_v min v(clk) from=$&t0 to=$&t1
+meas tran clock_high_v max v(clk) from=$&t0 to=$&t1
+print clock_edge_ps clk_pin_ff clk_n_pin_ff clock_low_v clock_high_v
 
 * values that char/cml_post.tcl reads; clock_edge_bits is where CLK rises
 * in an input bit, as measured on the two edges

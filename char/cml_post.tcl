@@ -19,11 +19,17 @@ namespace eval ::cml_post {
     variable cmos    {c2s}
 
     # clocked benches: sampled a clock phase later, rates from the row's limit
-    variable clocked {rxlatch rxmsff}
+    variable clocked {rxlatch rxmsff rxmsff_fullclk rxmsff_kitclk rxlatch_kitclk}
 
-    # benches with a sensitivity search, inputs in mV differential
+    # benches with a sensitivity search, inputs in mV differential, on PRBS5
+    # or on PRBS7
     variable sensed  {rxmsff}
+    variable sensed7 {rxmsff_fullclk}
     variable inputs  {20 30 50 70 100 150}
+
+    # clock benches: their PRBS7 runs alone, with no energy or rate
+    variable clock_benches {rxmsff_fullclk rxmsff_kitclk rxlatch_kitclk}
+    variable clock_names   {tstart_ns prbs7_lead_bits prbs7_bits bit_ps delay_ps}
 }
 source [file join $::cml_post::root char energy.tcl]
 source [file join $::cml_post::root char swing.tcl]
@@ -83,6 +89,9 @@ proc ::cml_post::read_log {path {wanted ""}} {
 # bit counts and times that the figures can be judged on
 proc ::cml_post::check_log {values path} {
     foreach name {prbs7_bits prbs5_bits prbs7_lead_bits prbs5_lead_bits} {
+        if {![dict exists $values $name]} {
+            continue
+        }
         set value [dict get $values $name]
         set least [expr {[string match *lead* $name] ? 0 : 1}]
         if {$value != floor($value) || $value < $least} {
@@ -181,12 +190,13 @@ proc ::cml_post::rate_part {dir log bench limits} {
 }
 
 # Smallest listed input at which it and every larger one are retimed without
-# a sense error, from the PRBS5 runs sens_N.txt at the PRBS7 bit period.
-proc ::cml_post::sens_part {dir log} {
+# a sense error, from the runs sens_N.txt of PRBS5 or PRBS7 at the PRBS7 bit
+# period.
+proc ::cml_post::sens_part {dir log {pattern prbs5}} {
     variable inputs
     set tb   [expr {[dict get $log bit_ps] * 1e-12}]
-    set t0   [expr {[dict get $log tstart_ns] * 1e-9 + [dict get $log prbs5_lead_bits] * $tb}]
-    set bits [dict get $log prbs5_bits]
+    set t0   [expr {[dict get $log tstart_ns] * 1e-9 + [dict get $log ${pattern}_lead_bits] * $tb}]
+    set bits [dict get $log ${pattern}_bits]
     set passed ""
     foreach input [lreverse $inputs] {
         set path [file join $dir sens_$input.txt]
@@ -211,9 +221,12 @@ proc ::cml_post::figures {bench dir limits} {
     variable cmos
     variable clocked
     variable sensed
+    variable sensed7
+    variable clock_benches
+    variable clock_names
     set found  {}
     set errors {}
-    set wanted $names
+    set wanted [expr {$bench in $clock_benches ? $clock_names : $names}]
     if {$bench in $cmos} {
         lappend wanted vdd_v
     }
@@ -223,9 +236,15 @@ proc ::cml_post::figures {bench dir limits} {
     if {[catch {check_log [read_log [file join $dir run.log] $wanted] [file join $dir run.log]} log]} {
         return [list {} [list $log]]
     }
-    set parts [list [list swing_part $dir $log $bench] \
-                   [list energy_part $dir $log $bench $limits] \
-                   [list rate_part $dir $log $bench $limits]]
+    if {$bench in $sensed7} {
+        set parts [list [list sens_part $dir $log prbs7]]
+    } elseif {$bench in $clock_benches} {
+        set parts [list [list swing_part $dir $log $bench]]
+    } else {
+        set parts [list [list swing_part $dir $log $bench] \
+                       [list energy_part $dir $log $bench $limits] \
+                       [list rate_part $dir $log $bench $limits]]
+    }
     if {$bench in $sensed} {
         lappend parts [list sens_part $dir $log]
     }

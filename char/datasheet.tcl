@@ -17,6 +17,30 @@ namespace eval ::datasheet {
         swing_mv    relative  0.2     %     "swings"
         energy_fj   relative  0.2     %     "energies"
     }
+    # notes under a cell's table
+    variable cell_notes {
+        C2S {
+            "``c2s_idd`` is read with A low. With A high C2S draws more."
+        }
+        RXLATCH {
+            "CLK and CLK_N are complementary CMOS clocks from VSS to VDD. In the\
+             benches each clock pin has its own kit sg13g2_inv_16, driven by ideal\
+             pulses with 20 ps edges, and the rxlatch_kitclk bench drives two clock\
+             pins from each inverter. The rows ``rxlatch_clk_pin`` and\
+             ``rxlatch_clk_n_pin`` give the charge that a pin takes on its rise\
+             over the rise's swing, and ``rxlatch_clock_edge`` the slower of the\
+             clocks' 10 % to 90 % edges, under which the other rows hold."
+        }
+        RXMSFF {
+            "CLK and CLK_N are complementary CMOS clocks from VSS to VDD. In the\
+             benches each clock pin has its own kit sg13g2_inv_16, driven by ideal\
+             pulses with 20 ps edges, except in the rxmsff_fullclk bench, whose\
+             ideal clocks reach the pins directly. The rows ``rxmsff_clk_pin``\
+             and ``rxmsff_clk_n_pin`` give the charge that a pin takes on its\
+             rise over the rise's swing, and ``rxmsff_clock_edge`` the slower of\
+             the clocks' 10 % to 90 % edges, under which the other rows hold."
+        }
+    }
     variable usage   "usage: datasheet.tcl --run LABEL ?--values PATH? ?--out PATH?\
                       ?--limits PATH? ?--config PATH?"
 }
@@ -68,7 +92,7 @@ proc ::datasheet::toml_value {text where} {
 }
 
 # corners and spec rows of the limits file, in the file's order
-proc ::datasheet::read_limits {path} {
+proc ::datasheet::read_limits {path {own 0}} {
     set corners {}
     set rows    [dict create]
     foreach block [::limits::read_blocks $path datasheet] {
@@ -81,6 +105,9 @@ proc ::datasheet::read_limits {path} {
             dict set entry $key [toml_value $text "$path line [dict get $block lines $key]"]
         }
         if {$header eq "corner"} {
+            if {$own} {
+                continue
+            }
             if {![dict exists $entry name]} {
                 error "datasheet: a \[\[corner\]\] in $path has no name"
             }
@@ -113,10 +140,22 @@ proc ::datasheet::read_limits {path} {
             dict set rows $name about $name
         }
     }
-    if {![llength $corners]} {
+    if {!$own && ![llength $corners]} {
         error "datasheet: $path has no \[\[corner\]\]"
     }
     dict create corners $corners rows $rows
+}
+
+# the project's own rows of the configuration after the specification's
+proc ::datasheet::merge_rows {table own path} {
+    set rows [dict get $table rows]
+    dict for {name entry} [dict get $own rows] {
+        if {[dict exists $rows $name]} {
+            error "datasheet: row $name of $path is also a row of the limits file"
+        }
+        dict set rows $name $entry
+    }
+    dict set table rows $rows
 }
 
 # kind of extraction set in the sign-off configuration
@@ -656,6 +695,10 @@ proc ::datasheet::render {run limits values parasitics} {
     }
     append text [list_table "10 18 18 18 12 14" \
                      {Corner "MOS models" Resistors Capacitors VDD Temperature} $table] \n
+    append text [fill "The CML input of C2S and the line input of RXAMP are ideal voltage\
+                       sources whose edges take a tenth of a bit. A CML output with its own\
+                       load and capacitance makes C2S slower, and at ss its delay then exceeds\
+                       200 ps."] \n
     variable precision
     append text [fill "Delays come from a run of the pattern's first 15 bits held to a 10 ps\
                        step, and swings and energies from the PRBS7 run at a step of a tenth of\
@@ -734,6 +777,12 @@ proc ::datasheet::render {run limits values parasitics} {
         append text [list_table $widths [concat Row Figure Limit $corners Unit Verdict] $table] \n
         foreach note $notes {
             append text [fill $note] \n
+        }
+        variable cell_notes
+        if {[dict exists $cell_notes $cell]} {
+            foreach note [dict get $cell_notes $cell] {
+                append text [fill $note] \n
+            }
         }
         if {[llength $drawn] == 1} {
             append text [fill "The row [lindex $drawn 0] was simulated on the schematic netlist,\
@@ -838,7 +887,7 @@ proc ::datasheet::main {argv} {
         error "datasheet: the run label '$run' holds a newline or reStructuredText markup"
     }
 
-    set table [read_limits $limits]
+    set table [merge_rows [read_limits $limits] [read_limits $config 1] $config]
     set found [read_values $values $table]
     set kind  [read_parasitics $config]
     write_atomic $out [render $run $table $found $kind]

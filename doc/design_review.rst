@@ -174,7 +174,7 @@ are built. The following table records them.
 3 Findings while building
 =========================
 
-The cells and the routed block showed fourteen more points, recorded in the following table.
+The cells and the routed block showed sixteen more points, recorded in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -480,6 +480,12 @@ The cells and the routed block showed fourteen more points, recorded in the foll
        most 0.0005% at tt, and 0.01 ps at the 40 ps step). The datasheet gives the
        precision of delays (0.5 ps), swings and energies (0.2%) and notes a
        row that lies closer to its limit than that.
+   * - BR-16
+     - A full-swing clock edge put switch charge on the floating pair
+       source node (0.27 V at ss), so RXMSFF lost lone bits.
+     - Charge-cancelling devices on ST and SH, and a kit sg13g2_inv_16 on
+       each clock pin.
+     - The clock benches' rows.
 
 4 Findings of the review of the TXDRV_RB change
 ===============================================

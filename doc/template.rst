@@ -84,8 +84,9 @@ Signal pins are on Metal2 and reach the band between the inner SWREF tracks
 the router's Metal3 can land on them. A line pin is a vertical Metal4 column
 at least 1.80 um wide, joined by Via3 arrays to the Metal3 that gathers its
 current, so that a Metal5 wire can land on it with a Via4 array. Its width and every
-cut layer on its path carry the leg current at ff. No Metal3 other than the
-bias tracks and the line wiring is drawn. The LEF is written by Magic's
+cut layer on its path carry the leg current at ff. Metal3 is drawn only for
+the bias tracks, the line wiring, RXLATCH's output bands, RXMSFF's wires
+between its latches and small via pads. The LEF is written by Magic's
 ``lef write`` without ``-hide``, so every internal shape appears as its own
 obstruction.
 

@@ -26,8 +26,12 @@ module ibric_r1 (
     wire latched_q_n;
     wire c2s_y;
     wire clock;
-    wire cml_clock;
-    wire cml_clock_n;
+    wire clock_root;
+    wire clock_bar;
+    wire retimer_clk;
+    wire retimer_clk_n;
+    wire latch_clk;
+    wire latch_clk_n;
 
     // Bias
     sg13g2_tiehi enable_tie (
@@ -71,22 +75,21 @@ module ibric_r1 (
     RXMSFF retimer (
         .D     (rx_y),
         .D_N   (rx_y_n),
-        .CLK   (cml_clock),
-        .CLK_N (cml_clock_n),
+        .CLK   (retimer_clk),
+        .CLK_N (retimer_clk_n),
         .Q     (retimed_q),
         .Q_N   (retimed_q_n),
         .TAILB (tailb),
         .SWREF (swref)
     );
 
-    // The latch is open while CLK is low, so C2S's output changes half a
-    // period away from the capture flip-flop's rising edge. The CML cells
-    // have no Liberty, so no timing check covers that hand-over.
+    // The latch is open while CLK is low. The CML cells have no Liberty, so
+    // no timing check covers the hand-over from C2S to the capture flip-flop.
     RXLATCH latch (
         .D     (retimed_q),
         .D_N   (retimed_q_n),
-        .CLK   (cml_clock_n),
-        .CLK_N (cml_clock),
+        .CLK   (latch_clk),
+        .CLK_N (latch_clk_n),
         .Q     (latched_q),
         .Q_N   (latched_q_n),
         .TAILB (tailb),
@@ -101,15 +104,37 @@ module ibric_r1 (
         .SWREF (swref)
     );
 
-    // CML clocks
-    sg13g2_buf_2 cml_clock_buffer (
+    // CML clocks, one kit inverter on each clock pin, behind a root buffer.
+    // The pins in phase with CLK take their inverters from a splitting
+    // inverter, so they lag the others by its delay.
+    sg13g2_buf_16 cml_clock_root (
         .A (CLK),
-        .X (cml_clock)
+        .X (clock_root)
     );
 
-    sg13g2_inv_2 cml_clock_inverter (
-        .A (CLK),
-        .Y (cml_clock_n)
+    sg13g2_inv_16 cml_clock_splitter (
+        .A (clock_root),
+        .Y (clock_bar)
+    );
+
+    sg13g2_inv_16 retimer_clock_driver (
+        .A (clock_bar),
+        .Y (retimer_clk)
+    );
+
+    sg13g2_inv_16 retimer_clock_n_driver (
+        .A (clock_root),
+        .Y (retimer_clk_n)
+    );
+
+    sg13g2_inv_16 latch_clock_driver (
+        .A (clock_root),
+        .Y (latch_clk)
+    );
+
+    sg13g2_inv_16 latch_clock_n_driver (
+        .A (clock_bar),
+        .Y (latch_clk_n)
     );
 
     // Capture

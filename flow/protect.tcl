@@ -9,7 +9,8 @@
 # global_connect skips such instances, so the supplies are joined first.
 
 namespace eval ::ibric_protect {
-    variable kept_instances {clock_buffer cml_clock_buffer cml_clock_inverter}
+    variable kept_instances {clock_buffer cml_clock_root cml_clock_splitter retimer_clock_driver
+                             retimer_clock_n_driver latch_clock_driver latch_clock_n_driver}
 }
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 

@@ -545,6 +545,97 @@ test cml_post-sens-garbled "a garbled sensitivity run leaves out sens_mv" -setup
     list $status [lsearch -inline [printed $output] sens_mv] [string match {*sens_100.txt row * is not a number} $errors]
 } -result {0 {} 1}
 
+
+# ------------------------------------------------------------------------------
+# Clock benches
+# ------------------------------------------------------------------------------
+
+    # run_ok's log with clock_edge_bits, less the names that a clock bench
+    # does not print
+    proc run_clock_bench {name} {
+        set folder [run_clocked $name]
+        set path [file join $folder run.log]
+        set lines [lsearch -all -inline -not -regexp [split [read_file $path] \n] \
+                       {^\s*(energy_fj|prbs5_bits|prbs5_lead_bits)\s*=}]
+        set channel [open $path w]
+        puts -nonewline $channel [join $lines \n]
+        close $channel
+        return $folder
+    }
+
+    # PRBS7 sensitivity runs: run_ok's pattern for an input that passes, and
+    # its output inverted for one that fails
+    proc write_sens7 {folder runs} {
+        set rows [split [string trim [read_file [file join $folder prbs7.txt]]] \n]
+        foreach {input passes} $runs {
+            set channel [open [file join $folder sens_$input.txt] w]
+            puts $channel [lindex $rows 0]
+            foreach row [lrange $rows 1 end] {
+                lassign $row time vin vout
+                if {!$passes} {
+                    set vout [expr {-$vout}]
+                }
+                puts $channel [format "% .8e  % .8e  % .8e" $time $vin $vout]
+            }
+            close $channel
+        }
+    }
+
+test cml_post-fullclk-sens "the full-swing clock bench's sensitivity is read on the PRBS7 window" -setup {
+    set folder [run_clock_bench fullclk]
+    write_sens7 $folder {150 1 100 1 70 1 50 0 30 1 20 1}
+} -body {
+    run_post --bench rxmsff_fullclk --dir $folder
+} -result {0 {sens_mv = 70} {}}
+
+test cml_post-fullclk-sens-order "a failing input above a passing one ends the walk there" -setup {
+    set folder [run_clock_bench fullclk_order]
+    write_sens7 $folder {150 1 100 0 70 1 50 1 30 1 20 1}
+} -body {
+    run_post --bench rxmsff_fullclk --dir $folder
+} -result {0 {sens_mv = 150} {}}
+
+test cml_post-fullclk-sens-missing "a full-swing clock bench without a sensitivity run exits 1" -setup {
+    set folder [run_clock_bench fullclk_missing]
+    write_sens7 $folder {150 1 100 1 50 1 30 1 20 1}
+} -body {
+    lassign [run_post --bench rxmsff_fullclk --dir $folder] status output errors
+    list $status $output [string match {*sens_70.txt does not exist} $errors]
+} -result {1 {} 1}
+
+test cml_post-fullclk-no-bits "a clock bench log without prbs7_bits exits 1" -setup {
+    set folder [run_clock_bench fullclk_no_bits]
+    set path [file join $folder run.log]
+    set text [regsub -line {^\s*prbs7_bits\s*=.*$} [read_file $path] ""]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+} -body {
+    run_post --bench rxmsff_fullclk --dir $folder
+} -match glob -result {1 {} {cml_post: *run.log has no line 'prbs7_bits = number'}}
+
+test cml_post-kitclk "a kit clock bench gives the swing and the sense errors alone" -body {
+    run_post --bench rxmsff_kitclk --dir [run_clock_bench kitclk]
+} -result {0 {swing_mv = 180
+sense_errors = 0} {}}
+
+test cml_post-kitclk-inverted "an inverted output of a kit clock bench gives every bit wrong" -setup {
+    set folder [run_clock_bench kitclk_inverted]
+    write_sens7 $folder {inverted 0}
+    file rename -force [file join $folder sens_inverted.txt] [file join $folder prbs7.txt]
+} -body {
+    run_post --bench rxlatch_kitclk --dir $folder
+} -result {0 {swing_mv = -250
+sense_errors = 4} {}}
+
+test cml_post-kitclk-no-prbs7 "a kit clock bench without its PRBS7 run exits 1" -setup {
+    set folder [run_clock_bench kitclk_no_prbs7]
+    file delete [file join $folder prbs7.txt]
+} -body {
+    lassign [run_post --bench rxmsff_kitclk --dir $folder] status output errors
+    list $status $output [string match {*prbs7.txt*} $errors]
+} -result {1 {} 1}
+
     file delete -force $tmp
     if {$saved_dir ne ""} {
         set ::env(SIGNOFF_DIR) $saved_dir

@@ -295,6 +295,30 @@ test datasheet-no-folder "an output folder that does not exist fails" -body {
 } -match glob -result {1 {datasheet: output folder */missing does not exist} {}}
 
 # ------------------------------------------------------------------------------
+# Rows of the configuration
+# ------------------------------------------------------------------------------
+
+test datasheet-own-rows "a row of the configuration stands in its cell's table with its corners" -body {
+    set out [file join [scratch own_rows] datasheet.rst]
+    lassign [generate --run "test run of the datasheet cases" --values [file join $cases own_rows.csv] \
+                 --config [file join $cases own_rows.toml] --out $out] status output
+    set channel [open $out r]
+    set text [read $channel]
+    close $channel
+    list $status [cell_of $text rxmsff_fullclk_sens ss] [cell_of $text rxmsff_fullclk_sens Verdict] \
+        [says $text "``rxmsff_fullclk_sens`` is specified at ss only."]
+} -result {0 70 met 1}
+
+test datasheet-own-rows-twice "a configuration row that repeats a limits row fails" -body {
+    refused own_rows_twice own_rows.csv --run "test run of the datasheet cases" \
+        --config [file join $cases own_rows_twice.toml]
+} -match glob -result {1 {datasheet: row rxmsff_sens of */own_rows_twice.toml is also a row of the limits file} 1 datasheet.rst}
+
+test datasheet-c2s-input "the conditions name the ideal sources of the CML and line inputs" -body {
+    says [sheet c2s_input conditions.csv] "The CML input of C2S and the line input of RXAMP are ideal voltage sources whose edges take a tenth of a bit."
+} -result 1
+
+# ------------------------------------------------------------------------------
 # The sign-off run's values
 # ------------------------------------------------------------------------------
 

@@ -79,7 +79,7 @@ capacitance (`parasitics = "rc"`).
 | BIASMIR | 25.92 x 7.56 | one VDD | DRC, LVS, LEF, abutment and original pass. Unit current 49.7 uA at tt and 36.5 uA at ss, supply 107 uA at tt |
 | TXDRV_X1 | 172.32 x 7.56 | two VDD, ten VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. Into one TERM50 and 200 fF a leg: swing 110.5 mV at tt and 73.4 mV at ss, delay 51.1 ps at tt and 58.5 ps at ss, rate 8 Gb/s at tt and 3.2 Gb/s at ss, supply 3043 uA and energy 1452 fJ at tt. Line pins on Metal4, 2.60 um wide. Every row is met |
 | RXAMP | 46.08 x 7.56 | two VDD, two VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. From a 70 mV line input into 20 fF a leg: swing 224.2 mV at tt and 146.6 mV at ss, delay 60.0 ps at tt and 67.6 ps at ss, rate 8 Gb/s at tt and 6.4 Gb/s at ss, supply 661 uA and energy 317 fJ at tt, input offset -16.2 to 14.6 mV (three sigma of 30 samples about the mean). Every row is met |
-| C2S | 16.80 x 7.56 | one VDD | DRC, LVS, LEF, abutment, original and logic pass. From a 240 mV CML input into a kit `sg13g2_inv_1`: output share of VDD 99.98% at tt and 99.96% at ss, delay 137.7 ps at tt and 190.9 ps at ss, rate 8 Gb/s at tt and 6.4 Gb/s at ss, supply 132.7 uA and energy 69.2 fJ at tt. Every row is met |
+| C2S | 16.80 x 7.56 | one VDD | DRC, LVS, LEF, abutment, original and logic pass. From a 240 mV CML input into a kit `sg13g2_inv_1`: output share of VDD 99.98% at tt and 99.96% at ss, delay 137.7 ps at tt and 190.9 ps at ss, rate 8 Gb/s at tt and 6.4 Gb/s at ss, supply 132.7 uA with A low and energy 69.2 fJ at tt. Every row is met |
 
 The delays of TXDRV_X1, RXAMP and C2S come from a separate run of the PRBS7
 pattern's first 15 bits held to a 10 ps step, while swing, energy and rate
@@ -142,21 +142,31 @@ unit's compliance, and Liberty with its arcs, which come in Release 2. No releas
 RXLATCH is a CML latch with clocked tails, open while CLK is high: a track
 pair on D and D_N and a cross-coupled hold pair, each fed by a 6-unit TAILB
 tail through an sg13_lv_nmos switch between the tail's drain and the pair,
-driven by the CMOS clock CLK or CLK_N, with 1 kohm rppd loads. RXMSFF is two
-RXLATCH instances, the master open while CLK is low, so that Q takes D at the
-rising edge of CLK. Its schematic places the latches by position, and its
-layout holds two RXLATCH instances. Both cells have Verilog models
-(`verilog/RXLATCH.v`, `verilog/RXMSFF.v`) and pass signoff's logic check at tt
-and ss. The fault `rxlatch_d_clk_swapped` exchanges D and CLK in the
-RXLATCH schematic's `.subckt` line and is caught by LVS. The following table
-gives the state of each cell, from `signoff sim` runs of both benches at tt
-and ss on the extracted netlists of commit ca7f856, whose layouts are those
-of this release.
+driven by the CMOS clock CLK or CLK_N, with 1 kohm rppd loads. Each pair's
+source node also holds a charge-cancelling device, its source and drain tied
+to the node and its gate on the opposite clock (22 fingers on the track side,
+28 on the hold side), which takes back the charge that a full-swing clock
+edge puts on the node through its switch. RXMSFF is two RXLATCH instances,
+the master open while CLK is low, so that Q takes D at the rising edge of
+CLK. Its schematic places the latches by position, and its layout holds two
+RXLATCH instances. Both cells have Verilog models (`verilog/RXLATCH.v`,
+`verilog/RXMSFF.v`) and pass signoff's logic check at tt and ss. The fault
+`rxlatch_d_clk_swapped` exchanges D and CLK in the RXLATCH schematic's
+`.subckt` line and is caught by LVS.
+
+CLK and CLK_N swing from VSS to VDD. In the rxlatch and rxmsff benches each
+clock pin has its own kit `sg13g2_inv_16`, driven by ideal pulses with 20 ps
+edges. The rxmsff_fullclk bench drives RXMSFF with ideal complementary clocks
+from 0 V to VDD with 30 ps edges, and the rxmsff_kitclk and rxlatch_kitclk
+benches with the routed block's clock cells (section 6), at ss. The
+following table gives the state of each cell, from `signoff sim` runs of the
+benches on the extracted netlists of the working tree of commit 658d771,
+whose layouts are those of this change.
 
 | cell | size (um) | strap sites | state |
 |---|---|---|---|
-| RXLATCH | 77.28 x 7.56 | one VDD, two VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. From a 240 mV CML input into a second RXLATCH, with the data edges in the middle of the hold phase: supply 294 uA and energy 144 fJ at tt, swing 206.9 mV at tt, switch drop 19.5 mV at ss. Delay 128.9 ps at tt and 118.1 ps at ss, the swing of 118.6 mV at ss, and the rate (PRBS5 at 4 Gb/s gives 136.7 mV at tt and 50.5 mV at ss) miss their rows |
-| RXMSFF | 154.56 x 7.56 | two VDD, four VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. From a 240 mV CML input into 10 fF a leg, sampling near mid-bit: supply 583 uA and energy 275 fJ at tt, sensitivity 50 mV at tt and 70 mV at ss. Swing (177.3 mV at tt and 44.9 mV at ss), delay (133.1 ps at tt and 121.3 ps at ss) and rate (PRBS5 at 4 Gb/s gives 47.0 mV at tt and 6.3 mV at ss) miss their rows |
+| RXLATCH | 90.72 x 7.56 | one VDD, two VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. From a 240 mV CML input into a second RXLATCH, with the data edges in the middle of the hold phase: swing 275.5 mV at tt and 201.2 mV at ss, supply 294 uA and energy 163.7 fJ at tt, switch drop 19.5 mV at ss. On the block's clock cells at ss, no bit is wrong. Each clock pin takes about 100 fF, and the slower clock edge was 48.8 ps at tt and 74.5 ps at ss. Delay (121.3 ps at tt and 114.3 ps at ss) and rate (PRBS5 at 4 Gb/s gives 165.5 mV at tt and 91.1 mV at ss) miss their rows |
+| RXMSFF | 181.44 x 7.56 | two VDD, four VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. From a 240 mV CML input into 10 fF a leg, sampling near mid-bit: swing 230.1 mV at tt, supply 583 uA and energy 318.9 fJ at tt, sensitivity 50 mV at tt and ss, and 100 mV at ss with the ideal full-swing clocks. On the block's clock cells at ss, no bit is wrong, with a worst sample of 14.8 mV. Each clock pin takes 204 to 231 fF, and the slower clock edge was 88.6 ps at tt and 135.3 ps at ss. Swing at ss (97.5 mV), delay (150.9 ps at tt and 166.1 ps at ss) and rate (PRBS5 at 4 Gb/s gives 72.6 mV at tt and -20.8 mV at ss) miss their rows |
 
 Both cells miss delay and rate, because the switches that the 20 mV drop
 needs (58 fingers on the track side and 74 on the hold side) make each pair's
@@ -172,13 +182,22 @@ and arcs rows say so.
 ihp-sg13g2 platform (`make block`, into `build/block`). A kit tie cell
 enables BIASMIR, whose NB drives the TAILB pins of every cell. TXDRV_X1 takes
 its CML inputs from block pins and drives TERM50 and RXAMP over the line nets
-`line_p` and `line_n`. RXMSFF retimes RXAMP's output on the rising edge of
-CLK. RXLATCH is open while CLK is low, so it passes RXMSFF's output on half a
-period later, and C2S's output then changes half a period away from the edge
-at which a kit `sg13g2_dfrbp_1` captures it behind a kit clock buffer. No
-timing check covers that hand-over, because the CML cells have no Liberty. A
-kit buffer on CLK drives the CML cells' CLK pins and a kit inverter on CLK
-their CLK_N pins. The clock tree synthesis takes the capture flip-flop's
+`line_p` and `line_n`. RXMSFF takes RXAMP's output, RXLATCH (open while CLK
+is low) follows it, and C2S feeds a kit `sg13g2_dfrbp_1` behind a kit clock
+buffer. The block exists to place, route, supply and check every IBRIC cell
+beside kit cells (placement, routing, the power grid, current density, IR
+drop and LVS). The project does not simulate it whole on transistors. A
+transistor-level run of the whole block with the kit clock cells that it had
+before the repair of RXLATCH and RXMSFF (a kit buffer and a kit inverter,
+each on three latch clock pins) did not return its input at 2.5 Gb/s at tt
+or ss, nor at 1.25 Gb/s at ss. Each
+CML clock pin now has its own kit `sg13g2_inv_16`, behind a kit
+`sg13g2_buf_16` on CLK, and the pins in phase with CLK take their inverters
+from a kit `sg13g2_inv_16`, so that they lag the others by its delay. The
+rxmsff_kitclk and rxlatch_kitclk benches run RXMSFF and RXLATCH on these
+clock cells at ss (section 5). No timing check covers the hand-over from C2S
+to the capture flip-flop, because the CML cells have no Liberty. The clock
+tree synthesis takes the capture flip-flop's
 clock net as its only root (`CTS_ARGS`), because from the CLK port it would
 rebuild the kept clock cells, and OpenROAD 26Q2 stopped on the inverter with
 signal 11. The structural netlist skips synthesis (`SYNTH_NETLIST_FILES`),
