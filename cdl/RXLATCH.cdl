@@ -31,5 +31,5 @@ XMXH SH CLK   SH VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=28
 
 * tails
 XMTT TT TAILB VSS VSS sg13_lv_nmos w=0.8u l=0.5u ng=1 m=30
-XMTH TH TAILB VSS VSS sg13_lv_nmos w=0.8u l=0.5u ng=1 m=30
+XMTH TH TAILB VSS VSS sg13_lv_nmos w=0.8u l=0.5u ng=1 m=35
 .ends RXLATCH

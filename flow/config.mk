@@ -32,8 +32,8 @@ export ADDITIONAL_GDS  = $(foreach cell,$(IBRIC_CELLS),$(IBRIC_ROOT)/build/gds/$
 
 # 28 kit rows of core, at least 20 um inside the die on every side; the core's
 # lower edge is a whole number of rows above the die's
-export DIE_AREA  = 0 0 647.04 151.20
-export CORE_AREA = 20.16 22.68 626.88 128.52
+export DIE_AREA  = 0 0 654.24 151.20
+export CORE_AREA = 20.16 22.68 634.08 128.52
 
 export PRE_FLOORPLAN_TCL  = $(IBRIC_FLOW)/protect.tcl
 export POST_FLOORPLAN_TCL = $(IBRIC_FLOW)/floorplan.tcl

@@ -18,9 +18,9 @@ namespace eval ::ibric_floorplan {
         driver        12     51.84   R0
         receiver      12    232.32   R0
         retimer       12    280.32   R0
-        latch         12    463.68   R0
-        converter     12    556.32   R0
-        termination   12    573.12   R0
+        latch         12    468.48   R0
+        converter     12    563.52   R0
+        termination   12    580.32   R0
     }
 
     # A line wire is 1.80 um of Metal5 (3.6 mA) for a leg of up to 3.3 mA at

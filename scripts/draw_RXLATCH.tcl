@@ -18,7 +18,8 @@ erase *
 # clocks, then the hold side's charge-cancelling devices, the hold pair, the
 # hold switch and the hold tails. The lower half takes the devices that pull
 # Q_N, the upper half those that pull Q. Each tail, switch and
-# charge-cancelling group is split evenly between the halves.
+# charge-cancelling group is split evenly between the halves, except for the
+# hold tail's odd finger.
 set clk_x      0.50
 set data_x     1.00
 set first_x    2.00
@@ -29,6 +30,10 @@ set track      8
 set hold       16
 set cancel     11
 set hcancel    14
+
+# hold tail fingers of each half
+set htails(lower) 18
+set htails(upper) 17
 
 # gap column, as offsets from the track chain's end: the clock columns, the
 # bias straps and the output columns
@@ -69,7 +74,7 @@ foreach {side data drain hold_gate} {lower D QN Q upper D_N Q QN} {
                 [::cml::alt_run $hcancel CLK $pair_gate NH NH] \
                 [::cml::alt_run $hold $hold_gate $pair_gate NH $drain NH]] \
             [::cml::alt_run $hswitches CLK_N $pair_gate NH TH]] \
-        [::cml::alt_run $tails TAILB $tail_gate TH VSS TH]]
+        [::cml::alt_run $htails($side) TAILB $tail_gate TH VSS TH]]
 }
 
 # ------------------------------------------------------------------------------
@@ -82,7 +87,7 @@ set a_end [dict get $alo xend]
 set hold_x [expr {$a_end + $gap}]
 set blo [::cml::chain lower $hold_x $hold_tokens(lower)]
 set bup [::cml::chain upper $hold_x $hold_tokens(upper)]
-set b_end [dict get $blo xend]
+set b_end [expr {max([dict get $blo xend], [dict get $bup xend])}]
 
 set clkn_x [expr {$b_end + 0.85}]
 set width  [expr {0.48 * ceil(($clkn_x + 0.50) / 0.48)}]
