@@ -23,22 +23,26 @@ namespace eval ::datasheet {
             "``c2s_idd`` is read with A low. With A high C2S draws more."
         }
         RXLATCH {
-            "CLK and CLK_N are complementary CMOS clocks from VSS to VDD. In the\
-             benches each clock pin has its own kit sg13g2_inv_16, driven by ideal\
-             pulses with 20 ps edges, and the rxlatch_kitclk bench drives two clock\
-             pins from each inverter. The rows ``rxlatch_clk_pin`` and\
-             ``rxlatch_clk_n_pin`` give the charge that a pin takes on its rise\
-             over the rise's swing, and ``rxlatch_clock_edge`` the slower of the\
-             clocks' 10 % to 90 % edges, under which the other rows hold."
+            "CLK and CLK_N are complementary CMOS clocks from VSS to VDD, and each\
+             clock pin has its own kit sg13g2_inv_16. The rxlatch bench drives the\
+             inverters with ideal pulses of 20 ps edges. The rxlatch_kitclk bench\
+             drives them with the routed block's kit sg13g2_buf_16 and sg13g2_inv_16\
+             and puts two clock pins on each. The rows ``rxlatch_clk_pin`` and\
+             ``rxlatch_clk_n_pin`` give the charge that a pin takes on its rise over\
+             the rise's swing, and ``rxlatch_clock_edge`` the slower of the clocks'\
+             10 % to 90 % edges in the rxlatch bench, under which its other rows\
+             were taken."
         }
         RXMSFF {
-            "CLK and CLK_N are complementary CMOS clocks from VSS to VDD. In the\
-             benches each clock pin has its own kit sg13g2_inv_16, driven by ideal\
-             pulses with 20 ps edges, except in the rxmsff_fullclk bench, whose\
-             ideal clocks reach the pins directly. The rows ``rxmsff_clk_pin``\
-             and ``rxmsff_clk_n_pin`` give the charge that a pin takes on its\
-             rise over the rise's swing, and ``rxmsff_clock_edge`` the slower of\
-             the clocks' 10 % to 90 % edges, under which the other rows hold."
+            "CLK and CLK_N are complementary CMOS clocks from VSS to VDD, and each\
+             clock pin has its own kit sg13g2_inv_16. The rxmsff bench drives the\
+             inverters with ideal pulses of 20 ps edges, and the rxmsff_kitclk bench\
+             with the routed block's kit sg13g2_buf_16 and sg13g2_inv_16. The\
+             rxmsff_fullclk bench drives the pins with ideal clocks from 0 V to VDD\
+             with 30 ps edges. The rows ``rxmsff_clk_pin`` and ``rxmsff_clk_n_pin``\
+             give the charge that a pin takes on its rise over the rise's swing, and\
+             ``rxmsff_clock_edge`` the slower of the clocks' 10 % to 90 % edges in\
+             the rxmsff bench, under which its other rows were taken."
         }
     }
     variable usage   "usage: datasheet.tcl --run LABEL ?--values PATH? ?--out PATH?\

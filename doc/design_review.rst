@@ -482,10 +482,10 @@ The cells and the routed block showed sixteen more points, recorded in the follo
        row that lies closer to its limit than that.
    * - BR-16
      - A full-swing clock edge put switch charge on the floating pair
-       source node (0.27 V at ss), so RXMSFF lost lone bits.
-     - Charge-cancelling devices on ST and SH, and a kit sg13g2_inv_16 on
-       each clock pin.
-     - The clock benches' rows.
+       source node, so RXMSFF lost lone bits at ss.
+     - Opposite-clock devices on ST and SH, a seven-unit hold tail, a kit
+       sg13g2_inv_16 per clock pin.
+     - The clock benches and logic.
 
 4 Findings of the review of the TXDRV_RB change
 ===============================================

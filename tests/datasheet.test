@@ -314,6 +314,16 @@ test datasheet-own-rows-twice "a configuration row that repeats a limits row fai
         --config [file join $cases own_rows_twice.toml]
 } -match glob -result {1 {datasheet: row rxmsff_sens of */own_rows_twice.toml is also a row of the limits file} 1 datasheet.rst}
 
+test datasheet-c2s-supply "C2S's table says in which state its supply current is read" -body {
+    set text [sheet c2s_supply conditions.csv]
+    set section [string range $text [string first "C2S\n===" $text] end]
+    says $section "``c2s_idd`` is read with A low. With A high C2S draws more."
+} -result 1
+
+test datasheet-clock-drive "a latch's table states its clock drive" -body {
+    says [sheet clock_drive own_rows.csv] "each clock pin has its own kit sg13g2_inv_16."
+} -result 1
+
 test datasheet-c2s-input "the conditions name the ideal sources of the CML and line inputs" -body {
     says [sheet c2s_input conditions.csv] "The CML input of C2S and the line input of RXAMP are ideal voltage sources whose edges take a tenth of a bit."
 } -result 1

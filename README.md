@@ -140,9 +140,11 @@ unit's compliance, and Liberty with its arcs, which come in Release 2. No releas
 ## 5 Release 2: RXLATCH and RXMSFF
 
 RXLATCH is a CML latch with clocked tails, open while CLK is high: a track
-pair on D and D_N and a cross-coupled hold pair, each fed by a 6-unit TAILB
-tail through an sg13_lv_nmos switch between the tail's drain and the pair,
-driven by the CMOS clock CLK or CLK_N, with 1 kohm rppd loads. Each pair's
+pair on D and D_N and a cross-coupled hold pair, fed by TAILB tails of 6 and
+7 units through sg13_lv_nmos switches between the tails' drains and the
+pairs, driven by the CMOS clock CLK or CLK_N, with 1 kohm rppd loads. The
+hold tail's seventh unit lets the slave of RXMSFF take hold after a long
+clock phase before the master's new value reaches it. Each pair's
 source node also holds a charge-cancelling device, its source and drain tied
 to the node and its gate on the opposite clock (22 fingers on the track side,
 28 on the hold side), which takes back the charge that a full-swing clock
