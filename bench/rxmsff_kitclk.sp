@@ -17,9 +17,10 @@ RXMSFF kit clock bench
 .param bit=400p
 
 * The block's CLK pin is driven by a kit buffer from ideal 20 ps pulses that
-* rise a quarter of a bit into each input bit, so that the CML clock rises
-* near the middle of the bit.
-.param clockat=0.25
+* rise 0.7 of a bit into each input bit, so that the flip-flop's CLK, about
+* 0.7 of a bit later at ss through the clock cells, rises near the middle of
+* the next bit.
+.param clockat=0.7
 .param edge=20p
 
 * The data source swings 240 mV differential, each leg from VDD down to
@@ -132,9 +133,12 @@ let rise_ps = (out_rise - clk_rise) * 1e12
 let delay_ps = max(fall_ps, rise_ps)
 print fall_ps rise_ps delay_ps
 
-* The samples fall at the delay, which counts the clock cells' delay, but
-* no later than a bit after the clock edge, so that a cell slower than that
-* is judged on the bit that it should hold by then.
+* The delay is read from the first rise of the block's CLK pulse after the
+* data edge, which with the clock cells' delay may come after the edge that
+* the flip-flop samples on, so it can be shorter than the flip-flop's own.
+* With the pulse's place in the bit it still gives the output's change. The
+* samples fall at it, but no later than a bit after the pulse, so that a
+* cell slower than that is judged on the bit that it should hold by then.
 let sample_delay_ps = min(delay_ps, tb * 1e12)
 print sample_delay_ps
 

@@ -161,14 +161,13 @@ clock pin has its own kit `sg13g2_inv_16`, driven by ideal pulses with 20 ps
 edges. The rxmsff_fullclk bench drives RXMSFF with ideal complementary clocks
 from 0 V to VDD with 30 ps edges, and the rxmsff_kitclk and rxlatch_kitclk
 benches with the routed block's clock cells (section 6), at ss. The
-following table gives the state of each cell, from `signoff sim` runs of the
-benches on the extracted netlists of the working tree of commit 658d771,
-whose layouts are those of this change.
+following table gives the state of each cell, from the sign-off run of the
+CI run of commit 0d51052.
 
 | cell | size (um) | strap sites | state |
 |---|---|---|---|
-| RXLATCH | 90.72 x 7.56 | one VDD, two VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. From a 240 mV CML input into a second RXLATCH, with the data edges in the middle of the hold phase: swing 275.5 mV at tt and 201.2 mV at ss, supply 294 uA and energy 163.7 fJ at tt, switch drop 19.5 mV at ss. On the block's clock cells at ss, no bit is wrong. Each clock pin takes about 100 fF, and the slower clock edge was 48.8 ps at tt and 74.5 ps at ss. Delay (121.3 ps at tt and 114.3 ps at ss) and rate (PRBS5 at 4 Gb/s gives 165.5 mV at tt and 91.1 mV at ss) miss their rows |
-| RXMSFF | 181.44 x 7.56 | two VDD, four VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. From a 240 mV CML input into 10 fF a leg, sampling near mid-bit: swing 230.1 mV at tt, supply 583 uA and energy 318.9 fJ at tt, sensitivity 50 mV at tt and ss, and 100 mV at ss with the ideal full-swing clocks. On the block's clock cells at ss, no bit is wrong, with a worst sample of 14.8 mV. Each clock pin takes 204 to 231 fF, and the slower clock edge was 88.6 ps at tt and 135.3 ps at ss. Swing at ss (97.5 mV), delay (150.9 ps at tt and 166.1 ps at ss) and rate (PRBS5 at 4 Gb/s gives 72.6 mV at tt and -20.8 mV at ss) miss their rows |
+| RXLATCH | 93.12 x 7.56 | one VDD, two VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. From a 240 mV CML input into a second RXLATCH, with the data edges in the middle of the hold phase: swing 304.0 mV at tt, supply 294 uA and energy 175.6 fJ at tt, switch drop 17.2 mV at ss. On the block's clock cells at ss, no bit is wrong. Each clock pin takes 101 to 106 fF, and the slower clock edge was 49.7 ps at tt and 75.8 ps at ss. Swing at ss (198.8 mV), delay (131.6 ps at tt and 130.3 ps at ss) and rate (PRBS5 at 4 Gb/s gives 169.2 mV at tt and 71.1 mV at ss) miss their rows |
+| RXMSFF | 186.24 x 7.56 | two VDD, four VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. From a 240 mV CML input into 10 fF a leg, sampling near mid-bit: swing 274.9 mV at tt, supply 642 uA and energy 341.4 fJ at tt, sensitivity 70 mV at tt and ss, and 100 mV at ss with the ideal full-swing clocks. Each clock pin takes 209 to 234 fF, and the slower clock edge was 89.7 ps at tt and 137.7 ps at ss. On the block's clock cells at ss, 11 bits were wrong in that run, with the block's CLK pulse rising a quarter of a bit into each input bit, so that the flip-flop's CLK came about 0.7 of a bit later, at the next data edge. With the pulse at 0.7 of a bit, as the bench now has it, a direct ngspice run of the same deck on that run's netlist gave no wrong bit and a worst sample of 59.7 mV. Swing at ss (125.0 mV), delay (159.2 ps at tt and 178.0 ps at ss) and rate (PRBS5 at 4 Gb/s gives 82.5 mV at tt and -40.3 mV at ss) miss their rows |
 
 Both cells miss delay and rate, because the switches that the 20 mV drop
 needs (58 fingers on the track side and 74 on the hold side) make each pair's
@@ -427,6 +426,28 @@ bbe8c79 to 5282b6e) is larger than that.
 | site check | 5 s |
 | own tests (635 cases) | 181 s |
 | whole `make test` | 1677 s |
+
+The clock repair of RXLATCH and RXMSFF adds three benches at ss, each on
+one thread: rxmsff_fullclk (seven PRBS7 runs, 25.6 minutes), rxmsff_kitclk
+(6.3 minutes) and rxlatch_kitclk (7.6 minutes), about 40 core-minutes in
+all, and the clock figures of the rxlatch and rxmsff benches, which add no
+run. The run of `.ci/run` on a clean clone of commit 0d51052 took 33.8
+minutes and 106.4 core-minutes (105.4 of user and 1.1 of system time) and
+ended in `SIGNOFF FAIL` on two rows (`rxlatch_swing` at ss, which is now
+pending, and `rxmsff_kitclk_sense`, whose bench now puts the flip-flop's
+clock near mid-bit, section 5), `BLOCK CHECKS PASS` (130 items),
+`SITE CHECK PASS` (110 items) and 647 passed, 0 failed, 3 listed misses,
+with exit code 2. The rxmsff_fullclk bench now sets the sign-off's time.
+
+| step | 8 cores |
+|---|---|
+| views | 75 s |
+| static currents | 25 s |
+| signoff run | 1764 s |
+| block checks | 47 s |
+| site check | 4 s |
+| own tests (647 cases) | 111 s |
+| whole `make test` | 2026 s |
 
 ## 8 Layout of the repository
 
