@@ -167,7 +167,7 @@ CI run of commit 0d51052.
 | cell | size (um) | strap sites | state |
 |---|---|---|---|
 | RXLATCH | 93.12 x 7.56 | one VDD, two VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. From a 240 mV CML input into a second RXLATCH, with the data edges in the middle of the hold phase: swing 304.0 mV at tt, supply 294 uA and energy 175.6 fJ at tt, switch drop 17.2 mV at ss. On the block's clock cells at ss, no bit is wrong. Each clock pin takes 101 to 106 fF, and the slower clock edge was 49.7 ps at tt and 75.8 ps at ss. Swing at ss (198.8 mV), delay (131.6 ps at tt and 130.3 ps at ss) and rate (PRBS5 at 4 Gb/s gives 169.2 mV at tt and 71.1 mV at ss) miss their rows |
-| RXMSFF | 186.24 x 7.56 | two VDD, four VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. From a 240 mV CML input into 10 fF a leg, sampling near mid-bit: swing 274.9 mV at tt, supply 642 uA and energy 341.4 fJ at tt, sensitivity 70 mV at tt and ss, and 100 mV at ss with the ideal full-swing clocks. Each clock pin takes 209 to 234 fF, and the slower clock edge was 89.7 ps at tt and 137.7 ps at ss. On the block's clock cells at ss, 11 bits were wrong in that run, with the block's CLK pulse rising a quarter of a bit into each input bit, so that the flip-flop's CLK came about 0.7 of a bit later, at the next data edge. With the pulse at 0.7 of a bit, as the bench now has it, a direct ngspice run of the same deck on that run's netlist gave no wrong bit and a worst sample of 59.7 mV. Swing at ss (125.0 mV), delay (159.2 ps at tt and 178.0 ps at ss) and rate (PRBS5 at 4 Gb/s gives 82.5 mV at tt and -40.3 mV at ss) miss their rows |
+| RXMSFF | 186.24 x 7.56 | two VDD, four VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. From a 240 mV CML input into 10 fF a leg, sampling near mid-bit: swing 274.9 mV at tt, supply 642 uA and energy 341.4 fJ at tt, sensitivity 70 mV at tt and ss, and 100 mV at ss with the ideal full-swing clocks. Each clock pin takes 209 to 234 fF, and the slower clock edge was 89.7 ps at tt and 137.7 ps at ss. On the block's clock cells at ss, 11 bits were wrong in that run, with the block's CLK pulse rising a quarter of a bit into each input bit, so that the flip-flop's CLK came about 0.7 of a bit later, at the next data edge. With the pulse at 0.7 of a bit, as the bench now has it, the CI run of commit c08f6c9 gave no wrong bit and a worst sample of 59.7 mV. Swing at ss (125.0 mV), delay (159.2 ps at tt and 178.0 ps at ss) and rate (PRBS5 at 4 Gb/s gives 82.5 mV at tt and -40.3 mV at ss) miss their rows |
 
 Both cells miss delay and rate, because the switches that the 20 mV drop
 needs (58 fingers on the track side and 74 on the hold side) make each pair's
