@@ -3,7 +3,9 @@
 # ==============================================================================
 
 CELLS   := TERM50 BIASMIR TXDRV_X1 RXAMP C2S RXLATCH RXMSFF
-LAYOUTS := ibric_template $(CELLS)
+# RXMSFF_M, the master latch inside RXMSFF, is drawn before it and is no
+# library cell.
+LAYOUTS := ibric_template TERM50 BIASMIR TXDRV_X1 RXAMP C2S RXLATCH RXMSFF_M RXMSFF
 
 PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= python3
@@ -91,6 +93,9 @@ build/gds/%.gds: mag/%.mag scripts/gds.tcl scripts/add_extblock.py
 # ------------------------------------------------------------------------------
 
 lef: $(LEF)
+
+# RXMSFF holds RXMSFF_M, its master latch, and RXLATCH, its slave.
+build/gds/RXMSFF.gds build/lef/RXMSFF.lef: mag/RXMSFF_M.mag mag/RXLATCH.mag
 
 build/lef/%.lef: mag/%.mag scripts/lef.tcl
 	@mkdir -p build/lef

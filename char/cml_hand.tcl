@@ -14,9 +14,9 @@ namespace eval ::cml_hand {
 
     # tail units of each bench's cell, each fed at the unit current; a latch
     # draws one of its two tails at a time, RXLATCH its 6-unit track tail and
-    # RXMSFF with CLK high the master's 7-unit hold tail and the slave's track
-    # tail
-    variable units {txdrv_x1 66 rxamp 14 c2s 3 rxlatch 6 rxmsff 13}
+    # RXMSFF with CLK high the master's 6-unit hold tail and the slave's
+    # 6-unit track tail
+    variable units {txdrv_x1 66 rxamp 14 c2s 3 rxlatch 6 rxmsff 12}
 
     # RXLATCH's load at tt: 260 ohm a square and 35 ohm um a head
     variable sheet_ohm 260.0

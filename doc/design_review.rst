@@ -486,6 +486,11 @@ The cells and the routed block showed sixteen more points, recorded in the follo
      - Opposite-clock devices on ST and SH, a seven-unit hold tail, a kit
        sg13g2_inv_16 per clock pin.
      - The clock benches and logic.
+   * - BR-17
+     - The seventh hold-tail unit put RXMSFF's energy per bit over 350 fJ
+       at tt on full-swing and block clocks.
+     - RXMSFF's master has a 6-unit hold tail and 7/6 of RXLATCH's load.
+     - rxmsff_clkenergy rows.
 
 4 Findings of the review of the TXDRV_RB change
 ===============================================

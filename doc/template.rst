@@ -186,14 +186,14 @@ RXLATCH    VSS lower  84.01
 RXLATCH    VSS upper  84.01
 RXMSFF     VSS lower  8.85
 RXMSFF     VSS upper  8.85
-RXMSFF     VDD        45.37
-RXMSFF     VSS lower  84.01
-RXMSFF     VSS upper  84.01
-RXMSFF     VSS lower  101.97
-RXMSFF     VSS upper  101.97
-RXMSFF     VDD        138.49
-RXMSFF     VSS lower  177.13
-RXMSFF     VSS upper  177.13
+RXMSFF     VDD        46.01
+RXMSFF     VSS lower  82.25
+RXMSFF     VSS upper  82.25
+RXMSFF     VSS lower  99.57
+RXMSFF     VSS upper  99.57
+RXMSFF     VDD        136.09
+RXMSFF     VSS lower  174.73
+RXMSFF     VSS upper  174.73
 =========  =========  ======
 
 6 Checks

@@ -4,7 +4,18 @@
 
 source [file join [file dirname [info script]] draw_cml.tcl]
 
-load RXLATCH -silent
+# The cell's name, its generator, its hold tail's fingers in each half and
+# its loads' length in um. scripts/draw_RXMSFF_M.tcl sets them before it
+# sources this script, for RXMSFF's master latch.
+if {![info exists latch_cell]} {
+    set latch_cell      RXLATCH
+    set latch_generator scripts/draw_RXLATCH.tcl
+    set htails(lower)   18
+    set htails(upper)   17
+    set load_l          3.58
+}
+
+load $latch_cell -silent
 select top cell
 erase *
 
@@ -18,8 +29,8 @@ erase *
 # clocks, then the hold side's charge-cancelling devices, the hold pair, the
 # hold switch and the hold tails. The lower half takes the devices that pull
 # Q_N, the upper half those that pull Q. Each tail, switch and
-# charge-cancelling group is split evenly between the halves, except for the
-# hold tail's odd finger.
+# charge-cancelling group is split evenly between the halves, except for
+# RXLATCH's odd hold tail finger.
 set clk_x      0.50
 set data_x     1.00
 set first_x    2.00
@@ -31,10 +42,6 @@ set hold       16
 set cancel     11
 set hcancel    14
 
-# hold tail fingers of each half
-set htails(lower) 18
-set htails(upper) 17
-
 # gap column, as offsets from the track chain's end: the clock columns, the
 # bias straps and the output columns
 set column(CLK)   0.67
@@ -45,9 +52,9 @@ set output(QN)    1.68
 set output(Q)     2.18
 set gap           2.81
 
-# loads: 1 kohm of rppd 1.0 um wide, three contacts a head
+# loads: rppd 1.0 um wide, three contacts a head, RXLATCH's 3.58 um long
+# (1 kohm)
 set load_w     1.00
-set load_l     3.58
 set load_y     2.23
 
 # Bus heights on the lower side: gate buses, then the data bus above them.
@@ -340,7 +347,7 @@ net_label TH metal3 [expr {$htail_x - 1.00}] 0.50
 puts [format "geometry: width %.2f a_end %.2f hold_x %.2f b_end %.2f out %.2f %.2f vdd %s vss %s" \
     $width $a_end $hold_x $b_end $out_x(QN) $out_x(Q) $vdd_x $vss_sites]
 
-property GENERATOR "scripts/draw_RXLATCH.tcl"
+property GENERATOR $latch_generator
 ::draw::report_drc
-save [file join [::draw::out_dir] RXLATCH.mag]
+save [file join [::draw::out_dir] $latch_cell.mag]
 quit -noprompt

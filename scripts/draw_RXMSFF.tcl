@@ -8,25 +8,31 @@ source [file join [file dirname [info script]] draw_lib.tcl]
 # Latch geometry
 # ------------------------------------------------------------------------------
 
-# The latch's size and the x of its signal pins are read from its layout
-# file, whose coordinates are in the kit's 0.005 um internal units.
-set channel [open [file join [::draw::out_dir] RXLATCH.mag]]
-foreach line [split [read $channel] \n] {
-    if {[regexp {^string FIXED_BBOX 0 0 (\d+) \d+$} $line -> w]} {
-        set latch_w [expr {$w * 0.005}]
-    } elseif {[regexp {^flabel metal2 (-?\d+) -?\d+ (-?\d+) -?\d+ .* (\S+)$} $line -> x1 x2 name]} {
-        set pin_x($name) [expr {($x1 + $x2) * 0.005 / 2.0}]
+# Each latch's size and the x of its signal pins are read from its layout
+# file, whose coordinates are in the kit's 0.005 um internal units: the
+# master RXMSFF_M, drawn by scripts/draw_RXMSFF_M.tcl, and the slave RXLATCH.
+proc read_latch {cell width_var pins_var} {
+    upvar $width_var w_um $pins_var pin_x
+    set channel [open [file join [::draw::out_dir] $cell.mag]]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^string FIXED_BBOX 0 0 (\d+) \d+$} $line -> w]} {
+            set w_um [expr {$w * 0.005}]
+        } elseif {[regexp {^flabel metal2 (-?\d+) -?\d+ (-?\d+) -?\d+ .* (\S+)$} $line -> x1 x2 name]} {
+            set pin_x($name) [expr {($x1 + $x2) * 0.005 / 2.0}]
+        }
+    }
+    close $channel
+    foreach name {D D_N CLK CLK_N Q Q_N} {
+        if {![info exists pin_x($name)]} {
+            error "$cell.mag has no Metal2 label $name"
+        }
+    }
+    if {![info exists w_um]} {
+        error "$cell.mag has no FIXED_BBOX"
     }
 }
-close $channel
-foreach name {D D_N CLK CLK_N Q Q_N} {
-    if {![info exists pin_x($name)]} {
-        error "RXLATCH.mag has no Metal2 label $name"
-    }
-}
-if {![info exists latch_w]} {
-    error "RXLATCH.mag has no FIXED_BBOX"
-}
+read_latch RXMSFF_M master_w pin_x
+read_latch RXLATCH  slave_w  spin_x
 
 # The cell starts anew, because erase leaves an old layout's instances.
 addpath [::draw::out_dir]
@@ -41,13 +47,13 @@ erase *
 
 # master on the left, transparent while CLK is low, slave on the right
 box values 0 0 0 0
-getcell RXLATCH child 0 0 parent 0 0
+getcell RXMSFF_M child 0 0 parent 0 0
 identify master
-box values $latch_w 0 $latch_w 0
-getcell RXLATCH child 0 0 parent $latch_w 0
+box values $master_w 0 $master_w 0
+getcell RXLATCH child 0 0 parent $master_w 0
 identify slave
 
-set width [expr {2 * $latch_w}]
+set width [expr {$master_w + $slave_w}]
 ::draw::template $width "" ""
 
 # ------------------------------------------------------------------------------
@@ -66,17 +72,17 @@ proc wire3 {x1 x2 y} {
     ::draw::via2_at $x2 $y
 }
 
-set slave_x [expr {$latch_w}]
-wire3 $pin_x(Q)   [expr {$slave_x + $pin_x(D)}]   2.70
-wire3 $pin_x(Q_N) [expr {$slave_x + $pin_x(D_N)}] 4.96
-wire3 $pin_x(CLK_N) [expr {$slave_x + $pin_x(CLK)}] 3.11
+set slave_x [expr {$master_w}]
+wire3 $pin_x(Q)   [expr {$slave_x + $spin_x(D)}]   2.70
+wire3 $pin_x(Q_N) [expr {$slave_x + $spin_x(D_N)}] 4.96
+wire3 $pin_x(CLK_N) [expr {$slave_x + $spin_x(CLK)}] 3.11
 
 set jog_x [expr {$pin_x(D) + 1.00}]
 ::draw::rect   metal3 [expr {$pin_x(CLK) - 0.15}] 3.55 [expr {$jog_x + 0.10}] 3.75
 ::draw::via2_at $pin_x(CLK) 3.65
 ::draw::rect   metal3 [expr {$jog_x - 0.10}] 3.55 [expr {$jog_x + 0.10}] 4.65
-::draw::rect   metal3 [expr {$jog_x - 0.10}] 4.45 [expr {$slave_x + $pin_x(CLK_N) + 0.15}] 4.65
-::draw::via2_at [expr {$slave_x + $pin_x(CLK_N)}] 4.55
+::draw::rect   metal3 [expr {$jog_x - 0.10}] 4.45 [expr {$slave_x + $spin_x(CLK_N) + 0.15}] 4.65
+::draw::via2_at [expr {$slave_x + $spin_x(CLK_N)}] 4.55
 
 # ------------------------------------------------------------------------------
 # Ports
@@ -87,10 +93,10 @@ proc pin_at {name x y1 y2 index} {
 }
 pin_at D     $pin_x(D)                        2.44 3.34 1
 pin_at D_N   $pin_x(D_N)                      4.22 5.12 2
-pin_at CLK   [expr {$slave_x + $pin_x(CLK)}]  3.42 4.24 3
+pin_at CLK   [expr {$slave_x + $spin_x(CLK)}] 3.42 4.24 3
 pin_at CLK_N $pin_x(CLK)                      2.44 3.34 4
-pin_at Q     [expr {$slave_x + $pin_x(Q)}]    2.44 4.24 5
-pin_at Q_N   [expr {$slave_x + $pin_x(Q_N)}]  2.44 4.24 6
+pin_at Q     [expr {$slave_x + $spin_x(Q)}]   2.44 4.24 5
+pin_at Q_N   [expr {$slave_x + $spin_x(Q_N)}] 2.44 4.24 6
 ::draw::template_ports $width 7 8 9 10
 
 property GENERATOR "scripts/draw_RXMSFF.tcl"

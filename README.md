@@ -148,10 +148,14 @@ clock phase before the master's new value reaches it. Each pair's
 source node also holds a charge-cancelling device, its source and drain tied
 to the node and its gate on the opposite clock (22 fingers on the track side,
 28 on the hold side), which takes back the charge that a full-swing clock
-edge puts on the node through its switch. RXMSFF is two RXLATCH instances,
-the master open while CLK is low, so that Q takes D at the rising edge of
-CLK. Its schematic places the latches by position, and its layout holds two
-RXLATCH instances. Both cells have Verilog models (`verilog/RXLATCH.v`,
+edge puts on the node through its switch. RXMSFF is two latches, the master
+open while CLK is low, so that Q takes D at the rising edge of CLK. The slave
+is RXLATCH, and the master is RXMSFF_M, RXLATCH with a hold tail of 6 units
+and loads of 7/6 of RXLATCH's resistance (drawn by
+`scripts/draw_RXMSFF_M.tcl`, no library cell), so that RXMSFF draws 12 units
+with CLK high and 13 with CLK low and the master holds its output at
+RXLATCH's swing. Its schematic places the
+latches by position. Both cells have Verilog models (`verilog/RXLATCH.v`,
 `verilog/RXMSFF.v`) and pass signoff's logic check at tt and ss. The fault
 `rxlatch_d_clk_swapped` exchanges D and CLK in the RXLATCH schematic's
 `.subckt` line and is caught by LVS.
@@ -167,7 +171,7 @@ CI run of commit 0d51052.
 | cell | size (um) | strap sites | state |
 |---|---|---|---|
 | RXLATCH | 93.12 x 7.56 | one VDD, two VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. From a 240 mV CML input into a second RXLATCH, with the data edges in the middle of the hold phase: swing 304.0 mV at tt, supply 294 uA and energy 175.6 fJ at tt, switch drop 17.2 mV at ss. On the block's clock cells at ss, no bit is wrong. Each clock pin takes 101 to 106 fF, and the slower clock edge was 49.7 ps at tt and 75.8 ps at ss. Swing at ss (198.8 mV), delay (131.6 ps at tt and 130.3 ps at ss) and rate (PRBS5 at 4 Gb/s gives 169.2 mV at tt and 71.1 mV at ss) miss their rows |
-| RXMSFF | 186.24 x 7.56 | two VDD, four VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. From a 240 mV CML input into 10 fF a leg, sampling near mid-bit: swing 274.9 mV at tt, supply 642 uA and energy 341.4 fJ at tt, sensitivity 70 mV at tt and ss, and 100 mV at ss with the ideal full-swing clocks. Each clock pin takes 209 to 234 fF, and the slower clock edge was 89.7 ps at tt and 137.7 ps at ss. On the block's clock cells at ss, 11 bits were wrong in that run, with the block's CLK pulse rising a quarter of a bit into each input bit, so that the flip-flop's CLK came about 0.7 of a bit later, at the next data edge. With the pulse at 0.7 of a bit, as the bench now has it, the CI run of commit c08f6c9 gave no wrong bit and a worst sample of 59.7 mV. Swing at ss (125.0 mV), delay (159.2 ps at tt and 178.0 ps at ss) and rate (PRBS5 at 4 Gb/s gives 82.5 mV at tt and -40.3 mV at ss) miss their rows |
+| RXMSFF | 183.84 x 7.56 | two VDD, four VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. The figures of this row are from RXMSFF with a 7-unit master hold tail, 186.24 um wide. From a 240 mV CML input into 10 fF a leg, sampling near mid-bit: swing 274.9 mV at tt, supply 642 uA and energy 341.4 fJ at tt, and in the CI run of commit e94b41d 356.8 fJ on ideal full-swing clocks and 359.8 fJ on the block's clock cells at tt (bench rxmsff_clkenergy), over the 350 fJ limit. With the 6-unit master hold tail, direct ngspice runs of that bench on the extracted netlist of e94b41d with five of the master's hold tail fingers taken out gave 345.9 and 348.9 fJ; sensitivity 70 mV at tt and ss, and 100 mV at ss with the ideal full-swing clocks. Each clock pin takes 209 to 234 fF, and the slower clock edge was 89.7 ps at tt and 137.7 ps at ss. On the block's clock cells at ss, 11 bits were wrong in that run, with the block's CLK pulse rising a quarter of a bit into each input bit, so that the flip-flop's CLK came about 0.7 of a bit later, at the next data edge. With the pulse at 0.7 of a bit, as the bench now has it, the CI run of commit c08f6c9 gave no wrong bit and a worst sample of 59.7 mV. Swing at ss (125.0 mV), delay (159.2 ps at tt and 178.0 ps at ss) and rate (PRBS5 at 4 Gb/s gives 82.5 mV at tt and -40.3 mV at ss) miss their rows |
 
 Both cells miss delay and rate, because the switches that the 20 mV drop
 needs (58 fingers on the track side and 74 on the hold side) make each pair's
@@ -438,6 +442,13 @@ pending, and `rxmsff_kitclk_sense`, whose bench now puts the flip-flop's
 clock near mid-bit, section 5), `BLOCK CHECKS PASS` (130 items),
 `SITE CHECK PASS` (110 items) and 647 passed, 0 failed, 3 listed misses,
 with exit code 2. The rxmsff_fullclk bench now sets the sign-off's time.
+
+The rxmsff_clkenergy bench (two extracted RXMSFF in one PRBS7 run, at tt and
+ss) adds about 30 core-minutes. The run of `.ci/run` on a clean clone of
+commit e94b41d, which added it, took 35.9 minutes and 125.4 core-minutes
+(124.5 of user and 0.9 of system time) and ended in `SIGNOFF OPEN`,
+`BLOCK CHECKS PASS` (130 items), `SITE CHECK PASS` (110 items) and 647
+passed, 0 failed, with exit code 0.
 
 | step | 8 cores |
 |---|---|
