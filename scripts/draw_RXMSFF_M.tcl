@@ -3,7 +3,7 @@
 # ==============================================================================
 
 # The master is RXLATCH with a hold tail of 6 units (15 fingers in each half)
-# in place of 7, and loads of 4.22 um in place of 3.58 um (1155 ohm in place
+# in place of 7, and loads of 4.22 um in place of 3.58 um (1154 ohm in place
 # of 990 ohm at tt, 7/6 of RXLATCH's), so that it holds its output at
 # RXLATCH's swing. The slave, which holds RXMSFF's output while the master
 # tracks, is RXLATCH itself.

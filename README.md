@@ -165,13 +165,15 @@ clock pin has its own kit `sg13g2_inv_16`, driven by ideal pulses with 20 ps
 edges. The rxmsff_fullclk bench drives RXMSFF with ideal complementary clocks
 from 0 V to VDD with 30 ps edges, and the rxmsff_kitclk and rxlatch_kitclk
 benches with the routed block's clock cells (section 6), at ss. The
-following table gives the state of each cell, from the sign-off run of the
-CI run of commit 0d51052.
+rxmsff_clkenergy bench reads RXMSFF's energy per bit at tt and ss on the
+last two drives. The following table gives the state of each cell, RXLATCH's
+from the sign-off run of the CI run of commit 0d51052 and RXMSFF's from that
+of commit 7225e89.
 
 | cell | size (um) | strap sites | state |
 |---|---|---|---|
 | RXLATCH | 93.12 x 7.56 | one VDD, two VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. From a 240 mV CML input into a second RXLATCH, with the data edges in the middle of the hold phase: swing 304.0 mV at tt, supply 294 uA and energy 175.6 fJ at tt, switch drop 17.2 mV at ss. On the block's clock cells at ss, no bit is wrong. Each clock pin takes 101 to 106 fF, and the slower clock edge was 49.7 ps at tt and 75.8 ps at ss. Swing at ss (198.8 mV), delay (131.6 ps at tt and 130.3 ps at ss) and rate (PRBS5 at 4 Gb/s gives 169.2 mV at tt and 71.1 mV at ss) miss their rows |
-| RXMSFF | 183.84 x 7.56 | two VDD, four VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. The figures of this row are from RXMSFF with a 7-unit master hold tail, 186.24 um wide. From a 240 mV CML input into 10 fF a leg, sampling near mid-bit: swing 274.9 mV at tt, supply 642 uA and energy 341.4 fJ at tt, and in the CI run of commit e94b41d 356.8 fJ on ideal full-swing clocks and 359.8 fJ on the block's clock cells at tt (bench rxmsff_clkenergy), over the 350 fJ limit. With the 6-unit master hold tail, direct ngspice runs of that bench on the extracted netlist of e94b41d with five of the master's hold tail fingers taken out gave 345.9 and 348.9 fJ; sensitivity 70 mV at tt and ss, and 100 mV at ss with the ideal full-swing clocks. Each clock pin takes 209 to 234 fF, and the slower clock edge was 89.7 ps at tt and 137.7 ps at ss. On the block's clock cells at ss, 11 bits were wrong in that run, with the block's CLK pulse rising a quarter of a bit into each input bit, so that the flip-flop's CLK came about 0.7 of a bit later, at the next data edge. With the pulse at 0.7 of a bit, as the bench now has it, the CI run of commit c08f6c9 gave no wrong bit and a worst sample of 59.7 mV. Swing at ss (125.0 mV), delay (159.2 ps at tt and 178.0 ps at ss) and rate (PRBS5 at 4 Gb/s gives 82.5 mV at tt and -40.3 mV at ss) miss their rows |
+| RXMSFF | 183.84 x 7.56 | two VDD, four VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. From a 240 mV CML input into 10 fF a leg, sampling near mid-bit: swing 273.9 mV at tt, supply 594 uA and energy 328.9 fJ at tt, sensitivity 70 mV at tt and ss, and 100 mV at ss with the ideal full-swing clocks. In the rxmsff_clkenergy bench, which keeps the rxmsff bench's data and load, the energy per bit at tt is 343.0 fJ on ideal full-swing clocks and 347.0 fJ on the block's clock cells. Each clock pin takes 205 to 234 fF, and the slower clock edge was 89.8 ps at tt and 136.7 ps at ss. On the block's clock cells at ss, no bit is wrong, with a worst sample of 82.5 mV. Swing at ss (124.5 mV), delay (162.1 ps at tt and 181.7 ps at ss) and rate (PRBS5 at 4 Gb/s gives 34.5 mV at tt and -56.3 mV at ss) miss their rows |
 
 Both cells miss delay and rate, because the switches that the 20 mV drop
 needs (58 fingers on the track side and 74 on the hold side) make each pair's
@@ -445,20 +447,24 @@ with exit code 2. The rxmsff_fullclk bench now sets the sign-off's time.
 
 The rxmsff_clkenergy bench (two extracted RXMSFF in one PRBS7 run, at tt and
 ss) adds about 30 core-minutes. The run of `.ci/run` on a clean clone of
-commit e94b41d, which added it, took 35.9 minutes and 125.4 core-minutes
-(124.5 of user and 0.9 of system time) and ended in `SIGNOFF OPEN`,
-`BLOCK CHECKS PASS` (130 items), `SITE CHECK PASS` (110 items) and 647
-passed, 0 failed, with exit code 0.
+commit 7225e89 took 39.8 minutes and 191.1 core-minutes (190.3 of user and
+0.9 of system time) and ended in `SIGNOFF OPEN`, `BLOCK CHECKS PASS` (130
+items), `SITE CHECK PASS` (110 items) and 648 passed, 0 failed, 3 listed
+misses, with exit code 0. In that run the rxmsff_fullclk bench at ss took
+27 minutes of the 30 minutes that signoff allows a run, and it sets
+the sign-off's time. An earlier run of the same commit, made while two
+other ngspice runs shared the machine, ended in `SIGNOFF FAIL`, because
+that bench had not finished after 30 minutes.
 
 | step | 8 cores |
 |---|---|
-| views | 75 s |
-| static currents | 25 s |
-| signoff run | 1764 s |
-| block checks | 47 s |
-| site check | 4 s |
-| own tests (647 cases) | 111 s |
-| whole `make test` | 2026 s |
+| views | 69 s |
+| static currents | 27 s |
+| signoff run | 2074 s |
+| block checks | 86 s |
+| site check | 5 s |
+| own tests (648 cases) | 126 s |
+| whole `make test` | 2388 s |
 
 ## 8 Layout of the repository
 
