@@ -451,10 +451,12 @@ commit 7225e89 took 39.8 minutes and 191.1 core-minutes (190.3 of user and
 0.9 of system time) and ended in `SIGNOFF OPEN`, `BLOCK CHECKS PASS` (130
 items), `SITE CHECK PASS` (110 items) and 648 passed, 0 failed, 3 listed
 misses, with exit code 0. In that run the rxmsff_fullclk bench at ss took
-27 minutes of the 30 minutes that signoff allows a run, and it sets
-the sign-off's time. An earlier run of the same commit, made while two
-other ngspice runs shared the machine, ended in `SIGNOFF FAIL`, because
-that bench had not finished after 30 minutes.
+27 minutes, and it sets the sign-off's time. The runs of commit 7225e89
+made while two other ngspice runs shared the machine, and of commit
+f13784e, which has the same circuits, ended in `SIGNOFF FAIL`, because that
+bench had not finished within the 30 minutes that signoff allows a run by
+default; rxmsff_clkenergy at tt took 25 minutes in the latter. Both benches
+now have 45 minutes (`minutes` in `signoff/ibric.toml`).
 
 | step | 8 cores |
 |---|---|
