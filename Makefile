@@ -18,7 +18,7 @@ LEF := $(CELLS:%=build/lef/%.lef)
 
 export PDK_ROOT
 
-.PHONY: all setup views gds lef extract block block-checks site-check currents currents-update signoff test own-tests datasheet mag lef-update clean
+.PHONY: all setup views gds lef extract block block-checks site-check row-check currents currents-update signoff test own-tests datasheet mag lef-update clean
 
 # ------------------------------------------------------------------------------
 # Top targets
@@ -29,9 +29,9 @@ all: setup views
 
 # views with the routed block, then the static currents, the sign-off, the
 # block's current-density and IR-drop checks, the cells' strap-site and
-# line-pin check and the own tests, which run even when the sign-off fails and
-# read its bench runs for the hand checks; each step's wall time is printed for
-# the README's CI table
+# line-pin check, the stacked-row check and the own tests, which run even when
+# the sign-off fails and read its bench runs for the hand checks; each step's
+# wall time is printed for the README's CI table
 test: setup
 	@status=0; \
 	t=$$(date +%s); $(MAKE) --no-print-directory views || exit 1; \
@@ -44,6 +44,8 @@ test: setup
 	echo "time block-checks $$(( $$(date +%s) - t )) s"; \
 	t=$$(date +%s); $(MAKE) --no-print-directory site-check || status=1; \
 	echo "time site-check $$(( $$(date +%s) - t )) s"; \
+	t=$$(date +%s); $(MAKE) --no-print-directory row-check || status=1; \
+	echo "time row-check $$(( $$(date +%s) - t )) s"; \
 	t=$$(date +%s); tclsh tests/all.tcl || status=1; \
 	echo "time own-tests $$(( $$(date +%s) - t )) s"; \
 	exit $$status
@@ -171,6 +173,16 @@ block-checks:
 site-check:
 	tclsh scripts/check_sites.tcl --ff $(CURRENTS_FF) --tt $(CURRENTS_TT) \
 	    --doc doc/template.rst --pending signoff/pending lef/*.lef
+
+# ------------------------------------------------------------------------------
+# Metal spacing between the cells of stacked rows
+# ------------------------------------------------------------------------------
+
+KIT_RULES   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json
+CELL_HEIGHT := 7.56
+
+row-check: $(GDS)
+	$(PYTHON_EXE) scripts/check_rows.py --rules $(KIT_RULES) --height $(CELL_HEIGHT) $(GDS)
 
 clean:
 	rm -rf build

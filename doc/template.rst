@@ -106,14 +106,16 @@ rail       band y          pads drawn by ``::draw::site``
 VDD        3.36 to 4.20    Metal1 widened to 3.46 to 4.10,
                            Metal2 to Metal5 3.36 to 4.20
 VSS lower  -0.22 to 0.42   Metal1 widened to 0.32, Metal2 0.11
-                           to 0.32, Metal3 to Metal5 0.11 to
+                           to 0.32, Metal3 to Metal5 0.12 to
                            0.92
 VSS upper  7.14 to 7.78    image of the lower site
 =========  ==============  ====================================
 
 Every site is drawn by ``::draw::site`` in ``scripts/draw_lib.tcl``. Its pads
-fill the column, and its cuts stay 0.11 um inside the cell's edge, so that the
-cuts of a cell in the next row keep their spacing. A VDD site holds two rows
+fill the column. A VSS site's Metal3 to Metal5 pads are wider than 0.39 um and
+keep 0.12 um from the cell's edge, so that they lie 0.24 um (Mn.e) from the
+pads of a cell in the next row. Its Metal2 pad, 0.21 um wide, and its Via1
+cuts keep 0.11 um, and its Via2 to Via4 cuts 0.12 um. A VDD site holds two rows
 of five cuts on each of Via1 to Via4. A VSS site holds one row of six Via1 and
 Via2 cuts (the Metal2 pad must clear the tail nodes' Metal2 at y 0.55) and two
 rows of five Via3 and Via4 cuts. Two rows keep a 0.32 um cut spacing along the
@@ -203,6 +205,19 @@ RXMSFF     VSS upper  174.73
 table and checks them on every ``lef/*.lef`` and ``mag/*.mag``. A track moved by
 one 0.005 um grid step, a missing or shortened track and a missing or garbled
 file each fail (``tests/check_tracks.test``).
+
+``scripts/check_rows.py`` (``make row-check``) judges the cells of stacked
+rows, which meet at a shared VSS rail in every pair, flip and x offset. For
+each cell edge and each of Metal2 to Metal5 it takes the least distance from
+the edge of any shape, of a shape longer than 1.0 um and of a part wider than
+0.39 um, and judges the worst pairs against Mn.b (0.21 um) and Mn.e (0.24 um),
+with the values read from the kit's rule file. Metal1 is left out, because the
+rails run across the edge. The check stands in for the kit's KLayout deck,
+whose Mn.e check (``run_drc.py``, table metaln) reports no violation between
+two lines wider than 0.39 um that face each other 0.22 um apart. In
+``tests/rows.test`` shapes just past each limit fail, the worst pair is the
+same in both orders of the input files, and a missing or garbled input fails.
+``make test`` fails when the check fails.
 
 ``scripts/check_sites.tcl`` finds the strap sites of every ``lef/*.lef`` and
 compares them with the strap-site table of this document. It counts the cuts

@@ -175,17 +175,19 @@ proc ::draw::site {rail x {metal5_to ""}} {
         }
         vss_lower - vss_upper {
             set m5_top [expr {$metal5_to eq "" ? 0.92 : $metal5_to}]
+            # Pads wider than 0.39 um keep 0.12 um from the edge, so that two
+            # rows' pads lie 0.24 um apart (Mn.e). The narrower Metal2 pad
+            # keeps 0.11 um.
             site_rect $rail metal1 $x1 -0.22 $x2 0.32
             site_rect $rail metal2 $x1 0.11 $x2 0.32
             foreach layer {metal3 metal4} {
-                site_rect $rail $layer $x1 0.11 $x2 0.92
+                site_rect $rail $layer $x1 0.12 $x2 0.92
             }
-            site_rect $rail metal5 $x1 0.11 $x2 $m5_top
-            foreach via {via1 via2} {
-                site_cuts $via $x1 $x2 [site_rows $rail {0.11}] 0.41
-            }
+            site_rect $rail metal5 $x1 0.12 $x2 $m5_top
+            site_cuts via1 $x1 $x2 [site_rows $rail {0.11}] 0.41
+            site_cuts via2 $x1 $x2 [site_rows $rail {0.12}] 0.41
             foreach via {via3 via4} {
-                site_cuts $via $x1 $x2 [site_rows $rail {0.11 0.52}] 0.51
+                site_cuts $via $x1 $x2 [site_rows $rail {0.12 0.53}] 0.51
             }
         }
         default {

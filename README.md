@@ -24,7 +24,7 @@ missing.
 | command | what it does |
 |---|---|
 | `make` | rebuilds every view (GDS, LEF, extracted netlists and the routed block) and runs `signoff run signoff/ibric.toml` |
-| `make test` | rebuilds every view, runs the static currents (`make currents`), the sign-off, the routed block's current-density and IR-drop checks (`make block-checks`), the cells' strap-site and line-pin check (`make site-check`) and the project's own tests (`tclsh tests/all.tcl`, closing line `N passed, N failed`), whose hand checks read the sign-off's bench runs and the current runs |
+| `make test` | rebuilds every view, runs the static currents (`make currents`), the sign-off, the routed block's current-density and IR-drop checks (`make block-checks`), the cells' strap-site and line-pin check (`make site-check`), the metal spacing check of cells in stacked rows (`make row-check`) and the project's own tests (`tclsh tests/all.tcl`, closing line `N passed, N failed`), whose hand checks read the sign-off's bench runs and the current runs |
 
 `make mag` redraws the layouts from `scripts/draw_*.tcl`, and `make lef-update`
 copies freshly written LEF into `lef/`. The sign-off compares the committed
@@ -326,7 +326,7 @@ pins at tt, and TXDRV_X1's tails 1.11 mV above BIASMIR's lowest node.
 
 `.ci/run` calls `make test` with an empty HOME and prints `signoff/pending`.
 It fails when the views, the static currents, `signoff run`, the block
-checks, the site check or the own tests fail. The following table gives the
+checks, the site check, the row check or the own tests fail. The following table gives the
 wall time of each step as `make test` printed it, in a run of `.ci/run` on a
 clean clone of commit 8194635 on all 8 cores of this machine, which ended in
 `SIGNOFF OPEN`, `BLOCK CHECKS OPEN`, `SITE CHECK PASS` and 492 passed, 0
@@ -478,7 +478,7 @@ now have 45 minutes (`minutes` in `signoff/ibric.toml`).
 | `verilog/` | Verilog models of the CML cells |
 | `bench/` | ngspice benches, one per cell |
 | `char/` | Tcl measurement code and the datasheet generator |
-| `scripts/` | Magic and KLayout batch scripts, draw scripts, the bias-track and strap-site checks |
+| `scripts/` | Magic and KLayout batch scripts, draw scripts, the bias-track, strap-site and stacked-row checks |
 | `flow/` | the routed block's ORFS configuration, netlist, floorplan and grid scripts, and its current-density and IR-drop checks |
 | `signoff/` | `ibric.toml`, the locked limits and `pending` |
 | `tests/` | tcltest cases, their inputs (`cases/`) and the fault patches (`faults/`) |
