@@ -78,10 +78,9 @@ def least(pieces, edge, height, dbu, longer=None):
     best = None
     for polygon in pieces.each():
         box = polygon.bbox()
-        if longer is not None and box.width() * dbu * 1000.0 <= longer:
+        if longer is not None and nm(box.width() * dbu) <= longer:
             continue
-        distance = box.bottom if edge == "lower" else height - box.top
-        distance = int(round(distance * dbu * 1000.0))
+        distance = nm((box.bottom if edge == "lower" else height - box.top) * dbu)
         if best is None or distance < best:
             best = distance
     return best
