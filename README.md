@@ -166,14 +166,13 @@ edges. The rxmsff_fullclk bench drives RXMSFF with ideal complementary clocks
 from 0 V to VDD with 30 ps edges, and the rxmsff_kitclk and rxlatch_kitclk
 benches with the routed block's clock cells (section 6), at ss. The
 rxmsff_clkenergy bench reads RXMSFF's energy per bit at tt and ss on the
-last two drives. The following table gives the state of each cell, RXLATCH's
-from the sign-off run of the CI run of commit 0d51052 and RXMSFF's from that
-of commit 7225e89.
+last two drives. The following table gives the state of each cell from the
+sign-off run of the CI run of commit 4c1fdef.
 
 | cell | size (um) | strap sites | state |
 |---|---|---|---|
-| RXLATCH | 93.12 x 7.56 | one VDD, two VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. From a 240 mV CML input into a second RXLATCH, with the data edges in the middle of the hold phase: swing 304.0 mV at tt, supply 294 uA and energy 175.6 fJ at tt, switch drop 17.2 mV at ss. On the block's clock cells at ss, no bit is wrong. Each clock pin takes 101 to 106 fF, and the slower clock edge was 49.7 ps at tt and 75.8 ps at ss. Swing at ss (198.8 mV), delay (131.6 ps at tt and 130.3 ps at ss) and rate (PRBS5 at 4 Gb/s gives 169.2 mV at tt and 71.1 mV at ss) miss their rows |
-| RXMSFF | 183.84 x 7.56 | two VDD, four VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. From a 240 mV CML input into 10 fF a leg, sampling near mid-bit: swing 273.9 mV at tt, supply 594 uA and energy 328.9 fJ at tt, sensitivity 70 mV at tt and ss, and 100 mV at ss with the ideal full-swing clocks. In the rxmsff_clkenergy bench, which keeps the rxmsff bench's data and load, the energy per bit at tt is 343.0 fJ on ideal full-swing clocks and 347.0 fJ on the block's clock cells. Each clock pin takes 205 to 234 fF, and the slower clock edge was 89.8 ps at tt and 136.7 ps at ss. On the block's clock cells at ss, no bit is wrong, with a worst sample of 82.5 mV. Swing at ss (124.5 mV), delay (162.1 ps at tt and 181.7 ps at ss) and rate (PRBS5 at 4 Gb/s gives 34.5 mV at tt and -56.3 mV at ss) miss their rows |
+| RXLATCH | 93.12 x 7.56 | one VDD, two VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. From a 240 mV CML input into a second RXLATCH, with the data edges in the middle of the hold phase: swing 304.1 mV at tt, supply 294 uA and energy 175.6 fJ at tt, switch drop 17.2 mV at ss. On the block's clock cells at ss, no bit is wrong. Each clock pin takes 101 to 106 fF, and the slower clock edge was 49.7 ps at tt and 76.5 ps at ss. Swing at ss (199.1 mV), delay (131.2 ps at tt and 130.2 ps at ss) and rate (PRBS5 at 4 Gb/s gives 169.2 mV at tt and 70.7 mV at ss) miss their rows |
+| RXMSFF | 183.84 x 7.56 | two VDD, four VSS pairs | DRC, LVS, LEF, abutment, original and logic pass. From a 240 mV CML input into 10 fF a leg, sampling near mid-bit: swing 273.9 mV at tt, supply 594 uA and energy 328.9 fJ at tt, sensitivity 70 mV at tt and ss, and 100 mV at ss with the ideal full-swing clocks. In the rxmsff_clkenergy bench, which keeps the rxmsff bench's data and load, the energy per bit at tt is 343.0 fJ on ideal full-swing clocks and 347.0 fJ on the block's clock cells. Each clock pin takes 205 to 234 fF, and the slower clock edge was 89.9 ps at tt and 135.1 ps at ss. On the block's clock cells at ss, no bit is wrong, with a worst sample of 82.5 mV. Swing at ss (124.5 mV), delay (162.1 ps at tt and 181.7 ps at ss) and rate (PRBS5 at 4 Gb/s gives 36.9 mV at tt and -56.3 mV at ss) miss their rows |
 
 Both cells miss delay and rate, because the switches that the 20 mV drop
 needs (58 fingers on the track side and 74 on the hold side) make each pair's
@@ -467,6 +466,32 @@ now have 45 minutes (`minutes` in `signoff/ibric.toml`).
 | site check | 5 s |
 | own tests (648 cases) | 126 s |
 | whole `make test` | 2388 s |
+
+The row check (`make row-check`, section 6 of `doc/template.rst`) runs on
+the seven GDS files in about 0.3 s, and its 15 cases in `tests/rows.test`
+take about 8.5 s (7.3 s of user and 1.2 s of system time), about 0.15
+core-minutes in all. The run of `.ci/run` on a clean clone of commit
+4c1fdef, which holds the check and the redrawn VSS sites, took 46.0 minutes
+and 219.4 core-minutes (218.4 of user and 1.1 of system time) and ended in
+`SIGNOFF OPEN`, `BLOCK CHECKS PASS` (130 items), `SITE CHECK PASS` (110
+items), `rows: PASS` and 663 passed, 0 failed, 3 listed misses, with exit
+code 0. Against the run of commit 7225e89, from which the datasheet was
+written before, its swings moved by at most 0.3 mV (RXLATCH at ss), its
+clock edges by at most 1.6 ps (RXMSFF at ss), and no verdict of the
+datasheet changed. The part of this that the redrawn pads make and the
+spread between two extractions (design review record BR-15) were not told
+apart.
+
+| step | 8 cores |
+|---|---|
+| views | 78 s |
+| static currents | 30 s |
+| signoff run | 2387 s |
+| block checks | 94 s |
+| site check | 7 s |
+| row check | 0 s |
+| own tests (663 cases) | 161 s |
+| whole `make test` | 2758 s |
 
 ## 8 Layout of the repository
 
